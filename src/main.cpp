@@ -92,11 +92,11 @@ int main(int argc, char** argv) {
     } else if (command == "device-report" || command == "device-check") {
       try {
         if (command == "device-check") {
-          uftex::device::fit_device(config, uftex::device::read_device_csv(need(options, "in")));
+          uftex::device::fit_device(config, uftex::device::read_device_csv(need(options, "in"), config.current_floor));
         } else {
           std::vector<std::vector<uftex::device::DevicePoint>> devices;
           for (const auto& device : config.devices)
-            devices.push_back(uftex::device::read_device_csv(need(options, "in") + "/" + device.name + ".csv"));
+            devices.push_back(uftex::device::read_device_csv(need(options, "in") + "/" + device.name + ".csv", config.current_floor));
           uftex::device::write_device_report(config, need(options, "corner"), devices, need(options, "out"),
                                              need(options, "run"));
         }

@@ -202,6 +202,9 @@ Config load(const std::string& path) {
     config.devices.push_back(device);
   }
 
+  config.current_floor = number(root, "extraction.current_floor");
+  if (!(config.current_floor > 0)) throw ConfigError("config: extraction.current_floor must be positive");
+
   const toml::table* bounds = need(root, "fit.residual_bound_mv").as_table();
   if (!bounds) throw ConfigError("config: fit.residual_bound_mv is not a table");
   for (const auto& [device, methods] : *bounds) {
@@ -251,6 +254,12 @@ std::string Config::options_line() const {
   line << ".options";
   for (const auto& [key, value] : options) line << ' ' << key << '=' << value;
   return line.str();
+}
+
+double Config::gmin() const {
+  for (const auto& [key, value] : options)
+    if (key == "gmin") return value;
+  return 1e-12;
 }
 
 std::string corner_name(const std::string& process, double temperature, double supply) {

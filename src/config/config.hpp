@@ -65,6 +65,9 @@ struct Config {
   int           table_check_points = 0;
   unsigned long table_seed         = 0;
 
+  // Current below which a device figure follows gmin, A
+  double current_floor = 0;
+
   // Largest residual of the equation 1.7 fit per device and method, V ("nfet_01v8/vth_sd")
   std::map<std::string, double> residual_bounds;
   std::vector<std::string> exclude;
@@ -76,6 +79,7 @@ struct Config {
   const Device& device(const std::string& name) const;
   bool          excluded(const std::string& cell, const std::string& library) const;
   std::string   options_line() const;
+  double        gmin() const;   // S, ngspice's 1e-12 when the options leave it out
 };
 
 // Reads FILE, follows `base = "..."` chains and applies each file's keys over its base

@@ -3,6 +3,7 @@
 // ============================================================================
 #include "device/extract.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <limits>
 #include <sstream>
@@ -188,34 +189,83 @@ double vth_le(const Sweep& linear_id_vgs) {
   return gm.x - current_at(linear_id_vgs, gm.x) / gm.value;
 }
 
-double subthreshold_swing(const Sweep& linear_id_vgs, double current_floor, double current_ceiling) {
+Swing subthreshold_swing(const Sweep& linear_id_vgs, double base, double top) {
   check_sweep(linear_id_vgs, 5);
-  if (!(current_floor > 0) || !std::isfinite(current_ceiling) || !(current_ceiling > current_floor))
-    throw ExtractError("subthreshold swing: current range " + number(current_floor) + " to " +
-                       number(current_ceiling) + " A is not valid");
+  const std::string window = number(base) + " to " + number(top) + " A";
+  if (!(base > 0) || !std::isfinite(top) || !(top > base))
+    throw ExtractError("subthreshold swing: window " + window + " is not valid");
 
-  std::vector<double> decades(linear_id_vgs.y.size(), undefined);
+  const std::vector<double>& current = linear_id_vgs.y;
+  const double least_current = *std::min_element(current.begin(), current.end());
+  const double most_current  = *std::max_element(current.begin(), current.end());
+  if (base < least_current || top > most_current)
+    throw ExtractError("subthreshold swing: window " + window + " leaves the sweep (" + number(least_current) +
+                       " to " + number(most_current) + " A)");
+
+  std::vector<double> decades(current.size(), undefined);
   for (std::size_t i = 0; i < decades.size(); ++i)
-    if (linear_id_vgs.y[i] > 0) decades[i] = std::log10(linear_id_vgs.y[i]);
+    if (current[i] > 0) decades[i] = std::log10(current[i]);
   const std::vector<double> slope = five_point_first(decades, step_of(linear_id_vgs));
 
-  // Steepest defined slope among the samples inside the range
-  std::size_t inside = 0;
-  double steepest    = undefined;
-  for (std::size_t i = 0; i < slope.size(); ++i) {
-    const double current = linear_id_vgs.y[i];
-    if (!(current > current_floor && current < current_ceiling)) continue;
-    ++inside;
-    if (std::isfinite(slope[i]) && !(slope[i] <= steepest)) steepest = slope[i];
-  }
+  // Samples of the window, which runs upward from the last sample under the base
+  std::size_t first = 0;
+  for (std::size_t i = 0; i < current.size(); ++i)
+    if (current[i] < base) first = i + 1;
+  std::size_t last = first;
+  while (last < current.size() && current[last] <= top) ++last;
+  if (last - first < 3)
+    throw ExtractError("subthreshold swing: " + std::to_string(last - first) + " samples in the window " + window +
+                       ", 3 needed");
+  --last;
 
-  if (inside < 3)
-    throw ExtractError("subthreshold swing: " + std::to_string(inside) + " samples between " +
-                       number(current_floor) + " and " + number(current_ceiling) + " A, 3 needed");
-  if (!(steepest > 0))
-    throw ExtractError("subthreshold swing: Id does not rise between " + number(current_floor) + " and " +
-                       number(current_ceiling) + " A");
-  return 1e3 / steepest;
+  // Least swing that holds over three adjacent samples. One sample's convergence error at
+  // reltol 1e-3 can pull the stencil's slope at two samples by 3%, which a lone least value
+  // would report.
+  for (std::size_t i = first; i <= last; ++i)
+    if (!std::isfinite(slope[i]))
+      throw ExtractError("subthreshold swing: no defined slope at Vgs = " + number(linear_id_vgs.x[i]) + " V");
+  auto held = [&](std::size_t i) {
+    double least_slope = slope[i];
+    if (i > 0 && std::isfinite(slope[i - 1])) least_slope = std::min(least_slope, slope[i - 1]);
+    if (i + 1 < slope.size() && std::isfinite(slope[i + 1])) least_slope = std::min(least_slope, slope[i + 1]);
+    return least_slope;
+  };
+  std::size_t steepest = first;
+  for (std::size_t i = first + 1; i <= last; ++i)
+    if (held(i) > held(steepest)) steepest = i;
+  if (!(held(steepest) > 0))
+    throw ExtractError("subthreshold swing: Id does not rise in the window " + window);
+
+  Swing result;
+  result.swing = 1e3 / held(steepest);
+  result.at    = linear_id_vgs.x[steepest];
+  if (steepest != first && steepest != last) return result;
+
+  // Least value on an edge: the swing must be flat over the decade inside it
+  result.edge = steepest == first ? -1 : +1;
+  const double low  = result.edge < 0 ? base : top / 10;
+  const double high = result.edge < 0 ? 10 * base : top;
+  double least = undefined, most = undefined;
+  int    count = 0;
+  for (std::size_t i = first; i <= last; ++i) {
+    if (current[i] < low || current[i] > high) continue;
+    const double local = 1e3 / held(i);
+    if (!(local > 0))
+      throw ExtractError("subthreshold swing: Id does not rise at Vgs = " + number(linear_id_vgs.x[i]) + " V");
+    least = count ? std::min(least, local) : local;
+    most  = count ? std::max(most, local) : local;
+    ++count;
+  }
+  const std::string where = std::string(result.edge < 0 ? "base" : "top") + " of the window " + window;
+  if (count < 3)
+    throw ExtractError("subthreshold swing: " + std::to_string(count) + " samples in the decade at the " + where +
+                       ", 3 needed");
+  result.edge_change = (most - least) / least;
+  if (!(result.edge_change < flat_edge_change))
+    throw ExtractError("subthreshold swing: least value " + number(result.swing) + " mV/dec lies on the " + where +
+                       ", where the swing changes by " + number(100 * result.edge_change) +
+                       "% over the decade (2% allowed)");
+  return result;
 }
 
 // Share of Ispec at the threshold condition for a drain bias of vds thermal voltages. The

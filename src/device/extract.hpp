@@ -45,8 +45,23 @@ double vth_cd(const Sweep& cgg_vgs);
 // term is subtracted.
 double vth_le(const Sweep& linear_id_vgs);
 
-// Least dVgs/dlog10(Id) in mV/dec over the samples with floor < Id < ceiling
-double subthreshold_swing(const Sweep& linear_id_vgs, double current_floor, double current_ceiling);
+// Least local swing dVgs/dlog10(Id) over the samples with base <= Id <= top, each sample
+// taking the largest swing of itself and its two neighbours
+struct Swing {
+  double swing       = 0;   // mV/dec
+  double at          = 0;   // Vgs of the least value, V
+  int    edge        = 0;   // -1 on the base, +1 on the top, 0 inside
+  double edge_change = 0;   // relative change of the local swing over the decade inside that edge
+};
+
+// Largest relative change of the local swing over the decade inside an edge for which a least
+// value on that edge is accepted
+constexpr double flat_edge_change = 0.02;
+
+// A least value on an edge sample stands only where the swing over the decade inside that edge
+// changes by less than flat_edge_change. Otherwise, and for a window that leaves the sweep or
+// holds fewer than 3 samples, ExtractError names the window.
+Swing subthreshold_swing(const Sweep& linear_id_vgs, double base, double top);
 
 struct ConstantCurrent {
   double vth;        // V, where Id = current

@@ -196,4 +196,16 @@ void check_trend(const FermiFit& fit, const LineFit& line, const std::string& de
                    " cm^-3 lies outside 1e15 to 1e20 cm^-3");
 }
 
+// ----------------------------------------------------------------------------
+//  Residual bound
+// ----------------------------------------------------------------------------
+void check_residual(const FermiFit& fit, double bound, const std::string& device, const std::string& method) {
+  if (!(bound > 0) || !std::isfinite(bound))
+    throw FitError(device + " " + method + ": residual bound " + std::to_string(bound) + " V is not positive");
+  if (!(fit.max_residual <= bound))
+    throw FitError(device + " " + method + ": largest residual of the equation 1.7 fit " +
+                   std::to_string(1e3 * fit.max_residual) + " mV is over its bound " + std::to_string(1e3 * bound) +
+                   " mV");
+}
+
 }  // namespace uftex::device

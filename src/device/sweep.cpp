@@ -40,12 +40,15 @@ double method_value(const DevicePoint& point, int method) {
 namespace {
 
 constexpr double linear_drain   = 0.05;    // V
+constexpr double gate_first     = -0.6;    // V, start of the Id-Vgs sweeps
 constexpr double gate_step      = 0.005;   // V
 constexpr double drain_step     = 0.010;   // V
 constexpr double cgg_first      = -0.5;    // V
 constexpr double ac_amplitude   = 0.01;    // V
 constexpr double ac_frequency   = 1e8;     // Hz
-constexpr double floor_per_w_l  = 100e-12; // A, lower current of the swing range
+constexpr double swing_top      = 1e-3;    // of Id(Vth_cc), top of the swing window
+constexpr double swing_base     = 10;      // times the current at the first gate bias
+constexpr int    swing_passes   = 10;
 constexpr double zero_celsius   = 273.15;
 const double     drive_fractions[] = {1.0 / 3, 1.0 / 2, 2.0 / 3, 5.0 / 6, 1.0};
 
@@ -55,11 +58,13 @@ std::string number(double value) {
   return buffer;
 }
 
-// Magnitude sweep from a DC analysis: x is the swept magnitude, y the drain current magnitude
-Sweep magnitude_sweep(const ngspice::Vectors& vectors, const std::string& swept, double sign) {
+// Magnitude sweep from a DC analysis: x is the swept magnitude, y the magnitude of one
+// terminal's current
+Sweep magnitude_sweep(const ngspice::Vectors& vectors, const std::string& swept, const std::string& current,
+                      double sign) {
   Sweep sweep;
   sweep.x = vectors.at(swept);
-  sweep.y = vectors.at("vdrain#branch");
+  sweep.y = vectors.at(current);
   for (double& x : sweep.x) x = std::round(sign * x * 1e6) / 1e6;
   for (double& y : sweep.y) y = std::abs(y);
   return sweep;
@@ -109,11 +114,16 @@ std::vector<DevicePoint> sweep_device(const config::Config& config, const config
         (config.temperature_mode == "tnom" ? "option tnom=" : "option temp=") + number(temperature);
     auto gate_sweep = [&](double drain) {
       return runner.run({setting, "alter @vgate[dc] = 0", "alter @vdrain[dc] = " + number(sign * drain),
-                         "dc vgate 0 " + number(sign * supply) + " " + number(sign * gate_step)},
-                        {"v(gate)", "vdrain#branch"});
+                         "dc vgate " + number(sign * gate_first) + " " + number(sign * supply) + " " +
+                             number(sign * gate_step)},
+                        {"v(gate)", "vdrain#branch", "vsource#branch", "vbulk#branch"});
     };
-    const Sweep linear     = magnitude_sweep(gate_sweep(linear_drain), "v(gate)", sign);
-    const Sweep saturation = magnitude_sweep(gate_sweep(supply), "v(gate)", sign);
+    const ngspice::Vectors linear_vectors     = gate_sweep(linear_drain);
+    const ngspice::Vectors saturation_vectors = gate_sweep(supply);
+    const Sweep linear     = magnitude_sweep(linear_vectors, "v(gate)", "vsource#branch", sign);
+    const Sweep saturation = magnitude_sweep(saturation_vectors, "v(gate)", "vdrain#branch", sign);
+    const Sweep off_source = magnitude_sweep(saturation_vectors, "v(gate)", "vsource#branch", sign);
+    const Sweep off_bulk   = magnitude_sweep(saturation_vectors, "v(gate)", "vbulk#branch", sign);
 
     // Output curves are kept in the cache and the figures
     std::vector<Sweep> output_curves;
@@ -121,7 +131,7 @@ std::vector<DevicePoint> sweep_device(const config::Config& config, const config
       const auto vectors = runner.run({setting, "alter @vdrain[dc] = 0", "alter @vgate[dc] = " + number(sign * fraction * supply),
                                        "dc vdrain 0 " + number(sign * supply) + " " + number(sign * drain_step)},
                                       {"v(drain)", "vdrain#branch"});
-      output_curves.push_back(magnitude_sweep(vectors, "v(drain)", sign));
+      output_curves.push_back(magnitude_sweep(vectors, "v(drain)", "vdrain#branch", sign));
     }
 
     // Cgg from the imaginary gate current at one frequency, one AC analysis a gate bias
@@ -147,35 +157,72 @@ std::vector<DevicePoint> sweep_device(const config::Config& config, const config
     });
     const Sweep cgg_sweep{gate_levels, capacitance.at("cgg")};
 
-    // Extraction
     DevicePoint point;
     point.device       = device.name;
     point.corner       = corner;
     point.temperature  = temperature;
     point.extrapolated = temperature < -40 || temperature > 125;
-    point.vth_sd = vth_sd(linear);
-    point.vth_le = vth_le(linear);
-    point.vth_cd = vth_cd(cgg_sweep);
-
-    // The swing range ends a decade below Id(Vth_cc), which itself needs the swing, so two passes
-    const double floor   = floor_per_w_l * device.width / device.length;
-    const double kelvin  = temperature + zero_celsius;
-    double       ceiling = current_at(linear, point.vth_sd) / 10;
-    ConstantCurrent constant{};
-    for (int pass = 0; pass < 2; ++pass) {
-      point.swing = subthreshold_swing(linear, floor, ceiling);
-      constant    = vth_cc(linear, linear_drain, point.swing, kelvin);
-      ceiling     = constant.current / 10;
+    try {
+      extract_point(point, linear, saturation, cgg_sweep, config.current_floor, temperature + zero_celsius);
+      off_currents(point, off_source, off_bulk, config.current_floor, config.gmin() * supply);
+    } catch (const ExtractError& error) {
+      throw ExtractError(device.name + " at " + corner + ", " + number(temperature) + " C: " + error.what());
     }
-    point.vth_cc = constant.vth;
-    point.n      = constant.n;
-    point.beta   = constant.beta;
-    point.ion    = current_at(saturation, supply);
-    point.ioff   = current_at(saturation, 0.0);
-    point.cgg    = current_at(cgg_sweep, supply);
     points.push_back(point);
   }
   return points;
+}
+
+// ----------------------------------------------------------------------------
+//  Extraction of one temperature
+// ----------------------------------------------------------------------------
+void extract_point(DevicePoint& point, const Sweep& linear, const Sweep& saturation, const Sweep& cgg,
+                   double current_floor, double kelvin) {
+  point.vth_sd = vth_sd(linear);
+  point.vth_le = vth_le(linear);
+  point.vth_cd = vth_cd(cgg);
+
+  const Subthreshold weak = settle_swing(linear, linear_drain, current_floor, kelvin,
+                                        swing_top * current_at(linear, point.vth_sd));
+  point.swing  = weak.swing.swing;
+  point.vth_cc = weak.constant.vth;
+  point.n      = weak.constant.n;
+  point.beta   = weak.constant.beta;
+  point.ion = current_at(saturation, saturation.x.back());
+  point.cgg = current_at(cgg, cgg.x.back());
+}
+
+// The window's top follows Id(Vth_cc), and Vth_cc needs n from the swing, so the two are
+// taken again until the top settles
+Subthreshold settle_swing(const Sweep& linear, double vds, double current_floor, double kelvin, double first_top) {
+  Subthreshold result;
+  result.base = std::max(swing_base * linear.y.at(0), current_floor);
+  result.top  = first_top;
+  for (int pass = 0;; ++pass) {
+    result.swing    = subthreshold_swing(linear, result.base, result.top);
+    result.constant = vth_cc(linear, vds, result.swing.swing, kelvin);
+    const double next = swing_top * result.constant.current;
+    if (std::abs(next / result.top - 1) < 1e-3) return result;
+    if (pass + 1 == swing_passes)
+      throw ExtractError("swing window top did not settle in " + std::to_string(swing_passes) + " passes (" +
+                         number(result.top) + " A, then " + number(next) + " A)");
+    result.top = next;
+  }
+}
+
+// Ioff is the source current at Vgs = 0, the channel leakage. The bulk current holds the
+// drain junction with gmin across it, which is taken off.
+void off_currents(DevicePoint& point, const Sweep& source, const Sweep& bulk, double current_floor,
+                  double gmin_current) {
+  const double channel  = current_at(source, 0.0);
+  const double junction = current_at(bulk, 0.0) - gmin_current;
+  if (junction < -current_floor)
+    throw ExtractError("bulk current " + number(current_at(bulk, 0.0)) + " A at Vgs = 0 is below the gmin current " +
+                       number(gmin_current) + " A");
+  point.ioff_below_floor      = channel < current_floor;
+  point.ijunction_below_floor = junction < current_floor;
+  point.ioff      = point.ioff_below_floor ? current_floor : channel;
+  point.ijunction = point.ijunction_below_floor ? current_floor : junction;
 }
 
 // ----------------------------------------------------------------------------
@@ -184,22 +231,37 @@ std::vector<DevicePoint> sweep_device(const config::Config& config, const config
 namespace {
 
 const char* const csv_header =
-    "device,corner,temperature_c,extrapolated,vth_cc_v,vth_sd_v,vth_cd_v,vth_le_v,ss_mv_dec,ion_a,ioff_a,n,beta_a_v2,"
-    "cgg_f";
+    "device,corner,temperature_c,extrapolated,vth_cc_v,vth_sd_v,vth_cd_v,vth_le_v,ss_mv_dec,ion_a,ioff_a,ijunction_a,n,"
+    "beta_a_v2,cgg_f";
+constexpr std::size_t csv_fields  = 15;
+const char* const     below_floor = "below_floor";
+
+std::string current_field(double value, bool under) {
+  if (under) return below_floor;
+  std::ostringstream text;
+  text << std::setprecision(9) << value;
+  return text.str();
+}
+
+std::string csv_row(const DevicePoint& p) {
+  std::ostringstream row;
+  row << std::setprecision(9) << p.device << "," << p.corner << "," << p.temperature << ","
+      << (p.extrapolated ? "yes" : "no") << "," << p.vth_cc << "," << p.vth_sd << "," << p.vth_cd << "," << p.vth_le
+      << "," << p.swing << "," << p.ion << "," << current_field(p.ioff, p.ioff_below_floor) << ","
+      << current_field(p.ijunction, p.ijunction_below_floor) << "," << p.n << "," << p.beta << "," << p.cgg << "\n";
+  return row.str();
+}
 
 }  // namespace
 
 void write_device_csv(const std::vector<DevicePoint>& points, const std::string& path) {
-  std::ostringstream text;
-  text << csv_header << "\n" << std::setprecision(9);
-  for (const DevicePoint& p : points)
-    text << p.device << "," << p.corner << "," << p.temperature << "," << (p.extrapolated ? "yes" : "no") << ","
-         << p.vth_cc << "," << p.vth_sd << "," << p.vth_cd << "," << p.vth_le << "," << p.swing << "," << p.ion << ","
-         << p.ioff << "," << p.n << "," << p.beta << "," << p.cgg << "\n";
-  ngspice::write_text(path, text.str());
+  std::string text = std::string(csv_header) + "\n";
+  for (const DevicePoint& p : points) text += csv_row(p);
+  ngspice::write_text(path, text);
 }
 
-std::vector<DevicePoint> read_device_csv(const std::string& path) {
+// A current below the floor reads back as the floor with its mark
+std::vector<DevicePoint> read_device_csv(const std::string& path, double current_floor) {
   std::ifstream file(path);
   if (!file) throw std::runtime_error("cannot read " + path);
   std::string line;
@@ -210,8 +272,10 @@ std::vector<DevicePoint> read_device_csv(const std::string& path) {
     std::vector<std::string> fields;
     std::stringstream        stream(line);
     for (std::string field; std::getline(stream, field, ',');) fields.push_back(field);
+    if (!line.empty() && line.back() == ',') fields.push_back("");
     const std::string where = path + ":" + std::to_string(number);
-    if (fields.size() != 14) throw std::runtime_error(where + ": expected 14 fields");
+    if (fields.size() != csv_fields)
+      throw std::runtime_error(where + ": expected " + std::to_string(csv_fields) + " fields");
     if (fields[3] != "yes" && fields[3] != "no") throw std::runtime_error(where + ": extrapolated must be yes or no");
 
     auto value = [&](int index) {
@@ -226,13 +290,22 @@ std::vector<DevicePoint> read_device_csv(const std::string& path) {
         throw std::runtime_error(where + ": field " + std::to_string(index + 1) + " is not a number");
       return parsed;
     };
+    auto current = [&](int index, bool& under) {
+      under = fields[index] == below_floor;
+      if (under && !(current_floor > 0))
+        throw std::runtime_error(where + ": field " + std::to_string(index + 1) + " is below the floor, and no floor is given");
+      return under ? current_floor : value(index);
+    };
     DevicePoint p;
     p.device       = fields[0];
     p.corner       = fields[1];
     p.temperature  = value(2);
     p.extrapolated = fields[3] == "yes";
     p.vth_cc = value(4), p.vth_sd = value(5), p.vth_cd = value(6), p.vth_le = value(7);
-    p.swing = value(8), p.ion = value(9), p.ioff = value(10), p.n = value(11), p.beta = value(12), p.cgg = value(13);
+    p.swing = value(8), p.ion = value(9);
+    p.ioff      = current(10, p.ioff_below_floor);
+    p.ijunction = current(11, p.ijunction_below_floor);
+    p.n = value(12), p.beta = value(13), p.cgg = value(14);
     points.push_back(p);
   }
   if (points.empty()) throw std::runtime_error(path + ": no rows");
@@ -273,6 +346,7 @@ DeviceFits fit_device(const config::Config& config, const std::vector<DevicePoin
     fit.bound = bound->second;
     try {
       check_trend(fit.fermi, fit.line, fits.device, fit.method);
+      check_residual(fit.fermi, fit.bound, fits.device, fit.method);
     } catch (const FitError& error) {
       if (!failures) throw;
       failures->push_back(error.what());
@@ -303,20 +377,19 @@ void write_device_report(const config::Config& config, const std::string& corner
   };
 
   // Merged per-temperature table and figures
-  std::ostringstream table, figures, slopes, markdown;
-  table << csv_header << "\n" << std::setprecision(9);
+  std::ostringstream figures, slopes, markdown;
+  std::string        table = std::string(csv_header) + "\n";
   figures << std::setprecision(9);
   for (const auto& points : devices) {
     for (const DevicePoint& p : points) {
-      table << p.device << "," << p.corner << "," << p.temperature << "," << (p.extrapolated ? "yes" : "no") << ","
-            << p.vth_cc << "," << p.vth_sd << "," << p.vth_cd << "," << p.vth_le << "," << p.swing << "," << p.ion
-            << "," << p.ioff << "," << p.n << "," << p.beta << "," << p.cgg << "\n";
+      table += csv_row(p);
       const std::string prefix = "device/" + p.device + "/" + corner + "/T=" + number(p.temperature) + "/";
       const std::string tail   = "," + number(p.temperature) + "," + (p.extrapolated ? "yes" : "no") + "," + run + "\n";
       for (int m = 0; m < 4; ++m) figures << prefix << method_names[m] << "," << method_value(p, m) << ",V" << tail;
       figures << prefix << "ss," << p.swing << ",mV/dec" << tail;
       figures << prefix << "ion," << p.ion << ",A" << tail;
-      figures << prefix << "ioff," << p.ioff << ",A" << tail;
+      figures << prefix << "ioff," << current_field(p.ioff, p.ioff_below_floor) << ",A" << tail;
+      figures << prefix << "ijunction," << current_field(p.ijunction, p.ijunction_below_floor) << ",A" << tail;
     }
   }
 
@@ -341,7 +414,7 @@ void write_device_report(const config::Config& config, const std::string& corner
   for (std::size_t i = 0; i < config.qualified.size(); ++i) markdown << (i ? ", " : "") << number(config.qualified[i]);
   markdown << " C); the probe temperatures are listed but never fitted.\n\n";
   markdown << "## Slopes\n\ndVth/dT is the equation 1.7 fit at 25 C, for |Vth|. The residual is the fit's largest "
-              "deviation against the bound measured on the clean tt run.\n\n";
+              "deviation against its bound, which a residual over it fails.\n\n";
   markdown << "| Device | dVth/dT cc | dVth/dT sd | dVth/dT cd | dVth/dT le (mV/K) | dSS/dT (mV/dec/K) | dIon/dT "
               "(%/K) | Largest residual / bound (mV) |\n";
   markdown << "|---|---|---|---|---|---|---|---|\n" << std::fixed;
@@ -358,18 +431,28 @@ void write_device_report(const config::Config& config, const std::string& corner
              << (worst > worst_bound ? " (over)" : "") << " |\n";
   }
 
-  markdown << "\n## Values\n\nThreshold voltages in volts, SS in mV/dec, currents in amperes. Rows marked "
-              "extrapolated lie outside -40 C to 125 C.\n\n";
-  markdown << "| Device | T (C) | Extrapolated | Vth_cc | Vth_sd | Vth_cd | Vth_le | SS | Ion | Ioff |\n";
-  markdown << "|---|---|---|---|---|---|---|---|---|---|\n";
+  auto current_cell = [&](double value, bool under) {
+    std::ostringstream cell;
+    cell << std::scientific << std::setprecision(3);
+    if (under) cell << "< ";
+    cell << value;
+    return cell.str();
+  };
+  markdown << "\n## Values\n\nThreshold voltages in volts, SS in mV/dec, currents in amperes. Ioff is the source "
+              "current at Vgs = 0 and Ijunction the drain-bulk current less gmin |Vdb|. A current under the floor of "
+           << std::scientific << std::setprecision(0) << config.current_floor << std::fixed
+           << " A is given as below it. Rows marked extrapolated lie outside -40 C to 125 C.\n\n";
+  markdown << "| Device | T (C) | Extrapolated | Vth_cc | Vth_sd | Vth_cd | Vth_le | SS | Ion | Ioff | Ijunction |\n";
+  markdown << "|---|---|---|---|---|---|---|---|---|---|---|\n";
   for (const auto& points : devices)
     for (const DevicePoint& p : points)
       markdown << "| " << p.device << " | " << number(p.temperature) << " | " << (p.extrapolated ? "extrapolated" : "no")
                << " | " << std::setprecision(4) << p.vth_cc << " | " << p.vth_sd << " | " << p.vth_cd << " | "
                << p.vth_le << " | " << std::setprecision(2) << p.swing << " | " << std::scientific
-               << std::setprecision(3) << p.ion << " | " << p.ioff << std::fixed << " |\n";
+               << std::setprecision(3) << p.ion << std::fixed << " | " << current_cell(p.ioff, p.ioff_below_floor)
+               << " | " << current_cell(p.ijunction, p.ijunction_below_floor) << " |\n";
 
-  write(corner + ".csv", table.str());
+  write(corner + ".csv", table);
   write("slopes." + corner + ".csv", slopes.str());
   write("figures." + corner + ".csv", figures.str());
   write("devices." + corner + ".md", markdown.str());

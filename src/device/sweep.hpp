@@ -4,6 +4,7 @@
 #pragma once
 
 #include "config/config.hpp"
+#include "device/extract.hpp"
 #include "device/fit.hpp"
 
 #include <string>
@@ -19,7 +20,11 @@ struct DevicePoint {
   bool        extrapolated = false;
   double      vth_cc = 0, vth_sd = 0, vth_cd = 0, vth_le = 0;   // V
   double      swing  = 0;                                       // mV/dec
-  double      ion    = 0, ioff = 0;                             // A
+  double      ion    = 0;                                       // A
+  double      ioff   = 0;                                       // A, source current
+  double      ijunction = 0;                                    // A, drain-bulk less gmin |Vdb|
+  bool        ioff_below_floor      = false;                    // value is then the floor
+  bool        ijunction_below_floor = false;
   double      n      = 0;                                       // slope factor from the swing
   double      beta   = 0;                                       // A/V^2 from the Y-function
   double      cgg    = 0;                                       // F at |Vgs| = VDD, Vds = 0
@@ -40,8 +45,29 @@ std::vector<DevicePoint> sweep_device(const config::Config& config, const config
                                       const std::string& corner, const std::string& build,
                                       const std::string& templates);
 
+// Figures of one temperature from its sweeps (magnitudes, x in V, y in A or F). The linear sweep
+// is the source current at 50 mV from the most negative gate bias, the saturation sweep the
+// drain current at VDD. Failures throw ExtractError.
+void extract_point(DevicePoint& point, const Sweep& linear, const Sweep& saturation, const Sweep& cgg,
+                   double current_floor, double kelvin);
+
+// Swing window from the larger of ten times the first sample's current and the floor up to
+// Id(Vth_cc) / 1000, repeated from first_top until Vth_cc settles
+struct Subthreshold {
+  Swing           swing;
+  ConstantCurrent constant{};
+  double          base = 0;   // A
+  double          top  = 0;   // A
+};
+Subthreshold settle_swing(const Sweep& linear, double vds, double current_floor, double kelvin, double first_top);
+
+// Ioff and the junction figure from the source and bulk currents of the saturation sweep
+void off_currents(DevicePoint& point, const Sweep& source, const Sweep& bulk, double current_floor,
+                  double gmin_current);
+
 void                     write_device_csv(const std::vector<DevicePoint>& points, const std::string& path);
-std::vector<DevicePoint> read_device_csv(const std::string& path);   // missing or garbled throws
+// Missing or garbled throws. current_floor stands for a current written as below_floor.
+std::vector<DevicePoint> read_device_csv(const std::string& path, double current_floor);
 
 // Fits of one device over the qualified temperatures
 struct MethodFit {

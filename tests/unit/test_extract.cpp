@@ -205,14 +205,15 @@ TEST(Extract, LinearExtrapolationAtSweepEndThrows) {
 // Id = 1 pA 10^(Vgs / 0.085 V) is straight in log10 Id, so every stencil gives 85 mV/dec
 TEST(Extract, SwingOfExponential) {
   const Sweep sweep = linear_sweep([](double v) { return 1e-12 * std::pow(10.0, v / 0.085); });
-  EXPECT_NEAR(subthreshold_swing(sweep, 1e-11, 1e-6), 85.0, 1e-9);
+  EXPECT_NEAR(subthreshold_swing(sweep, 1e-11, 1e-6).swing, 85.0, 1e-9);
 }
 
 // log10 Id rises at 1/0.070 dec/V below 0.3 V and 1/0.100 dec/V above, or the other way
 // round, blended over w = 20 mV:
 //   log10 Id = -13 + Vgs / low + (1 / high - 1 / low) w ln(1 + exp((Vgs - 0.3) / w))
 // Its slope moves monotonically between the two, and the steeper one is reached to within
-// e^-14 of the difference at the defined end samples, so the least swing is 70 mV/dec.
+// e^-14 of the difference at the defined end samples, so the least swing is 70 mV/dec, near
+// the base in one order and near the top in the other, where the swing is flat.
 // A sharp knee would not do, because the five-point stencil overshoots next to it.
 TEST(Extract, SwingPicksLeastInBothOrders) {
   const auto knee = [](double low_swing, double high_swing) {
@@ -223,19 +224,33 @@ TEST(Extract, SwingPicksLeastInBothOrders) {
       return 1e-13 * std::pow(10.0, decades);
     });
   };
-  EXPECT_NEAR(subthreshold_swing(knee(0.070, 0.100), 1e-13, 1.0), 70.0, 1e-4);
-  EXPECT_NEAR(subthreshold_swing(knee(0.100, 0.070), 1e-13, 1.0), 70.0, 1e-4);
+  const Sweep low = knee(0.070, 0.100);
+  const uftex::device::Swing low_first = subthreshold_swing(low, low.y[2], 1.0);
+  EXPECT_NEAR(low_first.swing, 70.0, 1e-4);
+  const Sweep high = knee(0.100, 0.070);
+  const uftex::device::Swing high_first = subthreshold_swing(high, high.y[2], 1.0);
+  EXPECT_NEAR(high_first.swing, 70.0, 1e-4);
 }
 
-// Floor at sample 60 and ceiling at sample 64, both excluded, leave samples 61 to 63.
-// Moving the ceiling to sample 63 leaves two.
+// The least swing of a dip lies inside the window and needs no edge rule
+TEST(Extract, SwingInsideTheWindow) {
+  const Sweep sweep = linear_sweep([](double v) {
+    return 1e-14 * std::pow(10.0, v / 0.1 + 0.5 * std::erf((v - 0.6) / 0.05));
+  });
+  const uftex::device::Swing swing = subthreshold_swing(sweep, sweep.y[20], sweep.y[300]);
+  EXPECT_EQ(swing.edge, 0);
+  EXPECT_NEAR(swing.at, 0.6, 0.006);
+}
+
+// Base at sample 61 and top at sample 63, both inside, leave three samples; a top at
+// sample 62 leaves two
 TEST(Extract, SwingNeedsThreeSamples) {
   const Sweep sweep = linear_sweep([](double v) { return 1e-12 * std::pow(10.0, v / 0.085); });
-  EXPECT_NEAR(subthreshold_swing(sweep, sweep.y[60], sweep.y[64]), 85.0, 1e-9);
-  EXPECT_THROW(subthreshold_swing(sweep, sweep.y[60], sweep.y[63]), ExtractError);
+  EXPECT_NEAR(subthreshold_swing(sweep, sweep.y[61], sweep.y[63]).swing, 85.0, 1e-9);
+  EXPECT_THROW(subthreshold_swing(sweep, sweep.y[61], sweep.y[62]), ExtractError);
 }
 
-TEST(Extract, SwingWithBadRangeOrFlatCurrentThrows) {
+TEST(Extract, SwingWithBadWindowOrFlatCurrentThrows) {
   const Sweep sweep = linear_sweep([](double v) { return 1e-12 * std::pow(10.0, v / 0.085); });
   EXPECT_THROW(subthreshold_swing(sweep, 0.0, 1e-6), ExtractError);
   EXPECT_THROW(subthreshold_swing(sweep, 1e-6, 1e-11), ExtractError);
@@ -243,6 +258,48 @@ TEST(Extract, SwingWithBadRangeOrFlatCurrentThrows) {
 
   const Sweep flat = linear_sweep([](double) { return 1e-9; });
   EXPECT_THROW(subthreshold_swing(flat, 1e-10, 1e-8), ExtractError);
+}
+
+// The sweep holds 1 pA to 1e-12 10^(1.8 / 0.085) A; a window reaching past either end, or
+// onto the two end samples where the stencil has no slope, fails
+TEST(Extract, SwingWindowLeavingTheSweepThrows) {
+  const Sweep sweep = linear_sweep([](double v) { return 1e-12 * std::pow(10.0, v / 0.085); });
+  EXPECT_NO_THROW(subthreshold_swing(sweep, sweep.y[2], sweep.y[sweep.y.size() - 3]));
+  EXPECT_THROW(subthreshold_swing(sweep, sweep.y[1], 1e-6), ExtractError);
+  EXPECT_THROW(subthreshold_swing(sweep, 1e-11, sweep.y[sweep.y.size() - 2]), ExtractError);
+  EXPECT_THROW(subthreshold_swing(sweep, 0.5 * sweep.y.front(), 1e-6), ExtractError);
+  EXPECT_THROW(subthreshold_swing(sweep, 1e-11, 2 * sweep.y.back()), ExtractError);
+}
+
+// The local swing grows linearly from the base sample at Vb = 0.3 V, S = S0 (1 + a (V - Vb)),
+// so log10 Id = ln(1 + a (V - Vb)) / (S0 a) and the least value is on the base. S0 is chosen
+// so that the decade inside the base ends 82.5 mV above it, half a step past the sample at
+// 80 mV, and the swing changes by 0.080 a over the samples of that decade. At a 2.05% change
+// the least value is refused, at 1.95% it stands.
+namespace {
+
+Sweep growing_swing(double change) {
+  const double a        = change / 0.080;
+  const double s0       = std::log1p(0.0825 * a) / a;
+  const double base_vgs = 0.3;
+  return linear_sweep([=](double v) { return 1e-15 * std::pow(10.0, std::log1p(a * (v - base_vgs)) / (s0 * a)); });
+}
+
+}  // namespace
+
+TEST(Extract, SwingEdgeRuleJustPastAndInsideTwoPercent) {
+  const Sweep inside = growing_swing(0.0195);
+  const uftex::device::Swing swing = subthreshold_swing(inside, inside.y[60], inside.y[200]);
+  EXPECT_EQ(swing.edge, -1);
+  EXPECT_NEAR(swing.edge_change, 0.0195, 1e-4);
+
+  const Sweep past = growing_swing(0.0205);
+  try {
+    subthreshold_swing(past, past.y[60], past.y[200]);
+    FAIL() << "a least swing on a base that is not flat stood";
+  } catch (const ExtractError& error) {
+    EXPECT_NE(std::string(error.what()).find("base"), std::string::npos) << error.what();
+  }
 }
 
 // ----------------------------------------------------------------------------
@@ -453,4 +510,15 @@ TEST(Extract, TooFewSamplesThrow) {
 
   const Sweep one{{0.5}, {1e-6}};
   EXPECT_THROW(current_at(one, 0.5), ExtractError);
+}
+
+// One sample of an 85 mV/dec exponential raised by 1% steepens the stencil at the sample
+// below it and flattens it above; a least swing held over three samples ignores it
+TEST(Extract, SwingIgnoresOneSampleStep) {
+  Sweep sweep = linear_sweep([](double v) { return 1e-12 * std::pow(10.0, v / 0.085); });
+  sweep.y[100] *= 1.01;
+  EXPECT_NEAR(subthreshold_swing(sweep, sweep.y[20], sweep.y[200]).swing, 85.0, 0.05);
+  Sweep lowered = linear_sweep([](double v) { return 1e-12 * std::pow(10.0, v / 0.085); });
+  lowered.y[100] *= 0.99;
+  EXPECT_NEAR(subthreshold_swing(lowered, lowered.y[20], lowered.y[200]).swing, 85.0, 0.05);
 }
