@@ -3,6 +3,7 @@
 // ============================================================================
 #include "char/job.hpp"
 #include "config/config.hpp"
+#include "config/stamp.hpp"
 #include "device/sweep.hpp"
 #include "table/sweep.hpp"
 
@@ -19,6 +20,7 @@ const char* const usage =
     "usage: uftex COMMAND --config FILE --build DIR [options]\n"
     "  jobs        --tool FILE                    print the make rules of every job\n"
     "  resolve     --out FILE                     write the resolved configuration\n"
+    "  stamp       --step S --out FILE            rewrite the stamp of a step if it changed\n"
     "  maxcap      --family F --corner K --out FILE\n"
     "  characterise --family F --corner K --temp T --maxcap FILE --out DIR\n"
     "  liberty     --corner K --temp T --char DIR --out FILE\n"
@@ -74,6 +76,10 @@ int main(int argc, char** argv) {
       const std::string out = need(options, "out");
       std::filesystem::create_directories(std::filesystem::path(out).parent_path());
       std::ofstream(out) << "# Resolved from " << config_path << " by uftex resolve\n" << config.resolved_text << "\n";
+    } else if (command == "stamp") {
+      const std::string out = need(options, "out");
+      if (uftex::config::write_stamp(out, uftex::config::stamp_text(config, need(options, "step"))))
+        std::cout << "uftex stamp: " << out << " changed\n";
     } else if (command == "maxcap") {
       uftex::characterise::run_max_capacitance(config, need(options, "family"), need(options, "corner"), paths,
                                                need(options, "out"));

@@ -528,36 +528,54 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
   rules << "# Written by uftex jobs from " << config_path << "\n";
   const unsigned cores = std::max(1u, std::thread::hardware_concurrency());
   rules << "CONFIG_JOBS := " << (config.jobs > 0 ? static_cast<unsigned>(config.jobs) : cores) << "\n";
+
+  // This fragment and the resolved configuration follow every file of the base chain
+  rules << "CONFIG_FILES :=";
+  for (const std::string& file : config.files) rules << " " << file;
+  rules << "\n" << build << "/jobs.mk: $(CONFIG_FILES)\n\n";
+
+  // Step stamps
+  // Every run checks each stamp, which is rewritten only when its keys or model files change.
+  // The + prefix runs the check under make -n and make -q as well.
+  std::map<std::string, std::string> stamp;
+  rules << ".PHONY: FORCE\nFORCE:\n\n";
+  for (const std::string& step : config::stamped_steps()) {
+    stamp[step] = build + "/stamps/" + step + ".stamp";
+    rules << stamp[step] << ": FORCE\n\t@+" << tool << " stamp " << flags << " --step " << step << " --out $@\n\n";
+  }
+
   rules << "CELL_NETLISTS :=";
   for (const config::Family& family : config.families)
     for (const std::string& cell : family.cells) rules << " " << config.cell_dir << "/" << cell << ".sp";
-  rules << "\nJOB_INPUTS := " << tool << " " << config_path << " $(CELL_NETLISTS) spice/char_bench.sp spice/char_cell.sp\n\n";
+  rules << "\nJOB_INPUTS := " << tool << " " << stamp["characterise"]
+        << " $(CELL_NETLISTS) spice/char_bench.sp spice/char_cell.sp\n\n";
 
   for (const std::string& corner : config.corners) {
+    const std::string kit_header = liberty::kit_header_path(config.pdk_root, corner);
     for (const config::Family& family : config.families) {
       const std::string maxcap = build + "/char/" + corner + "/" + family.name + ".maxcap";
       const std::string run    = build + "/runs/maxcap_" + family.name + "_" + corner;
-      rules << maxcap << ": $(JOB_INPUTS)\n\t@mkdir -p " << run << "\n\t" << tool << " maxcap " << flags
-            << " --family " << family.name << " --corner " << corner << " --out $@ > " << run << "/log 2>&1 || (tail -n 20 "
-            << run << "/log; exit 1)\n\n";
+      rules << maxcap << ": $(JOB_INPUTS) " << kit_header << "\n\t@mkdir -p " << run << "\n\t" << tool << " maxcap "
+            << flags << " --family " << family.name << " --corner " << corner << " --out $@ > " << run
+            << "/log 2>&1 || (tail -n 20 " << run << "/log; exit 1)\n\n";
     }
     for (double temperature : config.qualified) {
       const std::string name   = config::corner_name(corner, temperature, config.supply_nominal);
       const std::string dir    = build + "/char/" + name;
-      std::string       stamps;
+      std::string       timings;
       for (const config::Family& family : config.families) {
-        const std::string stamp  = dir + "/" + family.name + ".timing";
+        const std::string timing = dir + "/" + family.name + ".timing";
         const std::string maxcap = build + "/char/" + corner + "/" + family.name + ".maxcap";
         const std::string run    = build + "/runs/char_" + family.name + "_" + name;
-        rules << stamp << ": " << maxcap << " $(JOB_INPUTS)\n\t@mkdir -p " << run << "\n\t" << tool
-              << " characterise " << flags << " --family " << family.name << " --corner " << corner
+        rules << timing << ": " << maxcap << " $(JOB_INPUTS) " << kit_header << "\n\t@mkdir -p " << run << "\n\t"
+              << tool << " characterise " << flags << " --family " << family.name << " --corner " << corner
               << " --temp " << format_number(temperature) << " --maxcap " << maxcap << " --out " << dir << " > "
               << run << "/log 2>&1 || (tail -n 20 " << run << "/log; exit 1)\n\n";
-        stamps += " " + stamp;
+        timings += " " + timing;
       }
       const std::string library = build + "/lib/uftex__" + name + ".lib";
-      rules << library << ":" << stamps << "\n\t" << tool << " liberty " << flags << " --corner " << corner
-            << " --temp " << format_number(temperature) << " --char " << dir << " --out $@\n\n";
+      rules << library << ":" << timings << " " << stamp["characterise"] << " " << kit_header << "\n\t" << tool
+            << " liberty " << flags << " --corner " << corner << " --temp " << format_number(temperature) << " --char " << dir << " --out $@\n\n";
       libraries.push_back(library);
     }
   }
@@ -568,14 +586,14 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
     for (const config::Device& device : config.devices) {
       const std::string csv = build + "/devices/" + corner + "/" + device.name + ".csv";
       const std::string run = build + "/runs/device_" + device.name + "_" + corner;
-      rules << csv << ": " << tool << " " << config_path << " spice/device_sweep.sp\n\t@mkdir -p " << run << "\n\t"
+      rules << csv << ": " << tool << " " << stamp["devices"] << " spice/device_sweep.sp\n\t@mkdir -p " << run << "\n\t"
             << tool << " device " << flags << " --device " << device.name << " --corner " << corner << " --out $@ > "
             << run << "/log 2>&1 || (tail -n 20 " << run << "/log; exit 1)\n\n";
       sweeps += " " + csv;
     }
     const std::string report = build + "/devices/devices." + corner + ".md";
-    rules << report << ":" << sweeps << "\n\t" << tool << " device-report " << flags << " --corner " << corner
-          << " --in " << build << "/devices/" << corner << " --out " << build << "/devices --run 'make on "
+    rules << report << ":" << sweeps << " " << stamp["devices"] << "\n\t" << tool << " device-report " << flags
+          << " --corner " << corner << " --in " << build << "/devices/" << corner << " --out " << build << "/devices --run 'make on "
           << config_path << "'\n\tgnuplot " << build << "/devices/vth." << corner << ".gp\n\n";
     reports.push_back(report);
   }
@@ -589,22 +607,22 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
     std::string checks;
     for (const std::string& name : config.table_devices) {
       const std::string dir   = build + "/tables/" + name + "/" + corner;
-      const std::string stamp = dir + "/.written";
-      const std::string check = build + "/tables/check." + name + "." + corner + ".csv";
-      const std::string run   = build + "/runs/tables_" + name + "_" + corner;
-      rules << stamp << ": " << tool << " " << config_path << " spice/device_table.sp\n\t@mkdir -p " << run
+      const std::string written = dir + "/.written";
+      const std::string check   = build + "/tables/check." + name + "." + corner + ".csv";
+      const std::string run     = build + "/runs/tables_" + name + "_" + corner;
+      rules << written << ": " << tool << " " << stamp["tables"] << " spice/device_table.sp\n\t@mkdir -p " << run
             << "\n\t" << tool << " tables " << flags << " --device " << name << " --corner " << corner << " --out "
             << dir << " > " << run << "/log 2>&1 || (tail -n 20 " << run << "/log; exit 1)\n\ttouch $@\n\n";
-      rules << check << ": " << stamp << "\n\t" << tool << " table-check " << flags << " --device " << name
-            << " --corner " << corner << " --in " << dir << " --out $@\n\n";
+      rules << check << ": " << written << " " << stamp["tables"] << "\n\t" << tool << " table-check " << flags
+            << " --device " << name << " --corner " << corner << " --in " << dir << " --out $@\n\n";
       checks += (checks.empty() ? "" : ",") + check;
     }
     if (checks.empty()) continue;
     const std::string report = build + "/tables/tables." + corner + ".md";
     std::string prerequisites = checks;
     std::replace(prerequisites.begin(), prerequisites.end(), ',', ' ');
-    rules << report << ": " << prerequisites << "\n\t" << tool << " table-report " << flags << " --corner " << corner
-          << " --in " << checks << " --out $@ --run 'make on " << config_path << "'\n\n";
+    rules << report << ": " << prerequisites << " " << stamp["tables"] << "\n\t" << tool << " table-report " << flags
+          << " --corner " << corner << " --in " << checks << " --out $@ --run 'make on " << config_path << "'\n\n";
     table_reports.push_back(report);
   }
   rules << "TABLE_REPORTS :=";
@@ -620,8 +638,8 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
   for (const config::Family& family : config.families) rules << " " << nominal_dir << "/" << family.name << ".timing";
   for (const config::Family& family : config.families)
     for (const std::string& cell : family.cells) rules << " " << config.cell_dir << "/" << cell << ".v";
-  rules << "\n\t" << tool << " verilog " << flags << " --char " << nominal_dir << " --out " << build
-        << "/verilog && touch $@\n\n";
+  rules << " " << stamp["characterise"] << "\n\t" << tool << " verilog " << flags << " --char " << nominal_dir
+        << " --out " << build << "/verilog && touch $@\n\n";
   rules << "VERILOG := " << verilog << "\n";
 
   rules << "LIBRARIES :=";

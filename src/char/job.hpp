@@ -7,6 +7,7 @@
 #include "char/logic.hpp"
 #include "liberty/header.hpp"
 #include "config/config.hpp"
+#include "config/stamp.hpp"
 #include "liberty/model.hpp"
 
 #include <string>

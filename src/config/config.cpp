@@ -30,9 +30,10 @@ void merge(toml::table& into, const toml::table& from) {
   }
 }
 
-toml::table read_chain(const fs::path& path, int depth) {
+toml::table read_chain(const fs::path& path, int depth, std::vector<std::string>& files) {
   if (depth > 8) throw ConfigError("config: base chain too deep at " + path.string());
   if (!fs::exists(path)) throw ConfigError("config: no file " + path.string());
+  files.push_back(path.lexically_normal().string());
   toml::table table;
   try {
     table = toml::parse_file(path.string());
@@ -43,7 +44,7 @@ toml::table read_chain(const fs::path& path, int depth) {
     throw ConfigError(message.str());
   }
   if (auto base = table["base"].value<std::string>()) {
-    toml::table resolved = read_chain(path.parent_path() / *base, depth + 1);
+    toml::table resolved = read_chain(path.parent_path() / *base, depth + 1, files);
     table.erase("base");
     merge(resolved, table);
     return resolved;
@@ -123,9 +124,8 @@ std::string expand_variables(const std::string& input) {
 }
 
 Config load(const std::string& path) {
-  toml::table root = read_chain(fs::path(path), 0);
-
-  Config config;
+  Config      config;
+  toml::table root   = read_chain(fs::path(path), 0, config.files);
   config.source_path = path;
   {
     std::ostringstream stream;

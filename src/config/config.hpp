@@ -33,8 +33,9 @@ struct Device {
 };
 
 struct Config {
-  std::string source_path;
-  std::string resolved_text;
+  std::string              source_path;
+  std::string              resolved_text;
+  std::vector<std::string> files;   // the named file, then its bases
 
   std::string                                 models_file;
   std::vector<std::string>                    corners;

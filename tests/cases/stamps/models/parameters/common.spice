@@ -1,0 +1,4 @@
+* ============================================================================
+*  common.spice  Parameters shared by both corners
+* ============================================================================
+.param threshold_base = 0.45

@@ -1,0 +1,315 @@
+// ============================================================================
+//  test_stamp.cpp  Step stamps and the make rules that use them
+// ============================================================================
+#include "char/job.hpp"
+#include "config/config.hpp"
+#include "config/stamp.hpp"
+#include "ngspice/cache.hpp"
+
+#include <gtest/gtest.h>
+
+#include <unistd.h>
+
+#include <chrono>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace fs = std::filesystem;
+
+using uftex::config::Config;
+using uftex::config::ConfigError;
+using uftex::config::keys_read;
+using uftex::config::load;
+using uftex::config::stamp_text;
+using uftex::config::stamped_steps;
+using uftex::config::write_stamp;
+
+namespace {
+
+// ----------------------------------------------------------------------------
+//  Scratch copy of the CI sample with a stand-in model tree
+// ----------------------------------------------------------------------------
+std::string source(const std::string& relative) { return std::string(UFTEX_SOURCE_DIR) + "/" + relative; }
+
+std::string read(const fs::path& path) {
+  std::ifstream      file(path, std::ios::binary);
+  std::ostringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
+void write(const fs::path& path, const std::string& text) { std::ofstream(path, std::ios::binary) << text; }
+
+// Replaces the one line that matches pattern; any other count fails the test
+void replace_line(const fs::path& path, const std::string& pattern, const std::string& line) {
+  std::istringstream lines(read(path));
+  std::string        text;
+  int                matches = 0;
+  for (std::string current; std::getline(lines, current);) {
+    if (std::regex_search(current, std::regex(pattern))) {
+      current = line;
+      ++matches;
+    }
+    text += current + "\n";
+  }
+  ASSERT_EQ(matches, 1) << pattern << " in " << path;
+  write(path, text);
+}
+
+class Scratch {
+ public:
+  Scratch() {
+    const auto* test = ::testing::UnitTest::GetInstance()->current_test_info();
+    root_ = fs::temp_directory_path() /
+            ("uftex_stamp_" + std::string(test->name()) + "_" + std::to_string(::getpid()));
+    fs::remove_all(root_);
+    fs::create_directories(root_ / "config");
+    fs::copy(source("tests/cases/stamps/models"), root_ / "models", fs::copy_options::recursive);
+    fs::copy_file(source("config/default.toml"), base());
+    fs::copy_file(source("config/ci.toml"), sample());
+    replace_line(base(), "^file *=", "file = \"" + (root_ / "models/fake.lib.spice").string() + "\"");
+  }
+  ~Scratch() { fs::remove_all(root_); }
+
+  fs::path base() const { return root_ / "config/default.toml"; }
+  fs::path sample() const { return root_ / "config/ci.toml"; }
+  fs::path models() const { return root_ / "models"; }
+
+  // Stamp of every step for the sample
+  std::map<std::string, std::string> stamps() const {
+    const Config config = load(sample().string());
+    std::map<std::string, std::string> texts;
+    for (const std::string& step : stamped_steps()) texts[step] = stamp_text(config, step);
+    return texts;
+  }
+
+ private:
+  fs::path root_;
+};
+
+std::set<std::string> changed_steps(const std::map<std::string, std::string>& before,
+                                    const std::map<std::string, std::string>& after) {
+  std::set<std::string> steps;
+  for (const auto& [step, text] : before)
+    if (after.at(step) != text) steps.insert(step);
+  return steps;
+}
+
+bool holds(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+//  Keys of each step
+// ----------------------------------------------------------------------------
+TEST(Stamp, DeviceStepHoldsItsKeysAndNoOthers) {
+  Scratch scratch;
+  const std::string text = scratch.stamps().at("devices");
+  for (const char* part : {"ngspice.options.reltol = 0.001", "ngspice.temperature = 'temp'",
+                           "temperatures.probe = [ -55, 150 ]", "temperatures.qualified = [ -40, 25, 125 ]",
+                           "devices.pfet_01v8_hvt.w = 1.0", "fit.residual_bound_mv.nfet_01v8.vth_sd = 10.0",
+                           "model_library.digest = "})
+    EXPECT_TRUE(holds(text, part)) << part << " not in\n" << text;
+  for (const char* part : {"models.corners", "liberty.", "supply.", "tables.", "families.", "cells.", "jobs"})
+    EXPECT_FALSE(holds(text, part)) << part << " in\n" << text;
+}
+
+TEST(Stamp, TableStepHoldsOnlyTheTableDevices) {
+  Scratch scratch;
+  const std::string text = scratch.stamps().at("tables");
+  for (const char* part : {"tables.seed = 130", "tables.temperatures = [ 25, 37.5 ]", "devices.nfet_01v8.w",
+                           "devices.nfet_01v8_lvt.w", "devices.pfet_01v8.w", "ngspice.options.gmin"})
+    EXPECT_TRUE(holds(text, part)) << part << " not in\n" << text;
+  for (const char* part : {"devices.pfet_01v8_hvt", "devices.nfet_g5v0d10v5", "temperatures.", "fit.", "liberty."})
+    EXPECT_FALSE(holds(text, part)) << part << " in\n" << text;
+}
+
+TEST(Stamp, TableStepHoldsQualifiedTemperaturesOnlyWithoutTableTemperatures) {
+  Scratch scratch;
+  const auto has_qualified = [](const Config& config) {
+    return holds(stamp_text(config, "tables"), "temperatures.qualified");
+  };
+  EXPECT_FALSE(has_qualified(load(scratch.sample().string())));
+  EXPECT_TRUE(has_qualified(load(scratch.base().string())));
+
+  replace_line(scratch.sample(), "^temperatures = \\[25, 37.5\\]", "temperatures = []");
+  EXPECT_TRUE(has_qualified(load(scratch.sample().string())));
+}
+
+TEST(Stamp, CharacteriseStepHoldsItsKeysAndNoOthers) {
+  Scratch scratch;
+  const std::string text = scratch.stamps().at("characterise");
+  for (const char* part : {"liberty.slew_points = 9", "liberty.reference.slew = 0.1", "supply.nominal = 1.8",
+                           "families.svt.cells", "cells.directory = 'cells'", "temperatures.qualified",
+                           "ngspice.options.abstol"})
+    EXPECT_TRUE(holds(text, part)) << part << " not in\n" << text;
+  for (const char* part : {"supply.study", "temperatures.probe", "devices.", "fit.", "tables.", "models.corners"})
+    EXPECT_FALSE(holds(text, part)) << part << " in\n" << text;
+}
+
+TEST(Stamp, UnknownStepFails) {
+  Scratch scratch;
+  const Config config = load(scratch.sample().string());
+  EXPECT_THROW(stamp_text(config, "nostep"), ConfigError);
+  EXPECT_THROW(keys_read(config, ""), ConfigError);
+}
+
+// ----------------------------------------------------------------------------
+//  Changes and the steps that they reach
+// ----------------------------------------------------------------------------
+struct Change {
+  const char*           what;
+  const char*           file;      // "base" or "sample"
+  const char*           pattern;   // line replaced, or empty to append
+  const char*           line;
+  std::set<std::string> steps;
+};
+
+TEST(Stamp, ChangeReachesExactlyTheStepsThatReadIt) {
+  const std::set<std::string> all{"devices", "tables", "characterise"};
+  const std::vector<Change>   changes{
+      {"reltol in the base", "base", "^options *=", "options = { reltol = 2e-3, abstol = 1e-12, gmin = 1e-12 }", all},
+      {"temperature mode", "base", "^temperature *=", "temperature = \"tnom\"", all},
+      {"liberty.slew_points", "base", "^slew_points *=", "slew_points = 7", {"characterise"}},
+      {"supply.nominal", "base", "^nominal *=", "nominal = 1.6", {"characterise"}},
+      {"supply.study", "base", "^study *=", "study = { first = 0.90, last = 1.90, step = 0.05 }", {}},
+      {"temperatures.probe", "base", "^probe *=", "probe = [-55, 155]", {"devices"}},
+      {"tables.seed", "base", "^seed *=", "seed = 131", {"tables"}},
+      {"qualified of the base, held by the sample", "base", "^qualified *=", "qualified = [-40, 0, 125]", {}},
+      {"qualified of the sample", "sample", "^qualified *=", "qualified = [-40, 0, 125]", {"devices", "characterise"}},
+      {"a second corner", "base", "^corners *=", "corners = [\"tt\", \"ff\"]", {}},
+      {"jobs", "base", "^jobs *=", "jobs = 2", {}},
+      {"a device no table uses", "base", "^vdd *= 5.0", "vdd = 5.5", {"devices"}},
+      {"an extraction key", "base", "", "[extraction]\ncurrent_floor = 1e-15", {"devices"}},
+  };
+  for (const Change& change : changes) {
+    Scratch        scratch;
+    const auto     before = scratch.stamps();
+    const fs::path file   = std::string(change.file) == "base" ? scratch.base() : scratch.sample();
+    if (*change.pattern)
+      replace_line(file, change.pattern, change.line);
+    else
+      write(file, read(file) + "\n" + change.line + "\n");
+    EXPECT_EQ(changed_steps(before, scratch.stamps()), change.steps) << change.what;
+  }
+}
+
+TEST(Stamp, IncludedModelFileChangesEveryStepAndATouchNone) {
+  Scratch        scratch;
+  const auto     before = scratch.stamps();
+  const fs::path common = scratch.models() / "parameters/common.spice";
+
+  fs::last_write_time(common, fs::file_time_type::clock::now() + std::chrono::seconds(5));
+  EXPECT_TRUE(changed_steps(before, scratch.stamps()).empty());
+
+  write(common, read(common) + ".param threshold_shift = 0.01\n");
+  EXPECT_EQ(changed_steps(before, scratch.stamps()), (std::set<std::string>{"devices", "tables", "characterise"}));
+}
+
+TEST(Stamp, UnloadedSectionStillCounts) {
+  Scratch    scratch;
+  const auto before = scratch.stamps();
+  write(scratch.models() / "corners/ff.spice", read(scratch.models() / "corners/ff.spice") + "* revised\n");
+  EXPECT_EQ(changed_steps(before, scratch.stamps()).size(), 3u);
+}
+
+// ----------------------------------------------------------------------------
+//  Failures
+// ----------------------------------------------------------------------------
+TEST(Stamp, MissingIncludedModelFileFails) {
+  Scratch scratch;
+  fs::remove(scratch.models() / "parameters/common.spice");
+  const Config config = load(scratch.sample().string());
+  for (const std::string& step : stamped_steps())
+    EXPECT_THROW(stamp_text(config, step), uftex::ngspice::CacheError) << step;
+}
+
+TEST(Stamp, MissingModelLibraryFails) {
+  Scratch scratch;
+  fs::remove(scratch.models() / "fake.lib.spice");
+  EXPECT_THROW(stamp_text(load(scratch.sample().string()), "devices"), uftex::ngspice::CacheError);
+}
+
+TEST(Stamp, MissingOrGarbledConfigurationFails) {
+  Scratch scratch;
+  EXPECT_THROW(load((scratch.base().parent_path() / "nofile.toml").string()), ConfigError);
+  EXPECT_THROW(load(source("tests/cases/config/garbled.toml")), ConfigError);
+  EXPECT_THROW(load(source("tests/cases/config/missing_base.toml")), ConfigError);
+
+  fs::remove(scratch.base());
+  EXPECT_THROW(load(scratch.sample().string()), ConfigError);
+
+  Config garbled;
+  garbled.source_path   = "garbled";
+  garbled.resolved_text = "[ngspice\noptions = {";
+  EXPECT_THROW(stamp_text(garbled, "devices"), ConfigError);
+}
+
+// ----------------------------------------------------------------------------
+//  Writing
+// ----------------------------------------------------------------------------
+TEST(Stamp, WrittenOnlyWhenTheTextChanges) {
+  Scratch        scratch;
+  const fs::path path = scratch.models().parent_path() / "stamps/devices.stamp";
+  EXPECT_TRUE(write_stamp(path.string(), "a = 1\n"));
+  EXPECT_EQ(read(path), "a = 1\n");
+
+  const auto earlier = fs::file_time_type::clock::now() - std::chrono::hours(1);
+  fs::last_write_time(path, earlier);
+  EXPECT_FALSE(write_stamp(path.string(), "a = 1\n"));
+  EXPECT_EQ(fs::last_write_time(path), earlier);
+
+  EXPECT_TRUE(write_stamp(path.string(), "a = 2\n"));
+  EXPECT_EQ(read(path), "a = 2\n");
+  EXPECT_NE(fs::last_write_time(path), earlier);
+}
+
+// ----------------------------------------------------------------------------
+//  Make rules
+// ----------------------------------------------------------------------------
+TEST(JobRules, EveryJobDependsOnTheStampOfItsStepAndNotOnTheConfigurationFile) {
+  Scratch           scratch;
+  const Config      config = load(scratch.sample().string());
+  const std::string rules  = uftex::characterise::job_rules(config, scratch.sample().string(), "out", "tool");
+
+  const std::map<std::string, std::string> step_of{
+      {"device", "devices"},       {"device-report", "devices"}, {"tables", "tables"},
+      {"table-check", "tables"},   {"table-report", "tables"},   {"maxcap", "characterise"},
+      {"characterise", "characterise"}, {"liberty", "characterise"}, {"verilog", "characterise"}};
+
+  // A rule is a "target: prerequisites" line followed by its recipe lines
+  std::istringstream lines(rules);
+  std::string        prerequisites;
+  std::map<std::string, int> jobs;
+  for (std::string line; std::getline(lines, line);) {
+    if (!line.empty() && line[0] != '\t' && line[0] != '#' && line.find(": ") != std::string::npos &&
+        line.find(":=") == std::string::npos) {
+      prerequisites = line.substr(line.find(": ") + 1) + " ";
+      continue;
+    }
+    std::smatch command;
+    if (!std::regex_search(line, command, std::regex("^\ttool ([a-z-]+) "))) continue;
+    const auto step = step_of.find(command[1]);
+    if (step == step_of.end()) continue;
+    ++jobs[step->second];
+    const std::string stamp = " out/stamps/" + step->second + ".stamp ";
+    const bool        direct = holds(prerequisites, stamp);
+    const bool        through = holds(prerequisites, "$(JOB_INPUTS)");
+    EXPECT_TRUE(direct || through) << command[1] << " rule lacks" << stamp << ": " << prerequisites;
+    EXPECT_FALSE(holds(prerequisites, scratch.sample().string())) << command[1];
+  }
+  EXPECT_EQ(jobs["devices"], 6);        // five sweeps and a report
+  EXPECT_EQ(jobs["tables"], 7);         // three tables, their checks and a report
+  EXPECT_EQ(jobs["characterise"], 8);   // a maxcap, three temperatures of one family, three libraries, Verilog
+
+  EXPECT_TRUE(holds(rules, "JOB_INPUTS := tool out/stamps/characterise.stamp "));
+  EXPECT_TRUE(holds(rules, "CONFIG_FILES := " + scratch.sample().string() + " " + scratch.base().string() + "\n"));
+  EXPECT_TRUE(holds(rules, "out/jobs.mk: $(CONFIG_FILES)\n"));
+  for (const std::string& step : stamped_steps())
+    EXPECT_TRUE(holds(rules, "out/stamps/" + step + ".stamp: FORCE\n\t@+tool stamp ")) << step;
+}
