@@ -53,7 +53,7 @@ check:
 	@bash tests/run_checks.sh
 
 pending:
-	@grep -v '^#' signoff/pending
+	@bash -c 'source tests/check_functions.sh && print_pending signoff/pending'
 
 clean:
 	rm -rf build

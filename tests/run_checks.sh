@@ -5,21 +5,13 @@
 set -u
 cd "$(dirname "$0")/.."
 jobs=$(nproc)
-passed=0
-failed=0
-
-count() {
-  local what=$1 good=$2 bad=$3
-  passed=$((passed + good))
-  failed=$((failed + bad))
-  echo "check: $what: $good passed, $bad failed"
-}
+source tests/check_functions.sh
 
 # ----------------------------------------------------------------------------
 #  Open items
 # ----------------------------------------------------------------------------
 echo "---- signoff/pending: unmet figures and parts not built yet ----"
-grep -v '^#' signoff/pending || { echo "check: signoff/pending is missing"; exit 1; }
+print_pending signoff/pending || exit 1
 echo "----"
 
 # ----------------------------------------------------------------------------
@@ -27,12 +19,7 @@ echo "----"
 # ----------------------------------------------------------------------------
 make --no-print-directory tool || { echo "check: build failed"; exit 1; }
 (cd build/cmake && ctest --output-on-failure -j "$jobs") 2>&1 | tee build/ctest.log
-summary=$(grep -E '^[0-9]+% tests passed, [0-9]+ tests failed out of [0-9]+' build/ctest.log | tail -n 1)
-if [[ $summary =~ ([0-9]+)\ tests\ failed\ out\ of\ ([0-9]+) ]]; then
-  count "unit tests" $((BASH_REMATCH[2] - BASH_REMATCH[1])) "${BASH_REMATCH[1]}"
-else
-  count "unit tests (no ctest summary)" 0 1
-fi
+count_ctest "unit tests" build/ctest.log
 
 # ----------------------------------------------------------------------------
 #  CI sample and its cross-checks
@@ -40,13 +27,7 @@ fi
 if make --no-print-directory -j "$jobs" products CONFIG=config/ci.toml BUILD=build/ci; then
   count "CI sample" 1 0
   UFTEX_BUILD=build/ci build/cmake/uftex_crosscheck 2>&1 | tee build/crosscheck.log
-  good=$(sed -n 's/^\[  PASSED  \] \([0-9]*\) test.*/\1/p' build/crosscheck.log | tail -n 1)
-  bad=$(sed -n 's/^\[  FAILED  \] \([0-9]*\) test.*/\1/p' build/crosscheck.log | tail -n 1)
-  if [[ -z $good && -z $bad ]]; then
-    count "cross-checks (no gtest summary)" 0 1
-  else
-    count "cross-checks" "${good:-0}" "${bad:-0}"
-  fi
+  count_gtest "cross-checks" build/crosscheck.log
 else
   count "CI sample" 0 1
 fi
