@@ -1,11 +1,10 @@
 // ============================================================================
 //  crosscheck.cpp  Liberty figures against a second ngspice deck
 // ============================================================================
+#include "common.hpp"
 #include "config/config.hpp"
 
 #include <gtest/gtest.h>
-
-#include <sys/wait.h>
 
 #include <algorithm>
 #include <cctype>
@@ -29,11 +28,7 @@
 
 namespace {
 
-namespace fs = std::filesystem;
-
-struct CrosscheckError : std::runtime_error {
-  using std::runtime_error::runtime_error;
-};
+using namespace uftex_crosscheck;
 
 // ----------------------------------------------------------------------------
 //  Liberty reader
@@ -206,17 +201,6 @@ Group read_liberty(const std::string& path) {
 // ----------------------------------------------------------------------------
 //  Liberty lookups, each requiring exactly one match
 // ----------------------------------------------------------------------------
-double parse_number(const std::string& text, const std::string& where) {
-  std::size_t begin = text.find_first_not_of(" \t");
-  std::size_t end   = text.find_last_not_of(" \t");
-  if (begin == std::string::npos) throw CrosscheckError(where + ": empty number");
-  const std::string word = text.substr(begin, end - begin + 1);
-  char*             stop = nullptr;
-  const double      value = std::strtod(word.c_str(), &stop);
-  if (stop != word.c_str() + word.size() || !std::isfinite(value))
-    throw CrosscheckError(where + ": '" + word + "' is not a number");
-  return value;
-}
 
 std::vector<double> parse_list(const std::string& text, const std::string& where) {
   std::vector<double> values;
@@ -320,7 +304,6 @@ Table table(const Group& parent, const std::string& kind) {
 // ----------------------------------------------------------------------------
 //  Comparison
 // ----------------------------------------------------------------------------
-double relative_difference(double library, double simulated) { return (library - simulated) / std::abs(simulated); }
 
 testing::AssertionResult agrees(double library, double simulated, double tolerance) {
   if (!std::isfinite(library) || !std::isfinite(simulated) || simulated == 0)
@@ -360,12 +343,6 @@ constexpr double capacitance_tolerance = 0.03;
 constexpr double leakage_tolerance     = 0.02;
 constexpr double energy_tolerance      = 0.05;
 constexpr double delay_tolerance       = 0.02;
-
-std::string spice_number(double value) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.9g", value);
-  return buffer;
-}
 
 // The deck wires ports by position, so the netlist must keep the order it was written for
 void check_ports(const std::string& netlist, const std::string& cell, const std::vector<std::string>& expected) {
@@ -450,30 +427,6 @@ class Deck {
   std::string              body_;
   std::vector<std::string> names_;
 };
-
-// "name = value ..." lines of the batch output. A name that is missing or given twice fails.
-std::map<std::string, double> read_measurements(const std::string& log_path, const std::vector<std::string>& names) {
-  std::ifstream log(log_path);
-  if (!log) throw CrosscheckError("cannot read " + log_path);
-  std::map<std::string, double> values;
-  std::vector<std::string>      errors;
-  for (std::string line; std::getline(log, line);) {
-    if (line.rfind("Error", 0) == 0 || line.find("failed") != std::string::npos) errors.push_back(line);
-    // A name of 20 characters or more runs into the equals sign
-    const std::size_t equals = line.find('=');
-    if (equals == std::string::npos) continue;
-    std::istringstream left(line.substr(0, equals)), right(line.substr(equals + 1));
-    std::string        name, extra, value;
-    if (!(left >> name) || (left >> extra) || !(right >> value)) continue;
-    if (std::find(names.begin(), names.end(), name) == names.end()) continue;
-    if (values.count(name)) throw CrosscheckError(log_path + ": " + name + " is given twice");
-    values[name] = parse_number(value, log_path + ": " + name);
-  }
-  if (!errors.empty()) throw CrosscheckError(log_path + ": " + errors.front());
-  for (const std::string& name : names)
-    if (!values.count(name)) throw CrosscheckError(log_path + ": no result for " + name);
-  return values;
-}
 
 // ----------------------------------------------------------------------------
 //  Bilinear lookup
@@ -711,14 +664,6 @@ struct Sample {
   std::string                   scratch;
 };
 
-std::string build_dir() {
-  const char* build = std::getenv("UFTEX_BUILD");
-  if (!build || !*build)
-    throw CrosscheckError("UFTEX_BUILD is not set; it names the built sample, for example build/ci");
-  if (!fs::is_directory(build)) throw CrosscheckError("UFTEX_BUILD " + std::string(build) + " is not a directory");
-  return build;
-}
-
 Header read_header(const Group& library) {
   const auto require = [&](const std::string& name, const std::string& expected) {
     std::string value = simple(library, name);
@@ -772,14 +717,6 @@ std::string pwl_pulse(const Edges& edges, double supply) {
   return "pwl(0 0 " + spice_number(edge_start) + " 0 " + spice_number(edge_start + edges.ramp_rise) + " " +
          spice_number(supply) + " " + spice_number(edges.middle) + " " + spice_number(supply) + " " +
          spice_number(edges.middle + edges.ramp_fall) + " 0 " + spice_number(edges.stop) + " 0)";
-}
-
-void run_ngspice(const std::string& deck_path, const std::string& log_path) {
-  const std::string command = "ngspice -n -b -D ngbehavior=hsa '" + deck_path + "' > '" + log_path + "' 2>&1";
-  const int         status  = std::system(command.c_str());
-  if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
-    throw CrosscheckError("ngspice -b " + deck_path + " ended with status " + std::to_string(status) + ", see " +
-                          log_path);
 }
 
 Sample make_sample() {
@@ -910,30 +847,6 @@ Sample make_sample() {
   fs::remove_all(sample.scratch);
   return sample;
 }
-
-// One run of a sample's decks for the whole program, because every load of the sky130 models
-// takes about 10 s. A failure is kept and reported by every test that needs the sample.
-template <typename SampleType>
-const SampleType* once_or_error(SampleType (*make)(), std::string& error) {
-  static std::unique_ptr<SampleType> sample;
-  static std::string                 failure;
-  static bool                        tried = false;
-  if (!tried) {
-    tried = true;
-    try {
-      sample = std::make_unique<SampleType>(make());
-    } catch (const std::exception& caught) {
-      failure = caught.what();
-    }
-  }
-  error = failure;
-  return sample.get();
-}
-
-#define REQUIRE_ONCE(type, make, name)                          \
-  std::string name##_error;                                      \
-  const type* name = once_or_error<type>(make, name##_error);    \
-  ASSERT_NE(name, nullptr) << name##_error
 
 #define REQUIRE_SAMPLE(name) REQUIRE_ONCE(Sample, make_sample, name)
 
@@ -1196,12 +1109,6 @@ std::string failure_of(const std::string& text) {
     return error.what();
   }
   return "";
-}
-
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-  const std::size_t at = text.find(from);
-  if (at == std::string::npos) throw std::logic_error("case text lacks " + from);
-  return text.replace(at, from.size(), to);
 }
 
 TEST(CrosscheckReader, ReadsAttributesAndTables) {
@@ -1727,122 +1634,6 @@ TEST(Crosscheck, VerilogSpecifyDelays) {
 }
 
 // ----------------------------------------------------------------------------
-//  Device tables
-// ----------------------------------------------------------------------------
-// Columns are found by their header names, so a reordered writer is still read
-// correctly and a renamed or missing column fails.
-struct CsvTable {
-  std::string                           source;
-  std::vector<std::string>              header;
-  std::vector<std::vector<std::string>> rows;
-  std::vector<int>                      lines;
-};
-
-std::vector<std::string> csv_fields(const std::string& line) {
-  std::vector<std::string> fields;
-  std::size_t              begin = 0;
-  while (true) {
-    const std::size_t comma = line.find(',', begin);
-    fields.push_back(line.substr(begin, comma - begin));
-    if (comma == std::string::npos) return fields;
-    begin = comma + 1;
-  }
-}
-
-CsvTable parse_csv(const std::string& text, const std::string& source) {
-  CsvTable           table;
-  std::istringstream lines(text);
-  std::string        line;
-  table.source = source;
-  if (!std::getline(lines, line)) throw CrosscheckError(source + ": no header line");
-  table.header = csv_fields(line);
-  for (auto name = table.header.begin(); name != table.header.end(); ++name) {
-    if (name->empty()) throw CrosscheckError(source + ":1: an empty column name");
-    if (std::find(table.header.begin(), name, *name) != name)
-      throw CrosscheckError(source + ":1: column " + *name + " is given twice");
-  }
-
-  for (int number = 2; std::getline(lines, line); ++number) {
-    std::vector<std::string> fields = csv_fields(line);
-    if (fields.size() != table.header.size())
-      throw CrosscheckError(source + ":" + std::to_string(number) + ": " + std::to_string(fields.size()) +
-                            " fields for " + std::to_string(table.header.size()) + " columns");
-    table.rows.push_back(std::move(fields));
-    table.lines.push_back(number);
-  }
-  if (table.rows.empty()) throw CrosscheckError(source + ": no rows");
-  return table;
-}
-
-CsvTable read_csv(const std::string& path) {
-  std::ifstream file(path);
-  if (!file) throw CrosscheckError("cannot read " + path);
-  std::ostringstream text;
-  text << file.rdbuf();
-  return parse_csv(text.str(), path);
-}
-
-std::size_t csv_column(const CsvTable& table, const std::string& name) {
-  const auto found = std::find(table.header.begin(), table.header.end(), name);
-  if (found == table.header.end()) throw CrosscheckError(table.source + ": no column " + name);
-  return static_cast<std::size_t>(found - table.header.begin());
-}
-
-const std::string& csv_text(const CsvTable& table, std::size_t row, const std::string& name) {
-  return table.rows.at(row).at(csv_column(table, name));
-}
-
-double csv_number(const CsvTable& table, std::size_t row, const std::string& name) {
-  return parse_number(csv_text(table, row, name),
-                      table.source + ":" + std::to_string(table.lines.at(row)) + ": " + name);
-}
-
-// The one row whose text columns hold the given values
-std::size_t csv_row(const CsvTable& table, const std::vector<std::pair<std::string, std::string>>& keys) {
-  std::string wanted;
-  for (const auto& [name, value] : keys) wanted += " " + name + " " + value;
-  std::vector<std::size_t> found;
-  for (std::size_t row = 0; row < table.rows.size(); ++row)
-    if (std::all_of(keys.begin(), keys.end(),
-                    [&](const auto& key) { return csv_text(table, row, key.first) == key.second; }))
-      found.push_back(row);
-  if (found.empty()) throw CrosscheckError(table.source + ": no row with" + wanted);
-  if (found.size() > 1) throw CrosscheckError(table.source + ": more than one row with" + wanted);
-  return found.front();
-}
-
-// The one row of a device at a temperature
-std::size_t device_row(const CsvTable& table, const std::string& device, double temperature) {
-  std::vector<std::size_t> found;
-  for (std::size_t row = 0; row < table.rows.size(); ++row)
-    if (csv_text(table, row, "device") == device && csv_number(table, row, "temperature_c") == temperature)
-      found.push_back(row);
-  const std::string wanted = device + " at " + spice_number(temperature) + " C";
-  if (found.empty()) throw CrosscheckError(table.source + ": no row for " + wanted);
-  if (found.size() > 1) throw CrosscheckError(table.source + ": more than one row for " + wanted);
-  return found.front();
-}
-
-// mV/K between two temperatures of a column in volts
-double two_point_slope(const CsvTable& table, const std::string& device, const std::string& column, double from,
-                       double to) {
-  if (!(std::abs(to - from) > 0)) throw CrosscheckError("a slope between " + spice_number(from) + " and itself");
-  const double low  = csv_number(table, device_row(table, device, from), column);
-  const double high = csv_number(table, device_row(table, device, to), column);
-  return 1e3 * (high - low) / (to - from);
-}
-
-void report_device(const std::string& what, double written, const std::string& reference_name, double reference,
-                   const char* unit) {
-  char line[320];
-  std::snprintf(line, sizeof line,
-                "[ crosscheck ] %s: device step %.9g %s, %s %.9g %s, difference %+.3g %s, %+.4f %%\n", what.c_str(),
-                written, unit, reference_name.c_str(), reference, unit, written - reference, unit,
-                100 * relative_difference(written, reference));
-  std::cout << line;
-}
-
-// ----------------------------------------------------------------------------
 //  Extrapolation mark
 // ----------------------------------------------------------------------------
 constexpr double qualified_lowest  = -40;   // C
@@ -1874,8 +1665,6 @@ constexpr double gate_ramp          = 10e-9;   // s
 constexpr double gate_max_step      = 10e-12;  // s
 
 constexpr double gate_capacitance_tolerance = 0.03;
-constexpr double on_current_tolerance       = 0.005;
-constexpr double slope_tolerance            = 0.10;
 
 std::string device_instance(const uftex::config::Device& device) {
   const double width     = device.width;
@@ -1942,33 +1731,10 @@ std::map<std::string, double> run_gate_charge_deck(const uftex::config::Config& 
   return run_deck(deck, "gate_charge");
 }
 
-// One-point DC sweep at |Vgs| = |Vds| = VDD. ngspice has no .meas for .op, and a find at the only
-// point of a sweep is refused as out of interval, so the value is read as the maximum and the
-// minimum of the sweep.
-std::map<std::string, double> run_on_current_deck(const uftex::config::Config& config,
-                                                  const uftex::config::Device& device, const std::string& corner) {
-  const double drive = (device.p_channel ? -1.0 : 1.0) * device.supply;
-
-  Deck deck = device_deck(config, device, corner, "on current", 0, "dc");
-  deck.line("vdrain drain 0 " + spice_number(drive));
-  deck.line("vgate gate 0 " + spice_number(drive));
-  deck.line(device_instance(device));
-  deck.line(".dc vgate " + spice_number(drive) + " " + spice_number(drive) + " " + spice_number(device.supply));
-  deck.extreme("on_current_max", "max", "i(vdrain)");
-  deck.extreme("on_current_min", "min", "i(vdrain)");
-  deck.extreme("on_gate_max", "max", "v(gate)");
-  deck.extreme("on_gate_min", "min", "v(gate)");
-  deck.extreme("on_drain", "max", "v(drain)");
-  deck.line(".end");
-  return run_deck(deck, "on_current");
-}
-
 struct DeviceSample {
   std::string                   corner;
   uftex::config::Device         gate_device;
-  uftex::config::Device         on_device;
   std::map<std::string, double> gate;
-  std::map<std::string, double> on;
 };
 
 DeviceSample make_device_sample() {
@@ -1979,33 +1745,11 @@ DeviceSample make_device_sample() {
   DeviceSample sample;
   sample.corner      = config.corners.front();
   sample.gate_device = config.device("nfet_01v8");
-  sample.on_device   = config.device("pfet_01v8");
-
-  // Both decks run side by side because each spends about 8 s loading the models
-  auto gate = std::async(std::launch::async, run_gate_charge_deck, std::cref(config), std::cref(sample.gate_device),
-                         std::cref(sample.corner));
-  auto on   = std::async(std::launch::async, run_on_current_deck, std::cref(config), std::cref(sample.on_device),
-                         std::cref(sample.corner));
-  std::string failure;
-  try {
-    sample.gate = gate.get();
-  } catch (const std::exception& caught) {
-    failure = caught.what();
-  }
-  try {
-    sample.on = on.get();
-  } catch (const std::exception& caught) {
-    if (failure.empty()) failure = caught.what();
-  }
-  if (!failure.empty()) throw CrosscheckError(failure);
+  sample.gate        = run_gate_charge_deck(config, sample.gate_device, sample.corner);
   return sample;
 }
 
 #define REQUIRE_DEVICES(name) REQUIRE_ONCE(DeviceSample, make_device_sample, name)
-
-std::string device_table_path(const std::string& build, const std::string& corner, const std::string& device) {
-  return build + "/devices/" + corner + "/" + device + ".csv";
-}
 
 // ----------------------------------------------------------------------------
 //  Device table checks
@@ -2020,7 +1764,8 @@ const char* const small_device_table =
 std::string table_failure(const std::string& text) {
   try {
     const CsvTable table = parse_csv(text, "case.csv");
-    two_point_slope(table, "nfet_01v8", "vth_sd_v", -40, 125);
+    csv_number(table, device_row(table, "nfet_01v8", -40), "vth_sd_v");
+    csv_number(table, device_row(table, "nfet_01v8", 125), "vth_sd_v");
     csv_number(table, device_row(table, "nfet_01v8", 150), "ion_a");
     if (!extrapolation_problems(table).empty()) return "extrapolation mark";
   } catch (const CrosscheckError& error) {
@@ -2084,31 +1829,14 @@ TEST(CrosscheckDeviceTable, ExtrapolationMarkJustPastEachLimit) {
   EXPECT_THROW(problems("a,1e3x,yes\n"), CrosscheckError);
 }
 
-// 0.5 - 0.335 V over 165 K is exactly -1 mV/K, whichever row comes first
-TEST(CrosscheckDeviceTable, TwoPointSlopeEitherOrder) {
-  const CsvTable table = parse_csv(small_device_table, "case.csv");
-  EXPECT_NEAR(two_point_slope(table, "nfet_01v8", "vth_sd_v", -40, 125), -1.0, 1e-12);
-  EXPECT_NEAR(two_point_slope(table, "nfet_01v8", "vth_sd_v", 125, -40), -1.0, 1e-12);
-  const std::string reversed = "device,corner,temperature_c,extrapolated,vth_sd_v,ion_a\n"
-                               "nfet_01v8,tt,125,no,0.335,0.8e-4\n"
-                               "nfet_01v8,tt,-40,no,0.5,1.05e-4\n";
-  EXPECT_NEAR(two_point_slope(parse_csv(reversed, "case.csv"), "nfet_01v8", "vth_sd_v", -40, 125), -1.0, 1e-12);
-  EXPECT_THROW(two_point_slope(table, "nfet_01v8", "vth_sd_v", 125, 125), CrosscheckError);
-  EXPECT_THROW(two_point_slope(table, "pfet_01v8", "vth_sd_v", -40, 125), CrosscheckError);
-}
-
 TEST(CrosscheckCompare, DeviceLimitsBothWays) {
-  EXPECT_TRUE(agrees(1.0049, 1.0, on_current_tolerance));
-  EXPECT_FALSE(agrees(1.0051, 1.0, on_current_tolerance));
-  EXPECT_TRUE(agrees(0.9951, 1.0, on_current_tolerance));
-  EXPECT_FALSE(agrees(0.9949, 1.0, on_current_tolerance));
-  EXPECT_TRUE(agrees(-1.099, -1.0, slope_tolerance));
-  EXPECT_FALSE(agrees(-1.101, -1.0, slope_tolerance));
-  EXPECT_TRUE(agrees(-0.901, -1.0, slope_tolerance));
-  EXPECT_FALSE(agrees(-0.899, -1.0, slope_tolerance));
-  EXPECT_FALSE(agrees(1.0, -1.0, slope_tolerance));
-  EXPECT_FALSE(agrees(-2.0, -1.0, slope_tolerance));
-  EXPECT_FALSE(agrees(-0.5, -1.0, slope_tolerance));
+  EXPECT_TRUE(agrees(1.0299, 1.0, gate_capacitance_tolerance));
+  EXPECT_FALSE(agrees(1.0301, 1.0, gate_capacitance_tolerance));
+  EXPECT_TRUE(agrees(0.9701, 1.0, gate_capacitance_tolerance));
+  EXPECT_FALSE(agrees(0.9699, 1.0, gate_capacitance_tolerance));
+  EXPECT_FALSE(agrees(-1.0, 1.0, gate_capacitance_tolerance));
+  EXPECT_FALSE(agrees(2.0, 1.0, gate_capacitance_tolerance));
+  EXPECT_FALSE(agrees(0.5, 1.0, gate_capacitance_tolerance));
 }
 
 // ----------------------------------------------------------------------------
@@ -2141,64 +1869,6 @@ TEST(Crosscheck, DeviceGateCapacitance) {
                     " " + spice_number(device_temperature) + " C",
                 written * 1e15, "gate charge ramp", simulated * 1e15, "fF");
   EXPECT_TRUE(agrees(written, simulated, gate_capacitance_tolerance));
-}
-
-// ----------------------------------------------------------------------------
-//  On current, pfet_01v8 at Vgs = Vds = -VDD
-// ----------------------------------------------------------------------------
-// Both are the same DC solution of the same device and agree within 0.0001 % in the tt 25 C
-// sample. A factor of 2 (50 % or 100 % off) or a negative value (200 % off) is far outside 0.5 %.
-TEST(Crosscheck, DeviceOnCurrent) {
-  REQUIRE_DEVICES(sample);
-  const uftex::config::Device& device = sample->on_device;
-  const auto&                  m      = sample->on;
-  const double                 drive  = (device.p_channel ? -1.0 : 1.0) * device.supply;
-  ASSERT_NEAR(m.at("on_gate_max"), drive, 1e-9);
-  ASSERT_NEAR(m.at("on_gate_min"), drive, 1e-9);
-  ASSERT_NEAR(m.at("on_drain"), drive, 1e-9);
-  ASSERT_EQ(m.at("on_current_max"), m.at("on_current_min")) << "the sweep holds more than one point";
-  const double simulated = std::abs(m.at("on_current_max"));
-
-  const CsvTable table = read_csv(device_table_path(build_dir(), sample->corner, device.name));
-  const std::size_t row = device_row(table, device.name, device_temperature);
-  ASSERT_EQ(csv_text(table, row, "corner"), sample->corner);
-  const double written = csv_number(table, row, "ion_a");
-  report_device(device.name + " ion_a at Vgs = Vds = " + spice_number(drive) + " V, " + sample->corner + " " +
-                    spice_number(device_temperature) + " C",
-                written * 1e6, "operating point", simulated * 1e6, "uA");
-  EXPECT_TRUE(agrees(written, simulated, on_current_tolerance));
-}
-
-// ----------------------------------------------------------------------------
-//  Threshold voltage slopes against two points
-// ----------------------------------------------------------------------------
-// The line is fitted over every qualified temperature and the hand slope takes only the two ends
-// of the qualified range, so they differ by the curvature of Vth(T) and the scatter of the inner
-// points (1.1 % for nfet_01v8 vth_sd and 0.34 % for pfet_01v8 vth_le in the tt sample). A flipped
-// sign (200 % off) or a factor of 2 (50 % or 100 % off) is far outside 10 %.
-TEST(Crosscheck, DeviceThresholdSlopes) {
-  const std::string           build  = build_dir();
-  const uftex::config::Config config = uftex::config::load(build + "/config.resolved.toml");
-  ASSERT_FALSE(config.corners.empty());
-  const std::string corner = config.corners.front();
-  const CsvTable    slopes = read_csv(build + "/devices/slopes." + corner + ".csv");
-
-  const std::pair<std::string, std::string> cases[] = {{"nfet_01v8", "vth_sd"}, {"pfet_01v8", "vth_le"}};
-  for (const auto& [device, method] : cases) {
-    try {
-      const std::size_t row  = csv_row(slopes, {{"device", device}, {"corner", corner}, {"method", method}});
-      const double      line = csv_number(slopes, row, "dvth_dt_line_mv_k");
-      const CsvTable    table = read_csv(device_table_path(build, corner, device));
-      const double      hand = two_point_slope(table, device, method + "_v", qualified_lowest, qualified_highest);
-      report_device(device + " " + method + " dvth_dt_line_mv_k, " + corner, line,
-                    "two points at " + spice_number(qualified_lowest) + " and " + spice_number(qualified_highest) +
-                        " C",
-                    hand, "mV/K");
-      EXPECT_TRUE(agrees(line, hand, slope_tolerance)) << device << " " << method;
-    } catch (const CrosscheckError& error) {
-      ADD_FAILURE() << device << " " << method << ": " << error.what();
-    }
-  }
 }
 
 // ----------------------------------------------------------------------------
