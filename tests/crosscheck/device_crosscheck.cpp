@@ -27,8 +27,7 @@ using namespace uftex_crosscheck;
 // The decks take Vth_sd as the peak of a 10 mV second difference on a 1 mV grid, so it
 // lies within half a step of the product's parabola vertex plus a difference bias of
 // under 0.1 mV. The gm peak barely moves Vth_le, whose intercept is flat in Vgs there.
-// A doubled gate axis moves either by about 0.77 V, and a drain and source swapped at
-// Vds = 50 mV by about 50 mV.
+// A doubled gate axis moves either by about 0.77 V.
 constexpr double vth_sd_bound = 2e-3;   // V
 constexpr double vth_le_bound = 1e-3;   // V
 
@@ -38,9 +37,11 @@ constexpr double vth_le_bound = 1e-3;   // V
 constexpr double swing_tolerance = 0.01;
 constexpr double swing_flatness  = 0.005;
 
-// Both currents are the same DC solution at the same bias. The drain and the source
-// current of pfet_01v8 at Vgs = 0 differ by 1.1 % at 25 C (the drain junction), which the
-// Ioff bound must still tell apart.
+// Both currents are the same DC solution at the same bias. The devices are symmetric
+// (ad = as, pd = ps), so drain and source pins swapped together with their biases give the
+// same figures, and a swap shows only as the wrong branch being read. The drain and the
+// source current at Vgs = 0 differ 17 times for nfet_01v8 and by 1.1 % for pfet_01v8 at
+// 25 C (the drain junction and gmin), which the Ioff bound must still tell apart.
 constexpr double on_current_tolerance  = 0.005;
 constexpr double off_current_tolerance = 0.002;
 
