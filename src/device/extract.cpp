@@ -15,6 +15,7 @@ namespace {
 constexpr double undefined        = std::numeric_limits<double>::quiet_NaN();
 constexpr double boltzmann_over_q = 8.617333262e-5;   // V/K
 constexpr double spacing_tolerance = 1e-6;            // of the step
+constexpr double second_derivative_spacing = 0.005;   // V, of the Vth_sd stencil
 
 // Id at the weak to strong inversion transition, in units of Ispec
 constexpr double ekv_threshold_current = 0.608;
@@ -170,8 +171,20 @@ double refined_peak(const std::vector<double>& x, const std::vector<double>& val
 // ----------------------------------------------------------------------------
 // Second derivative method, Advanced DC and RF electrical characterisation of passive
 // and active components in 28nm-FDSOI technology at cryogenic temperature, section 4.2.2.1
+// The stencil spans 5 mV samples whatever the sweep's step. On a 1 mV step it would divide
+// by 1e-6 V^2, and one sample's convergence error of 1e-5 would outweigh the peak.
 double vth_sd(const Sweep& linear_id_vgs) {
-  return refined_peak(linear_id_vgs.x, second_derivative(linear_id_vgs), "d2Id/dVgs2");
+  check_sweep(linear_id_vgs, 5);
+  const double      step    = step_of(linear_id_vgs);
+  const std::size_t spacing = std::max<long>(1, std::lround(second_derivative_spacing / step));
+  const std::vector<double>& y = linear_id_vgs.y;
+  const double h = spacing * step;
+
+  std::vector<double> curvature(y.size(), undefined);
+  for (std::size_t i = 2 * spacing; i + 2 * spacing < y.size(); ++i)
+    curvature[i] = (-y[i - 2 * spacing] + 16 * y[i - spacing] - 30 * y[i] + 16 * y[i + spacing] - y[i + 2 * spacing]) /
+                   (12 * h * h);
+  return refined_peak(linear_id_vgs.x, curvature, "d2Id/dVgs2");
 }
 
 // Capacitance derivative method, same thesis, section 4.2.2.2 (equation 4.7)

@@ -35,7 +35,8 @@ double refined_peak(const std::vector<double>& x, const std::vector<double>& val
 // ----------------------------------------------------------------------------
 //  Threshold voltage
 // ----------------------------------------------------------------------------
-// Maximum of d2Id/dVgs2 on the linear sweep
+// Maximum of d2Id/dVgs2 on the linear sweep, with the stencil's samples about 5 mV apart
+// whatever the sweep's step
 double vth_sd(const Sweep& linear_id_vgs);
 
 // Maximum of dCgg/dVgs

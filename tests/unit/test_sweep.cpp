@@ -225,5 +225,7 @@ TEST(DeviceSwing, HighVoltageNfetMinus40CFlatUpToTheTop) {
   const Subthreshold weak = settle(linear_case("linear_nfet_g5v0d10v5_n40C.csv"), -40);
   EXPECT_NEAR(weak.swing.swing, 110.4, 0.5);
   EXPECT_LT(weak.top, 1e-9);
-  if (weak.swing.edge != 0) EXPECT_LT(weak.swing.edge_change, 0.02);
+  if (weak.swing.edge != 0) {
+    EXPECT_LT(weak.swing.edge_change, 0.02);
+  }
 }

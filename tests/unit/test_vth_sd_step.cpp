@@ -60,3 +60,14 @@ TEST(VthSdStep, OneAndFiveMillivoltStepsAgree) {
 TEST(VthSdStep, MissingCaseFails) {
   EXPECT_THROW(read_linear("nokit.csv"), std::runtime_error);
 }
+
+// One sample of the 1 mV sweep at 0.870 V lowered by 1e-5 of its current (about 30 pA), as
+// a Newton iteration stopped early at reltol 1e-3 can leave it. A stencil over adjacent 1 mV
+// samples puts the maximum of d2Id/dVgs2 there, the 5 mV stencil keeps it at 0.826 V.
+TEST(VthSdStep, OneSampleErrorOnTheFineStep) {
+  Sweep fine = read_linear("nfet_01v8_m40c_linear_1mv.csv");
+  std::size_t at = 0;
+  while (fine.x[at] < 0.8695) ++at;
+  fine.y[at] *= 1 - 1e-5;
+  EXPECT_NEAR(vth_sd(fine), 0.826, vth_sd_bound);
+}
