@@ -24,9 +24,16 @@ traced through the plan and holds for it. The diff is not built yet, so each
 adopted rule is carried by a row of signoff/pending and no run covers it yet.
 These findings are R2-1 to R2-3.
 
-Every finding is rated high, because left in the plan it would fail a clean
-build or CI, or leave a required check or comparison without a correct
-result. A finding whose part is not built yet names the row of
+A third review read the requirements, the whole plan and the change that the
+measurements of the landed bench made to it (the device definitions of
+sections 3.3 to 3.5, the stamps of section 14 and the edge start of sections
+6.2 and 8.2). It worked cases through the change with short ngspice runs on
+all five devices and five corners. These findings are DR9 to DR12, and DR12
+is rated low.
+
+Every finding except DR12 is rated high, because left in the plan it would
+fail a clean build or CI, or leave a required check or comparison without a
+correct result. A finding whose part is not built yet names the row of
 signoff/pending that carries it.
 
 2 First review
@@ -372,3 +379,134 @@ not see the shift, as the following table shows.
        The Liberty grid still follows max_capacitance.
    * - Covered by
      - not built yet: pending row mission:diff-fixed-loads
+
+4 Third review
+==============
+
+4.1 DR9 SS edge rule on the clean run
+-------------------------------------
+
+The subthreshold swing window of the changed plan fails the clean tt run, as
+the following table shows.
+
+.. list-table::
+   :widths: 18 82
+
+   * - Identifier
+     - DR9
+   * - Failing case
+     - With the window from ten times the current at Vgs = -0.6 V up to
+       Id(Vth_cc) / 10, the least swing of pfet_01v8 lies on the low edge at 25
+       C to 125 C (85.5 to 114.6 mV/dec), where the swing is flat (85.1 to 85.8
+       mV/dec from 1e-19 A to 1e-14 A at 25 C), and that of nfet_g5v0d10v5 on
+       the top edge from -40 C to 50 C. 10 of 40 qualified points fail, so CI
+       fails and the two device faults stop on SS instead of on the sign check.
+   * - Severity
+     - High
+   * - Fix
+     - The window ends at Id(Vth_cc) / 1000. A least value on an edge stands
+       where the swing changes by less than 2% over the decade inside that
+       edge, and fails the step with the device and temperature otherwise
+       (section 3.4). Each sample takes the largest swing of itself and its
+       neighbours, so that one sample's convergence error cannot set the least
+       value.
+   * - Covered by
+     - subthreshold_swing in src/device/extract.cpp with the unit tests
+       Extract.SwingEdgeRuleJustPastAndInsideTwoPercent,
+       Extract.SwingIgnoresOneSampleStep and
+       DeviceSwing.Pfet25CLeastOnTheFlatBase and
+       DeviceSwing.HighVoltageNfetMinus40CFlatUpToTheTop on kit sweeps; make
+       devices on config/default.toml passes every qualified point
+       (doc/devices.rst, section 2). The rule stops pfet_01v8 at ff (150 C) and
+       fs (125 C), which the pending row mission:corners names.
+
+4.2 DR10 Residual bound measured on tt only
+-------------------------------------------
+
+A residual bound measured on tt fails a clean run at another corner, as the
+following table shows.
+
+.. list-table::
+   :widths: 18 82
+
+   * - Identifier
+     - DR10
+   * - Failing case
+     - pfet_01v8 Vth_le residual 10.05 mV at ff against its 10.0 mV bound (7.62
+       mV at tt), and pfet_01v8_hvt 7.32 mV against 7.5 mV. The ff variant
+       stops in make and is a flagged figure in a diff.
+   * - Severity
+     - High
+   * - Fix
+     - Each bound is set a quarter above the largest residual over the five
+       corners and the reltol, gmin and model library variants, rounded up to
+       0.5 mV, with the measurements in doc/devices.rst (section 4). A residual
+       over its bound fails the value check in every mode (section 3.5).
+   * - Covered by
+     - check_residual in src/device/fit.cpp with the unit tests
+       DeviceFit.ResidualJustOverItsBoundFails (0.99 and 1.01 times the bound)
+       and DeviceFit.ResidualCheckAtTheBound; the bounds of config/default.toml
+       from make devices on config/default.toml and config/variants/
+       (doc/devices.rst, section 4). The diff's flagged figure is not built yet
+       (pending row mission:diff-flagged-checks).
+
+4.3 DR11 Ioff and the window base at the gmin level
+---------------------------------------------------
+
+Ioff and the base of the swing window follow gmin at attoampere levels, as
+the following table shows.
+
+.. list-table::
+   :widths: 18 82
+
+   * - Identifier
+     - DR11
+   * - Failing case
+     - gmin 1e-12 S to 1e-10 S moves the source-current Ioff of pfet_01v8_hvt
+       at -40 C from 2.24e-19 A to 3.38e-19 A (+51%) and puts a flat 3.1e-21 A
+       floor under nfet_01v8 at Vgs = -0.6 V, which moves the window base. The
+       gmin diff would report leakage that did not move. The bulk current at
+       -40 C is exactly gmin x 1.8 V.
+   * - Severity
+     - High
+   * - Fix
+     - Source and bulk get sources of their own, and Ioff is the source
+       current. An absolute current floor of 3e-17 A, measured as the largest
+       current that gmin 1e-10 S moves by more than 1%, is reported as below
+       the floor wherever a current lies under it. The window base is the
+       larger of ten times the current at the most negative gate bias and the
+       floor, and the junction figure has gmin x |Vdb| taken off (section 3.4).
+   * - Covered by
+     - off_currents and settle_swing in src/device/sweep.cpp with the unit
+       tests DeviceCurrents.* and DeviceCsv.BelowFloorReadsBackWithItsMark; the
+       signed Ioff comparison of tests/crosscheck/device_crosscheck.cpp
+       (Crosscheck.DeviceFigures*); the floor measurement in doc/devices.rst
+       (section 3).
+
+4.4 DR12 One stamp for all jobs
+-------------------------------
+
+A single stamp would rerun every job for a change that few of them read, as
+the following table shows.
+
+.. list-table::
+   :widths: 18 82
+
+   * - Identifier
+     - DR12
+   * - Failing case
+     - A change of the study supplies, which only the study and inversion read,
+       reruns 60 jobs (5 device, 3 table, 16 family, 36 kit), about 8 CPU
+       minutes of model loads, for unchanged results.
+   * - Severity
+     - Low
+   * - Fix
+     - One stamp per step (build/stamps/STEP.stamp) holds only the resolved
+       keys that the step reads and the digest of the model library and every
+       file it includes, and is rewritten only when its text changes (section
+       14).
+   * - Covered by
+     - src/config/stamp.cpp with the unit tests Stamp.* and JobRules.*, and
+       ctest shell.stamps (tests/shell/test_stamps.sh), where make -n on the CI
+       sample reruns exactly the steps whose keys change and nothing for
+       supply.study.

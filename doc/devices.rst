@@ -11,10 +11,12 @@ UFTEX device temperature data
 ========
 
 Each flavour is swept at one geometry in one libngspice session a corner, with
-the temperature set by ``option temp`` before every analysis. Source and bulk
-are at 0 V, and a p-channel device gets every voltage with the opposite sign,
-so its figures are magnitudes. The deck is spice/device_sweep.sp, and every
-result passes through the cache of raw vectors.
+the temperature set by ``option temp`` before every analysis. The deck
+(spice/device_sweep.sp) drives drain, gate, source and bulk from sources of
+their own, with source and bulk at 0 V, so that the channel current is read at
+the source and the drain-bulk junction current at the bulk. A p-channel device
+gets every voltage with the opposite sign, so its figures are magnitudes.
+Every result passes through the cache of raw vectors.
 
 The sweeps of each temperature are listed in the following table.
 
@@ -27,11 +29,11 @@ The sweeps of each temperature are listed in the following table.
      - Step
    * - Id-Vgs linear
      - \|Vds\| = 50 mV
-     - \|Vgs\| 0 to VDD
+     - \|Vgs\| -0.6 V to VDD
      - 5 mV
    * - Id-Vgs saturation
      - \|Vds\| = VDD
-     - \|Vgs\| 0 to VDD
+     - \|Vgs\| -0.6 V to VDD
      - 5 mV
    * - Id-Vds
      - \|Vgs\| = 1/3, 1/2, 2/3, 5/6 and 1 of VDD
@@ -53,7 +55,8 @@ pd = ps = 2 (W + 0.29).
 Four threshold voltages are taken at every temperature, so that the methods
 can be compared as the cryogenic FD-SOI thesis compares them (*Advanced DC and
 RF electrical characterisation of passive and active components in 28nm-FDSOI
-technology at cryogenic temperature*, section 4.2).
+technology at cryogenic temperature*, section 4.2). Every figure of the linear
+sweep is taken on the source current.
 
 .. list-table::
    :header-rows: 1
@@ -63,38 +66,126 @@ technology at cryogenic temperature*, section 4.2).
      - Method
    * - Vth_cc
      - Constant current Id = s Ispec on the linear sweep, with
-       Ispec = 2 n Ut\ :sup:`2` beta, n from SS and beta from the Y-function
-       slope squared over Vds (thesis, section 4.2.2, equations 4.4 to 4.6).
-       The share s is 0.608 in saturation. At 50 mV the thesis notes that the
-       criterion must be adapted, so s is 0.608 less the reverse current of the
-       drain end, whose charge follows from the charge-based EKV relation
-       2 (q_s - q_d) + ln(q_s / q_d) = Vds / Ut. This gives s = 0.48 at 25 C.
+       Ispec = 2 n Ut\ :sup:`2` beta, n = SS / (Ut ln 10) and beta from the
+       Y-function slope squared over Vds (thesis, section 4.2.2, equations 4.4
+       to 4.6). The share s is 0.608 in saturation. At 50 mV the thesis notes
+       that the criterion must be adapted, so s is 0.608 less the reverse
+       current of the drain end, whose charge follows from the charge-based EKV
+       relation 2 (q_s - q_d) + ln(q_s / q_d) = Vds / Ut. This gives s = 0.48
+       at 25 C.
    * - Vth_sd
      - Maximum of d2Id/dVgs2 on the linear sweep (thesis, section 4.2.2.1).
    * - Vth_cd
      - Maximum of dCgg/dVgs, with Cgg = \|Im(Ig)\| / (2 pi f Vac) (thesis,
-       section 4.2.2.2, equations 4.7 and 4.8).
+       section 4.2.2.2, equations 4.7 and 4.8). On these models it marks the
+       threshold of the charge equations (section 6).
    * - Vth_le
      - Zero-current intercept of the tangent at maximum gm on the linear sweep
        (*Hot-carrier stress and scalable cryogenic SPICE models of 32 nm SOI
        nFETs*, section 3.4), with no Vds/2 term.
 
 Derivatives use a centred five-point stencil, and each maximum is refined by a
-parabola through its three highest samples. A maximum on the first or last
-usable sample stops the step. SS is the least dVgs/dlog10(Id) on the linear
-sweep between 100 pA x W/L and Id(Vth_cc)/10, and because Vth_cc needs n from
-SS, SS and Vth_cc are taken twice. Ion is \|Id\| at \|Vgs\| = \|Vds\| = VDD,
-and Ioff is \|Id\| at Vgs = 0 and \|Vds\| = VDD.
+parabola through its three highest samples. The stencil of Vth_sd always spans
+samples about 5 mV apart, so that a finer sweep gives the same value. A
+maximum on the first or last usable sample stops the step.
 
-Note that Ioff near 1.8 pA at -40 C is the gmin of the configuration
-(1e-12 S across 1.8 V), not device leakage.
+SS is the least dVgs/dlog10(Id) on the linear sweep over a window of currents.
+The window starts at the larger of ten times the current at Vgs = -0.6 V and
+the current floor of section 3, and it ends at Id(Vth_cc) / 1000, which keeps
+it out of moderate inversion. Vth_cc needs n from SS, so the two are taken
+again until the top of the window moves by less than 0.1%. Each sample takes
+the largest local swing of itself and its two neighbours before the least is
+found, because one sample's convergence error at reltol 1e-3 pulls the
+stencil at two samples (a batch run of nfet_g5v0d10v5 at -40 C showed
+107.3 mV/dec there against 110.4 mV/dec on both sides). A least value on the
+first or last sample of the window stands only where the swing changes by less
+than 2% over the decade inside that edge, because the swing is flat there.
+Otherwise, and for a window that leaves the sweep, the step stops with the
+device and temperature.
 
-Without the low-drain adaptation, Vth_cc of nfet_01v8 and nfet_01v8_lvt fell
-by only 0.30 and 0.16 mV/K, which fitted Neff at 1.03e20 and 2.24e20 cm^-3 and
-failed the Neff window on the clean kit (CI sample, tt). With it they fall by
-0.47 and 0.36 mV/K.
+The window was moved because the local swing of pfet_01v8 is not flat in weak
+inversion (at -40 C it is 68 mV/dec at 10 fA and 132 mV/dec at 1 nA). A window
+fixed at 100 pA x W/L and ending at Id(Vth_cc) / 10 landed on a different part
+of that curve at each temperature. It gave 124.9, 141.6 and 150.9 mV/dec at
+-40, 25 and 125 C, a swing that was not monotonic in T, and an n of 2.70, 2.39
+and 1.91 that moved Vth_cc of pfet_01v8 by 35 mV to 45 mV.
 
-3 Temperature fit and value checks
+The n that Vth_cc uses is the one of the least swing in weak inversion, as
+equation 4.5 of the thesis defines Ispec on the weak-inversion slope factor.
+It is constant in temperature on every device, which the table below gives
+from ``make devices`` on config/default.toml (the run of reports/devices.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - n at -40 C
+     - n at 25 C
+     - n at 125 C
+   * - nfet_01v8
+     - 1.432
+     - 1.432
+     - 1.432
+   * - nfet_01v8_lvt
+     - 1.541
+     - 1.541
+     - 1.541
+   * - pfet_01v8
+     - 1.447
+     - 1.446
+     - 1.450
+   * - pfet_01v8_hvt
+     - 1.311
+     - 1.310
+     - 1.310
+   * - nfet_g5v0d10v5
+     - 2.386
+     - 2.386
+     - 2.386
+
+Ion is \|Id\| at \|Vgs\| = \|Vds\| = VDD. Ioff is the source current at
+Vgs = 0 and \|Vds\| = VDD, which is the channel leakage. Ijunction is the bulk
+current at the same bias less gmin x \|Vdb\|, the drain-bulk junction current
+without the conductance that ngspice places across the junction. The drain
+current is not used for Ioff, because at -40 C it is 1.8 pA of gmin
+(1e-12 S x 1.8 V) on nfet_01v8, against a source current of 2.8e-16 A.
+
+3 Current floor
+===============
+
+A current figure under the floor of 3e-17 A (``extraction.current_floor``) is
+written as below_floor in the CSV files and the figure file, and as "< 3e-17"
+in the reports, never as a value, because its digits follow gmin. The floor is
+the largest source current that a run with gmin 1e-10 S moves by more than 1%
+against gmin 1e-12 S, over both Id-Vgs sweeps of the five devices at the ten
+temperatures of the default run, rounded up.
+
+The largest such current of each device is given in the following table. The
+runs were ngspice 45 batch runs of the deck of section 1 at tt, with the
+temperature set by ``option temp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Largest current moved by more than 1% (A)
+   * - nfet_01v8
+     - 1.10e-17
+   * - nfet_01v8_lvt
+     - 1.11e-17
+   * - pfet_01v8
+     - 1.20e-17
+   * - pfet_01v8_hvt
+     - 1.74e-17
+   * - nfet_g5v0d10v5
+     - 2.94e-17
+
+Below the floor are Ioff of pfet_01v8_hvt at -55 C to -15 C, and Ijunction of
+nfet_01v8 and nfet_01v8_lvt at the lowest temperatures (reports/devices.md).
+Ijunction of pfet_01v8 stays at 1.35 pA and that of pfet_01v8_hvt at 1.50 pA
+from -55 C to 50 C. It is not gmin, because it is the same with gmin 1e-10 S.
+
+4 Temperature fit and value checks
 ==================================
 
 \|Vth\|(T) of each method is fitted over the qualified temperatures with the
@@ -105,60 +196,241 @@ enters linearly, so the fit is a straight line in
 and Ion get straight lines. Probe temperatures (-55 C and 150 C) are swept and
 reported with the mark "extrapolated", and are never fitted.
 
-Two value checks stop the step, naming the device, method and value: dVth/dT
-of \|Vth\| must be negative in both fits, and Neff must lie between 1e15 and
-1e20 cm^-3. The largest residual is a reported figure with a bound per device
-and method, set a quarter above the residual of the clean tt run and rounded
-up to 0.5 mV. The form has a fixed curvature and the kit's Vth(T) bends the
-other way, so residuals of several millivolts are normal.
+Three value checks stop the step, naming the device, method and value:
+dVth/dT of \|Vth\| must be negative in both fits, Neff must lie between 1e15
+and 1e20 cm^-3, and the largest residual of the fit must not exceed its bound.
+The form has a fixed curvature and the kit's Vth(T) bends the other way, so
+residuals of several millivolts are normal. Each bound is set a quarter
+above the largest residual over the five corners and the reltol, gmin and
+model library variants of config/variants/, rounded up to 0.5 mV. The tnom
+variant is left out, because it fails the sign check by design.
 
-The residuals measured on that run and the bounds set from them are given in
-the following table, in millivolts.
+The residuals and the bounds set from them are given in the following table,
+in millivolts. Each column is ``make devices`` on config/default.toml (tt) or
+on the variant of that name. pfet_01v8 stops at ff and fs on the swing window
+(section 7), so its residuals there come from a build whose edge rule was
+switched off, which changes only Vth_cc through n.
 
 .. list-table::
    :header-rows: 1
 
-   * - Device
-     - Vth_cc
-     - Vth_sd
-     - Vth_cd
-     - Vth_le
-   * - nfet_01v8
-     - 6.98 / 9.0
-     - 7.87 / 10.0
-     - 3.02 / 4.0
-     - 6.11 / 8.0
-   * - nfet_01v8_lvt
-     - 5.74 / 7.5
-     - 6.14 / 8.0
-     - 3.02 / 4.0
-     - 5.81 / 7.5
-   * - pfet_01v8
-     - 8.14 / 10.5
-     - 4.49 / 6.0
-     - 2.92 / 4.0
-     - 7.61 / 10.0
-   * - pfet_01v8_hvt
-     - 6.94 / 9.0
-     - 3.63 / 5.0
-     - 3.06 / 4.0
-     - 5.71 / 7.5
-   * - nfet_g5v0d10v5
-     - 1.42 / 2.0
-     - 2.18 / 3.0
-     - 2.87 / 4.0
-     - 1.81 / 2.5
+   * - Device and method
+     - tt
+     - ff
+     - ss
+     - sf
+     - fs
+     - reltol
+     - gmin
+     - models
+     - Bound
+   * - nfet_01v8 Vth_cc
+     - 6.59
+     - 6.71
+     - 6.50
+     - 6.67
+     - 6.60
+     - 6.59
+     - 6.59
+     - 6.47
+     - 8.5
+   * - nfet_01v8 Vth_sd
+     - 7.87
+     - 8.82
+     - 7.68
+     - 7.88
+     - 7.86
+     - 7.87
+     - 7.87
+     - 7.46
+     - 11.5
+   * - nfet_01v8 Vth_cd
+     - 3.02
+     - 3.05
+     - 3.02
+     - 3.03
+     - 3.02
+     - 3.02
+     - 3.02
+     - 3.00
+     - 4.0
+   * - nfet_01v8 Vth_le
+     - 6.12
+     - 6.64
+     - 5.93
+     - 6.10
+     - 6.12
+     - 6.12
+     - 6.12
+     - 5.42
+     - 8.5
+   * - nfet_01v8_lvt Vth_cc
+     - 5.52
+     - 5.57
+     - 5.54
+     - 5.44
+     - 5.68
+     - 5.52
+     - 5.52
+     - 5.65
+     - 7.5
+   * - nfet_01v8_lvt Vth_sd
+     - 6.14
+     - 6.42
+     - 6.06
+     - 6.29
+     - 5.98
+     - 6.14
+     - 6.14
+     - 5.79
+     - 8.5
+   * - nfet_01v8_lvt Vth_cd
+     - 3.02
+     - 2.95
+     - 3.05
+     - 2.84
+     - 3.10
+     - 3.02
+     - 3.02
+     - 2.99
+     - 4.0
+   * - nfet_01v8_lvt Vth_le
+     - 5.81
+     - 6.04
+     - 5.73
+     - 5.99
+     - 5.62
+     - 5.81
+     - 5.81
+     - 5.52
+     - 8.0
+   * - pfet_01v8 Vth_cc
+     - 4.84
+     - 4.81
+     - 4.86
+     - 5.08
+     - 4.85
+     - 4.84
+     - 4.84
+     - 4.89
+     - 6.5
+   * - pfet_01v8 Vth_sd
+     - 4.49
+     - 4.70
+     - 4.30
+     - 4.55
+     - 4.40
+     - 4.49
+     - 4.49
+     - 4.60
+     - 6.0
+   * - pfet_01v8 Vth_cd
+     - 2.92
+     - 2.86
+     - 2.95
+     - 2.96
+     - 2.81
+     - 2.92
+     - 2.92
+     - 2.92
+     - 4.0
+   * - pfet_01v8 Vth_le
+     - 7.61
+     - 9.63
+     - 6.21
+     - 6.47
+     - 8.71
+     - 7.61
+     - 7.61
+     - 8.84
+     - 12.5
+   * - pfet_01v8_hvt Vth_cc
+     - 4.17
+     - 3.33
+     - 4.57
+     - 4.54
+     - 4.09
+     - 4.17
+     - 4.17
+     - 3.40
+     - 6.0
+   * - pfet_01v8_hvt Vth_sd
+     - 3.63
+     - 3.54
+     - 3.60
+     - 3.71
+     - 3.51
+     - 3.63
+     - 3.63
+     - 3.14
+     - 5.0
+   * - pfet_01v8_hvt Vth_cd
+     - 3.06
+     - 3.07
+     - 3.05
+     - 3.07
+     - 3.04
+     - 3.06
+     - 3.06
+     - 3.03
+     - 4.0
+   * - pfet_01v8_hvt Vth_le
+     - 5.71
+     - 7.39
+     - 4.77
+     - 5.24
+     - 6.36
+     - 5.71
+     - 5.71
+     - 3.54
+     - 9.5
+   * - nfet_g5v0d10v5 Vth_cc
+     - 1.30
+     - 1.22
+     - 1.38
+     - 1.22
+     - 1.39
+     - 1.30
+     - 1.30
+     - 1.27
+     - 2.0
+   * - nfet_g5v0d10v5 Vth_sd
+     - 2.18
+     - 2.17
+     - 2.19
+     - 2.16
+     - 2.19
+     - 2.18
+     - 2.18
+     - 2.17
+     - 3.0
+   * - nfet_g5v0d10v5 Vth_cd
+     - 2.87
+     - 2.65
+     - 3.00
+     - 2.26
+     - 3.07
+     - 2.87
+     - 2.87
+     - 2.87
+     - 4.0
+   * - nfet_g5v0d10v5 Vth_le
+     - 1.81
+     - 1.79
+     - 1.82
+     - 1.77
+     - 1.85
+     - 1.81
+     - 1.81
+     - 1.76
+     - 2.5
 
-4 Results
+5 Results
 =========
 
 The figures below come from ``make devices`` on config/default.toml (tt,
 eight qualified temperatures and two probes), whose report is kept as
-reports/devices.md. The step took 12.6 s to 13.7 s on eight cores with an
-empty cache, in three runs of ``bench/step.sh devices``, against a budget of
-2 min.
-
-The slopes at 25 C are given in the following table.
+reports/devices.md. The slopes at 25 C are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -175,46 +447,146 @@ The slopes at 25 C are given in the following table.
      - -0.675
      - -0.600
      - -0.695
-     - 0.285
+     - 0.284
      - -0.139
    * - nfet_01v8_lvt
-     - -0.358
+     - -0.365
      - -0.444
      - -0.809
      - -0.506
-     - 0.315
+     - 0.306
      - -0.133
    * - pfet_01v8
-     - -2.242
+     - -2.144
      - -2.232
      - -2.237
      - -2.052
-     - 0.074
+     - 0.288
      - +0.098
    * - pfet_01v8_hvt
-     - -2.044
+     - -1.932
      - -2.010
      - -1.939
      - -1.874
-     - 0.099
+     - 0.260
      - +0.125
    * - nfet_g5v0d10v5
-     - -1.036
+     - -1.037
      - -1.164
      - -1.014
      - -1.216
-     - 0.477
+     - 0.474
      - -0.149
 
-The Ion of both 1.8 V p-channel devices rises with temperature at VDD, because
-their threshold falls faster than their mobility does. This is the device-level
-cause of the rise delays of the svt cells falling with temperature in
-doc/characterisation.rst.
+SS now rises steadily with temperature on every device. The Ion of both 1.8 V
+p-channel devices rises with temperature at VDD, because their threshold falls
+faster than their mobility does. This is the device-level cause of the rise
+delays of the svt cells falling with temperature in doc/characterisation.rst.
 
-Neff of pfet_01v8 lies between 1.29e15 and 3.89e15 cm^-3 over the four
-methods, within a factor of 1.3 of the window's lower edge.
+Neff of pfet_01v8 lies between 1.33e15 and 3.89e15 cm^-3 over the four
+methods, within a factor of 1.4 of the window's lower edge.
 
-5 Checks
+6 Capacitance threshold
+=======================
+
+Vth_cd lies 106 mV to 235 mV below the three current methods on the 1.8 V
+devices and about 400 mV below on nfet_g5v0d10v5, while the cryogenic FD-SOI
+thesis finds its methods within about 90 mV of each other (section 4.2.2.3,
+tables 4.3 and 4.4). The offset belongs to the models. The sky130 cards use
+capMod = 2, whose charge equations have a gate overdrive of their own, with
+the transition placed at Vth + VOFFCV and widened by NOFF. Neither parameter
+enters the drain current. The bins swept here carry VOFFCV between -0.107 V
+and -0.410 V, so the maximum of dCgg/dVgs marks the threshold of the charge
+model, about \|VOFFCV\| below that of the current model. The drain current
+there is 3 to 70 times lower than at Vth_cc on the 1.8 V devices and 130 to
+5400 times lower on nfet_g5v0d10v5. The extraction is kept as it is. VOFFCV
+has no temperature term, so the offset changes by less than 3.5 mV from
+-40 C to 125 C and moves dVth/dT of Vth_cd by less than 0.025 mV/K.
+
+The deck does not contribute to the offset. The maximum moves by less than
+0.01 mV between 1 MHz and 1 GHz, so the 50-ohm body network of the models
+(rbodymod = 1) plays no part. The overlap, fringe and junction parts are flat
+through the transition and move the maximum by at most 0.5 mV against the
+model's own intrinsic cgg. dCgg/dVgs has a single maximum on every device.
+
+The figures come from ngspice 45 batch runs made for this comparison. Each
+run used the netlist of spice/device_sweep.sp at tt with the options of
+config/default.toml, drove the gate with 10 mV AC at Vds = 0 from
+Vgs = -0.5 V to VDD in 5 mV steps, and took Cgg as \|Im(Ig)\| / (2 pi f Vac).
+The comparison runs set VOFFCV to zero with ``altermod``, which leaves every
+drain current unchanged. The values at 25 C are given in the following table,
+in volts. Vth_cc, Vth_sd and Vth_le are those of the run before the swing
+window of section 2 was moved, so Vth_cc of pfet_01v8 is 45 mV above its
+present value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - VOFFCV
+     - Vth_cc
+     - Vth_sd
+     - Vth_le
+     - Vth_cd
+     - Vth_cd, VOFFCV = 0
+   * - nfet_01v8
+     - -0.173
+     - 0.7556
+     - 0.7715
+     - 0.7639
+     - 0.6294
+     - 0.8008
+   * - nfet_01v8_lvt
+     - -0.170
+     - 0.6841
+     - 0.6844
+     - 0.6768
+     - 0.4987
+     - 0.6664
+   * - pfet_01v8
+     - -0.107
+     - 0.7841
+     - 0.7589
+     - 0.7685
+     - 0.6532
+     - 0.7595
+   * - pfet_01v8_hvt
+     - -0.138
+     - 0.8802
+     - 0.8820
+     - 0.8877
+     - 0.7492
+     - 0.8854
+   * - nfet_g5v0d10v5
+     - -0.410
+     - 0.8717
+     - 0.8640
+     - 0.8570
+     - 0.4584
+     - 0.8642
+
+With VOFFCV set to zero, the four methods lie within 69 mV of each other at
+-40 C, 25 C and 125 C on every device. The widest spread is that of
+nfet_01v8_lvt at 125 C, whose Vth_cd falls by 0.81 mV/K against 0.36 to
+0.51 mV/K for its current methods with or without VOFFCV. That difference was
+not traced further. The order of the methods is not that of the thesis
+either, because Vth_cd is the highest of the four on nfet_01v8 and the lowest
+on nfet_01v8_lvt once VOFFCV is zero.
+
+7 Corners that stop the step
+============================
+
+The step stops at two corners on pfet_01v8, so those corner runs do not
+complete yet (pending row mission:corners). At ff and 150 C the current at
+Vgs = -0.6 V is already 5.5e-13 A, so the window spans only 5.5e-12 A to
+7.0e-10 A, and its least swing lies on the base, where the swing changes by
+3.2% over the decade. At fs and 125 C the same happens with 2.2%. With the
+edge rule switched off, the fs run also fails the Neff window on Vth_sd
+(8.7e14 cm^-3) and Vth_cd (7.0e14 cm^-3). A sweep that starts further below
+0 V would reach the flat part of the swing at these corners, and is not done
+yet.
+
+8 Checks
 ========
 
 The planted faults of this step are two [[fault]] entries of
@@ -228,7 +600,15 @@ nfet_01v8 on the CI sample, and the fits of that device must then fail with
    * - Fault
      - Effect on the CI sample
    * - vth_slope_sign (slope of the fit written with its sign flipped)
-     - dVth/dT of Vth_cc reads +0.46 mV/K
+     - dVth/dT of every method reads positive
    * - tnom_only (temperature through ``option tnom`` alone)
      - Vth_sd, Vth_cd and Vth_le equal at every temperature, and Vth_cc rises
-       by 0.13 mV/K because its criterion still follows Ut
+       because its criterion still follows Ut
+
+Vth_le, Vth_sd, SS, Ion and Ioff of nfet_01v8 and pfet_01v8 at 25 C are
+compared in tests/crosscheck with two batch decks of their own
+(tests/crosscheck/device_nfet.sp and device_pfet.sp), run by ``ngspice -b``,
+which take derivatives as differences between devices 10 mV apart and read
+signed currents. The bounds are 2 mV for Vth_sd, 1 mV for Vth_le, 1% for SS,
+0.5% for Ion and 0.2% for Ioff, each tight enough to catch a doubled gate
+axis, a factor of 2 or a current read at the drain instead of the source.

@@ -112,7 +112,7 @@ TEST(Stamp, DeviceStepHoldsItsKeysAndNoOthers) {
   const std::string text = scratch.stamps().at("devices");
   for (const char* part : {"ngspice.options.reltol = 0.001", "ngspice.temperature = 'temp'",
                            "temperatures.probe = [ -55, 150 ]", "temperatures.qualified = [ -40, 25, 125 ]",
-                           "devices.pfet_01v8_hvt.w = 1.0", "fit.residual_bound_mv.nfet_01v8.vth_sd = 10.0",
+                           "devices.pfet_01v8_hvt.w = 1.0", "fit.residual_bound_mv.nfet_01v8.vth_sd = 11.5",
                            "model_library.digest = "})
     EXPECT_TRUE(holds(text, part)) << part << " not in\n" << text;
   for (const char* part : {"models.corners", "liberty.", "supply.", "tables.", "families.", "cells.", "jobs"})
@@ -185,7 +185,7 @@ TEST(Stamp, ChangeReachesExactlyTheStepsThatReadIt) {
       {"a second corner", "base", "^corners *=", "corners = [\"tt\", \"ff\"]", {}},
       {"jobs", "base", "^jobs *=", "jobs = 2", {}},
       {"a device no table uses", "base", "^vdd *= 5.0", "vdd = 5.5", {"devices"}},
-      {"an extraction key", "base", "", "[extraction]\ncurrent_floor = 1e-15", {"devices"}},
+      {"an extraction key", "base", "^current_floor *=", "current_floor = 1e-15", {"devices"}},
   };
   for (const Change& change : changes) {
     Scratch        scratch;
