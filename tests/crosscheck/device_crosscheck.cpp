@@ -31,7 +31,7 @@ using namespace uftex_crosscheck;
 constexpr double vth_sd_bound = 2e-3;   // V
 constexpr double vth_le_bound = 1e-3;   // V
 
-// The product takes the least local swing in its window, which is at the 1e-17 A base at
+// The product takes the least local swing in its window, which lies on the flat base at
 // 25 C, and the deck takes the mean over the decade above 1e-16 A. Both decades must agree
 // within swing_flatness, which bounds the gap between the two readings.
 constexpr double swing_tolerance = 0.01;
@@ -45,7 +45,7 @@ constexpr double swing_flatness  = 0.005;
 constexpr double on_current_tolerance  = 0.005;
 constexpr double off_current_tolerance = 0.002;
 
-constexpr double current_floor = 1e-17;   // A, under which a current is written as below_floor
+constexpr double current_floor = 3e-17;   // A, extraction.current_floor of config/default.toml
 const char* const below_floor  = "below_floor";
 
 // Decades of the swing reading, A
