@@ -16,13 +16,13 @@ The two commands below do all of the set-up on a fresh machine of the project's 
 | Command | What it does |
 |---|---|
 | `make` | Builds `uftex` and runs the main job on the embedded default, config/default.toml, into build/default/: device sweeps and fits, device tables with their checks, and the cell libraries |
-| `make check` | Runs the unit tests, the CI sample (config/ci.toml, into build/ci/) with its cross-checks, and `signoff run` on every configuration directly under signoff/; prints signoff/pending first and a closing `N passed, N failed` line |
+| `make check` | Runs the unit tests, the CI sample (config/ci.toml, into build/ci/) with its cross-checks, and `signoff run` on every configuration directly under signoff/; prints signoff/pending first and a closing `N passed, N failed` line, in which a skipped test counts as failed |
 
 A run's outputs are listed in the following table.
 
 | Path under the build folder | Content |
 |---|---|
-| devices/CORNER/DEVICE.csv | Vth by four methods, SS, Ion, Ioff and Cgg of one device at every temperature |
+| devices/CORNER/DEVICE.csv | Vth by four methods, SS, Ion, Ioff (source current), Ijunction (drain-bulk current less gmin) and Cgg of one device at every temperature; a current under extraction.current_floor is written below_floor |
 | devices/CORNER.csv, slopes.CORNER.csv, devices.CORNER.md | Per-corner table, temperature slopes and report |
 | reports/vth.CORNER.png | Vth(T) of every device and method |
 | tables/DEVICE/CORNER/T=T.bin | Id and charge table of one device at one temperature, with its grid and cache key |
@@ -33,6 +33,7 @@ A run's outputs are listed in the following table.
 | char/CORNER/FAMILY.timing | Points, ngspice analyses, cache hits and times of one job |
 | figures.csv | All figures of the run |
 | config.resolved.toml | The configuration after its base files were applied |
+| stamps/STEP.stamp | Configuration keys that one step reads and the digest of the model files; rewritten only when they change, so that make reruns only that step |
 | cache/ | Raw ngspice vectors keyed by deck, command sequence, ngspice version and included files |
 | runs/JOB/log | Log of each job |
 
@@ -69,7 +70,7 @@ The repository is laid out as the following table shows.
 | src/config/ | TOML configuration with base files |
 | spice/ | Deck templates |
 | cells/ | Project cell netlists and functional Verilog |
-| config/ | Embedded default and the CI sample |
+| config/ | Embedded default, the CI sample and the variants of the corners and options (config/variants/) |
 | signoff/ | signoff configuration and the pending list |
 | tests/unit/, tests/crosscheck/, tests/cases/, tests/fixtures/ | Unit tests, second-simulation checks on the CI sample, own inputs, inputs taken from elsewhere |
 | doc/ | Device data (devices.rst), characterisation method and results (characterisation.rst), design review table (design_review.rst) |
