@@ -169,33 +169,42 @@ DcResult Bench::operating_point(std::size_t cell, std::uint32_t vector, const Co
 }
 
 // ----------------------------------------------------------------------------
-//  Transient of one point, both edges
+//  Transients of one point, one per edge
 // ----------------------------------------------------------------------------
-PointResult Bench::transient(std::size_t cell, int input, std::uint32_t side_state, double slew, double load,
-                             const Condition& condition, double& scale) {
+std::string input_wave(const std::string& source, double from_level, double to_level, double start, double ramp,
+                       double stop) {
+  return "alter " + source + "[pwl] = [ 0 " + format_number(from_level) + " " + format_number(start) + " " +
+         format_number(from_level) + " " + format_number(start + ramp) + " " + format_number(to_level) + " " +
+         format_number(stop) + " " + format_number(to_level) + " ]";
+}
+
+// The analysis runs without uic, so it starts from the operating point at t = 0, where the pwl
+// holds the edge's own initial level. A stack node then starts from its DC value rather than
+// from whatever an earlier edge left on it.
+EdgeResult Bench::edge(std::size_t cell, int input, std::uint32_t side_state, double slew, double load,
+                       const Condition& condition, bool input_rises, double scale) {
   const CellPorts&  ports  = cells_.at(cell);
   const std::string prefix = tag(cell);
   const std::string pin    = lower(ports.inputs.at(input));
+  const std::string source = "@v" + prefix + "_" + pin;
   const Thresholds& th     = setup_.thresholds;
   const double      supply = condition.supply;
 
-  const double rise_ramp = ramp_time(slew, th, true);
-  const double fall_ramp = ramp_time(slew, th, false);
+  const double ramp      = ramp_time(slew, th, input_rises);
+  const double step_ramp = std::min(ramp_time(slew, th, true), ramp_time(slew, th, false));
   const double start     = 20e-12;
+  const double from      = input_rises ? 0.0 : supply;
+  const double to        = input_rises ? supply : 0.0;
 
   for (int attempt = 0; attempt < 8; ++attempt, scale *= 2) {
     const double settle   = 3 * scale + 20e-12;
-    const double middle   = start + rise_ramp + settle;
-    const double stop     = middle + fall_ramp + settle;
-    const double max_step = std::max(0.05e-12, std::min({rise_ramp, fall_ramp, scale}) / 50);
+    const double stop     = start + ramp + settle;
+    const double max_step = std::max(0.05e-12, std::min(step_ramp, scale) / 50);
 
     std::vector<std::string> commands = state(cell, side_state, condition, load);
-    const std::string wave = "alter @v" + prefix + "_" + pin + "[pwl] = [ 0 0 " + format_number(start) + " 0 " +
-                             format_number(start + rise_ramp) + " " + format_number(supply) + " " +
-                             format_number(middle) + " " + format_number(supply) + " " +
-                             format_number(middle + fall_ramp) + " 0 " + format_number(stop) + " 0 ]";
     for (std::string& command : commands)
-      if (command.rfind("alter @v" + prefix + "_" + pin + "[pwl]", 0) == 0) command = wave;
+      if (command.rfind("alter " + source + "[pwl]", 0) == 0)
+        command = input_wave(source, from, to, start, ramp, stop);
     commands.push_back("tran " + format_number(max_step) + " " + format_number(stop) + " 0 " +
                        format_number(max_step));
 
@@ -213,36 +222,35 @@ PointResult Bench::transient(std::size_t cell, int input, std::uint32_t side_sta
     const Waveform in{time, v[in_name]};
     const Waveform out{time, v[out_name]};
 
-    // Output level before each edge tells its direction
-    const double before_first  = sample(out, start);
-    const double before_second = sample(out, middle);
-    const double at_end        = sample(out, stop);
-    const bool   first_rises   = before_first < 0.5 * supply;
-    const double tolerance     = 0.02 * supply;
-    const bool   settled       = std::abs(before_second - (first_rises ? supply : 0.0)) < tolerance &&
-                                 std::abs(at_end - (first_rises ? 0.0 : supply)) < tolerance;
-    if (!settled) continue;
+    // Output level before the edge tells its direction
+    const bool output_rises = sample(out, start) < 0.5 * supply;
+    if (std::abs(sample(out, stop) - (output_rises ? supply : 0.0)) >= 0.02 * supply) continue;
 
     std::vector<double> supply_current(v[supply_name].size()), pin_current(v[pin_name].size());
     for (std::size_t i = 0; i < supply_current.size(); ++i) supply_current[i] = -v[supply_name][i];
     for (std::size_t i = 0; i < pin_current.size(); ++i) pin_current[i] = -v[pin_name][i];
 
-    PointResult result;
-    const EdgeTiming first  = measure_edge(in, out, supply, true, first_rises, th, start, middle);
-    const EdgeTiming second = measure_edge(in, out, supply, false, !first_rises, th, middle, end);
-    result.first  = {first_rises, first.delay, first.transition,
-                     supply * integrate(time, supply_current, start, middle),
-                     integrate(time, pin_current, start, middle), middle - start};
-    result.second = {!first_rises, second.delay, second.transition,
-                     supply * integrate(time, supply_current, middle, end),
-                     -integrate(time, pin_current, middle, end), end - middle};
-
-    scale = std::max({first.delay, second.delay, 1e-12}) +
-            1.5 * std::max(first.transition, second.transition);
-    return result;
+    const EdgeTiming timing = measure_edge(in, out, supply, input_rises, output_rises, th, start, end);
+    const double     charge = integrate(time, pin_current, start, end);
+    return {output_rises, timing.delay, timing.transition, supply * integrate(time, supply_current, start, end),
+            input_rises ? charge : -charge, end - start};
   }
   throw SimulationError("transient " + ports.name + " pin " + ports.inputs.at(input) +
                         ": output did not settle within eight window doublings");
+}
+
+PointResult Bench::transient(std::size_t cell, int input, std::uint32_t side_state, double slew, double load,
+                             const Condition& condition, double& scale) {
+  PointResult result;
+  result.first  = edge(cell, input, side_state, slew, load, condition, true, scale);
+  result.second = edge(cell, input, side_state, slew, load, condition, false, scale);
+  if (result.first.output_rises == result.second.output_rises)
+    throw SimulationError("transient " + cells_.at(cell).name + " pin " + cells_.at(cell).inputs.at(input) +
+                          ": both input edges move the output the same way");
+
+  scale = std::max({result.first.delay, result.second.delay, 1e-12}) +
+          1.5 * std::max(result.first.transition, result.second.transition);
+  return result;
 }
 
 }  // namespace uftex::characterise

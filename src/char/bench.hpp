@@ -51,7 +51,7 @@ struct EdgeResult {
   double window       = 0;   // s
 };
 
-// First edge: the input rises. Second edge: it falls back.
+// First edge: the input rises. Second edge: it falls. Each is a transient of its own.
 struct PointResult {
   EdgeResult first;
   EdgeResult second;
@@ -69,7 +69,8 @@ class Bench {
   DcResult operating_point(std::size_t cell, std::uint32_t vector, const Condition& condition);
 
   // `scale` is the expected time from input to settled output; it is raised on a retry and
-  // returned as measured, so the next point starts from it
+  // returned as measured, so the next point starts from it. Each edge starts from the DC
+  // operating point of its own initial input vector.
   PointResult transient(std::size_t cell, int input, std::uint32_t side_state, double slew, double load,
                         const Condition& condition, double& scale);
 
@@ -85,6 +86,8 @@ class Bench {
   std::vector<std::string> state(std::size_t cell, std::uint32_t vector, const Condition& condition,
                                  double load) const;
   std::string              tag(std::size_t cell) const;
+  EdgeResult               edge(std::size_t cell, int input, std::uint32_t side_state, double slew, double load,
+                                const Condition& condition, bool input_rises, double scale);
 
   BenchSetup             setup_;
   std::vector<CellPorts> cells_;
@@ -93,5 +96,10 @@ class Bench {
 };
 
 std::string format_number(double value);
+
+// alter command of a pwl source that holds `from_level` until `start`, ramps to `to_level` and
+// holds it until `stop`
+std::string input_wave(const std::string& source, double from_level, double to_level, double start, double ramp,
+                       double stop);
 
 }  // namespace uftex::characterise

@@ -350,8 +350,10 @@ std::size_t nearest_index(const std::vector<double>& values, double target) {
 // ----------------------------------------------------------------------------
 //  Second simulation deck
 // ----------------------------------------------------------------------------
-// Every edge starts where the bench starts it. The settled window after each ramp is far longer
-// than the bench's 3 * scale + 20 ps, so its extra charge is leakage only and is measured as a tail.
+// The bench runs each edge from the DC state of its own initial input vector. The inverter has no
+// internal node, so both of its edges share one run here and the second one starts from that same
+// state. The settled window after each ramp is far longer than the bench's 3 * scale + 20 ps, so
+// its extra charge is leakage only and is measured as a tail.
 constexpr double edge_start  = 20e-12;
 constexpr double settle_long = 1e-9;
 constexpr double max_step    = 0.5e-12;
