@@ -21,7 +21,7 @@ const char* const usage =
     "  resolve     --out FILE                     write the resolved configuration\n"
     "  maxcap      --family F --corner K --out FILE\n"
     "  characterise --family F --corner K --temp T --maxcap FILE --out DIR\n"
-    "  liberty     --corner K --temp T --char DIR --out FILE\n"
+    "  liberty     --corner K --temp T --char DIR --out FILE [--pending FILE]\n"
     "  verilog     --char DIR --out DIR\n"
     "  device      --device D --corner K --out FILE\n"
     "  device-report --corner K --in DIR --out DIR --run NAME\n"
@@ -82,8 +82,10 @@ int main(int argc, char** argv) {
                                             temperature_of(need(options, "temp")), need(options, "maxcap"), paths,
                                             need(options, "out"));
     } else if (command == "liberty") {
+      const std::string pending =
+          options.count("pending") ? options.at("pending") : UFTEX_SOURCE_DIR "/signoff/pending";
       uftex::characterise::run_library(config, need(options, "corner"), temperature_of(need(options, "temp")),
-                                       need(options, "char"), need(options, "out"));
+                                       need(options, "char"), pending, need(options, "out"));
     } else if (command == "device") {
       const auto& device = config.device(need(options, "device"));
       uftex::device::write_device_csv(

@@ -4,11 +4,13 @@
 #include "char/job.hpp"
 
 #include "char/bench.hpp"
+#include "char/misses.hpp"
 #include "liberty/header.hpp"
 #include "liberty/lookup.hpp"
 #include "liberty/writer.hpp"
 #include "ngspice/deck.hpp"
 #include "ngspice/session.hpp"
+#include "regress/pending.hpp"
 
 #include <algorithm>
 #include <chrono>
@@ -245,6 +247,7 @@ void run_characterise(const config::Config& config, const std::string& family_na
   const std::string mark           = extrapolated(temperature) ? "yes" : "no";
   fs::create_directories(output_dir);
   int    points              = 0;
+  int    missed              = 0;
   double worst_interpolation = 0;
 
   for (std::size_t c = 0; c < bench.cells().size(); ++c) {
@@ -284,6 +287,7 @@ void run_characterise(const config::Config& config, const std::string& family_na
     figure("max_capacitance", found->second, "pF");
 
     std::vector<std::vector<double>> rise_capacitance(ports.inputs.size()), fall_capacitance(ports.inputs.size());
+    std::vector<ArcError>            arc_errors;
     for (const Arc& arc : find_arcs(table)) {
       std::vector<double> arc_slews = slews, arc_loads = loads;
       std::vector<std::map<std::pair<double, double>, Measured>> memo(arc.states.size());
@@ -302,7 +306,7 @@ void run_characterise(const config::Config& config, const std::string& family_na
       // Grid, then a check at the centre of every grid cell; an interval whose centre misses half
       // the arcs bound is split, so that interpolation between points stays inside it
       std::vector<StateTables> tables;
-      double                   worst_ratio = 0;
+      std::vector<double>      centre_ratios;
       for (int round = 0;; ++round) {
         tables.clear();
         for (std::size_t state = 0; state < arc.states.size(); ++state) {
@@ -322,7 +326,7 @@ void run_characterise(const config::Config& config, const std::string& family_na
         }
 
         std::set<std::size_t> split_slews, split_loads;
-        worst_ratio = 0;
+        centre_ratios.clear();
         for (std::size_t state = 0; state < arc.states.size(); ++state) {
           for (std::size_t i = 0; i + 1 < arc_slews.size(); ++i) {
             for (std::size_t j = 0; j + 1 < arc_loads.size(); ++j) {
@@ -339,7 +343,7 @@ void run_characterise(const config::Config& config, const std::string& family_na
                 const double ratio =
                     std::max(std::abs(liberty::bilinear(delay, slew, load) - edge->delay / time_unit) / delay_bound,
                              std::abs(liberty::bilinear(slope, slew, load) - edge->transition / time_unit) / slope_bound);
-                worst_ratio = std::max(worst_ratio, ratio);
+                centre_ratios.push_back(ratio);
                 if (ratio > 0.5) split_slews.insert(i), split_loads.insert(j);
               }
             }
@@ -356,7 +360,11 @@ void run_characterise(const config::Config& config, const std::string& family_na
         std::sort(arc_slews.begin(), arc_slews.end());
         std::sort(arc_loads.begin(), arc_loads.end());
       }
-      worst_interpolation = std::max(worst_interpolation, worst_ratio);
+      // An arc still over the bound is recorded in CELL.arcs and left out by the liberty step
+      const double worst = worst_ratio(centre_ratios);
+      worst_interpolation = std::max(worst_interpolation, worst);
+      arc_errors.push_back({arc.related_pin + "->" + ports.output, worst});
+      if (!arc_written(worst)) ++missed;
 
       std::vector<liberty::Table> cell_rise, rise_transition, cell_fall, fall_transition, rise_power, fall_power;
       for (std::size_t state = 0; state < arc.states.size(); ++state) {
@@ -398,7 +406,7 @@ void run_characterise(const config::Config& config, const std::string& family_na
       output.power.push_back(power);
 
       const std::string arc_name = arc.related_pin + "->" + ports.output + "/";
-      figure(arc_name + "interpolation_error_of_bound", worst_ratio, "1");
+      figure(arc_name + "interpolation_error_of_bound", worst, "1");
       for (std::size_t i = 0; i < arc_slews.size(); ++i)
         for (std::size_t j = 0; j < arc_loads.size(); ++j) {
           const std::string at = "@s=" + format_number(arc_slews[i]) + ",c=" + format_number(arc_loads[j]);
@@ -425,6 +433,7 @@ void run_characterise(const config::Config& config, const std::string& family_na
     const std::string group = liberty::write_cell(model, header.default_max_transition);
     for (const auto& [suffix, text] : {std::pair<std::string, std::string>{".cell", group},
                                        std::pair<std::string, std::string>{".figures.csv", figures.str()},
+                                       std::pair<std::string, std::string>{".arcs", write_arc_errors(arc_errors)},
                                        std::pair<std::string, std::string>{".specify", specify.str()}}) {
       ngspice::write_text(output_dir + "/" + ports.name + suffix, text);
     }
@@ -435,7 +444,8 @@ void run_characterise(const config::Config& config, const std::string& family_na
   summary << "job " << family_name << " " << library_corner << ": " << points << " points, " << bench.simulations
           << " ngspice analyses, " << bench.cache_hits << " cache hits, " << format_number(wall) << " s wall, "
           << format_number(bench.simulation_seconds) << " s in ngspice analyses, worst centre interpolation error "
-          << format_number(100 * worst_interpolation) << "% of the arcs bound\n";
+          << format_number(100 * worst_interpolation) << "% of the arcs bound, " << missed
+          << " arcs over it\n";
   std::cout << summary.str();
   ngspice::write_text(output_dir + "/" + family_name + ".timing", summary.str());
 }
@@ -444,16 +454,19 @@ void run_characterise(const config::Config& config, const std::string& family_na
 //  Library
 // ----------------------------------------------------------------------------
 void run_library(const config::Config& config, const std::string& corner, double temperature,
-                 const std::string& char_dir, const std::string& output) {
+                 const std::string& char_dir, const std::string& pending_path, const std::string& output) {
   const liberty::KitHeader header = liberty::read_corner_header(config.pdk_root, corner);
+  const std::string        library_corner = config::corner_name(corner, temperature, config.supply_nominal);
+  const std::vector<regress::PendingRow> pending = regress::read_pending(ngspice::read_text(pending_path));
   liberty::LibraryInfo     info;
-  info.name           = "uftex__" + config::corner_name(corner, temperature, config.supply_nominal);
+  info.name           = "uftex__" + library_corner;
   info.process_corner = corner;
   info.temperature    = temperature;
   info.voltage        = config.supply_nominal;
   info.extrapolated   = extrapolated(temperature);
 
   std::vector<std::string> groups;
+  std::vector<CellArcs>    recorded;
   for (const config::Family& family : config.families) {
     for (const std::string& cell : family.cells) {
       if (config.excluded(cell, info.name)) {
@@ -467,8 +480,33 @@ void run_library(const config::Config& config, const std::string& corner, double
       text << file.rdbuf();
       if (text.str().find("cell (\"" + cell + "\")") == std::string::npos)
         throw std::runtime_error("library " + info.name + ": " + path + " holds no group for " + cell);
-      groups.push_back(text.str());
+
+      // Missed arcs
+      std::string group = text.str();
+      CellArcs    arcs{cell, read_arc_errors_file(char_dir + "/" + cell + ".arcs")};
+      if (liberty::timing_groups(group) != static_cast<int>(arcs.arcs.size()))
+        throw std::runtime_error("library " + info.name + ": " + cell + ".arcs does not list the arcs of " + path);
+      for (const ArcError& arc : arcs.arcs) {
+        if (arc_written(arc.ratio)) continue;
+        group = liberty::without_arc(group, arc.arc.substr(0, arc.arc.find("->")));
+        info.notes.push_back(miss_note(cell, arc, library_corner));
+      }
+      recorded.push_back(arcs);
+      if (liberty::timing_groups(group) == 0) {
+        info.notes.push_back(cell + " is left out: none of its arcs is written.");
+        continue;
+      }
+      groups.push_back(group);
     }
+  }
+
+  // A missed arc stops the step until it stands on the pending list
+  const std::vector<std::string> unlisted = unlisted_misses(recorded, library_corner, pending);
+  if (!unlisted.empty()) {
+    std::string message = "library " + info.name + ": arcs miss the arcs bound after refinement and have no row on " +
+                          pending_path + ":";
+    for (const std::string& miss : unlisted) message += "\n  " + miss;
+    throw std::runtime_error(message);
   }
 
   ngspice::write_text(output, liberty::write_library(info, header, groups));
@@ -488,6 +526,9 @@ void run_verilog(const config::Config& config, const std::string& char_dir, cons
       if (!specify_file) throw std::runtime_error("verilog: cannot read " + specify_path);
       std::ostringstream model;
       model << model_file.rdbuf();
+      std::set<std::string> missed;
+      for (const ArcError& arc : read_arc_errors_file(char_dir + "/" + cell + ".arcs"))
+        if (!arc_written(arc.ratio)) missed.insert(arc.arc);
 
       std::string block, heading;
       int         number = 0;
@@ -502,14 +543,16 @@ void run_verilog(const config::Config& config, const std::string& char_dir, cons
         double             rise = 0, fall = 0;
         if (!(words >> related >> output >> rise >> fall) || (words >> extra))
           throw std::runtime_error(specify_path + ":" + std::to_string(number) + ": unparsed line");
+        if (missed.count(related + "->" + output)) continue;
         block += "    (" + related + " => " + output + ") = (" + format_number(rise) + ", " + format_number(fall) + ");\n";
       }
-      if (block.empty()) throw std::runtime_error(specify_path + ": no delay");
+      if (block.empty() && missed.empty()) throw std::runtime_error(specify_path + ": no delay");
 
       std::string text = model.str();
       const std::size_t end = text.rfind("endmodule");
       if (end == std::string::npos) throw std::runtime_error(model_path + ": no endmodule");
-      text.insert(end, "\n  // Written by uftex verilog: " + heading + "\n  specify\n" + block + "  endspecify\n");
+      if (!block.empty())
+        text.insert(end, "\n  // Written by uftex verilog: " + heading + "\n  specify\n" + block + "  endspecify\n");
 
       ngspice::write_text(output_dir + "/" + cell + ".v", text);
     }

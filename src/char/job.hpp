@@ -38,15 +38,17 @@ TruthTable truth_table(Bench& bench, std::size_t cell, const Condition& conditio
 void run_max_capacitance(const config::Config& config, const std::string& family, const std::string& corner,
                          const JobPaths& paths, const std::string& output);
 
-// One family at one corner and temperature; writes CELL.cell (a Liberty cell group) and
-// CELL.figures.csv per cell into the output folder
+// One family at one corner and temperature; writes CELL.cell (a Liberty cell group),
+// CELL.figures.csv, CELL.specify and CELL.arcs per cell into the output folder
 void run_characterise(const config::Config& config, const std::string& family, const std::string& corner,
                       double temperature, const std::string& max_capacitance_file, const JobPaths& paths,
                       const std::string& output_dir);
 
-// Library of every configured cell that is not excluded, from the cell groups of one corner
+// Library of every configured cell that is not excluded, from the cell groups of one corner.
+// An arc whose CELL.arcs error exceeds the arcs bound is left out and named in the header
+// comment; one without its row on the pending list stops the step.
 void run_library(const config::Config& config, const std::string& corner, double temperature,
-                 const std::string& char_dir, const std::string& output);
+                 const std::string& char_dir, const std::string& pending_path, const std::string& output);
 
 // Verilog models with a specify block from the reference-condition delays of one corner
 void run_verilog(const config::Config& config, const std::string& char_dir, const std::string& output_dir);

@@ -165,6 +165,67 @@ std::string write_cell(const CellModel& cell, double max_transition) {
 }
 
 // ----------------------------------------------------------------------------
+//  Arcs left out of a cell group
+// ----------------------------------------------------------------------------
+namespace {
+
+std::string trimmed(const std::string& line) {
+  const std::size_t first = line.find_first_not_of(" \t");
+  if (first == std::string::npos) return "";
+  return line.substr(first, line.find_last_not_of(" \t") - first + 1);
+}
+
+std::vector<std::string> lines_of(const std::string& text) {
+  std::vector<std::string> lines;
+  std::istringstream       stream(text);
+  for (std::string line; std::getline(stream, line);) lines.push_back(line);
+  return lines;
+}
+
+int brace_balance(const std::string& line) {
+  int balance = 0;
+  for (char c : line) balance += (c == '{') - (c == '}');
+  return balance;
+}
+
+}  // namespace
+
+std::string without_arc(const std::string& cell_group, const std::string& related_pin) {
+  const std::vector<std::string> lines = lines_of(cell_group);
+  const std::string              wanted = "related_pin : \"" + related_pin + "\";";
+  std::string                    kept;
+  int                            removed_timing = 0;
+  for (std::size_t i = 0; i < lines.size(); ++i) {
+    const std::string head = trimmed(lines[i]);
+    if (head == "timing () {" || head == "internal_power () {") {
+      std::size_t end   = i;
+      int         depth = 0;
+      bool        match = false;
+      for (; end < lines.size(); ++end) {
+        if (depth == 1 && trimmed(lines[end]) == wanted) match = true;
+        depth += brace_balance(lines[end]);
+        if (depth == 0) break;
+      }
+      if (end == lines.size()) throw WriterError("liberty: unbalanced braces in a cell group");
+      if (match) {
+        if (head == "timing () {") ++removed_timing;
+        i = end;
+        continue;
+      }
+    }
+    kept += lines[i] + "\n";
+  }
+  if (removed_timing == 0) throw WriterError("liberty: no timing group related to pin " + related_pin);
+  return kept;
+}
+
+int timing_groups(const std::string& cell_group) {
+  int count = 0;
+  for (const std::string& line : lines_of(cell_group)) count += trimmed(line) == "timing () {";
+  return count;
+}
+
+// ----------------------------------------------------------------------------
 //  Library
 // ----------------------------------------------------------------------------
 std::string write_library(const LibraryInfo& info, const KitHeader& header,

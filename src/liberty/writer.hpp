@@ -19,6 +19,14 @@ struct WriterError : std::runtime_error {
 // One cell group. A missing (NaN) or ragged table, or a cell without arcs, throws.
 std::string write_cell(const CellModel& cell, double max_transition);
 
+// Cell group as write_cell writes it, less the timing and internal_power groups whose related_pin
+// is the given pin. A cell group without a timing group of that pin, or with unbalanced braces,
+// throws.
+std::string without_arc(const std::string& cell_group, const std::string& related_pin);
+
+// Number of timing groups in a cell group
+int timing_groups(const std::string& cell_group);
+
 struct LibraryInfo {
   std::string name;               // uftex__tt_025C_1v80
   std::string process_corner;     // tt
