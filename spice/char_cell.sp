@@ -1,3 +1,6 @@
+* ============================================================================
+*  char_cell.sp  One cell with its supply, inputs and load
+* ============================================================================
 * ----------------------------------------------------------------------------
 *  {{cell}}
 * ----------------------------------------------------------------------------
