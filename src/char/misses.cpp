@@ -81,7 +81,7 @@ std::vector<ArcError> read_arc_errors_file(const std::string& path) {
 //  Pending rows
 // ----------------------------------------------------------------------------
 std::string pending_key(const std::string& cell, const std::string& arc, const std::string& library_corner) {
-  return "uftex:arc:" + cell + ":" + arc + ":" + library_corner;
+  return "arc:" + cell + ":" + arc + ":" + library_corner;
 }
 
 std::string miss_note(const std::string& cell, const ArcError& arc, const std::string& library_corner) {

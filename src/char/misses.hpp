@@ -34,7 +34,9 @@ std::string write_arc_errors(const std::vector<ArcError>& arcs);
 std::vector<ArcError> read_arc_errors(const std::string& text, const std::string& where);
 std::vector<ArcError> read_arc_errors_file(const std::string& path);
 
-// Key of a missed arc's row in signoff/pending, uftex:arc:uftex__nor2_svt:B->Y:tt_025C_1v80
+// Key of a missed arc's row in signoff/pending, arc:uftex__nor2_svt:B->Y:tt_025C_1v80. signoff
+// reads a key that starts with the name of one of its configurations as its own, and takes a left
+// out arc only under a key without that name, so the key starts with "arc".
 std::string pending_key(const std::string& cell, const std::string& arc, const std::string& library_corner);
 
 // Header line that names a missed arc with its error

@@ -95,7 +95,7 @@ struct Folder {
   }
 };
 
-const std::string nor2_key = "uftex:arc:uftex__nor2_svt:B->Y:tt_025C_1v80";
+const std::string nor2_key = "arc:uftex__nor2_svt:B->Y:tt_025C_1v80";
 
 }  // namespace
 
