@@ -23,8 +23,14 @@ it.
 The thresholds, units and slew derate come from the header of the shipped
 sky130_fd_sc_hd library of the same process corner (the sf and fs corners take
 the tt header). The input is a straight ramp whose 20% to 80% time equals the
-slew index times the slew derate. One transient holds both input edges: the
-input rises, the output settles, and the input falls again.
+slew index times the slew derate. Each input edge of a point is a transient of
+its own, run without ``uic`` from the DC operating point of its own initial
+input vector, which the pwl source holds at t = 0. An edge never starts from the
+state that an earlier edge left, because an internal stack node remembers that
+edge. The node between the series pfets of uftex__nor2_svt sits at 0.37 V in
+DC with B high but near 0.9 V just after the output has fallen, and the B rise
+delay is about 4% shorter from the latter. The DC state is the one that a node
+reaches after any idle time, and the slower of the two here.
 
 The measured quantities are defined in the following table.
 
@@ -75,6 +81,19 @@ interval whose centre is off by more than half the arcs bound (2.5% or 1 ps,
 whichever is larger) is split at its geometric middle, for at most three
 rounds and 16 points an axis. Each arc therefore has its own grid.
 
+An arc whose worst centre error still exceeds the arcs bound (5% or 2 ps)
+after the last round is left out of the written library. The characterise step
+records the worst centre error of every arc, as a share of the bound, in
+char/CORNER/CELL.arcs. The liberty step leaves out the timing and
+internal_power groups of each arc over the bound and names the arc with its
+error in the library's header comment, and the verilog step leaves out its
+specify path. A cell left without any arc is left out whole. The liberty step
+stops with the arc's name and error until the arc stands on signoff/pending
+under the key ``arc:CELL:PIN->Y:CORNER`` (for example
+``arc:uftex__nor2_svt:B->Y:tt_025C_1v80``). The key does not start with the
+name of a sign-off configuration, because sign-off takes a left-out arc only
+under a key of the project's own.
+
 The transient window of an edge is the ramp plus three times the expected
 input-to-settled time plus 20 ps. The expected time is carried from the
 neighbouring point, and the maximum time step is a fiftieth of the shorter of
@@ -86,7 +105,10 @@ at most eight times, after which the job fails.
 =========
 
 The figures below come from the run of ``make`` on config/default.toml at
-commit 8a99eae (build/default, eight jobs on eight cores, 8 min 5 s).
+commit 8a99eae (build/default, eight jobs on eight cores, 8 min 5 s). That
+bench ran both edges of a point in one transient, so the second edge started
+from the state that the first left. Section 5 gives how far the start from the
+DC state moves each table of the CI sample.
 
 The max_capacitance of each cell is given in the following table. The slowest
 output transition is the rise at -40 C for every cell.
@@ -173,8 +195,8 @@ with temperature at 1.8 V and fall delays rise with it.
      - 102.4 / 62.1
      - 112.5 / 70.2
 
-The cost of each job is given in the following table. A point is one
-transient with both edges, and the ngspice time is the time spent inside the
+The cost of each job of that run is given in the following table. A point
+was one transient with both edges, and the ngspice time is the time spent inside the
 analysis commands of the session.
 
 .. list-table::
@@ -269,6 +291,10 @@ table shows.
    * - cell_fall of nor2 B
      - one grid point, 25 C
      - 2%
+   * - cell_rise of nor2 B from the DC state with B high (unit test of the
+       bench, no library)
+     - 0.1225 ns, 0.0005 pF, 25 C
+     - 0.5%
    * - max_capacitance of inv and nor2
      - 1.5 ns input, each temperature
      - 1%
@@ -279,3 +305,340 @@ table shows.
 Note that rise and fall pin capacitance differ by only 0.02%, because both
 edges move the same gate charge over a settled window, so no limit can tell a
 swapped pair apart. The factor-of-two case is caught.
+
+5 Edge start
+============
+
+The start of each edge from the DC state of its own initial vector (section 1)
+replaced a bench that ran both edges of a point in one transient. Its effect
+was measured on the CI sample, tt at -40, 25 and 125 C, with two runs.
+
+* Before: ``make liberty`` on config/ci.toml at commit 0c3b85a (both edges in
+  one transient).
+* After: ``make products`` on config/ci.toml at commit c0b6098 (one transient
+  an edge).
+
+Both runs measured the same grids, except that max_capacitance of the inverter
+moved by -0.005%, which moves the last load index of its tables by as much.
+The largest change of each table, from before to after at the same index
+point, is given in the following table. Delay and transition tables are
+ranked by relative change and energy tables by absolute change, because some
+energies lie near zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 22 22 22
+
+   * - Arc
+     - Table
+     - -40 C
+     - 25 C
+     - 125 C
+   * - inv A
+     - cell_rise
+     - -0.02% (-0.08 ps)
+     - -0.02% (-0.01 ps)
+     - -0.02% (-0.05 ps)
+   * - inv A
+     - cell_fall
+     - +0.02% (+0.03 ps)
+     - 0.00% (0.00 ps)
+     - 0.00% (-0.03 ps)
+   * - inv A
+     - rise_transition
+     - -0.14% (-0.82 ps)
+     - +0.18% (+0.09 ps)
+     - +0.10% (+0.05 ps)
+   * - inv A
+     - fall_transition
+     - +0.08% (+0.15 ps)
+     - +0.02% (+0.01 ps)
+     - -0.01% (-0.03 ps)
+   * - inv A
+     - rise_power
+     - +0.002 fJ (+0.0%)
+     - +0.002 fJ (+0.0%)
+     - +0.002 fJ (+0.0%)
+   * - inv A
+     - fall_power
+     - +0.001 fJ (+0.1%)
+     - -0.001 fJ (-0.1%)
+     - 0.000 fJ (0.0%)
+   * - nand2 A
+     - cell_rise
+     - -0.02% (-0.06 ps)
+     - -0.02% (-0.05 ps)
+     - +0.08% (+0.01 ps)
+   * - nand2 A
+     - cell_fall
+     - -0.01% (-0.00 ps)
+     - -0.01% (-0.01 ps)
+     - 0.00% (+0.01 ps)
+   * - nand2 A
+     - rise_transition
+     - -0.09% (-0.09 ps)
+     - +0.06% (+0.22 ps)
+     - -0.09% (-0.31 ps)
+   * - nand2 A
+     - fall_transition
+     - -0.01% (-0.02 ps)
+     - 0.00% (+0.01 ps)
+     - +0.02% (+0.02 ps)
+   * - nand2 A
+     - rise_power
+     - +0.002 fJ (+0.0%)
+     - +0.002 fJ (+0.0%)
+     - +0.006 fJ (+0.1%)
+   * - nand2 A
+     - fall_power
+     - +0.001 fJ (+0.4%)
+     - 0.000 fJ (0.0%)
+     - 0.000 fJ (0.0%)
+   * - nand2 B
+     - cell_rise
+     - +0.13% (+0.38 ps)
+     - +0.05% (+0.12 ps)
+     - +0.22% (+0.06 ps)
+   * - nand2 B
+     - cell_fall
+     - -0.02% (-0.02 ps)
+     - +0.01% (+0.01 ps)
+     - -0.01% (-0.02 ps)
+   * - nand2 B
+     - rise_transition
+     - -0.15% (-0.38 ps)
+     - +0.13% (+0.13 ps)
+     - +0.15% (+0.38 ps)
+   * - nand2 B
+     - fall_transition
+     - +0.02% (+0.01 ps)
+     - +0.03% (+0.05 ps)
+     - -0.05% (-0.13 ps)
+   * - nand2 B
+     - rise_power
+     - +0.003 fJ (+0.0%)
+     - +0.004 fJ (+0.0%)
+     - +0.013 fJ (+0.1%)
+   * - nand2 B
+     - fall_power
+     - +0.000 fJ (+0.1%)
+     - 0.000 fJ (0.0%)
+     - 0.000 fJ (0.0%)
+   * - nor2 A
+     - cell_rise
+     - -0.02% (-0.05 ps)
+     - +0.02% (+0.05 ps)
+     - +0.02% (+0.05 ps)
+   * - nor2 A
+     - cell_fall
+     - 0.00% (0.00 ps)
+     - 0.00% (-0.01 ps)
+     - 0.00% (-0.01 ps)
+   * - nor2 A
+     - rise_transition
+     - -0.13% (-0.30 ps)
+     - -0.06% (-0.17 ps)
+     - -0.06% (-0.34 ps)
+   * - nor2 A
+     - fall_transition
+     - -0.01% (-0.02 ps)
+     - +0.01% (+0.02 ps)
+     - 0.00% (-0.01 ps)
+   * - nor2 A
+     - rise_power
+     - +0.002 fJ (+0.0%)
+     - +0.001 fJ (+0.0%)
+     - +0.003 fJ (+0.0%)
+   * - nor2 A
+     - fall_power
+     - -0.002 fJ (-0.1%)
+     - 0.000 fJ (0.0%)
+     - -0.003 fJ (-0.4%)
+   * - nor2 B
+     - cell_rise
+     - +7.02% (+3.46 ps)
+     - +6.24% (+2.92 ps)
+     - +4.17% (+1.84 ps)
+   * - nor2 B
+     - cell_fall
+     - -0.17% (-0.15 ps)
+     - -0.08% (-0.07 ps)
+     - +0.03% (+0.01 ps)
+   * - nor2 B
+     - rise_transition
+     - -4.94% (-4.33 ps)
+     - -3.77% (-2.52 ps)
+     - -1.48% (-0.82 ps)
+   * - nor2 B
+     - fall_transition
+     - -0.13% (-0.08 ps)
+     - -0.13% (-0.04 ps)
+     - +0.07% (+0.02 ps)
+   * - nor2 B
+     - rise_power
+     - +0.230 fJ (+2.6%)
+     - +0.226 fJ (+2.4%)
+     - +0.178 fJ (+1.8%)
+   * - nor2 B
+     - fall_power
+     - -0.082 fJ (-5.5%)
+     - -0.102 fJ (-5.8%)
+     - -0.136 fJ (-6.3%)
+
+Only the arc that starts from a stack node moves by more than 0.25%. In the
+NOR2, input B drives the pfet at the supply. After B has risen and the output
+has fallen, the node between the series pfets drains through the A pfet only
+slowly and stays near 0.9 V, while its DC level with B high is 0.37 V. The B
+cell_rise grows by up to 7.0%, 6.2% and 4.2% at -40, 25 and 125 C, and its
+rise_transition falls by up to 4.9%, both at the smallest load (0.5 fF), with
+the largest delay change at the smallest slew (10 ps). At 25 C, 122.5 ps and
+0.5 fF the new cell_rise is 83.35 ps, against 79.94 ps before, and a separate
+ngspice deck started from the operating point gives 83.34 ps (unit test
+Bench.Nor2RiseDelayStartsFromTheOperatingPoint, which fails by 5.1% on the old
+bench). Pin capacitance moves by more than 0.03% only for NOR2 B on its
+falling edge, by +0.75%, +0.62% and +0.23% at -40, 25 and 125 C. Leakage does
+not change.
+
+The energy of the NOR2 B edge that makes the output fall moves by about -0.1
+fJ although that edge started from the DC state in both runs. The command
+sequences of that edge differ only in the window, which follows the expected
+time of the neighbouring point (now set by a slower rise edge), and the old
+bench lengthened the windows of both edges when either had not settled. The
+supply charge of this edge keeps growing after the output has settled. In a
+separate deck at 25 C, 10 ps and 0.5 fF, it is 0.89 fC at 80 ps after the ramp
+starts, 0.97 fC at 130 ps and 1.08 fC at 580 ps. The energy over the edge
+window of this arc therefore depends on the window at fast slews, by 21% from
+an 80 ps to a 580 ps window.
+
+6 Leakage at the gmin floor
+===========================
+
+ngspice places gmin (1e-12 S in the default configuration) across every
+junction, so an off device whose drain junction sees the full supply draws
+1.8 pA, or 3.24 pW, through gmin alone. A leakage figure is at that floor when
+a rerun at gmin 1e-15 gives less than a tenth of it. The reruns used the
+characterise step on config/ci.toml with gmin set to 1e-15, and to 1e-10 as a
+check, and a 2 x 2 start grid (commit c0b6098). The leakage is an operating
+point and does not depend on the grid. Between the runs at 1e-12 S and 1e-10 S
+each figure grew by 3.2 pW to 8.2 pW for every added 1e-12 S, so the gmin
+part is linear in gmin.
+
+The figures of the CI sample that are at the floor, or have more than a tenth
+of their value from gmin, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 10 20 20 20
+
+   * - Cell
+     - State
+     - T (C)
+     - Liberty, gmin 1e-12 (pW)
+     - Rerun, gmin 1e-15 (pW)
+     - Share of gmin
+   * - inv
+     - !A
+     - -40
+     - 3.241
+     - 0.0038
+     - 99.9%
+   * - nand2
+     - !A&!B
+     - -40
+     - 3.240
+     - 0.0034
+     - 99.9%
+   * - nand2
+     - !A&B
+     - -40
+     - 3.240
+     - 0.0038
+     - 99.9%
+   * - nand2
+     - A&!B
+     - -40
+     - 7.929
+     - 0.0089
+     - 99.9%
+   * - nor2
+     - !A&!B
+     - -40
+     - 6.481
+     - 0.0075
+     - 99.9%
+   * - nor2
+     - !A&B
+     - -40
+     - 8.640
+     - 0.6088
+     - 93.0%
+   * - inv
+     - !A
+     - 25
+     - 3.445
+     - 0.2083
+     - 94.0%
+   * - nand2
+     - !A&!B
+     - 25
+     - 3.334
+     - 0.0227
+     - 99.3%
+   * - nand2
+     - !A&B
+     - 25
+     - 3.445
+     - 0.2083
+     - 94.0%
+   * - nand2
+     - A&!B
+     - 25
+     - 8.458
+     - 0.1676
+     - 98.0%
+   * - nor2
+     - !A&!B
+     - 25
+     - 6.890
+     - 0.4165
+     - 94.0%
+   * - inv
+     - A
+     - -40
+     - 7.411
+     - 4.1746
+     - 43.7%
+   * - nand2
+     - A&B
+     - -40
+     - 14.823
+     - 8.3491
+     - 43.7%
+   * - nor2
+     - A&!B
+     - -40
+     - 7.411
+     - 4.1746
+     - 43.7%
+   * - nor2
+     - A&B
+     - -40
+     - 5.845
+     - 2.4291
+     - 58.4%
+   * - nor2
+     - A&B
+     - 25
+     - 10.869
+     - 7.1613
+     - 34.1%
+
+Eleven figures are at the floor, the six at -40 C and the five at 25 C with a
+share above 90%. In each of them an off device holds the full supply across
+its drain junction while its channel leaks less than a picowatt. Their Liberty
+values (3.2 pW to 8.6 pW) are the gmin current of one or two junctions and
+say nothing about the devices. Five more states at -40 C and 25 C have 34% to
+58% of their value from gmin. At 125 C no figure has more than 9.0% from gmin
+(nand2 A&!B, 8.5 pW of 94.4 pW). The cell_leakage_power of each cell is the
+mean over its states and carries the same shares. The leakage check of
+tests/crosscheck (nand2 A&B at 25 C) judges a state with 0.6% from gmin.
