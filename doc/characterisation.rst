@@ -497,7 +497,9 @@ ngspice deck started from the operating point gives 83.34 ps (unit test
 Bench.Nor2RiseDelayStartsFromTheOperatingPoint, which fails by 5.1% on the old
 bench). Pin capacitance moves by more than 0.03% only for NOR2 B on its
 falling edge, by +0.75%, +0.62% and +0.23% at -40, 25 and 125 C. Leakage does
-not change.
+not change. At the reference condition (0.1 ns, 0.005 pF) the NOR2 B rise
+delay becomes 146.7 ps, 132.5 ps and 113.3 ps at -40, 25 and 125 C, against
+144.0 ps, 130.2 ps and 112.5 ps before, which are the values of section 3.
 
 The energy of the NOR2 B edge that makes the output fall moves by about -0.1
 fJ although that edge started from the DC state in both runs. The command

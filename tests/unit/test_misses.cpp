@@ -223,3 +223,24 @@ TEST(Misses, LibraryStepFailsOnMissingOrGarbledRecord) {
     EXPECT_EQ(folder.library(folder.file("no_pending")).rfind("failed: ", 0), 0u);
   }
 }
+
+// ----------------------------------------------------------------------------
+//  Verilog step
+// ----------------------------------------------------------------------------
+TEST(Misses, VerilogStepLeavesMissedPathOut) {
+  Folder folder("1.01");
+  folder.config.cell_dir = UFTEX_SOURCE_DIR "/cells";
+  for (const char* cell : {"uftex__inv_svt", "uftex__nand2_svt", "uftex__nor2_svt"})
+    ngspice::write_text(folder.file(std::string(cell) + ".specify"),
+                        std::string("# related output rise fall (ns)\nA Y 0.1 0.05\n") +
+                            (std::string(cell) == "uftex__inv_svt" ? "" : "B Y 0.13 0.06\n"));
+  run_verilog(folder.config, folder.path.string(), folder.file("verilog"));
+  const std::string nor2  = ngspice::read_text(folder.file("verilog/uftex__nor2_svt.v"));
+  const std::string nand2 = ngspice::read_text(folder.file("verilog/uftex__nand2_svt.v"));
+  EXPECT_NE(nor2.find("(A => Y) = (0.1, 0.05);"), std::string::npos) << nor2;
+  EXPECT_EQ(nor2.find("(B => Y)"), std::string::npos) << nor2;
+  EXPECT_NE(nand2.find("(B => Y) = (0.13, 0.06);"), std::string::npos) << nand2;
+
+  fs::remove(folder.file("uftex__nand2_svt.arcs"));
+  EXPECT_THROW(run_verilog(folder.config, folder.path.string(), folder.file("verilog")), MissError);
+}
