@@ -617,7 +617,7 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
         timings += " " + timing;
       }
       const std::string library = build + "/lib/uftex__" + name + ".lib";
-      rules << library << ":" << timings << " " << stamp["characterise"] << " " << kit_header << "\n\t" << tool
+      rules << library << ":" << timings << " " << stamp["characterise"] << " " << kit_header << " signoff/pending\n\t" << tool
             << " liberty " << flags << " --corner " << corner << " --temp " << format_number(temperature) << " --char " << dir << " --out $@\n\n";
       libraries.push_back(library);
     }

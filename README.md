@@ -30,6 +30,7 @@ A run's outputs are listed in the following table.
 | lib/uftex__CORNER.lib | NLDM Liberty, for example uftex__tt_025C_1v80.lib |
 | verilog/CELL.v | Functional model with a specify block of the reference-condition delays |
 | char/CORNER/CELL.figures.csv | Every figure of a cell (name, value, unit, temperature, extrapolation mark, run) |
+| char/CORNER/CELL.arcs | Worst centre interpolation error of each arc as a share of the arcs bound; an arc above 1 is left out of the library and must stand on signoff/pending |
 | char/CORNER/FAMILY.timing | Points, ngspice analyses, cache hits and times of one job |
 | figures.csv | All figures of the run |
 | config.resolved.toml | The configuration after its base files were applied |
