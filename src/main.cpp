@@ -5,8 +5,12 @@
 #include "config/config.hpp"
 #include "config/stamp.hpp"
 #include "device/sweep.hpp"
+#include "liberty/header.hpp"
+#include "solver/cell.hpp"
 #include "table/sweep.hpp"
 
+#include <algorithm>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -30,7 +34,9 @@ const char* const usage =
     "  device-check --in FILE\n"
     "  tables      --device D --corner K --out DIR\n"
     "  table-check --device D --corner K --in DIR --out FILE\n"
-    "  table-report --corner K --in FILE[,FILE...] --out FILE --run NAME\n";
+    "  table-report --corner K --in FILE[,FILE...] --out FILE --run NAME\n"
+    "  solve       --cell C --input A --edge rise|fall --slew NS --load PF --supply V --temp T\n"
+    "              [--side S] [--corner K] [--tables DIR]   one output edge from the device tables\n";
 
 std::map<std::string, std::string> parse(int argc, char** argv) {
   std::map<std::string, std::string> options;
@@ -53,6 +59,70 @@ double temperature_of(const std::string& text) {
   double      value = std::stod(text, &used);
   if (used != text.size()) throw std::runtime_error("bad temperature " + text);
   return value;
+}
+
+double number_of(const std::map<std::string, std::string>& options, const std::string& key) {
+  const std::string& text = need(options, key);
+  std::size_t        used = 0;
+  double             value = 0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (used != text.size() || used == 0) throw std::runtime_error("--" + key + " " + text + " is not a number");
+  return value;
+}
+
+// ----------------------------------------------------------------------------
+//  solve
+// ----------------------------------------------------------------------------
+// --edge is the output edge, as in cell_rise and cell_fall. Without --side every sensitising
+// side state is run and the slowest is printed.
+void solve(const uftex::config::Config& config, const std::string& build,
+           const std::map<std::string, std::string>& options) {
+  namespace solver = uftex::solver;
+  const std::string cell   = need(options, "cell");
+  const std::string corner = options.count("corner") ? options.at("corner") : config.corners.at(0);
+  const std::string tables = options.count("tables") ? options.at("tables") : build + "/tables";
+  const std::string edge   = need(options, "edge");
+  if (edge != "rise" && edge != "fall") throw std::runtime_error("--edge must be rise or fall");
+
+  solver::Point point;
+  point.slew        = number_of(options, "slew") * 1e-9;
+  point.load        = number_of(options, "load") * 1e-12;
+  point.supply      = number_of(options, "supply");
+  point.temperature = number_of(options, "temp");
+
+  const solver::CellNetlist netlist = solver::read_cell(config.cell_dir + "/" + cell + ".sp", cell, config.devices);
+  const solver::DeviceTables devices =
+      solver::load_tables(config, tables, corner, solver::devices_of(netlist), point.temperature);
+  const solver::CellSolver cell_solver(
+      netlist, devices, solver::thresholds_of(uftex::liberty::read_corner_header(config.pdk_root, corner)));
+
+  const std::string input = need(options, "input");
+  const auto arcs = uftex::characterise::find_arcs(cell_solver.truth_table(point.supply, point.temperature));
+  const auto arc  = std::find_if(arcs.begin(), arcs.end(), [&](const auto& a) { return a.related_pin == input; });
+  if (arc == arcs.end()) throw std::runtime_error("cell " + cell + " has no arc from input " + input);
+
+  uftex::characterise::Arc chosen = *arc;
+  if (options.count("side")) {
+    chosen.states.clear();
+    for (const auto& state : arc->states)
+      if (cell_solver.side_label(arc->input_index, state.side_state) == options.at("side"))
+        chosen.states.push_back(state);
+    if (chosen.states.empty())
+      throw std::runtime_error("side state " + options.at("side") + " does not sensitise " + input + " of " + cell);
+  }
+
+  const solver::ArcTiming timing = cell_solver.arc_edge(chosen, edge == "rise", point);
+  const auto& slowest = timing.results[timing.delay_state];
+  std::printf("%s %s %s side %s input %s at %s: delay %.6g ns, transition %.6g ns (side %s), %d steps, %d Newton "
+              "iterations\n",
+              cell.c_str(), timing.arc.c_str(), edge.c_str(), timing.states[timing.delay_state].c_str(),
+              slowest.input_rises ? "rise" : "fall", solver::describe(point).c_str(), timing.delay * 1e9,
+              timing.transition * 1e9, timing.states[timing.transition_state].c_str(), slowest.steps,
+              slowest.iterations);
 }
 
 }  // namespace
@@ -125,6 +195,8 @@ int main(int argc, char** argv) {
     } else if (command == "table-report") {
       uftex::table::write_check_report(need(options, "in"), need(options, "corner"), need(options, "run"),
                                        need(options, "out"));
+    } else if (command == "solve") {
+      solve(config, build, options);
     } else if (command == "verilog") {
       uftex::characterise::run_verilog(config, need(options, "char"), need(options, "out"));
     } else {

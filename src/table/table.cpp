@@ -213,9 +213,10 @@ Lookup blend(const Lookup& a, const Lookup& b, double weight, const Rate& rate, 
   const double u = weight;
   Lookup out;
 
+  // a^(1-u) b^u as a exp(u ln(b/a)), one exponential in place of two powers, exact at both ends
   if (logarithmic && a.value > 0 && b.value > 0) {
-    const double value = std::pow(a.value, 1 - u) * std::pow(b.value, u);
     const double ratio = std::log(b.value / a.value);
+    const double value = u == 0 ? a.value : u == 1 ? b.value : a.value * std::exp(u * ratio);
     out.value = value;
     out.d_vgs = value * ((1 - u) * a.d_vgs / a.value + u * b.d_vgs / b.value + ratio * rate.vgs);
     out.d_vds = value * ((1 - u) * a.d_vds / a.value + u * b.d_vds / b.value + ratio * rate.vds);
@@ -243,20 +244,62 @@ Lookup blend(const Lookup& a, const Lookup& b, double weight, const Rate& rate, 
   return out;
 }
 
+struct Place {
+  Interval gate, drain, body;
+};
+
+Place place(const DeviceTable& table, double vgs, double vds, double vbs) {
+  return {locate(table.grid.vgs, vgs, "Vgs", table), locate(table.grid.vds, vds, "Vds", table),
+          locate(table.grid.vbs, vbs, "Vbs", table)};
+}
+
+// The linear case of the three blends below, with their arithmetic written out, so the
+// results are the same to the last bit. `corner` is the lowest corner of the grid cell.
+Lookup trilinear(const double* corner, std::size_t gate_step, std::size_t plane_step, const Place& at) {
+  const double u = at.gate.weight, v = at.drain.weight, w = at.body.weight;
+  double value[2], slope_gate[2], slope_drain[2];
+  for (std::size_t p = 0; p < 2; ++p) {
+    const double* c = corner + p * plane_step;
+    const double line_low   = (1 - u) * c[0] + u * c[gate_step];
+    const double line_high  = (1 - u) * c[1] + u * c[gate_step + 1];
+    const double gate_low   = (c[gate_step] - c[0]) * at.gate.slope;
+    const double gate_high  = (c[gate_step + 1] - c[1]) * at.gate.slope;
+    value[p]       = (1 - v) * line_low + v * line_high;
+    slope_gate[p]  = (1 - v) * gate_low + v * gate_high;
+    slope_drain[p] = (line_high - line_low) * at.drain.slope;
+  }
+  Lookup out;
+  out.value = (1 - w) * value[0] + w * value[1];
+  out.d_vgs = (1 - w) * slope_gate[0] + w * slope_gate[1];
+  out.d_vds = (1 - w) * slope_drain[0] + w * slope_drain[1];
+  out.d_vbs = (value[1] - value[0]) * at.body.slope;
+  return out;
+}
+
 // Vgs within each Vds line, Vds within each Vbs plane, then between the planes
-Lookup forward(const DeviceTable& table, Quantity quantity, double vgs, double vds, double vbs) {
-  const Interval gate = locate(table.grid.vgs, vgs, "Vgs", table);
-  const Interval drain = locate(table.grid.vds, vds, "Vds", table);
-  const Interval body = locate(table.grid.vbs, vbs, "Vbs", table);
+Lookup forward(const DeviceTable& table, Quantity quantity, const Place& at) {
+  const Interval& gate  = at.gate;
+  const Interval& drain = at.drain;
+  const Interval& body  = at.body;
   const bool logarithmic = quantity == id;
+
+  // The interval indices come from locate, so only the column length is checked here
+  const std::vector<double>& column = table.values[checked(quantity)];
+  if (column.size() != point_count(table.grid))
+    throw TableError("table " + describe(table) + ": " + quantity_names[quantity] + " holds " +
+                     std::to_string(column.size()) + " values, the grid has " + std::to_string(point_count(table.grid)));
+  const std::size_t gates = table.grid.vgs.size(), drains = table.grid.vds.size();
+  if (!logarithmic) return trilinear(column.data() + (body.lower * gates + gate.lower) * drains + drain.lower, drains,
+                                     gates * drains, at);
 
   Lookup planes[2];
   for (std::size_t p = 0; p < 2; ++p) {
     Lookup lines[2];
     for (std::size_t l = 0; l < 2; ++l) {
+      const std::size_t n = ((body.lower + p) * gates + gate.lower) * drains + drain.lower + l;
       Lookup low, high;
-      low.value  = table.at(quantity, body.lower + p, gate.lower, drain.lower + l);
-      high.value = table.at(quantity, body.lower + p, gate.lower + 1, drain.lower + l);
+      low.value  = column[n];
+      high.value = column[n + drains];
       lines[l] = blend(low, high, gate.weight, {gate.slope, 0, 0}, logarithmic);
     }
     planes[p] = blend(lines[0], lines[1], drain.weight, {0, drain.slope, 0}, false);
@@ -264,11 +307,28 @@ Lookup forward(const DeviceTable& table, Quantity quantity, double vgs, double v
   return blend(planes[0], planes[1], body.weight, {0, 0, body.slope}, logarithmic);
 }
 
+Lookup forward(const DeviceTable& table, Quantity quantity, double vgs, double vds, double vbs) {
+  return forward(table, quantity, place(table, vgs, vds, vbs));
+}
+
 // Drain-source exchange
 Quantity mirrored(Quantity quantity) {
   if (quantity == qd) return qs;
   if (quantity == qs) return qd;
   return quantity;
+}
+
+void check_pair(const DeviceTable& low, const DeviceTable& high, double temperature) {
+  if (low.device != high.device || low.corner != high.corner)
+    throw TableError("table: cannot blend " + describe(low) + " with " + describe(high));
+  if (!(low.grid.vgs == high.grid.vgs && low.grid.vds == high.grid.vds && low.grid.vbs == high.grid.vbs))
+    throw TableError("table: " + describe(low) + " and " + describe(high) + " have different grids");
+  if (!(low.temperature < high.temperature))
+    throw TableError("table: " + describe(low) + " must be below " + describe(high));
+  if (!(temperature >= low.temperature && temperature <= high.temperature))
+    throw TableError("table " + low.device + " " + low.corner + ": " + number(temperature) +
+                     " C is outside the tables at " + number(low.temperature) + " and " +
+                     number(high.temperature) + " C");
 }
 
 Lookup unmirror(const Lookup& mirror, Quantity quantity) {
@@ -414,16 +474,7 @@ Lookup lookup(const DeviceTable& table, Quantity quantity, double vgs, double vd
 Lookup lookup(const DeviceTable& low, const DeviceTable& high, Quantity quantity, double vgs, double vds,
               double vbs, double temperature) {
   checked(quantity);
-  if (low.device != high.device || low.corner != high.corner)
-    throw TableError("table: cannot blend " + describe(low) + " with " + describe(high));
-  if (!(low.grid.vgs == high.grid.vgs && low.grid.vds == high.grid.vds && low.grid.vbs == high.grid.vbs))
-    throw TableError("table: " + describe(low) + " and " + describe(high) + " have different grids");
-  if (!(low.temperature < high.temperature))
-    throw TableError("table: " + describe(low) + " must be below " + describe(high));
-  if (!(temperature >= low.temperature && temperature <= high.temperature))
-    throw TableError("table " + low.device + " " + low.corner + ": " + number(temperature) +
-                     " C is outside the tables at " + number(low.temperature) + " and " +
-                     number(high.temperature) + " C");
+  check_pair(low, high, temperature);
 
   const double weight = (temperature - low.temperature) / (high.temperature - low.temperature);
   if (vds < 0) {
@@ -435,6 +486,37 @@ Lookup lookup(const DeviceTable& low, const DeviceTable& high, Quantity quantity
   const Lookup a = forward(low, quantity, vgs, vds, vbs);
   const Lookup b = forward(high, quantity, vgs, vds, vbs);
   return blend(a, b, weight, {}, quantity == id);
+}
+
+// The grid is located once for every quantity and both tables
+namespace {
+
+Lookups lookup_all_unchecked(const DeviceTable& low, const DeviceTable* high, double vgs, double vds, double vbs,
+                             double weight) {
+  const bool  reversed = vds < 0;
+  const Place at       = reversed ? place(low, vgs - vds, -vds, vbs - vds) : place(low, vgs, vds, vbs);
+  Lookups     out;
+  for (int q = 0; q < quantity_count; ++q) {
+    const Quantity quantity = static_cast<Quantity>(q);
+    const Quantity read     = reversed ? mirrored(quantity) : quantity;
+    Lookup         value    = forward(low, read, at);
+    if (high) value = blend(value, forward(*high, read, at), weight, {}, read == id);
+    out[q] = reversed ? unmirror(value, quantity) : value;
+  }
+  return out;
+}
+
+}  // namespace
+
+Lookups lookup_all(const DeviceTable& table, double vgs, double vds, double vbs) {
+  return lookup_all_unchecked(table, nullptr, vgs, vds, vbs, 0);
+}
+
+Lookups lookup_all(const DeviceTable& low, const DeviceTable& high, double vgs, double vds, double vbs,
+                   double temperature) {
+  check_pair(low, high, temperature);
+  return lookup_all_unchecked(low, &high, vgs, vds, vbs,
+                              (temperature - low.temperature) / (high.temperature - low.temperature));
 }
 
 // ----------------------------------------------------------------------------
@@ -459,6 +541,27 @@ void TableSet::add(DeviceTable table) {
   const auto place = std::upper_bound(tables_.begin(), tables_.end(), table.temperature,
                                       [](double t, const DeviceTable& held) { return t < held.temperature; });
   tables_.insert(place, std::move(table));
+}
+
+// The tables of a set share their grid, device and corner, which add() checks once
+Lookups TableSet::at_all(double vgs, double vds, double vbs, double temperature) const {
+  if (tables_.empty()) throw TableError("table set: no tables");
+
+  const DeviceTable& first = tables_.front();
+  const DeviceTable& last = tables_.back();
+  if (!(temperature >= first.temperature && temperature <= last.temperature))
+    throw TableError("table set of " + first.device + " " + first.corner + ": " + number(temperature) +
+                     " C is outside the tables from " + number(first.temperature) + " to " +
+                     number(last.temperature) + " C");
+  if (tables_.size() == 1) return lookup_all_unchecked(first, nullptr, vgs, vds, vbs, 0);
+
+  const auto above = std::upper_bound(tables_.begin(), tables_.end(), temperature,
+                                      [](double t, const DeviceTable& held) { return t < held.temperature; });
+  const std::size_t  upper = std::min<std::size_t>(std::distance(tables_.begin(), above), tables_.size() - 1);
+  const DeviceTable& low   = tables_[upper - 1];
+  const DeviceTable& high  = tables_[upper];
+  return lookup_all_unchecked(low, &high, vgs, vds, vbs,
+                              (temperature - low.temperature) / (high.temperature - low.temperature));
 }
 
 Lookup TableSet::at(Quantity quantity, double vgs, double vds, double vbs, double temperature) const {

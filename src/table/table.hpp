@@ -65,11 +65,18 @@ Lookup lookup(const DeviceTable& table, Quantity quantity, double vgs, double vd
 Lookup lookup(const DeviceTable& low, const DeviceTable& high, Quantity quantity, double vgs, double vds,
               double vbs, double temperature);
 
+// Every quantity at one point, indexed by Quantity, equal to one lookup of each
+using Lookups = std::array<Lookup, quantity_count>;
+Lookups lookup_all(const DeviceTable& table, double vgs, double vds, double vbs);
+Lookups lookup_all(const DeviceTable& low, const DeviceTable& high, double vgs, double vds, double vbs,
+                   double temperature);
+
 // Tables of one device and corner over temperature; the bracketing pair serves a point
 class TableSet {
  public:
   void   add(DeviceTable table);
-  Lookup at(Quantity quantity, double vgs, double vds, double vbs, double temperature) const;
+  Lookup  at(Quantity quantity, double vgs, double vds, double vbs, double temperature) const;
+  Lookups at_all(double vgs, double vds, double vbs, double temperature) const;
   const std::vector<DeviceTable>& tables() const { return tables_; }
 
  private:

@@ -1,0 +1,213 @@
+// ============================================================================
+//  test_solver_cell.cpp  Table transistors, grid edges and side states
+// ============================================================================
+#include "solver/cell.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <string>
+#include <vector>
+
+using uftex::solver::ArcTiming;
+using uftex::solver::CellSolver;
+using uftex::solver::DeviceTables;
+using uftex::solver::EdgeResult;
+using uftex::solver::Point;
+using uftex::solver::Response;
+using uftex::solver::SolverError;
+using uftex::solver::TableTransistor;
+using uftex::solver::TerminalValues;
+using uftex::table::DeviceTable;
+using uftex::table::TableSet;
+
+namespace {
+
+// ----------------------------------------------------------------------------
+//  Synthetic table
+// ----------------------------------------------------------------------------
+// Vgs and Vbs end at +-1.5 V and +-1 V, Vds at 2 V. Every quantity is smooth and
+// nonlinear, and the current is zero on the Vds = 0 line.
+DeviceTable synthetic(const std::string& device) {
+  DeviceTable table;
+  table.device      = device;
+  table.corner      = "tt";
+  table.temperature = 25;
+  table.grid.vgs    = {-1.5, -0.9, -0.4, 0.0, 0.3, 0.7, 1.1, 1.5};
+  table.grid.vds    = {0.0, 0.1, 0.4, 0.9, 1.4, 2.0};
+  table.grid.vbs    = {-1.0, -0.4, 0.0, 0.5, 1.0};
+  const std::size_t size = table.grid.vgs.size() * table.grid.vds.size() * table.grid.vbs.size();
+  for (auto& values : table.values) values.assign(size, 0);
+
+  for (std::size_t k = 0; k < table.grid.vbs.size(); ++k)
+    for (std::size_t i = 0; i < table.grid.vgs.size(); ++i)
+      for (std::size_t j = 0; j < table.grid.vds.size(); ++j) {
+        const double vgs = table.grid.vgs[i], vds = table.grid.vds[j], vbs = table.grid.vbs[k];
+        const double drive = std::log1p(std::exp((vgs + 0.2 * vbs - 0.4) / 0.08)) * 0.08;
+        table.at(uftex::table::id, k, i, j) = 2e-4 * (drive * drive + 1e-9) * std::tanh(vds / 0.3) * (1 + 0.05 * vds);
+        const double qg = 1e-15 * (0.8 * vgs + 0.3 * std::tanh(vgs - 0.5 * vds) + 0.1 * vbs);
+        const double qd = -1e-15 * (0.2 * vgs - 0.25 * vds + 0.05 * vds * vds);
+        const double qb = -1e-15 * (0.1 * vgs + 0.3 * vbs * (1 - 0.1 * vbs));
+        table.at(uftex::table::qg, k, i, j) = qg;
+        table.at(uftex::table::qd, k, i, j) = qd;
+        table.at(uftex::table::qb, k, i, j) = qb;
+        table.at(uftex::table::qs, k, i, j) = -(qg + qd + qb);
+      }
+  return table;
+}
+
+TableSet set_of(const std::string& device) {
+  TableSet set;
+  set.add(synthetic(device));
+  return set;
+}
+
+std::vector<uftex::config::Device> devices() {
+  return {{"nfet_01v8", "sky130_fd_pr__nfet_01v8", false, 0.65, 0.15, 1.8},
+          {"pfet_01v8", "sky130_fd_pr__pfet_01v8", true, 1.00, 0.15, 1.8}};
+}
+
+// Central differences of every current and charge by every terminal voltage
+void expect_exact_slopes(const TableTransistor& transistor, const TerminalValues& voltage) {
+  Response at;
+  transistor.evaluate(voltage, at);
+  constexpr double step = 1e-6;
+  for (int by = 0; by < 4; ++by) {
+    TerminalValues up = voltage, down = voltage;
+    up[by] += step;
+    down[by] -= step;
+    Response high, low;
+    transistor.evaluate(up, high);
+    transistor.evaluate(down, low);
+    for (int terminal = 0; terminal < 4; ++terminal) {
+      const double current = (high.current[terminal] - low.current[terminal]) / (2 * step);
+      const double charge  = (high.charge[terminal] - low.charge[terminal]) / (2 * step);
+      EXPECT_NEAR(at.current_slope[terminal][by], current, 1e-5 * std::abs(current) + 1e-12)
+          << "current " << terminal << " by " << by;
+      EXPECT_NEAR(at.charge_slope[terminal][by], charge, 1e-5 * std::abs(charge) + 1e-24)
+          << "charge " << terminal << " by " << by;
+    }
+  }
+}
+
+EdgeResult timed(double delay, double transition) {
+  EdgeResult result;
+  result.delay      = delay;
+  result.transition = transition;
+  return result;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+//  Table transistor
+// ----------------------------------------------------------------------------
+// Terminal order drain, gate, source, bulk
+TEST(SolverTransistor, SlopesAreExactInEitherPolarityAndDirection) {
+  const TableSet n = set_of("nfet_01v8");
+  const TableSet p = set_of("pfet_01v8");
+  expect_exact_slopes(TableTransistor(n, false, 1, 25), {1.03, 0.87, 0.05, -0.21});
+  expect_exact_slopes(TableTransistor(n, false, 3, 25), {0.12, 0.91, 0.66, -0.13});   // Vds < 0
+  expect_exact_slopes(TableTransistor(p, true, 1, 25), {0.31, 0.17, 1.22, 1.41});
+  expect_exact_slopes(TableTransistor(p, true, 2, 25), {1.37, 0.42, 0.83, 1.14});     // Vds < 0 in the mirror
+}
+
+TEST(SolverTransistor, CurrentAndChargesFollowTerminals) {
+  const TableSet n = set_of("nfet_01v8");
+  Response       one, two, p;
+  TableTransistor(n, false, 1, 25).evaluate({1.03, 0.87, 0.05, -0.21}, one);
+  TableTransistor(n, false, 2, 25).evaluate({1.03, 0.87, 0.05, -0.21}, two);
+  const auto found = n.at(uftex::table::id, 0.82, 0.98, -0.26, 25);
+  EXPECT_DOUBLE_EQ(one.current[0], found.value);
+  EXPECT_DOUBLE_EQ(one.current[2], -found.value);
+  EXPECT_EQ(one.current[1], 0);
+  EXPECT_EQ(one.current[3], 0);
+  EXPECT_DOUBLE_EQ(one.charge[1], n.at(uftex::table::qg, 0.82, 0.98, -0.26, 25).value);
+  EXPECT_DOUBLE_EQ(two.current[0], 2 * one.current[0]);
+  EXPECT_DOUBLE_EQ(two.charge[3], 2 * one.charge[3]);
+
+  // the mirror of the same bias gives negated values
+  TableTransistor(n, true, 1, 25).evaluate({-1.03, -0.87, -0.05, 0.21}, p);
+  for (int k = 0; k < 4; ++k) {
+    EXPECT_DOUBLE_EQ(p.current[k], -one.current[k]);
+    EXPECT_DOUBLE_EQ(p.charge[k], -one.charge[k]);
+  }
+}
+
+// ----------------------------------------------------------------------------
+//  Grid edge
+// ----------------------------------------------------------------------------
+// The pfet of the inverter sees Vgs = -supply at its DC state with A low, so a supply past
+// the 1.5 V edge leaves the mirror's grid
+TEST(SolverCell, PointJustOutsideATableEdgeFailsWithItsName) {
+  DeviceTables tables;
+  tables.emplace("nfet_01v8", set_of("nfet_01v8"));
+  tables.emplace("pfet_01v8", set_of("pfet_01v8"));
+  const CellSolver cell(
+      uftex::solver::read_cell(UFTEX_SOURCE_DIR "/cells/uftex__inv_svt.sp", "uftex__inv_svt", devices()), tables,
+      {});
+
+  const auto table = cell.truth_table(1.49, 25);
+  EXPECT_EQ(table.outputs, (std::vector<int>{1, 0}));
+
+  try {
+    cell.edge(0, 0, true, Point{0.1e-9, 5e-15, 1.51, 25});
+    FAIL() << "no error";
+  } catch (const SolverError& error) {
+    const std::string message = error.what();
+    EXPECT_NE(message.find("cell uftex__inv_svt arc A->Y input rise side - at slew 0.1 ns, load 0.005 pF, 1.51 V, 25 C"),
+              std::string::npos)
+        << message;
+    EXPECT_NE(message.find("XMP: table pfet_01v8 tt 25 C: Vgs = 1.51 V is outside the grid [-1.5, 1.5]"),
+              std::string::npos)
+        << message;
+  }
+  EXPECT_THROW(cell.truth_table(1.51, 25), SolverError);
+}
+
+TEST(SolverCell, TemperatureOffTheTablesFails) {
+  DeviceTables tables;
+  tables.emplace("nfet_01v8", set_of("nfet_01v8"));
+  tables.emplace("pfet_01v8", set_of("pfet_01v8"));
+  const CellSolver cell(
+      uftex::solver::read_cell(UFTEX_SOURCE_DIR "/cells/uftex__inv_svt.sp", "uftex__inv_svt", devices()), tables,
+      {});
+  EXPECT_THROW(cell.truth_table(1.2, 26), SolverError);
+}
+
+TEST(SolverCell, MissingDeviceTablesFail) {
+  DeviceTables tables;
+  tables.emplace("nfet_01v8", set_of("nfet_01v8"));
+  EXPECT_THROW(CellSolver(uftex::solver::read_cell(UFTEX_SOURCE_DIR "/cells/uftex__inv_svt.sp", "uftex__inv_svt",
+                                                   devices()),
+                          tables, {}),
+               SolverError);
+}
+
+// ----------------------------------------------------------------------------
+//  Slowest side state
+// ----------------------------------------------------------------------------
+TEST(SolverSlowest, GreatestDelayAndTransitionInBothOrders) {
+  ArcTiming first;
+  first.results = {timed(10e-12, 30e-12), timed(12e-12, 25e-12)};
+  first = uftex::solver::pick_slowest(first);
+  EXPECT_EQ(first.delay_state, 1u);
+  EXPECT_EQ(first.transition_state, 0u);
+  EXPECT_EQ(first.delay, 12e-12);
+  EXPECT_EQ(first.transition, 30e-12);
+
+  ArcTiming second;
+  second.results = {timed(12e-12, 25e-12), timed(10e-12, 30e-12)};
+  second = uftex::solver::pick_slowest(second);
+  EXPECT_EQ(second.delay_state, 0u);
+  EXPECT_EQ(second.transition_state, 1u);
+  EXPECT_EQ(second.delay, 12e-12);
+  EXPECT_EQ(second.transition, 30e-12);
+}
+
+TEST(SolverSlowest, NoStateOrAMissingValueFails) {
+  EXPECT_THROW(uftex::solver::pick_slowest(ArcTiming{}), std::invalid_argument);
+  ArcTiming missing;
+  missing.results = {timed(10e-12, 30e-12), timed(NAN, 25e-12)};
+  EXPECT_THROW(uftex::solver::pick_slowest(missing), std::invalid_argument);
+}
