@@ -257,6 +257,8 @@ EdgeResult CellSolver::edge(int input, std::uint32_t side_state, bool input_rise
     result.steps      = trace.steps;
     result.iterations = trace.iterations;
     result.halvings   = trace.halvings;
+    for (int node = 0; node < circuit.nodes(); ++node)
+      if (circuit.unknown_of(node) >= 0) result.initial[circuit.node_name(node)] = initial[circuit.unknown_of(node)];
     result.output_low  = *std::min_element(result.output.begin(), result.output.end());
     result.output_high = *std::max_element(result.output.begin(), result.output.end());
 

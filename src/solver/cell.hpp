@@ -67,6 +67,7 @@ struct EdgeResult {
   int    steps        = 0;
   int    iterations   = 0;
   int    halvings     = 0;
+  std::map<std::string, double> initial;   // DC state of every unknown node, V
   std::vector<double> time, input, output;
 };
 

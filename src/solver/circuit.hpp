@@ -96,6 +96,7 @@ class Circuit {
   const std::string& node_name(int node) const { return nodes_.at(node).name; }
   int                unknown_of(int node) const { return nodes_.at(node).unknown; }
   int                unknowns() const { return unknowns_; }
+  int                nodes() const { return static_cast<int>(nodes_.size()); }
 
   std::vector<double> breakpoints() const;          // ends of every ramp, rising
   double              shortest_ramp() const;        // 0 without a ramp
