@@ -1,0 +1,333 @@
+..
+   ===========================================================================
+    solver.rst  Table-model transient solver
+   ===========================================================================
+
+=================================
+UFTEX table-model solver
+=================================
+
+1 Circuit
+=========
+
+The solver runs one input edge of a project cell on the device tables. It
+reads the cell's own netlist (cells/CELL.sp), the same file that the
+characterisation bench includes, and builds a circuit whose unknowns are the
+output node and every internal stack node. Each transistor takes its drain
+current and its four terminal charges from the tables of its device at the
+run's temperature, so the solver and the bench differ only in the device
+model.
+
+The netlist reader takes the ``.subckt`` of the cell and its ``XM`` lines
+(``XMNAME drain gate source bulk MODEL w= l= ad= as= pd= ps= m=``), with
+``+`` continuation lines and ``$`` comments. The model name selects the table
+device through the ``model`` key of the configured devices (for example
+sky130_fd_pr__nfet_01v8 selects nfet_01v8). ``w`` and ``l`` must equal the
+device geometry of the tables, and ``ad``, ``as``, ``pd`` and ``ps`` must equal
+the diffusion of the device sweeps (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)).
+The multiplier ``m`` must be a positive integer and scales current, charges
+and their slopes. An unknown model, a transistor with fewer than four ports,
+a geometry that no table has, another element kind and a value that is not a
+plain number stop the run with the file and line.
+
+The ports are classed as the bench classes them, as the following table
+shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Port
+     - Circuit
+   * - VPWR, VPB
+     - Ideal source at the supply
+   * - VGND, VNB
+     - Ideal ground
+   * - Switching input
+     - Straight ramp from rail to rail over ``ramp_time`` of the
+       characterisation code, which is the slew times slew_derate_from_library
+       divided by the 20% to 80% span of the kit header (slew / 0.6 for
+       sky130_fd_sc_hd), starting at t = 0
+   * - Side inputs
+     - Held at the level of the side state
+   * - Y or X
+     - Unknown, loaded by a linear capacitor to ground
+   * - Other nodes
+     - Unknown
+
+A p-channel table holds the mirror of its device, so the terminal voltages are
+negated on the way in and the current and charges on the way out, while the
+slopes keep their sign. A negative Vds exchanges drain and source inside the
+table lookup, which returns the slopes in the caller's frame.
+
+2 Integration
+=============
+
+Kirchhoff's current law is written on the charges of the unknown nodes. A
+step of size h from the state v_prev solves
+
+  F(v) = Q(v) - Q(v_prev) + h (a I(v) + (1 - a) I(v_prev)) = 0
+
+where Q is the charge and I the current from each node into the elements,
+with a = 1/2 for a trapezoidal step and a = 1 for the backward Euler step
+that follows t = 0 and the end of the ramp. Newton iteration solves F on an
+Eigen dense LU of dQ/dv + a h dI/dv, whose entries are the exact partial
+derivatives of the interpolated tables (the Lookup slopes along Vgs, Vds and
+Vbs, mapped to the four terminal voltages). The first guess of each step is
+the linear extrapolation of the last two states.
+
+The constants of the iteration are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 20 36
+
+   * - Constant
+     - Value
+     - Use
+   * - Voltage update
+     - 1 uV
+     - Every node, to accept an iteration
+   * - Charge residual
+     - 1e-18 C
+     - Every node, to accept an iteration
+   * - Newton iterations a step
+     - 40
+     - Then the step is halved
+   * - Halvings a step (halving_limit)
+     - 12
+     - Then the run fails
+   * - Steps a run
+     - 20000
+     - Then the run ends
+   * - DC current residual
+     - 1e-15 A
+     - Every node, with the 1 uV update
+   * - DC Newton iterations
+     - 200
+     - From each rail
+   * - DC update limit
+     - 0.1 V
+     - Damping of each DC iteration
+
+An iteration is accepted when its own residual is within the charge tolerance
+and the update that it gives is within the voltage tolerance. The update is
+applied and the charges and currents are carried along it to first order,
+which saves one table evaluation a step at an error below 1e-27 C.
+
+The initial state of an edge is the DC solution at the first input level,
+found by Newton on I(v) = 0 from every unknown at ground and, when that fails,
+from every unknown at the supply. Each edge is a run of its own from that
+state, as each edge of the characterisation bench starts from the operating
+point of its own initial input vector. A run ends when the output has passed
+99% of its swing from the DC level to the final rail. A run that ends at the
+step limit is measured if the output has crossed its thresholds.
+
+The following conditions stop a run with the cell, arc, input edge, side
+state and point in the message, and never give a value:
+
+* a bias outside the grid of any table at an accepted state, or a temperature
+  outside the table temperatures;
+* a step that does not converge after 12 halvings (the last failure, such as
+  the table error of a Newton iterate, is given);
+* an output that does not cross one of its thresholds;
+* a DC solution that does not converge from either rail or has a singular
+  Jacobian (a node without a DC path).
+
+The table pair is chosen once a run: the tables at the two table temperatures
+that bracket the run's temperature, or the one table at that temperature. Id
+is blended between them in log form and the charges linearly, as the TableSet
+of the device tables does it. One lookup of a transistor locates the grid cell
+once for its current and four charges and for both tables.
+
+3 Step rule
+===========
+
+The step is the smaller of two limits, and it grows by at most a factor of 2
+a step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Limit
+     - Value
+     - Applies
+   * - Share of the ramp
+     - 1/60
+     - While the input ramps
+   * - Largest node move a step
+     - 1.5% of the supply
+     - Every step, every unknown node
+
+The next step is the last one scaled by the ratio of the allowed move to the
+largest move of the last step. A step that moves a node by more than twice
+the allowed move is repeated shorter. Steps end exactly on the start and end
+of the ramp. The first step is 1/60 of the ramp.
+
+The rule was chosen by halving every step and measuring how far each delay
+and transition moved, over 70 edges: every arc, side state and input edge of
+uftex__inv_svt, uftex__nand2_svt and uftex__nor2_svt at seven points from
+(0.010 ns, 0.0005 pF, 1.95 V) to (1.5 ns, 0.0005 pF, 0.90 V) and
+(0.010 ns, 0.060 pF, 1.95 V), at 31 C. The candidates are compared in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp share
+     - Node move
+     - Worst move by halving
+     - Steps an edge
+   * - 1/60
+     - 0.8%
+     - 0.062%
+     - 188
+   * - 1/50
+     - 1.0%
+     - 0.088%
+     - 153
+   * - 1/60
+     - 1.5%
+     - 0.113%
+     - 124
+   * - 1/67
+     - 2.0%
+     - 0.105%
+     - 112
+   * - 1/33
+     - 2.0%
+     - 0.317%
+     - 84
+   * - 1/10
+     - 1.0%
+     - 0.784%
+     - 126
+
+The worst edges are those with the slowest input on the smallest load at the
+lowest supply, where the transition moves most. The ramp share cannot be
+traded for a smaller node move: at a tenth of the ramp the transition of such
+an edge moves by 0.78% even with a 1% node move. The chosen rule (1/60, 1.5%)
+leaves a factor of 1.8 to the 0.2% bound.
+
+4 Measurements
+==============
+
+Delay and transition are measured on the solver's time points with the
+measurement code of the characterisation bench and the thresholds of the kit
+header: the delay from 50% of the input to 50% of the output, and the
+transition from 20% to 80% of the output divided by the slew derate, each
+crossing by linear interpolation between time points. The input is linear
+between its breakpoints, which are time points, so its crossing is exact.
+
+The truth table comes from the solver's DC solution at every input vector (an
+output that is not within 10% of a rail stops the run), and the arcs from the
+same arc search as the characterisation. For an arc and output edge, every
+sensitising side state is run, and the delay and the transition are each the
+greatest over the states, as the Liberty tables take them.
+
+One edge is run from the command line by
+
+  uftex solve --config F --build DIR --cell C --input A --edge rise|fall
+  --slew NS --load PF --supply V --temp T [--side S] [--corner K]
+  [--tables DIR]
+
+where ``--edge`` is the output edge (as in cell_rise and cell_fall), ``--side``
+names the side state as a condition on the other inputs (``!B``, ``A``), and
+without it every sensitising side state is run and the slowest is printed.
+Tables are read from DIR/tables/DEVICE/CORNER/T=t.bin unless ``--tables``
+names another folder, and the corner is the configuration's first unless
+``--corner`` is given.
+
+5 Results
+=========
+
+The results below come from the tables of ``make tables`` on config/ci.toml
+(tables at 25 C and 37.5 C), at 31 C, with the solver of commit 8f940ff. The
+ngspice reference is the characterisation bench with every edge from the DC
+state of its own initial vector (commit edca1b0), one model load for the
+whole run.
+
+5.1 Step halving
+----------------
+
+The cross-check ``UFTEX_BUILD=build/ci build/cmake/uftex_crosscheck
+--gtest_filter='SolverCrosscheck.*'`` halves every step at one point of each
+svt cell, every arc, side state and output edge, and passes with the
+following worst moves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Point
+     - Delay
+     - Transition
+   * - uftex__inv_svt
+     - 1.5 ns, 0.0005 pF, 0.90 V
+     - 0.015%
+     - 0.100%
+   * - uftex__nand2_svt
+     - 0.010 ns, 0.0005 pF, 1.95 V
+     - 0.004%
+     - 0.029%
+   * - uftex__nor2_svt
+     - 1.5 ns, 0.0005 pF, 0.90 V
+     - 0.015%
+     - 0.113%
+
+5.2 Agreement with ngspice
+--------------------------
+
+Every arc, side state and input edge of the three svt cells was run by both
+engines at five points (0.010 ns, 0.0005 pF, 1.95 V), (0.037 ns, 0.0021 pF,
+1.62 V), (0.1 ns, 0.005 pF, 1.8 V), (0.33 ns, 0.013 pF, 1.37 V) and
+(1.1 ns, 0.031 pF, 1.03 V), 50 edges in all. The worst errors of each cell
+are listed in the following table. Every worst error lies at the fastest
+point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Edges
+     - Worst delay error
+     - Worst transition error
+     - Median delay error
+   * - uftex__inv_svt
+     - 10
+     - -1.04% (A->Y rise)
+     - +2.03% (A->Y rise)
+     - 0.24%
+   * - uftex__nand2_svt
+     - 20
+     - +1.71% (B->Y fall)
+     - +1.37% (A->Y rise)
+     - 0.28%
+   * - uftex__nor2_svt
+     - 20
+     - -0.49% (A->Y fall)
+     - -1.27% (B->Y fall)
+     - 0.15%
+
+The NAND2's B->Y fall is late at every point (+0.37% to +1.71%), because its
+stack node starts higher than in ngspice. With A high and B low that node is
+held only by leakage, and the tables hold the drain current alone, without
+the current of the source junction, which includes gmin. The solver's DC
+state puts the node at 1.639 V at 1.8 V and 31 C, ngspice at 1.419 V (1.507 V
+with gmin = 1e-18). The NOR2's stack node with A low and B high, which is held
+the same way, starts at 0.367 V in the solver and at 0.368 V in ngspice.
+
+At 1.95 V with the 0.010 ns input and the 0.0005 pF load, the inverter's
+output reaches 2.212 V after the rising input and -0.173 V after the falling
+one, and both runs stay inside every table grid.
+
+5.3 Speed
+---------
+
+Over the same 50 edges, one solver edge took 1.58 ms on average (0.88 ms for
+the inverter, 1.89 ms for the NOR2, 121 steps) and one ngspice edge of the
+bench 29.1 ms, with the bench's own window and step and without cache hits,
+a ratio of 18.5. Both are wall times in one run on a shared machine (load
+average near 4 on 8 cores), and the table load and the model load are left
+out. The ratio misses the 50 that the architecture sets.
