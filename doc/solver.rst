@@ -310,7 +310,7 @@ point.
      - -1.27% (B->Y fall)
      - 0.15%
 
-The NAND2's B->Y fall is late at every point (+0.37% to +1.71%), because its
+The NAND2's B->Y fall is late at every point (+0.37% to +1.71%), and its
 stack node starts higher than in ngspice. With A high and B low that node is
 held only by leakage, and the tables hold the drain current alone, without
 the current of the source junction, which includes gmin. The solver's DC
