@@ -1,0 +1,10 @@
+* ============================================================================
+*  uftex__nand2_lvt.sp  Two-input NAND, nfet_01v8_lvt and pfet_01v8 unit devices
+* ============================================================================
+* A drives the nfet next to the output, B the one at ground
+.subckt uftex__nand2_lvt A B VGND VNB VPB VPWR Y
+XMNA Y    A mid  VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=1
+XMNB mid  B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=1
+XMPA Y    A VPWR VPB sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 m=1
+XMPB Y    B VPWR VPB sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 m=1
+.ends uftex__nand2_lvt
