@@ -12,6 +12,7 @@
 #include <iostream>
 #include <map>
 #include <string>
+#include <vector>
 
 namespace {
 
@@ -26,7 +27,7 @@ const char* const usage =
     "  device      --device D --corner K --out FILE\n"
     "  device-report --corner K --in DIR --out DIR --run NAME\n"
     "  device-check --in FILE\n"
-    "  tables      --device D --corner K --out DIR\n"
+    "  tables      --device D --corner K [--temp T] --out DIR\n"
     "  table-check --device D --corner K --in DIR --out FILE\n"
     "  table-report --corner K --in FILE[,FILE...] --out FILE --run NAME\n";
 
@@ -105,8 +106,10 @@ int main(int argc, char** argv) {
         return 1;
       }
     } else if (command == "tables") {
+      std::vector<double> temperatures;
+      if (options.count("temp")) temperatures.push_back(temperature_of(options.at("temp")));
       uftex::table::run_tables(config, config.device(need(options, "device")), need(options, "corner"), build,
-                               paths.templates, need(options, "out"));
+                               paths.templates, need(options, "out"), temperatures);
     } else if (command == "table-check") {
       const auto summary = uftex::table::run_table_checks(config, config.device(need(options, "device")),
                                                           need(options, "corner"), build, paths.templates,

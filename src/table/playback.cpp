@@ -224,6 +224,9 @@ std::string playback_deck(const std::string& table3d_path, const std::string& mo
   if (table.find_first_of("\" \t\r\n") != std::string::npos)
     throw TableError("table3D file " + table + ": the path holds a quote or white space");
 
+  auto follower = [&](const std::string& name, const std::string& node, const std::string& bias) {
+    return (p_channel ? name + " 0 " + node : name + " " + node + " 0") + " " + bias + " 0 1\n";
+  };
   auto source = [&](const std::string& name, const std::string& node) {
     return p_channel ? name + " 0 " + node + " 0\n" : name + " " + node + " 0 0\n";
   };
@@ -233,23 +236,50 @@ std::string playback_deck(const std::string& table3d_path, const std::string& mo
   deck << "* UFTEX table playback: " << model << " at the " << corner
        << " corner beside its table3D current table\n"
        << ".lib \"" << models_file << "\" " << corner << "\n";
-  if (p_channel) deck << "* Sources run from node 0 to the terminal, so values and currents are mirrored\n";
 
-  // Transistor
-  deck << "\n* transistor\n"
-       << source("Vd", "d") << source("Vg", "g") << source("Vb", "b") << "XDUT d g 0 b " << model
-       << " w=" << exact(w) << " l=" << exact(l) << " ad=" << exact(ad) << " as=" << exact(ad)
+  // Transistor, its terminals following the bias nodes bd, bg and bb of the point list
+  deck << "\n* transistor\n";
+  if (p_channel) deck << "* Followers run from node 0 to the terminal, so terminal voltages and currents are mirrored\n";
+  deck << follower("Ed", "d", "bd") << follower("Eg", "g", "bg") << follower("Eb", "b", "bb") << "XDUT d g 0 b "
+       << model << " w=" << exact(w) << " l=" << exact(l) << " ad=" << exact(ad) << " as=" << exact(ad)
        << " pd=" << exact(pd) << " ps=" << exact(pd) << "\n";
 
-  // Table element. Order 2 is the smallest the code model takes. It shapes only the derivative
-  // stencil, and from 3 up the model crashes on an axis of fewer than 2 * order - 2 points.
+  // Table element on the transistor's own terminals. Order 2 is the smallest the code model
+  // takes. It shapes only the derivative stencil, and from 3 up the model crashes on an axis of
+  // fewer than 2 * order - 2 points.
   deck << "\n* table3D element, x vds, y vgs, z vbs\n"
-       << source("Vtd", "td") << source("Vtg", "tg") << source("Vtb", "tb") << source("Vtout", "tout")
-       << "Atable " << input("td") << " " << input("tg") << " " << input("tb") << " %id(tout 0) playback\n"
+       << source("Vtout", "tout") << "Atable " << input("d") << " " << input("g") << " " << input("b")
+       << " %id(tout 0) playback\n"
        << ".model playback table3d (file=\"" << table << "\" order=2 gain=" << (p_channel ? "-1" : "1")
        << ")\n"
        << ".end\n";
   return deck.str();
+}
+
+// ----------------------------------------------------------------------------
+//  Bias sources
+// ----------------------------------------------------------------------------
+std::string bias_sources(const std::vector<PlaybackPoint>& points) {
+  if (points.empty()) throw TableError("playback: no point to bias");
+
+  // The sweep index steps by exactly 1, and pwl returns the value of a breakpoint exactly at the
+  // left end of its segment. The last value is repeated at index N, so that the last point is
+  // read at the left end of a segment too.
+  auto source = [&](const std::string& name, const std::string& node, double PlaybackPoint::*voltage) {
+    std::ostringstream line;
+    line << name << " " << node << " 0 V = pwl(v(index),";
+    for (std::size_t n = 0; n <= points.size(); ++n) {
+      if (n % 8 == 0) line << "\n+";
+      line << " " << n << ", " << exact(points[std::min(n, points.size() - 1)].*voltage) << ",";
+    }
+    std::string text = line.str();
+    text.back() = ')';
+    return text + "\n";
+  };
+
+  return "\n* bias of every point, selected by the sweep index\nVindex index 0 0\n" +
+         source("Bd", "bd", &PlaybackPoint::vds) + source("Bg", "bg", &PlaybackPoint::vgs) +
+         source("Bb", "bb", &PlaybackPoint::vbs);
 }
 
 // ----------------------------------------------------------------------------
@@ -275,39 +305,35 @@ std::vector<PlaybackResult> run_playback(const std::string& deck, const std::vec
   std::string keyed = deck;
   const std::size_t title_end = keyed.find('\n');
   keyed.insert(title_end == std::string::npos ? keyed.size() : title_end + 1, digests);
+  const std::size_t end = lower(keyed).rfind("\n.end");
+  if (end == std::string::npos) throw TableError("playback deck: no .end line");
+  keyed.insert(end + 1, bias_sources(points).substr(1) + "\n");
 
-  std::vector<std::string> commands{"option temp=" + exact(temperature)};
-  for (const PlaybackPoint& point : points) {
-    for (const char* name : {"vg", "vtg"}) commands.push_back(std::string("alter @") + name + "[dc] = " + exact(point.vgs));
-    for (const char* name : {"vd", "vtd"}) commands.push_back(std::string("alter @") + name + "[dc] = " + exact(point.vds));
-    for (const char* name : {"vb", "vtb"}) commands.push_back(std::string("alter @") + name + "[dc] = " + exact(point.vbs));
-    commands.push_back("op");
-  }
+  // The code model reads its whole file again at the start of every analysis, about 0.6 s for
+  // a table of 544,000 points, so all points run in one DC sweep of the index
+  const std::vector<std::string> commands{"option temp=" + exact(temperature),
+                                          "dc vindex 0 " + std::to_string(points.size() - 1) + " 1"};
+  const std::vector<std::string> names{"v(bd)", "v(bg)", "v(bb)", "ed#branch", "vtout#branch"};
+  ngspice::Runner                runner(keyed, label, cache_dir, fs::current_path().string());
+  const ngspice::Vectors         vectors = runner.run(commands, names);
 
-  // Both sources are written so that the current into the terminal in own polarity is -i(source)
-  ngspice::Runner runner(keyed, label, cache_dir, fs::current_path().string());
-  const ngspice::Vectors vectors =
-      runner.run(commands, {"transistor", "table"}, [&](ngspice::Session& session) {
-        ngspice::Vectors     result;
-        std::vector<double>& transistor = result["transistor"];
-        std::vector<double>& table      = result["table"];
-        for (const std::string& command : commands) {
-          session.command(command);
-          if (command != "op") continue;
-          transistor.push_back(-session.real_vector("vd#branch").at(0));
-          table.push_back(-session.real_vector("vtout#branch").at(0));
-          session.destroy_plots();
-        }
-        return result;
-      });
+  for (const std::string& name : names)
+    if (vectors.at(name).size() != points.size())
+      throw ngspice::SimulationError("ngspice: " + label + ": " + std::to_string(vectors.at(name).size()) +
+                                     " values of " + name + " for " + std::to_string(points.size()) + " points");
 
-  const std::vector<double>& transistor = vectors.at("transistor");
-  const std::vector<double>& table      = vectors.at("table");
-  if (transistor.size() != points.size() || table.size() != points.size())
-    throw ngspice::SimulationError("ngspice: " + label + ": " + std::to_string(table.size()) +
-                                   " playback results for " + std::to_string(points.size()) + " points");
+  // Both currents into the terminal in own polarity are -i(source), as the sources are written
   std::vector<PlaybackResult> results(points.size());
-  for (std::size_t i = 0; i < points.size(); ++i) results[i] = {transistor[i], table[i]};
+  for (std::size_t i = 0; i < points.size(); ++i) {
+    const PlaybackPoint& point = points[i];
+    if (std::abs(vectors.at("v(bd)")[i] - point.vds) > playback_bias_tolerance ||
+        std::abs(vectors.at("v(bg)")[i] - point.vgs) > playback_bias_tolerance ||
+        std::abs(vectors.at("v(bb)")[i] - point.vbs) > playback_bias_tolerance)
+      throw ngspice::SimulationError("ngspice: " + label + ": point " + std::to_string(i) + " ran at Vgs " +
+                                     exact(vectors.at("v(bg)")[i]) + " V, Vds " + exact(vectors.at("v(bd)")[i]) +
+                                     " V, Vbs " + exact(vectors.at("v(bb)")[i]) + " V");
+    results[i] = {-vectors.at("ed#branch")[i], -vectors.at("vtout#branch")[i]};
+  }
   return results;
 }
 

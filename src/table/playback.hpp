@@ -23,11 +23,10 @@ void write_table3d(const DeviceTable& table, const std::string& path);
 // ----------------------------------------------------------------------------
 //  Playback deck
 // ----------------------------------------------------------------------------
-// The transistor (sources vd, vg, vb) and the table3D element (sources vtd, vtg, vtb, ammeter
-// vtout) side by side, each source of the pair taking the same value. The sources of a
-// p-channel deck run from node 0 to the terminal, and the table element reads negated inputs
-// and negates its output, so alter values and both currents are in the device's own polarity.
-// as and ps equal ad and pd.
+// The transistor and the table3D element on the same terminals. Voltage followers Ed, Eg and Eb
+// copy the bias nodes bd, bg and bb to the terminals. In a p-channel deck they run from node 0
+// to the terminal, and the table element reads negated inputs and negates its output, so the
+// bias nodes and both currents are in the device's own polarity. as and ps equal ad and pd.
 std::string playback_deck(const std::string& table3d_path, const std::string& models_file,
                           const std::string& corner, const std::string& model, bool p_channel, double w,
                           double l, double ad, double pd);
@@ -44,9 +43,16 @@ struct PlaybackResult {
   double table;        // A
 };
 
-// One op per point in one session. The table file named by the deck is checked before
-// ngspice sees it, and its digest joins the cache key. A missing or garbled file and a point
-// outside the table's grid throw TableError, and a failed analysis throws SimulationError.
+// Source Vindex and the pwl sources of the bias nodes, which hold point n at index n
+std::string bias_sources(const std::vector<PlaybackPoint>& points);
+
+// Largest difference between a bias node and its point that a run accepts
+constexpr double playback_bias_tolerance = 1e-9;   // V
+
+// All points in one DC sweep of the index, in one session. The table file named by the deck is
+// checked before ngspice sees it, and its digest joins the cache key. A missing or garbled
+// file and a point outside the table's grid throw TableError. A failed analysis, a missing
+// vector and a bias node off its point throw SimulationError.
 std::vector<PlaybackResult> run_playback(const std::string& deck, const std::vector<PlaybackPoint>& points,
                                          double temperature, const std::string& label,
                                          const std::string& cache_dir);

@@ -11,8 +11,10 @@
 #include "table/playback.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -47,6 +49,7 @@ constexpr double fine_gate_first = -0.3;   // V, 20 mV steps from here up
 constexpr double fine_drain_last = 0.2;    // V, 5 mV steps up to here
 constexpr double ac_amplitude    = 0.01;   // V
 constexpr double ac_frequency    = 1e8;    // Hz
+constexpr int    cgg_points_per_table = 10;
 
 }  // namespace
 
@@ -159,7 +162,14 @@ void add_sample(std::map<double, double>& samples, double& spread, double voltag
 //  Sweeps
 // ----------------------------------------------------------------------------
 void run_tables(const config::Config& config, const config::Device& device, const std::string& corner,
-                const std::string& build, const std::string& templates, const std::string& output_dir) {
+                const std::string& build, const std::string& templates, const std::string& output_dir,
+                const std::vector<double>& temperatures) {
+  const std::vector<double> configured = temperatures_of(config);
+  for (double temperature : temperatures)
+    if (std::find(configured.begin(), configured.end(), temperature) == configured.end())
+      throw TableError("tables: " + number(temperature) + " C is not a table temperature of the configuration");
+  const std::vector<double>& selected = temperatures.empty() ? configured : temperatures;
+
   const double      sign = device.p_channel ? -1.0 : 1.0;
   const Grid        grid = table_grid();
   const std::string deck = table_deck(config, device, corner, templates);
@@ -177,7 +187,7 @@ void run_tables(const config::Config& config, const config::Device& device, cons
   const std::size_t fine_drain = std::find(grid.vds.begin(), grid.vds.end(), fine_drain_last) - grid.vds.begin() + 1;
   fs::create_directories(output_dir);
 
-  for (double temperature : temperatures_of(config)) {
+  for (double temperature : selected) {
     const std::string setting = temperature_command(config, temperature);
     DeviceTable       table;
     table.device      = device.name;
@@ -382,32 +392,33 @@ CheckSummary run_table_checks(const config::Config& config, const config::Device
   summary.device = device.name;
   summary.corner = corner;
   summary.points = static_cast<int>(points.size());
-  std::vector<double> errors;
-  std::vector<std::size_t> gated;
-  for (std::size_t n = 0; n < points.size(); ++n) {
-    const CheckPoint& p = points[n];
-    const double      reference = direct.at("id").at(n);
-    if (std::abs(reference) <= check_current_floor) continue;
-    const double table = set.at(id, p.vgs, p.vds, p.vbs, p.temperature).value;
-    errors.push_back(std::abs(table - reference) / std::abs(reference));
-    gated.push_back(n);
+  std::vector<double> interpolated;
+  for (const CheckPoint& p : points) interpolated.push_back(set.at(id, p.vgs, p.vds, p.vbs, p.temperature).value);
+  const BandError above = worst_in_band(direct.at("id"), interpolated, check_current_floor, INFINITY);
+  summary.gated_points  = above.points;
+  if (above.points > 0) {
+    summary.worst_id_error = above.error;
+    summary.worst_id_point = describe(points[above.index]);
   }
-  summary.gated_points = static_cast<int>(errors.size());
-  if (!errors.empty()) {
-    const std::size_t worst = worst_of(errors);
-    summary.worst_id_error  = errors[worst];
-    summary.worst_id_point  = describe(points[gated[worst]]);
+
+  // Subthreshold points are reported, not gated
+  const BandError below = worst_in_band(direct.at("id"), interpolated, subthreshold_current_floor, check_current_floor);
+  summary.subthreshold_points = below.points;
+  if (below.points > 0) {
+    summary.worst_subthreshold_error = below.error;
+    summary.worst_subthreshold_point = describe(points[below.index]);
   }
 
   // Gate capacitance: the derivative of the interpolated qg along Vgs, taken in the middle of
-  // a Vgs interval where it is defined, against Cgg by AC at the gate. The model's own cgg output is not used, because it holds the internal body
-  // nodes of its body resistor network fixed and so reads up to 3% high in saturation.
+  // a Vgs interval where it is defined, against Cgg by AC at the gate. The model's own cgg
+  // output is not used, because it holds the internal body nodes of its body resistor network
+  // fixed and so reads up to 3% high in saturation.
   std::vector<std::string> cgg_commands;
   std::vector<CheckPoint>  nodes;
   const std::size_t fine = std::find(grid.vgs.begin(), grid.vgs.end(), fine_gate_first) - grid.vgs.begin();
   for (const DeviceTable& table : set.tables()) {
     cgg_commands.push_back(temperature_command(config, table.temperature));
-    for (int n = 0; n < 10; ++n) {
+    for (int n = 0; n < cgg_points_per_table; ++n) {
       const std::size_t i = std::uniform_int_distribution<std::size_t>(fine, grid.vgs.size() - 2)(random);
       const std::size_t j = std::uniform_int_distribution<std::size_t>(0, grid.vds.size() - 1)(random);
       const std::size_t k = std::uniform_int_distribution<std::size_t>(0, grid.vbs.size() - 1)(random);
@@ -432,7 +443,7 @@ CheckSummary run_table_checks(const config::Config& config, const config::Device
   });
   std::vector<double> cgg_errors;
   for (std::size_t n = 0; n < nodes.size(); ++n) {
-    const DeviceTable& table = set.tables().at(n / 10);
+    const DeviceTable& table = set.tables().at(n / cgg_points_per_table);
     const double slope = lookup(table, Quantity::qg, nodes[n].vgs, nodes[n].vds, nodes[n].vbs).d_vgs;
     const double reference = model.at("cgg").at(n);
     cgg_errors.push_back(std::abs(slope - reference) / std::abs(reference));
@@ -454,19 +465,17 @@ CheckSummary run_table_checks(const config::Config& config, const config::Device
   for (const CheckPoint& point : points) voltages.push_back({point.vgs, point.vds, point.vbs});
   const auto played = run_playback(deck3d, voltages, first.temperature, "table_playback " + device.name,
                                    build + "/cache");
-  std::vector<double>      playback_errors;
-  std::vector<std::size_t> playback_index;
-  for (std::size_t n = 0; n < played.size(); ++n) {
-    if (std::abs(played[n].transistor) <= check_current_floor) continue;
-    playback_errors.push_back(std::abs(played[n].table - played[n].transistor) / std::abs(played[n].transistor));
-    playback_index.push_back(n);
+  std::vector<double> transistor, table;
+  for (const PlaybackResult& result : played) {
+    transistor.push_back(result.transistor);
+    table.push_back(result.table);
   }
-  summary.playback_points = static_cast<int>(playback_errors.size());
-  if (!playback_errors.empty()) {
-    const std::size_t worst      = worst_of(playback_errors);
-    CheckPoint        at         = points[playback_index[worst]];
+  const BandError playback = worst_in_band(transistor, table, check_current_floor, INFINITY);
+  summary.playback_points  = playback.points;
+  if (playback.points > 0) {
+    CheckPoint at                = points[playback.index];
     at.temperature               = first.temperature;
-    summary.worst_playback_error = playback_errors[worst];
+    summary.worst_playback_error = playback.error;
     summary.worst_playback_point = describe(at);
   }
   return summary;
@@ -502,8 +511,23 @@ std::string check_failure(const CheckSummary& summary) {
 namespace {
 
 const char* const summary_header =
-    "device,corner,points,gated_points,worst_id_error,worst_id_point,cgg_points,worst_cgg_error,worst_cgg_point,"
-    "playback_points,worst_playback_error,worst_playback_point";
+    "device,corner,points,gated_points,worst_id_error,worst_id_point,subthreshold_points,worst_subthreshold_error,"
+    "worst_subthreshold_point,cgg_points,worst_cgg_error,worst_cgg_point,playback_points,worst_playback_error,"
+    "worst_playback_point";
+constexpr std::size_t summary_fields = 15;
+
+void count_field(const std::string& field, const std::string& path) {
+  const bool digits = !field.empty() && field.size() < 10 &&
+                      std::all_of(field.begin(), field.end(), [](unsigned char c) { return std::isdigit(c); });
+  if (!digits) throw TableError(path + ": point count '" + field + "' is not a whole number");
+}
+
+void error_field(const std::string& field, const std::string& path) {
+  char*        end   = nullptr;
+  const double value = std::strtod(field.c_str(), &end);
+  if (field.empty() || *end != '\0' || !std::isfinite(value) || value < 0)
+    throw TableError(path + ": error '" + field + "' is not a finite number of at least 0");
+}
 
 }  // namespace
 
@@ -511,7 +535,9 @@ void write_check_summary(const CheckSummary& summary, const std::string& path) {
   std::ostringstream text;
   text << summary_header << "\n"
        << summary.device << "," << summary.corner << "," << summary.points << "," << summary.gated_points << ","
-       << number(summary.worst_id_error) << "," << summary.worst_id_point << "," << summary.cgg_points << ","
+       << number(summary.worst_id_error) << "," << summary.worst_id_point << "," << summary.subthreshold_points << ","
+       << number(summary.worst_subthreshold_error) << "," << summary.worst_subthreshold_point << ","
+       << summary.cgg_points << ","
        << number(summary.worst_cgg_error) << "," << summary.worst_cgg_point << "," << summary.playback_points << ","
        << number(summary.worst_playback_error) << "," << summary.worst_playback_point << "\n";
   ngspice::write_text(path, text.str());
@@ -519,39 +545,77 @@ void write_check_summary(const CheckSummary& summary, const std::string& path) {
 
 void write_check_report(const std::string& summaries, const std::string& corner, const std::string& run,
                         const std::string& output) {
-  std::ostringstream text;
-  text << "# Device table checks, " << corner << " corner\n\n";
-  text << "Written by uftex from run " << run << ". Each device is checked at fixed points off the grid in Vgs and "
-          "Vds, between Vbs planes and between table temperatures, against a direct ngspice operating point; only "
-          "points above " << check_current_floor * 1e6 << " uA are held to the bound of " << 100 * check_id_bound
-       << "%. dqg/dVgs is the central difference of the table at grid nodes against the model's cgg plus its "
-          "overlap capacitances, bound " << 100 * check_cgg_bound << "%. Playback runs the same Id table through "
-          "the XSPICE table3D code model at the same voltages and the nearest table temperature.\n\n";
-  text << "| Device | Points | Above floor | Worst Id error | At | Cgg points | Worst Cgg error | At | Playback points "
-          "| Worst playback error | At |\n";
-  text << "|---|---|---|---|---|---|---|---|---|---|---|\n";
+  // Summaries
+  std::vector<std::vector<std::string>> rows;
   std::stringstream list(summaries);
   for (std::string path; std::getline(list, path, ',');) {
     std::ifstream file(path);
     if (!file) throw TableError("cannot read " + path);
-    std::string header, row;
+    std::string header, row, extra;
     if (!std::getline(file, header) || header != summary_header || !std::getline(file, row))
       throw TableError(path + ": not a table check summary");
+    if (std::getline(file, extra) && !extra.empty()) throw TableError(path + ": more than one summary row");
     std::vector<std::string> fields;
     std::stringstream        stream(row);
     for (std::string field; std::getline(stream, field, ',');) fields.push_back(field);
-    if (fields.size() != 12) throw TableError(path + ": expected 12 fields");
-    auto percent = [&](const std::string& field) {
-      std::ostringstream value;
-      value.setf(std::ios::fixed);
-      value.precision(3);
-      value << 100 * std::stod(field) << "%";
-      return value.str();
-    };
-    text << "| " << fields[0] << " | " << fields[2] << " | " << fields[3] << " | " << percent(fields[4]) << " | "
-         << fields[5] << " | " << fields[6] << " | " << percent(fields[7]) << " | " << fields[8] << " | "
-         << fields[9] << " | " << percent(fields[10]) << " | " << fields[11] << " |\n";
+    if (!row.empty() && row.back() == ',') fields.push_back("");
+    if (fields.size() != summary_fields)
+      throw TableError(path + ": " + std::to_string(fields.size()) + " fields, expected " +
+                       std::to_string(summary_fields));
+    for (std::size_t column : {2, 3, 6, 9, 12}) count_field(fields[column], path);
+    for (std::size_t column : {4, 7, 10, 13}) error_field(fields[column], path);
+    rows.push_back(fields);
   }
+  if (rows.empty()) throw TableError("table report: no summary");
+
+  auto percent = [](const std::string& field, const std::string& count) {
+    if (count == "0") return std::string("none");
+    std::ostringstream value;
+    value.setf(std::ios::fixed);
+    value.precision(3);
+    value << 100 * std::stod(field) << "%";
+    return value.str();
+  };
+  auto at = [](const std::string& point, const std::string& count) { return count == "0" ? "-" : point; };
+
+  std::ostringstream text;
+  text << "# Device table checks, " << corner << " corner\n\n"
+       << "Written by uftex from run " << run << ".\n\n";
+
+  // Id against ngspice
+  text << "## Id against ngspice\n\n"
+       << "Each device is checked at fixed points off the grid in Vgs and Vds, between Vbs planes and between "
+          "table temperatures, against a direct ngspice operating point. Points above "
+       << number(check_current_floor * 1e6) << " uA are held to " << number(100 * check_id_bound)
+       << "%. Points above " << number(subthreshold_current_floor * 1e9) << " nA up to "
+       << number(check_current_floor * 1e6) << " uA are reported and not held to a bound.\n\n"
+       << "| Device | Points | Above 1 uA | Worst error | At | 1 nA to 1 uA | Worst error | At |\n"
+       << "|---|---|---|---|---|---|---|---|\n";
+  for (const auto& f : rows)
+    text << "| " << f[0] << " | " << f[2] << " | " << f[3] << " | " << percent(f[4], f[3]) << " | " << at(f[5], f[3])
+         << " | " << f[6] << " | " << percent(f[7], f[6]) << " | " << at(f[8], f[6]) << " |\n";
+
+  // Cgg
+  text << "\n## Gate capacitance\n\n"
+       << "The slope dqg/dVgs of the interpolated gate charge is taken in the middle of a Vgs interval, at "
+       << cgg_points_per_table << " random points a table, and compared with Cgg from an AC analysis at the gate ("
+       << number(ac_amplitude * 1e3) << " mV at " << number(ac_frequency / 1e6) << " MHz), bound "
+       << number(100 * check_cgg_bound) << "%.\n\n"
+       << "| Device | Points | Worst error | At |\n"
+       << "|---|---|---|---|\n";
+  for (const auto& f : rows)
+    text << "| " << f[0] << " | " << f[9] << " | " << percent(f[10], f[9]) << " | " << at(f[11], f[9]) << " |\n";
+
+  // Playback
+  text << "\n## table3D playback\n\n"
+       << "The Id table of the first table temperature is run through the XSPICE table3D code model beside the "
+          "transistor, at the voltages of the Id check points and that temperature, in one DC sweep. Points above "
+       << number(check_current_floor * 1e6) << " uA are held to " << number(100 * check_playback_bound) << "%.\n\n"
+       << "| Device | Above 1 uA | Worst error | At |\n"
+       << "|---|---|---|---|\n";
+  for (const auto& f : rows)
+    text << "| " << f[0] << " | " << f[12] << " | " << percent(f[13], f[12]) << " | " << at(f[14], f[12]) << " |\n";
+
   ngspice::write_text(output, text.str());
 }
 
@@ -566,6 +630,32 @@ std::size_t worst_of(const std::vector<double>& errors) {
     if (errors[i] > errors[worst]) worst = i;
   }
   return worst;
+}
+
+BandError worst_in_band(const std::vector<double>& reference, const std::vector<double>& value, double lower,
+                        double upper) {
+  if (reference.size() != value.size())
+    throw TableError("band error: " + std::to_string(reference.size()) + " references for " +
+                     std::to_string(value.size()) + " values");
+  if (!(lower < upper)) throw TableError("band error: the lower limit is not below the upper one");
+
+  BandError                band;
+  std::vector<double>      errors;
+  std::vector<std::size_t> index;
+  for (std::size_t n = 0; n < reference.size(); ++n) {
+    if (!std::isfinite(reference[n]) || !std::isfinite(value[n]))
+      throw TableError("band error: point " + std::to_string(n) + " holds a value that is not finite");
+    const double magnitude = std::abs(reference[n]);
+    if (magnitude <= lower || magnitude > upper) continue;
+    errors.push_back(std::abs(value[n] - reference[n]) / magnitude);
+    index.push_back(n);
+  }
+  band.points = static_cast<int>(errors.size());
+  if (errors.empty()) return band;
+  const std::size_t worst = worst_of(errors);
+  band.error              = errors[worst];
+  band.index              = index[worst];
+  return band;
 }
 
 }  // namespace uftex::table

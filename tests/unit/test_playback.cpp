@@ -118,20 +118,32 @@ TEST(Playback, WrongValueCountIsRefused) {
 // ----------------------------------------------------------------------------
 //  Playback deck
 // ----------------------------------------------------------------------------
-TEST(Playback, DeckHoldsTransistorAndTableSideBySide) {
+TEST(Playback, DeckHoldsTransistorAndTableOnTheSameTerminals) {
   const std::string deck =
       playback_deck("/tmp/x.tbl", "/models.lib", "tt", "sky130_fd_pr__nfet_01v8", false, 0.65, 0.15, 0.1885, 1.88);
   EXPECT_EQ(deck.rfind("* UFTEX table playback: sky130_fd_pr__nfet_01v8 at the tt corner", 0), 0u);
+  EXPECT_NE(deck.find("\nEd d 0 bd 0 1\nEg g 0 bg 0 1\nEb b 0 bb 0 1\n"), std::string::npos);
   EXPECT_NE(deck.find("\nXDUT d g 0 b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88\n"),
             std::string::npos);
-  EXPECT_NE(deck.find("\nAtable %vd(td 0) %vd(tg 0) %vd(tb 0) %id(tout 0) playback\n"), std::string::npos);
+  EXPECT_NE(deck.find("\nAtable %vd(d 0) %vd(g 0) %vd(b 0) %id(tout 0) playback\n"), std::string::npos);
   EXPECT_NE(deck.find("file=\"/tmp/x.tbl\" order=2 gain=1)"), std::string::npos);
 
   const std::string mirrored =
       playback_deck("/tmp/x.tbl", "/models.lib", "tt", "sky130_fd_pr__pfet_01v8", true, 1, 0.15, 0.29, 2.58);
-  EXPECT_NE(mirrored.find("\nVd 0 d 0\n"), std::string::npos);
-  EXPECT_NE(mirrored.find("\nAtable %vd(0 td) %vd(0 tg) %vd(0 tb) %id(tout 0) playback\n"), std::string::npos);
+  EXPECT_NE(mirrored.find("\nEd 0 d bd 0 1\n"), std::string::npos);
+  EXPECT_NE(mirrored.find("\nVtout 0 tout 0\n"), std::string::npos);
+  EXPECT_NE(mirrored.find("\nAtable %vd(0 d) %vd(0 g) %vd(0 b) %id(tout 0) playback\n"), std::string::npos);
   EXPECT_NE(mirrored.find("gain=-1)"), std::string::npos);
+}
+
+// Point n sits at index n, and the last value is held one step on
+TEST(Playback, BiasSourcesHoldPointNAtIndexN) {
+  const std::string text = bias_sources({{1.8, 0.9, 0}, {0.45, 0.125, -0.9}});
+  EXPECT_NE(text.find("\nVindex index 0 0\n"), std::string::npos);
+  EXPECT_NE(text.find("\nBd bd 0 V = pwl(v(index),\n+ 0, 0.9, 1, 0.125, 2, 0.125)\n"), std::string::npos);
+  EXPECT_NE(text.find("\nBg bg 0 V = pwl(v(index),\n+ 0, 1.8, 1, 0.45, 2, 0.45)\n"), std::string::npos);
+  EXPECT_NE(text.find("\nBb bb 0 V = pwl(v(index),\n+ 0, 0, 1, -0.9, 2, -0.9)\n"), std::string::npos);
+  EXPECT_THROW(bias_sources({}), TableError);
 }
 
 // ----------------------------------------------------------------------------
@@ -164,6 +176,30 @@ TEST(Playback, MirroredDeckReturnsOwnPolarity) {
     const double stored = table.values[id][i];
     EXPECT_NEAR(results[i].table, stored, 1e-9 * stored) << "point " << i;
     EXPECT_NEAR(results[i].transistor, points[i].vds / 1e3, 1e-12) << "point " << i;
+  }
+}
+
+// Twenty points span three continuation lines of each pwl source; each result must follow its
+// own point when the list is reversed
+TEST(Playback, EachResultFollowsItsPointInBothOrders) {
+  Folder folder;
+  write_table3d(tiny_table(), folder.file("tiny.tbl"));
+  std::vector<PlaybackPoint> points;
+  for (int n = 0; n < 20; ++n) points.push_back({0.45 + 0.0675 * n, 0.9 - 0.045 * n, -0.045 * n});
+  std::vector<PlaybackPoint> reversed(points.rbegin(), points.rend());
+  for (bool p_channel : {false, true}) {
+    const std::string deck    = stub_deck(folder, folder.file("tiny.tbl"), p_channel);
+    const auto        forward = run_playback(deck, points, 25, "playback order", folder.file("cache"));
+    const auto        back    = run_playback(deck, reversed, 25, "playback order", folder.file("cache"));
+    ASSERT_EQ(forward.size(), points.size());
+    ASSERT_EQ(back.size(), points.size());
+    for (std::size_t i = 0; i < points.size(); ++i) {
+      const auto& other = back[points.size() - 1 - i];
+      EXPECT_NEAR(forward[i].transistor, points[i].vds / 1e3, 1e-12) << "point " << i;
+      EXPECT_DOUBLE_EQ(other.transistor, forward[i].transistor) << "point " << i;
+      EXPECT_DOUBLE_EQ(other.table, forward[i].table) << "point " << i;
+    }
+    EXPECT_NE(forward.front().table, forward.back().table);
   }
 }
 
