@@ -100,7 +100,8 @@ the exact partial derivatives of the interpolant for the solver's Jacobian.
 ========
 
 Three checks run on every table set, and the step fails when any misses, as
-the following table shows.
+the following table shows. The same run also reports the Id error of the
+points below the gated band.
 
 .. list-table::
    :header-rows: 1
@@ -114,6 +115,10 @@ the following table shows.
        grid in Vgs and Vds, between Vbs planes and between table
        temperatures, against a direct operating point
      - 1% where \|Id\| is above 1 uA
+   * - Id below 1 uA
+     - The points of the Id check where \|Id\| lies above 1 nA and at most
+       1 uA
+     - None, the worst error and the number of points are reported
    * - Cgg
      - 10 points a table, in the middle of a Vgs interval, the derivative of
        the interpolated qg against Cgg by AC at the gate (10 mV at 100 MHz)
@@ -121,7 +126,7 @@ the following table shows.
    * - table3D playback
      - The Id table of the first table temperature written for the XSPICE
        table3D code model and run beside the transistor at the 200 points'
-       voltages
+       voltages, in one DC sweep
      - 10% where \|Id\| is above 1 uA
 
 The model's own cgg output is not the reference of the Cgg check, because it
@@ -133,31 +138,50 @@ table3D interpolates linearly, which on this grid leaves up to 2.6% along Vgs
 and 7.6% between 0.2 V planes (design review, DR3), so its playback is held
 to the sum of the two.
 
+The code model reads its whole table file again at the start of every
+analysis, which takes about 0.6 s for the 544,000 points of a table. The
+playback deck therefore runs every point in one DC sweep of a source Vindex
+from 0 to 199 in steps of 1. Three pwl sources map the index to the point's
+Vds, Vgs and Vbs on the bias nodes, and voltage followers copy the bias nodes
+to the transistor's terminals, which the table element reads as its inputs.
+The bias nodes are read back, and a point whose node lies more than 1 nV from
+its voltage fails the run. Under the HSPICE compatibility mode that the kit
+needs, a DC sweep takes about twice the Newton iterations of the plain mode
+(4.66 against 2.41 a point on one 17,520-point sweep of nfet_01v8 at
+Vbs = -1 V). The worst playback error of
+nfet_01v8 on config/ci.toml is 2.98247233% with one ``op`` a point and with
+the sweep, and the default run repeats the playback figures of the earlier
+report.
+
 5 Results
 =========
 
 The figures below come from ``make tables`` on config/default.toml (tt,
-fifteen table temperatures from -40 C to 125 C), whose report is kept as
-reports/tables.md. The worst errors of each check are given in the following
-table.
+fifteen table temperatures from -40 C to 125 C) at commit 60dee07, whose
+report is kept as reports/tables.md. The worst errors of each check are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
      - Id against ngspice
+     - Id, 1 nA to 1 uA (points)
      - Cgg
      - table3D playback
    * - nfet_01v8
      - 0.550%
+     - 1.79% (18)
      - 0.012%
      - 5.05%
    * - nfet_01v8_lvt
      - 0.566%
+     - 1.01% (17)
      - 0.064%
      - 4.31%
    * - pfet_01v8
      - 0.773%
+     - 2.35% (30)
      - 0.036%
      - 3.65%
 
@@ -166,7 +190,89 @@ Vbs = +0.54 V at 104.2 C, in forward body bias between the 0.5 V and 0.6 V
 planes. The worst playback points lie near threshold at -40 C, where table3D
 interpolates a steep current linearly.
 
-One cold run of ``bench/step.sh tables`` took 487.6 s on eight cores against
-the budget of 6 min, which is missed (pending row mission:table-budget). Of
-that time about 2.6 min is the table3D playback, whose code model takes about
-0.5 s an operating point on a table of 544,000 points.
+Of the 64, 56 and 62 points below 1 uA, 18, 17 and 30 lie above 1 nA, and
+the rest carry leakage currents that no check judges. Their errors of up to
+2.35% exceed the 1% bound of the gated band, so they stay a reported figure.
+The worst point of nfet_01v8 is Vgs = 0.55 V, Vds = 2.35 V, Vbs = -0.10 V at
+-12.5 C, and that of pfet_01v8 is Vgs = 0.31 V, Vds = 0.60 V, Vbs = +0.56 V
+at -31.7 C, in forward body bias between the 0.5 V and 0.6 V planes.
+
+6 Run time
+==========
+
+The step runs one table job a device, which builds the tables at all
+fifteen temperatures in one session, then one check job a device. The cost
+of each part is given in the following table. It was measured with a timer
+around each libngspice call in runs of nfet_01v8 on config/ci.toml, and in
+the default run below, on the shared eight-core machine at load averages of
+5 to 20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Cost
+     - Cause
+   * - Model library load
+     - 7 s a session, about 20 s for a second deck in the same process
+     - ngspice parse of the combined kit library
+   * - Table sweeps, one temperature
+     - 21 s to 25 s
+     - 544,180 DC points at 4.7 Newton iterations each under the HSPICE
+       compatibility mode, about twice as many as without it
+   * - Id and Cgg checks
+     - under 0.1 s
+     - 200 operating points and 150 AC analyses
+   * - table3D playback, before commit 60dee07
+     - 126 s
+     - 200 operating points, each of which read the table file again
+   * - table3D playback, from commit 60dee07
+     - 0.8 s
+     - one DC sweep, one read of the table file
+
+The step was timed on an empty build folder with ``make -j 8``, as
+``bench/step.sh tables`` runs it, as the following table shows. The load
+average is the range of the one-minute figure sampled during the run, and
+the wall time moves with the load that other work puts on the shared
+machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 14 16
+
+   * - Run
+     - Code
+     - Load
+     - Wall time
+   * - ``bench/step.sh tables``
+     - commit 0c3b85a, one ``op`` a playback point
+     - 4.0 to 6.0
+     - 412.1 s
+   * - ``bench/step.sh tables``
+     - commit 60dee07
+     - 5.2 to 5.9
+     - 309.4 s
+   * - ``make tables`` of section 5
+     - commit 60dee07
+     - 5.4 to 9.7
+     - 388.1 s
+   * - ``bench/step.sh tables``
+     - the playback sweep of commit 60dee07, before its report changes
+     - 8.1 to 12.7
+     - 527.9 s
+
+The budget of 6 min is met on a lightly loaded machine and missed under the
+loads that are usual here (pending row mission:table-budget). In the run of
+section 5 the table jobs ended after 342 s to 355 s, and the check jobs took
+33 s to 35 s, most of it in the two library loads of the check deck and the
+playback deck. Each table job runs its fifteen temperatures in series on one
+core, while five of the eight cores stay idle.
+
+``uftex tables --temp T`` builds one table temperature, so that a job a
+device and table temperature can spread the sweeps over every core. A
+makefile written outside the project with 45 such jobs and the same check
+and report jobs took 265.6 s with ``make -j 8`` on an empty build folder, at
+a load average of 2.5 to 12.5 that includes its own jobs, and wrote table
+files and check summaries identical to those of the run of section 5. The
+job rules of the project do not split the tables yet.
