@@ -10,6 +10,7 @@
 #include "liberty/writer.hpp"
 #include "ngspice/deck.hpp"
 #include "ngspice/session.hpp"
+#include "table/sweep.hpp"
 #include "regress/pending.hpp"
 
 #include <algorithm>
@@ -644,19 +645,27 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
   for (const std::string& report : reports) rules << " " << report;
   rules << "\n";
 
-  // Device tables, one job a device and corner, then their checks and one report a corner
+  // Device tables, one job a device, corner and table temperature, then the checks of each
+  // device and one report a corner. A stamp name holds no '=', which make would take for an
+  // assignment, so it is not the table file itself.
   std::vector<std::string> table_reports;
   for (const std::string& corner : config.corners) {
     std::string checks;
     for (const std::string& name : config.table_devices) {
       const std::string dir   = build + "/tables/" + name + "/" + corner;
-      const std::string written = dir + "/.written";
-      const std::string check   = build + "/tables/check." + name + "." + corner + ".csv";
-      const std::string run     = build + "/runs/tables_" + name + "_" + corner;
-      rules << written << ": " << tool << " " << stamp["tables"] << " spice/device_table.sp\n\t@mkdir -p " << run
-            << "\n\t" << tool << " tables " << flags << " --device " << name << " --corner " << corner << " --out "
-            << dir << " > " << run << "/log 2>&1 || (tail -n 20 " << run << "/log; exit 1)\n\ttouch $@\n\n";
-      rules << check << ": " << written << " " << stamp["tables"] << "\n\t" << tool << " table-check " << flags
+      const std::string check = build + "/tables/check." + name + "." + corner + ".csv";
+      std::string       written;
+      for (double temperature : table::temperatures_of(config)) {
+        const std::string label = format_number(temperature);
+        const std::string stamp_file = dir + "/.written_T" + label;
+        const std::string run        = build + "/runs/tables_" + name + "_" + corner + "_T" + label;
+        rules << stamp_file << ": " << tool << " " << stamp["tables"] << " spice/device_table.sp\n\t@mkdir -p " << run
+              << "\n\t" << tool << " tables " << flags << " --device " << name << " --corner " << corner << " --temp "
+              << label << " --out " << dir << " > " << run << "/log 2>&1 || (tail -n 20 " << run
+              << "/log; exit 1)\n\ttouch $@\n\n";
+        written += " " + stamp_file;
+      }
+      rules << check << ":" << written << " " << stamp["tables"] << "\n\t" << tool << " table-check " << flags
             << " --device " << name << " --corner " << corner << " --in " << dir << " --out $@\n\n";
       checks += (checks.empty() ? "" : ",") + check;
     }

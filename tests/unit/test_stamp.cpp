@@ -304,7 +304,7 @@ TEST(JobRules, EveryJobDependsOnTheStampOfItsStepAndNotOnTheConfigurationFile) {
     EXPECT_FALSE(holds(prerequisites, scratch.sample().string())) << command[1];
   }
   EXPECT_EQ(jobs["devices"], 6);        // five sweeps and a report
-  EXPECT_EQ(jobs["tables"], 7);         // three tables, their checks and a report
+  EXPECT_EQ(jobs["tables"], 10);        // three devices at two temperatures, their checks and a report
   EXPECT_EQ(jobs["characterise"], 8);   // a maxcap, three temperatures of one family, three libraries, Verilog
 
   EXPECT_TRUE(holds(rules, "JOB_INPUTS := tool out/stamps/characterise.stamp "));
