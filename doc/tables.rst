@@ -200,8 +200,8 @@ at -31.7 C, in forward body bias between the 0.5 V and 0.6 V planes.
 6 Run time
 ==========
 
-The step runs one table job a device, which builds the tables at all
-fifteen temperatures in one session, then one check job a device. The cost
+The step runs one table job a device and table temperature, each in a
+session of its own, then one check job a device. The cost
 of each part is given in the following table. It was measured with a timer
 around each libngspice call in runs of nfet_01v8 on config/ci.toml, and in
 the default run below, on the shared eight-core machine at load averages of
@@ -274,5 +274,8 @@ device and table temperature can spread the sweeps over every core. A
 makefile written outside the project with 45 such jobs and the same check
 and report jobs took 265.6 s with ``make -j 8`` on an empty build folder, at
 a load average of 2.5 to 12.5 that includes its own jobs, and wrote table
-files and check summaries identical to those of the run of section 5. The
-job rules of the project do not split the tables yet.
+files and check summaries identical to those of the run of section 5. From
+commit 8c38e6f the job rules split the tables in the same way. One
+``bench/step.sh tables`` run of that commit took 622.2 s at a load average
+of 10 to 14 from other work, with 1378 s of CPU time in all, which is about
+170 s of sweeps a core on eight idle cores before the check jobs.
