@@ -74,12 +74,16 @@ void expect_default_values(const Config& config) {
   EXPECT_DOUBLE_EQ(config.reference_load, 0.005);
   EXPECT_TRUE(config.exclude.empty());
 
-  ASSERT_EQ(config.families.size(), 1u);
+  ASSERT_EQ(config.families.size(), 2u);
   const auto& svt = config.family("svt");
   EXPECT_EQ(svt.nfet, "sky130_fd_pr__nfet_01v8");
   EXPECT_EQ(svt.pfet, "sky130_fd_pr__pfet_01v8");
   EXPECT_EQ(svt.cells, (std::vector<std::string>{"uftex__inv_svt", "uftex__nand2_svt", "uftex__nor2_svt"}));
   expect_numbers(svt.areas, {3.7536, 3.7536, 3.7536});
+  const auto& lvt = config.family("lvt");
+  EXPECT_EQ(lvt.nfet, "sky130_fd_pr__nfet_01v8_lvt");
+  EXPECT_EQ(lvt.pfet, "sky130_fd_pr__pfet_01v8");
+  EXPECT_EQ(lvt.cells, (std::vector<std::string>{"uftex__inv_lvt", "uftex__nand2_lvt", "uftex__nor2_lvt"}));
 
   EXPECT_EQ(config.cell_dir, "cells");
   EXPECT_NE(config.models_file.find("/sky130A/libs.tech/combined/sky130.lib.spice"), std::string::npos);
@@ -105,7 +109,7 @@ TEST(Config, CiOverridesOnlyQualified) {
 
 TEST(Config, UnknownFamilyThrows) {
   const Config config = load(project_file("default.toml"));
-  EXPECT_THROW(config.family("lvt"), ConfigError);
+  EXPECT_THROW(config.family("hvt"), ConfigError);
 }
 
 // ----------------------------------------------------------------------------

@@ -67,6 +67,7 @@ struct Folder {
   fs::path       path   = fs::temp_directory_path() / ("uftex_misses_" + std::to_string(::getpid()));
 
   explicit Folder(const std::string& nor2_b_ratio) {
+    config.families = {config.family("svt")};
     fs::create_directories(path);
     ngspice::write_text(file("uftex__inv_svt.cell"), cell_group("uftex__inv_svt", {"A"}, {"A"}));
     ngspice::write_text(file("uftex__inv_svt.arcs"), "A->Y 0.2\n");

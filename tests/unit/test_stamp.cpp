@@ -305,7 +305,7 @@ TEST(JobRules, EveryJobDependsOnTheStampOfItsStepAndNotOnTheConfigurationFile) {
   }
   EXPECT_EQ(jobs["devices"], 6);        // five sweeps and a report
   EXPECT_EQ(jobs["tables"], 10);        // three devices at two temperatures, their checks and a report
-  EXPECT_EQ(jobs["characterise"], 8);   // a maxcap, three temperatures of one family, three libraries, Verilog
+  EXPECT_EQ(jobs["characterise"], 12);  // a maxcap and three temperatures of two families, three libraries, Verilog
 
   EXPECT_TRUE(holds(rules, "JOB_INPUTS := tool out/stamps/characterise.stamp "));
   EXPECT_TRUE(holds(rules, "CONFIG_FILES := " + scratch.sample().string() + " " + scratch.base().string() + "\n"));
