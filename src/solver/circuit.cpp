@@ -23,7 +23,19 @@ struct EvaluationError : SolverError {
   using SolverError::SolverError;
 };
 
-double largest(const Eigen::VectorXd& values) { return values.size() ? values.cwiseAbs().maxCoeff() : 0.0; }
+template <class Values>
+double largest(const Eigen::MatrixBase<Values>& values) {
+  return values.size() ? values.cwiseAbs().maxCoeff() : 0.0;
+}
+
+// Vectors and the factorisation of one Newton iteration, kept over a run to avoid allocations
+struct Workspace {
+  explicit Workspace(int n) : residual(n), delta(n), carry(n), jacobian(n, n), lu(n) {}
+
+  Eigen::VectorXd                      residual, delta, carry;
+  Eigen::MatrixXd                      jacobian;
+  Eigen::PartialPivLU<Eigen::MatrixXd> lu;
+};
 
 }  // namespace
 
@@ -172,6 +184,7 @@ Eigen::VectorXd solve_dc(const Circuit& circuit, double time, double guess) {
   const int       n = circuit.unknowns();
   Eigen::VectorXd voltage = Eigen::VectorXd::Constant(n, guess);
   Circuit::System system;
+  Workspace       work(n);
   double          update = std::numeric_limits<double>::infinity();
 
   for (int iteration = 0; iteration <= dc_newton_limit; ++iteration) {
@@ -180,13 +193,13 @@ Eigen::VectorXd solve_dc(const Circuit& circuit, double time, double guess) {
     if (iteration == dc_newton_limit) break;
 
     // A node without a DC path leaves the Jacobian singular
-    const Eigen::PartialPivLU<Eigen::MatrixXd> lu(system.current_slope);
-    const Eigen::VectorXd delta = lu.solve(-system.current);
-    if (!(lu.rcond() > 0) || !delta.allFinite())
+    work.lu.compute(system.current_slope);
+    work.delta = work.lu.solve(-system.current);
+    if (!(work.lu.rcond() > 0) || !work.delta.allFinite())
       throw SolverError("DC solution: singular Jacobian from " + number(guess) + " V");
-    const double size = largest(delta);
+    const double size = largest(work.delta);
     const double damping = size > dc_update_limit ? dc_update_limit / size : 1.0;
-    voltage += damping * delta;
+    voltage += damping * work.delta;
     update = damping * size;
   }
   throw SolverError("DC solution from " + number(guess) + " V did not converge in " +
@@ -223,11 +236,12 @@ struct Attempt {
 // carries the charges and currents moved along it to first order, which saves an evaluation a
 // step at an error of C dv^2 (below 1e-27 C here).
 Attempt newton_step(const Circuit& circuit, const Eigen::VectorXd& guess, double time, double step, bool euler,
-                    const Circuit::System& previous, Circuit::System& system, int& iterations) {
-  const double    a = euler ? 1.0 : 0.5;
-  Attempt         attempt;
-  Eigen::VectorXd voltage = guess;
-  double          update  = std::numeric_limits<double>::infinity();
+                    const Circuit::System& previous, Circuit::System& system, Workspace& work, int& iterations) {
+  const double a = euler ? 1.0 : 0.5;
+  Attempt      attempt;
+  attempt.voltage = guess;
+  Eigen::VectorXd& voltage = attempt.voltage;
+  double           update  = std::numeric_limits<double>::infinity();
 
   for (int iteration = 0; iteration < newton_limit; ++iteration) {
     try {
@@ -236,23 +250,24 @@ Attempt newton_step(const Circuit& circuit, const Eigen::VectorXd& guess, double
       attempt.failure = error.what();
       return attempt;
     }
-    const Eigen::VectorXd residual =
-        system.charge - previous.charge + step * (a * system.current + (1 - a) * previous.current);
-    const Eigen::MatrixXd jacobian = system.charge_slope + a * step * system.current_slope;
-    const Eigen::VectorXd delta    = jacobian.partialPivLu().solve(-residual);
+    work.residual = system.charge - previous.charge + step * (a * system.current + (1 - a) * previous.current);
+    work.jacobian = system.charge_slope + a * step * system.current_slope;
+    work.lu.compute(work.jacobian);
+    work.delta = work.lu.solve(-work.residual);
     ++iterations;
-    if (!delta.allFinite()) {
+    if (!work.delta.allFinite()) {
       attempt.failure = "singular Jacobian";
       return attempt;
     }
-    voltage += delta;
-    update = largest(delta);
+    voltage += work.delta;
+    update = largest(work.delta);
 
-    if (update < voltage_tolerance && largest(residual) < charge_tolerance) {
-      system.charge += system.charge_slope * delta;
-      system.current += system.current_slope * delta;
+    if (update < voltage_tolerance && largest(work.residual) < charge_tolerance) {
+      work.carry.noalias() = system.charge_slope * work.delta;
+      system.charge += work.carry;
+      work.carry.noalias() = system.current_slope * work.delta;
+      system.current += work.carry;
       attempt.converged = true;
-      attempt.voltage   = voltage;
       return attempt;
     }
   }
@@ -291,8 +306,9 @@ Trace run_transient(const Circuit& circuit, const Eigen::VectorXd& initial, cons
 
   double          time  = 0;
   bool            euler = true;
-  Eigen::VectorXd voltage = initial, before = initial;
+  Eigen::VectorXd voltage = initial, before = initial, guess = initial;
   double          last_step = 0;
+  Workspace       work(n);
 
   while (trace.steps < step_limit && time < limits.end) {
     // bounds of this step
@@ -313,9 +329,9 @@ Trace run_transient(const Circuit& circuit, const Eigen::VectorXd& initial, cons
     const double planned = bound;
     Attempt      attempt;
     for (int halvings = 0;;) {
-      Eigen::VectorXd guess = voltage;
+      guess = voltage;
       if (!euler && last_step > 0) guess += (voltage - before) * (bound / last_step);
-      attempt = newton_step(circuit, guess, time + bound, bound, euler, previous, system, trace.iterations);
+      attempt = newton_step(circuit, guess, time + bound, bound, euler, previous, system, work, trace.iterations);
       if (!attempt.converged) {
         if (++halvings > halving_limit)
           throw SolverError("step of " + number(planned) + " s at " + number(time) + " s did not converge after " +

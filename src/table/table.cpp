@@ -189,7 +189,12 @@ struct Rate {
   double vbs = 0;
 };
 
-Interval locate(const std::vector<double>& axis, double x, const char* name, const DeviceTable& table) {
+using AxisIndex = TableSet::AxisIndex;
+
+// The interval is the last one whose lower end is at or below x, from a binary search or, with an
+// index, from the bucket of x and a walk to the neighbouring interval
+Interval locate(const std::vector<double>& axis, double x, const char* name, const DeviceTable& table,
+                const AxisIndex* index = nullptr) {
   if (axis.size() < 2)
     throw TableError("table " + describe(table) + ": " + name + " axis has fewer than 2 points");
   if (!(x >= axis.front() && x <= axis.back()))
@@ -197,8 +202,17 @@ Interval locate(const std::vector<double>& axis, double x, const char* name, con
                      number(axis.front()) + ", " + number(axis.back()) + "]");
 
   // a point on the last grid value stays in the last interval
-  const auto above = std::upper_bound(axis.begin(), axis.end(), x);
-  const std::size_t lower = std::min<std::size_t>(std::distance(axis.begin(), above) - 1, axis.size() - 2);
+  std::size_t lower;
+  if (index) {
+    const double      at     = (x - index->origin) * index->scale;
+    const std::size_t bucket = std::min<std::size_t>(at > 0 ? static_cast<std::size_t>(at) : 0, index->lower.size() - 1);
+    lower = index->lower[bucket];
+    while (lower + 2 < axis.size() && axis[lower + 1] <= x) ++lower;
+    while (lower > 0 && axis[lower] > x) --lower;
+  } else {
+    const auto above = std::upper_bound(axis.begin(), axis.end(), x);
+    lower = std::min<std::size_t>(std::distance(axis.begin(), above) - 1, axis.size() - 2);
+  }
   const double step = axis[lower + 1] - axis[lower];
 
   Interval interval;
@@ -209,6 +223,17 @@ Interval locate(const std::vector<double>& axis, double x, const char* name, con
 }
 
 // a at weight 0, b at weight 1, carrying the gradients of both ends and of the weight
+Lookup linear_blend(const Lookup& a, const Lookup& b, double weight, const Rate& rate) {
+  const double u          = weight;
+  const double difference = b.value - a.value;
+  Lookup       out;
+  out.value = (1 - u) * a.value + u * b.value;
+  out.d_vgs = (1 - u) * a.d_vgs + u * b.d_vgs + difference * rate.vgs;
+  out.d_vds = (1 - u) * a.d_vds + u * b.d_vds + difference * rate.vds;
+  out.d_vbs = (1 - u) * a.d_vbs + u * b.d_vbs + difference * rate.vbs;
+  return out;
+}
+
 Lookup blend(const Lookup& a, const Lookup& b, double weight, const Rate& rate, bool logarithmic) {
   const double u = weight;
   Lookup out;
@@ -236,34 +261,51 @@ Lookup blend(const Lookup& a, const Lookup& b, double weight, const Rate& rate, 
     return out;
   }
 
-  const double difference = b.value - a.value;
-  out.value = (1 - u) * a.value + u * b.value;
-  out.d_vgs = (1 - u) * a.d_vgs + u * b.d_vgs + difference * rate.vgs;
-  out.d_vds = (1 - u) * a.d_vds + u * b.d_vds + difference * rate.vds;
-  out.d_vbs = (1 - u) * a.d_vbs + u * b.d_vbs + difference * rate.vbs;
-  return out;
+  return linear_blend(a, b, weight, rate);
 }
 
 struct Place {
   Interval gate, drain, body;
 };
 
-Place place(const DeviceTable& table, double vgs, double vds, double vbs) {
-  return {locate(table.grid.vgs, vgs, "Vgs", table), locate(table.grid.vds, vds, "Vds", table),
-          locate(table.grid.vbs, vbs, "Vbs", table)};
+Place place(const DeviceTable& table, double vgs, double vds, double vbs, const AxisIndex* axes = nullptr) {
+  return {locate(table.grid.vgs, vgs, "Vgs", table, axes ? &axes[0] : nullptr),
+          locate(table.grid.vds, vds, "Vds", table, axes ? &axes[1] : nullptr),
+          locate(table.grid.vbs, vbs, "Vbs", table, axes ? &axes[2] : nullptr)};
+}
+
+// Four buckets per grid interval on average
+AxisIndex index_axis(const std::vector<double>& axis) {
+  AxisIndex index;
+  const std::size_t buckets = 4 * (axis.size() - 1);
+  index.origin = axis.front();
+  index.scale  = buckets / (axis.back() - axis.front());
+  index.lower.resize(buckets);
+  for (std::size_t k = 0; k < buckets; ++k) {
+    const auto above = std::upper_bound(axis.begin(), axis.end(), index.origin + k / index.scale);
+    index.lower[k]   = std::min<std::size_t>(std::max<std::ptrdiff_t>(std::distance(axis.begin(), above) - 1, 0),
+                                             axis.size() - 2);
+  }
+  return index;
 }
 
 // The linear case of the three blends below, with their arithmetic written out, so the
-// results are the same to the last bit. `corner` is the lowest corner of the grid cell.
-Lookup trilinear(const double* corner, std::size_t gate_step, std::size_t plane_step, const Place& at) {
+// results are the same to the last bit. `value(k)` is the value k places after the lowest corner
+// of the grid cell, in a layout with Vds fastest.
+template <class Value>
+Lookup trilinear(const Value& value_at, std::size_t gate_step, std::size_t plane_step, const Place& at) {
   const double u = at.gate.weight, v = at.drain.weight, w = at.body.weight;
   double value[2], slope_gate[2], slope_drain[2];
   for (std::size_t p = 0; p < 2; ++p) {
-    const double* c = corner + p * plane_step;
-    const double line_low   = (1 - u) * c[0] + u * c[gate_step];
-    const double line_high  = (1 - u) * c[1] + u * c[gate_step + 1];
-    const double gate_low   = (c[gate_step] - c[0]) * at.gate.slope;
-    const double gate_high  = (c[gate_step + 1] - c[1]) * at.gate.slope;
+    const std::size_t o         = p * plane_step;
+    const double      c0        = value_at(o);
+    const double      c1        = value_at(o + 1);
+    const double      gate0     = value_at(o + gate_step);
+    const double      gate1     = value_at(o + gate_step + 1);
+    const double      line_low  = (1 - u) * c0 + u * gate0;
+    const double      line_high = (1 - u) * c1 + u * gate1;
+    const double      gate_low  = (gate0 - c0) * at.gate.slope;
+    const double      gate_high = (gate1 - c1) * at.gate.slope;
     value[p]       = (1 - v) * line_low + v * line_high;
     slope_gate[p]  = (1 - v) * gate_low + v * gate_high;
     slope_drain[p] = (line_high - line_low) * at.drain.slope;
@@ -289,8 +331,10 @@ Lookup forward(const DeviceTable& table, Quantity quantity, const Place& at) {
     throw TableError("table " + describe(table) + ": " + quantity_names[quantity] + " holds " +
                      std::to_string(column.size()) + " values, the grid has " + std::to_string(point_count(table.grid)));
   const std::size_t gates = table.grid.vgs.size(), drains = table.grid.vds.size();
-  if (!logarithmic) return trilinear(column.data() + (body.lower * gates + gate.lower) * drains + drain.lower, drains,
-                                     gates * drains, at);
+  if (!logarithmic) {
+    const double* corner = column.data() + (body.lower * gates + gate.lower) * drains + drain.lower;
+    return trilinear([corner](std::size_t k) { return corner[k]; }, drains, gates * drains, at);
+  }
 
   Lookup planes[2];
   for (std::size_t p = 0; p < 2; ++p) {
@@ -309,6 +353,49 @@ Lookup forward(const DeviceTable& table, Quantity quantity, const Place& at) {
 
 Lookup forward(const DeviceTable& table, Quantity quantity, double vgs, double vds, double vbs) {
   return forward(table, quantity, place(table, vgs, vds, vbs));
+}
+
+// ----------------------------------------------------------------------------
+//  Lookup of every quantity on the nodes of a table set
+// ----------------------------------------------------------------------------
+using Node = TableSet::Node;
+
+// One Vgs line of Id, as blend() gives it for two ends without slopes. The log step comes from
+// the node, where it was taken as log(b / a) once. Adding 0.0 turns a slope of -0 into +0, as
+// the sum of zero terms in blend() does.
+Lookup gate_line(const Node& low, const Node& high, const Interval& gate) {
+  const double a = low.value[id], b = high.value[id];
+  if (!(a > 0 && b > 0)) {
+    Lookup from, to;
+    from.value = a;
+    to.value   = b;
+    return blend(from, to, gate.weight, {gate.slope, 0, 0}, true);
+  }
+  const double u     = gate.weight;
+  const double ratio = low.gate_ratio;
+  const double value = u == 0 ? a : u == 1 ? b : a * std::exp(u * ratio);
+  Lookup       out;
+  out.value = value;
+  out.d_vgs = value * (ratio * gate.slope + 0.0);
+  return out;
+}
+
+// Every quantity of one table, each equal to forward() of that quantity
+void forward_all(const Node* nodes, std::size_t gates, std::size_t drains, const Place& at, Lookups& out) {
+  const std::size_t plane_step = gates * drains;
+  const Node*       corner     = nodes + (at.body.lower * gates + at.gate.lower) * drains + at.drain.lower;
+
+  Lookup planes[2];
+  for (std::size_t p = 0; p < 2; ++p) {
+    const Node* line = corner + p * plane_step;
+    const Lookup low  = gate_line(line[0], line[drains], at.gate);
+    const Lookup high = gate_line(line[1], line[drains + 1], at.gate);
+    planes[p] = linear_blend(low, high, at.drain.weight, {0, at.drain.slope, 0});
+  }
+  out[id] = blend(planes[0], planes[1], at.body.weight, {0, 0, at.body.slope}, true);
+
+  for (int q = 1; q < quantity_count; ++q)
+    out[q] = trilinear([corner, q](std::size_t k) { return corner[k].value[q]; }, drains, plane_step, at);
 }
 
 // Drain-source exchange
@@ -491,6 +578,26 @@ Lookup lookup(const DeviceTable& low, const DeviceTable& high, Quantity quantity
 // The grid is located once for every quantity and both tables
 namespace {
 
+// As lookup_all_unchecked below, on the nodes of a table set
+Lookups lookup_all_nodes(const DeviceTable& low, const Node* low_nodes, const Node* high_nodes,
+                         const AxisIndex* axes, double vgs, double vds, double vbs, double weight) {
+  const bool  reversed = vds < 0;
+  const Place at = reversed ? place(low, vgs - vds, -vds, vbs - vds, axes) : place(low, vgs, vds, vbs, axes);
+  const std::size_t gates = low.grid.vgs.size(), drains = low.grid.vds.size();
+  Lookups           first, second, out;
+  forward_all(low_nodes, gates, drains, at, first);
+  if (high_nodes) forward_all(high_nodes, gates, drains, at, second);
+  for (int q = 0; q < quantity_count; ++q) {
+    const Quantity quantity = static_cast<Quantity>(q);
+    const Quantity read     = reversed ? mirrored(quantity) : quantity;
+    Lookup         value    = first[read];
+    if (high_nodes) value = read == id ? blend(value, second[read], weight, {}, true)
+                                       : linear_blend(value, second[read], weight, {});
+    out[q] = reversed ? unmirror(value, quantity) : value;
+  }
+  return out;
+}
+
 Lookups lookup_all_unchecked(const DeviceTable& low, const DeviceTable* high, double vgs, double vds, double vbs,
                              double weight) {
   const bool  reversed = vds < 0;
@@ -538,8 +645,21 @@ void TableSet::add(DeviceTable table) {
                          " is already held");
   }
 
+  // every quantity of a node together, with the log step of Id along Vgs
+  const std::size_t gates = table.grid.vgs.size(), drains = table.grid.vds.size();
+  const std::vector<double>& current = table.values[id];
+  std::vector<Node>          nodes(current.size());
+  for (std::size_t n = 0; n < nodes.size(); ++n) {
+    for (int q = 0; q < quantity_count; ++q) nodes[n].value[q] = table.values[q][n];
+    const bool   inside = (n / drains) % gates + 1 < gates;
+    const double a = current[n], b = inside ? current[n + drains] : 0;
+    nodes[n].gate_ratio = inside && a > 0 && b > 0 ? std::log(b / a) : 0;
+  }
+
   const auto place = std::upper_bound(tables_.begin(), tables_.end(), table.temperature,
                                       [](double t, const DeviceTable& held) { return t < held.temperature; });
+  nodes_.insert(nodes_.begin() + (place - tables_.begin()), std::move(nodes));
+  if (tables_.empty()) axes_ = {index_axis(table.grid.vgs), index_axis(table.grid.vds), index_axis(table.grid.vbs)};
   tables_.insert(place, std::move(table));
 }
 
@@ -553,15 +673,15 @@ Lookups TableSet::at_all(double vgs, double vds, double vbs, double temperature)
     throw TableError("table set of " + first.device + " " + first.corner + ": " + number(temperature) +
                      " C is outside the tables from " + number(first.temperature) + " to " +
                      number(last.temperature) + " C");
-  if (tables_.size() == 1) return lookup_all_unchecked(first, nullptr, vgs, vds, vbs, 0);
+  if (tables_.size() == 1) return lookup_all_nodes(first, nodes_[0].data(), nullptr, axes_.data(), vgs, vds, vbs, 0);
 
   const auto above = std::upper_bound(tables_.begin(), tables_.end(), temperature,
                                       [](double t, const DeviceTable& held) { return t < held.temperature; });
   const std::size_t  upper = std::min<std::size_t>(std::distance(tables_.begin(), above), tables_.size() - 1);
   const DeviceTable& low   = tables_[upper - 1];
   const DeviceTable& high  = tables_[upper];
-  return lookup_all_unchecked(low, &high, vgs, vds, vbs,
-                              (temperature - low.temperature) / (high.temperature - low.temperature));
+  return lookup_all_nodes(low, nodes_[upper - 1].data(), nodes_[upper].data(), axes_.data(), vgs, vds, vbs,
+                          (temperature - low.temperature) / (high.temperature - low.temperature));
 }
 
 Lookup TableSet::at(Quantity quantity, double vgs, double vds, double vbs, double temperature) const {

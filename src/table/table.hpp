@@ -71,7 +71,9 @@ Lookups lookup_all(const DeviceTable& table, double vgs, double vds, double vbs)
 Lookups lookup_all(const DeviceTable& low, const DeviceTable& high, double vgs, double vds, double vbs,
                    double temperature);
 
-// Tables of one device and corner over temperature; the bracketing pair serves a point
+// Tables of one device and corner over temperature; the bracketing pair serves a point. at_all
+// equals lookup_all of the pair to the last bit, from a copy of each table that holds every
+// quantity of a grid node together with the log step of Id to the next Vgs point.
 class TableSet {
  public:
   void   add(DeviceTable table);
@@ -79,8 +81,22 @@ class TableSet {
   Lookups at_all(double vgs, double vds, double vbs, double temperature) const;
   const std::vector<DeviceTable>& tables() const { return tables_; }
 
+  struct Node {
+    std::array<double, quantity_count> value;
+    double gate_ratio;   // ln(Id at the next Vgs / Id here) where both are positive
+  };
+
+  // Interval of an axis from equal buckets, each holding the interval of its lower end
+  struct AxisIndex {
+    double                   origin = 0;
+    double                   scale  = 0;   // buckets per volt
+    std::vector<std::size_t> lower;
+  };
+
  private:
-  std::vector<DeviceTable> tables_;   // sorted by temperature
+  std::vector<DeviceTable>       tables_;   // sorted by temperature
+  std::vector<std::vector<Node>> nodes_;    // one per table, in the same order
+  std::array<AxisIndex, 3>       axes_;     // Vgs, Vds, Vbs
 };
 
 }  // namespace uftex::table

@@ -6,6 +6,8 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <random>
+#include <vector>
 
 using uftex::table::DeviceTable;
 using uftex::table::Lookup;
@@ -85,4 +87,115 @@ TEST(TableLookupAll, OutsideTheGridOrTheTemperaturesFails) {
   EXPECT_THROW(set.at_all(0.3, -0.5, 0.1, 31), TableError);   // Vbs - Vds = 0.6 V after the exchange
   EXPECT_THROW(set.at_all(0.3, 0.3, -0.5, 37.6), TableError);
   EXPECT_THROW(uftex::table::lookup_all(low, high, 0.3, 0.3, -0.5, 24.9), TableError);
+}
+
+// ----------------------------------------------------------------------------
+//  Set lookup to the last bit
+// ----------------------------------------------------------------------------
+namespace {
+
+// Axes with a coarse and a fine part, as the sweeps lay them out, and a current that is zero on
+// the Vds = 0 line, negative in one corner and positive elsewhere
+DeviceTable uneven(double temperature, double scale) {
+  DeviceTable table;
+  table.device      = "nfet_01v8";
+  table.corner      = "tt";
+  table.temperature = temperature;
+  for (double v = -1.0; v < -0.35; v += 0.1) table.grid.vgs.push_back(v);
+  for (double v = -0.3; v <= 1.6001; v += 0.02) table.grid.vgs.push_back(v);
+  for (double v = 0.0; v <= 0.2001; v += 0.005) table.grid.vds.push_back(v);
+  for (double v = 0.22; v <= 1.6001; v += 0.02) table.grid.vds.push_back(v);
+  table.grid.vbs = {-1.0, -0.8, -0.6, -0.4, -0.2, 0.0, 0.1, 0.2, 0.3, 0.4};
+  const std::size_t size = table.grid.vgs.size() * table.grid.vds.size() * table.grid.vbs.size();
+  for (auto& values : table.values) values.assign(size, 0);
+  for (std::size_t k = 0; k < table.grid.vbs.size(); ++k)
+    for (std::size_t i = 0; i < table.grid.vgs.size(); ++i)
+      for (std::size_t j = 0; j < table.grid.vds.size(); ++j) {
+        const double vgs = table.grid.vgs[i], vds = table.grid.vds[j], vbs = table.grid.vbs[k];
+        const double sign = vgs < -0.9 && vbs > 0.3 ? -1 : 1;
+        table.at(uftex::table::id, k, i, j) = sign * scale * 1e-6 * std::exp(3 * vgs + 0.5 * vbs) * std::tanh(4 * vds);
+        table.at(uftex::table::qg, k, i, j) = scale * 1e-15 * (vgs * vgs + 0.3 * vds + 0.1 * vbs);
+        table.at(uftex::table::qd, k, i, j) = -scale * 1e-15 * (0.4 * vgs - 0.2 * vds * vds);
+        table.at(uftex::table::qs, k, i, j) = -scale * 1e-15 * (0.5 * vgs + 0.1 * vds - 0.3 * vbs);
+        table.at(uftex::table::qb, k, i, j) = scale * 1e-15 * (0.2 * vbs * vbs - 0.1 * vgs);
+      }
+  return table;
+}
+
+void expect_identical(const Lookups& held, const Lookups& reference) {
+  for (int q = 0; q < uftex::table::quantity_count; ++q) {
+    EXPECT_EQ(held[q].value, reference[q].value) << uftex::table::quantity_names[q];
+    EXPECT_EQ(held[q].d_vgs, reference[q].d_vgs) << uftex::table::quantity_names[q];
+    EXPECT_EQ(held[q].d_vds, reference[q].d_vds) << uftex::table::quantity_names[q];
+    EXPECT_EQ(held[q].d_vbs, reference[q].d_vbs) << uftex::table::quantity_names[q];
+  }
+}
+
+// Random points in both Vds directions, every grid value of each axis and its neighbours one
+// unit in the last place away, and the grid edges
+std::vector<std::array<double, 3>> probe_points(const DeviceTable& table) {
+  std::vector<std::array<double, 3>> points;
+  std::mt19937                       random(20240917);
+  std::uniform_real_distribution<double> gate(-1.0, 1.6), drain(-0.6, 1.6), body(-1.0, 0.4);
+  for (int n = 0; n < 3000; ++n) points.push_back({gate(random), drain(random), body(random)});
+
+  const auto around = [](double x) {
+    return std::vector<double>{std::nextafter(x, -10.0), x, std::nextafter(x, 10.0)};
+  };
+  for (double v : table.grid.vgs)
+    for (double x : around(v)) points.push_back({x, 0.37, -0.5});
+  for (double v : table.grid.vds)
+    for (double x : around(v)) points.push_back({0.8, x, -0.5});
+  for (double v : table.grid.vbs)
+    for (double x : around(v)) points.push_back({0.8, 0.37, x});
+  points.push_back({table.grid.vgs.back(), table.grid.vds.back(), table.grid.vbs.back()});
+  points.push_back({table.grid.vgs.front(), table.grid.vds.front(), table.grid.vbs.front()});
+  points.push_back({0.5, -0.0, -0.3});
+  return points;
+}
+
+}  // namespace
+
+TEST(TableLookupAll, SetEqualsThePairToTheLastBit) {
+  const DeviceTable low = uneven(25, 1), high = uneven(37.5, 1.3);
+  TableSet          set;
+  set.add(high);
+  set.add(low);
+
+  int compared = 0, refused = 0;
+  for (const auto& p : probe_points(low))
+    for (double temperature : {25.0, 31.0, 37.5}) {
+      Lookups reference;
+      try {
+        reference = uftex::table::lookup_all(low, high, p[0], p[1], p[2], temperature);
+      } catch (const TableError&) {
+        EXPECT_THROW(set.at_all(p[0], p[1], p[2], temperature), TableError);
+        ++refused;
+        continue;
+      }
+      expect_identical(set.at_all(p[0], p[1], p[2], temperature), reference);
+      ++compared;
+    }
+  EXPECT_GT(compared, 5000);
+  EXPECT_GT(refused, 100);
+}
+
+TEST(TableLookupAll, SetOfOneEqualsTheTableToTheLastBit) {
+  const DeviceTable table = uneven(25, 1);
+  TableSet          set;
+  set.add(table);
+
+  int compared = 0;
+  for (const auto& p : probe_points(table)) {
+    Lookups reference;
+    try {
+      reference = uftex::table::lookup_all(table, p[0], p[1], p[2]);
+    } catch (const TableError&) {
+      EXPECT_THROW(set.at_all(p[0], p[1], p[2], 25), TableError);
+      continue;
+    }
+    expect_identical(set.at_all(p[0], p[1], p[2], 25), reference);
+    ++compared;
+  }
+  EXPECT_GT(compared, 2000);
 }
