@@ -89,10 +89,24 @@ void print_total(const char* label, const Total& total) {
 // ----------------------------------------------------------------------------
 //  One family
 // ----------------------------------------------------------------------------
-// The bench runs the two edges of an arc and side state as two transients, so each edge is given
-// half of the analysis time of the pair. Its window starts from the solver's delay and transition,
-// as a neighbouring point would set it in characterisation, and every retry that it still needs
-// is counted in the time.
+// One arc and side state of a cell, with both input edges
+struct Case {
+  std::size_t                   cell = 0;
+  characterise::Arc             arc;
+  characterise::Sensitisation   state{};
+  std::string                   side;
+  solver::EdgeResult            solved[2];
+  double                        solver_time[2] = {0, 0};
+  characterise::PointResult     reference;
+  double                        ngspice_time = 0;   // s, each edge
+  int                           runs         = 0;
+};
+
+// Every solver edge of the family runs first and then every ngspice edge, as each engine runs
+// its edges in characterisation. The bench runs the two edges of an arc and side state as two
+// transients, so each edge is given half of the analysis time of the pair. Its window starts
+// from the solver's delay and transition, as a neighbouring point would set it, and every retry
+// that it still needs is counted in the time.
 Total run_family(const uftex::config::Config& config, const uftex::config::Family& family, const Options& options,
                  const std::string& corner, const std::string& cache) {
   const uftex::liberty::KitHeader header     = uftex::liberty::read_corner_header(config.pdk_root, corner);
@@ -100,9 +114,9 @@ Total run_family(const uftex::config::Config& config, const uftex::config::Famil
   const solver::Point point{options.slew * 1e-9, options.load * 1e-12, options.supply, options.temperature};
 
   // netlists, tables and the ngspice deck
-  std::vector<solver::CellNetlist>   netlists;
+  std::vector<solver::CellNetlist>     netlists;
   std::vector<characterise::CellPorts> ports;
-  std::vector<std::string>           devices;
+  std::vector<std::string>             devices;
   for (const std::string& cell : family.cells) {
     const std::string path = config.cell_dir + "/" + cell + ".sp";
     netlists.push_back(solver::read_cell(path, cell, config.devices));
@@ -124,54 +138,68 @@ Total run_family(const uftex::config::Config& config, const uftex::config::Famil
   setup.thresholds       = thresholds;
   characterise::Bench bench(setup, ports);
 
-  // The model library loads at the first analysis, which is left out of the time
+  // solver
+  std::vector<solver::CellSolver> cells;
+  for (const solver::CellNetlist& netlist : netlists) cells.emplace_back(netlist, tables, thresholds);
+  std::vector<Case> cases;
+  for (std::size_t c = 0; c < cells.size(); ++c)
+    for (const characterise::Arc& arc : characterise::find_arcs(cells[c].truth_table(options.supply, options.temperature)))
+      for (const characterise::Sensitisation& state : arc.states) {
+        Case one;
+        one.cell  = c;
+        one.arc   = arc;
+        one.state = state;
+        one.side  = cells[c].side_label(arc.input_index, state.side_state);
+        cases.push_back(one);
+      }
+  for (Case& one : cases)
+    for (int e = 0; e < 2; ++e) {
+      const Clock::time_point start = Clock::now();
+      one.solved[e]      = cells[one.cell].edge(one.arc.input_index, one.state.side_state, e == 0, point);
+      one.solver_time[e] = seconds_since(start);
+    }
+
+  // ngspice, after the model load at the first analysis, which is left out of the time
   const characterise::Condition condition{options.temperature, options.supply};
   bench.operating_point(0, 0, condition);
+  for (Case& one : cases) {
+    double scale = std::max({one.solved[0].delay, one.solved[1].delay, 1e-12}) +
+                   1.5 * std::max(one.solved[0].transition, one.solved[1].transition);
+    const double analyses_before = bench.simulation_seconds;
+    const int    runs_before     = bench.simulations;
+    one.reference = bench.transient(one.cell, one.arc.input_index, one.state.side_state, point.slew, point.load,
+                                    condition, scale);
+    one.ngspice_time = (bench.simulation_seconds - analyses_before) / 2;
+    one.runs         = bench.simulations - runs_before;
+  }
+  if (bench.cache_hits != 0)
+    throw std::runtime_error("family " + family.name + ": " + std::to_string(bench.cache_hits) +
+                             " cache hits in a fresh cache folder");
 
+  // edges and totals
   Total family_total;
-  for (std::size_t c = 0; c < netlists.size(); ++c) {
-    const solver::CellSolver cell(netlists[c], tables, thresholds);
-    Total                    cell_total;
-    for (const characterise::Arc& arc : characterise::find_arcs(cell.truth_table(options.supply, options.temperature)))
-      for (const characterise::Sensitisation& state : arc.states) {
-        solver::EdgeResult solved[2];
-        double             solver_time[2];
-        for (int e = 0; e < 2; ++e) {
-          const Clock::time_point start = Clock::now();
-          solved[e]      = cell.edge(arc.input_index, state.side_state, e == 0, point);
-          solver_time[e] = seconds_since(start);
-        }
-
-        double       scale = std::max({solved[0].delay, solved[1].delay, 1e-12}) +
-                       1.5 * std::max(solved[0].transition, solved[1].transition);
-        const double analyses_before = bench.simulation_seconds;
-        const int    runs_before     = bench.simulations;
-        const characterise::PointResult reference =
-            bench.transient(c, arc.input_index, state.side_state, point.slew, point.load, condition, scale);
-        const double ngspice_time = (bench.simulation_seconds - analyses_before) / 2;
-        const int    runs         = bench.simulations - runs_before;
-
-        for (int e = 0; e < 2; ++e) {
-          const characterise::EdgeResult& ngspice = e == 0 ? reference.first : reference.second;
-          std::printf("%-18s %s->%s %-6s %-4s  solver %7.3f ms %4d steps %5d iterations  ngspice %7.3f ms %d runs"
-                      "  delay %8.3f / %8.3f ps\n",
-                      family.cells[c].c_str(), arc.related_pin.c_str(), netlists[c].output.c_str(),
-                      cell.side_label(arc.input_index, state.side_state).c_str(), e == 0 ? "rise" : "fall",
-                      1e3 * solver_time[e], solved[e].steps, solved[e].iterations, 1e3 * ngspice_time, runs,
-                      solved[e].delay * 1e12, ngspice.delay * 1e12);
-          ++cell_total.edges;
-          cell_total.solver += solver_time[e];
-          cell_total.ngspice += ngspice_time;
-        }
+  for (std::size_t c = 0; c < cells.size(); ++c) {
+    Total cell_total;
+    for (const Case& one : cases) {
+      if (one.cell != c) continue;
+      for (int e = 0; e < 2; ++e) {
+        const characterise::EdgeResult& reference = e == 0 ? one.reference.first : one.reference.second;
+        std::printf("%-18s %s->%s %-6s %-4s  solver %7.3f ms %4d steps %5d iterations  ngspice %7.3f ms %d runs"
+                    "  delay %8.3f / %8.3f ps\n",
+                    family.cells[c].c_str(), one.arc.related_pin.c_str(), netlists[c].output.c_str(),
+                    one.side.c_str(), e == 0 ? "rise" : "fall", 1e3 * one.solver_time[e], one.solved[e].steps,
+                    one.solved[e].iterations, 1e3 * one.ngspice_time, one.runs, one.solved[e].delay * 1e12,
+                    reference.delay * 1e12);
+        ++cell_total.edges;
+        cell_total.solver += one.solver_time[e];
+        cell_total.ngspice += one.ngspice_time;
       }
+    }
     print_total(family.cells[c].c_str(), cell_total);
     family_total.edges += cell_total.edges;
     family_total.solver += cell_total.solver;
     family_total.ngspice += cell_total.ngspice;
   }
-  if (bench.cache_hits != 0)
-    throw std::runtime_error("family " + family.name + ": " + std::to_string(bench.cache_hits) +
-                             " cache hits in a fresh cache folder");
   return family_total;
 }
 

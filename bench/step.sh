@@ -4,11 +4,28 @@
 # ============================================================================
 # Budgets on 8 cores: devices 2 min, tables 6 min. Each run starts from an empty build
 # folder, so every analysis is simulated. Usage: bench/step.sh devices|tables [RUNS]
+#
+# bench/step.sh solver [OPTIONS] times every solver edge of the CI sample point against the
+# ngspice bench on the tables of BUILD (build/ci unless set), which make tables
+# CONFIG=config/ci.toml BUILD=build/ci writes. OPTIONS go to uftex_solver_bench.
 set -euo pipefail
 cd "$(dirname "$0")/.."
-step=${1:?usage: bench/step.sh devices|tables [RUNS]}
-runs=${2:-3}
+step=${1:?usage: bench/step.sh devices|tables [RUNS] | solver [OPTIONS]}
 make --no-print-directory tool > /dev/null
+
+if [[ $step == solver ]]; then
+  build=${BUILD:-build/ci}
+  if [[ ! -f $build/config.resolved.toml || ! -d $build/tables ]]; then
+    echo "bench/step.sh solver: no tables in $build (make tables CONFIG=config/ci.toml BUILD=$build)" >&2
+    exit 1
+  fi
+  cmake --build build/cmake --target uftex_solver_bench > /dev/null
+  echo "load: $(uptime)"
+  build/cmake/uftex_solver_bench --build "$build" "${@:2}"
+  exit
+fi
+
+runs=${2:-3}
 
 for run in $(seq 1 "$runs"); do
   folder=$(mktemp -d)

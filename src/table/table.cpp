@@ -223,7 +223,7 @@ Interval locate(const std::vector<double>& axis, double x, const char* name, con
 }
 
 // a at weight 0, b at weight 1, carrying the gradients of both ends and of the weight
-Lookup linear_blend(const Lookup& a, const Lookup& b, double weight, const Rate& rate) {
+inline Lookup linear_blend(const Lookup& a, const Lookup& b, double weight, const Rate& rate) {
   const double u          = weight;
   const double difference = b.value - a.value;
   Lookup       out;
@@ -394,8 +394,33 @@ void forward_all(const Node* nodes, std::size_t gates, std::size_t drains, const
   }
   out[id] = blend(planes[0], planes[1], at.body.weight, {0, 0, at.body.slope}, true);
 
-  for (int q = 1; q < quantity_count; ++q)
-    out[q] = trilinear([corner, q](std::size_t k) { return corner[k].value[q]; }, drains, plane_step, at);
+  // the charges side by side, each in the arithmetic of trilinear()
+  constexpr int charges = quantity_count - 1;
+  const double  u = at.gate.weight, v = at.drain.weight, w = at.body.weight;
+  double        value[2][charges], slope_gate[2][charges], slope_drain[2][charges];
+  for (std::size_t p = 0; p < 2; ++p) {
+    const Node*   c     = corner + p * plane_step;
+    const double* c0    = &c[0].value[qg];
+    const double* c1    = &c[1].value[qg];
+    const double* gate0 = &c[drains].value[qg];
+    const double* gate1 = &c[drains + 1].value[qg];
+    for (int q = 0; q < charges; ++q) {
+      const double line_low  = (1 - u) * c0[q] + u * gate0[q];
+      const double line_high = (1 - u) * c1[q] + u * gate1[q];
+      const double gate_low  = (gate0[q] - c0[q]) * at.gate.slope;
+      const double gate_high = (gate1[q] - c1[q]) * at.gate.slope;
+      value[p][q]       = (1 - v) * line_low + v * line_high;
+      slope_gate[p][q]  = (1 - v) * gate_low + v * gate_high;
+      slope_drain[p][q] = (line_high - line_low) * at.drain.slope;
+    }
+  }
+  for (int q = 0; q < charges; ++q) {
+    Lookup& charge = out[qg + q];
+    charge.value = (1 - w) * value[0][q] + w * value[1][q];
+    charge.d_vgs = (1 - w) * slope_gate[0][q] + w * slope_gate[1][q];
+    charge.d_vds = (1 - w) * slope_drain[0][q] + w * slope_drain[1][q];
+    charge.d_vbs = (value[1][q] - value[0][q]) * at.body.slope;
+  }
 }
 
 // Drain-source exchange
