@@ -140,6 +140,19 @@ is blended between them in log form and the charges linearly, as the TableSet
 of the device tables does it. One lookup of a transistor locates the grid cell
 once for its current and four charges and for both tables.
 
+When a table is added to its TableSet, a copy is made that holds the five
+quantities of each grid node together, with the log step ln(Id'/Id) to the
+next Vgs point where both currents are positive. A lookup then reads eight
+nodes of each table, and the only logarithms that it takes are those of the
+blends between Vbs planes and between temperatures. Each axis carries a
+bucket index (four buckets per grid interval on average) that gives the
+interval of a voltage without a binary search. The result equals the lookup
+of the DeviceTable pair to the last bit, which the unit tests
+``TableLookupAll.SetEqualsThePairToTheLastBit`` and
+``TableLookupAll.SetOfOneEqualsTheTableToTheLastBit`` check over 3000 random
+points, every grid value and its neighbours one unit in the last place away,
+in both Vds directions.
+
 3 Step rule
 ===========
 
@@ -246,7 +259,8 @@ The results below come from the tables of ``make tables`` on config/ci.toml
 (tables at 25 C and 37.5 C), at 31 C, with the solver of commit 8f940ff. The
 ngspice reference is the characterisation bench with every edge from the DC
 state of its own initial vector (commit edca1b0), one model load for the
-whole run.
+whole run. The lookup of commit 8ff9cc6 returns the same bits, and the
+cross-check of 5.1 gives the same figures with it.
 
 5.1 Step halving
 ----------------
@@ -325,9 +339,83 @@ one, and both runs stay inside every table grid.
 5.3 Speed
 ---------
 
-Over the same 50 edges, one solver edge took 1.58 ms on average (0.88 ms for
-the inverter, 1.89 ms for the NOR2, 121 steps) and one ngspice edge of the
-bench 29.1 ms, with the bench's own window and step and without cache hits,
-a ratio of 18.5. Both are wall times in one run on a shared machine (load
-average near 4 on 8 cores), and the table load and the model load are left
-out. The ratio misses the 50 that the architecture sets.
+The benchmark ``bench/step.sh solver`` (the program bench/solver_bench.cpp)
+times every arc, side state and input edge of the six cells at the CI sample
+point (0.037 ns, 0.0021 pF, 1.62 V, 31 C) on the tables of ``make tables
+CONFIG=config/ci.toml BUILD=build/ci``, with the solver and with the ngspice
+characterisation bench, in one run. The following table lists what each time
+holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Engine
+     - Time of one edge
+   * - Solver
+     - Wall time of ``CellSolver::edge``: circuit, DC state, transient and
+       measurement. The tables are loaded before the clock starts.
+   * - ngspice
+     - Half of the analysis time of the bench's two transients of an arc and
+       side state, with the bench's own window and step. The model library
+       is loaded by an operating point before the first timed run, and the
+       bench writes into a fresh cache folder, so every edge is simulated.
+       The window starts from the solver's delay and transition, and any
+       retry is counted.
+
+Each engine runs every edge of a family as a block, as it does in
+characterisation. The run of commit 8ff9cc6 (``bench/step.sh solver``, load
+average 4.2 on 8 shared cores) measured the following times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Edges
+     - Solver
+     - ngspice
+     - Ratio
+   * - uftex__inv_svt
+     - 2
+     - 0.93 ms
+     - 19.6 ms
+     - 21.1
+   * - uftex__nand2_svt
+     - 4
+     - 1.73 ms
+     - 24.7 ms
+     - 14.3
+   * - uftex__nor2_svt
+     - 4
+     - 1.72 ms
+     - 40.2 ms
+     - 23.5
+   * - uftex__inv_lvt
+     - 2
+     - 0.57 ms
+     - 26.8 ms
+     - 46.7
+   * - uftex__nand2_lvt
+     - 4
+     - 0.97 ms
+     - 25.0 ms
+     - 25.9
+   * - uftex__nor2_lvt
+     - 4
+     - 1.03 ms
+     - 35.7 ms
+     - 34.8
+   * - All
+     - 20
+     - 1.24 ms
+     - 29.8 ms
+     - 24.1
+
+The ratio of 24.1 misses the 50 that the architecture sets. An edge takes
+about 120 steps and 260 Newton iterations, each of which evaluates every
+transistor once. In a callgrind count of the 20 solver edges of the point
+(commit 13aa915), the table lookup held 71% of the instructions, the DC
+state 6% and the LU factorisation and solution about 10%. A single run on
+the shared machine is not a stable figure: three other runs of the same code
+gave ratios of 19.5, 26.9 and 27.6, and the solver time of one family moved
+by a factor of about 1.8 between runs.
