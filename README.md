@@ -5,7 +5,7 @@
 -->
 # UFTEX
 
-UFTEX is a temperature regression bench for the sky130 process. It runs the kit's device models of five transistor flavours in ngspice from -40 C to 125 C, builds current and charge tables from them, and characterises project cells built from flavour pairs, so that a library or timing engineer can see which devices and cells moved with temperature when the model files, the ngspice options or the corner set change. It writes one NLDM Liberty per corner and temperature from its own ngspice runs, with the header (units, thresholds, slew derate, voltage map and operating conditions) read from the shipped sky130_fd_sc_hd library of the same process corner.
+UFTEX is a temperature regression bench for the sky130 process. It runs the kit's device models of five transistor flavours in ngspice from -40 C to 125 C, builds current and charge tables from them, runs its own table-model transient solver on the project cells, and characterises the cells (svt and lvt flavour pairs) in ngspice, so that a library or timing engineer can see which devices and cells moved with temperature when the model files, the ngspice options or the corner set change. It writes one NLDM Liberty per corner and temperature from its own ngspice runs, with the header (units, thresholds, slew derate, voltage map and operating conditions) read from the shipped sky130_fd_sc_hd library of the same process corner.
 
 The bench is one C++17 program, `uftex`, driven by a Makefile. Each job is one process with one libngspice session that loads the model library once, and `make -j` runs the jobs side by side.
 
@@ -66,6 +66,7 @@ The repository is laid out as the following table shows.
 | src/ngspice/ | Shared-library session, deck rendering, result cache |
 | src/device/ | Device sweeps, Vth, SS, Ion and Ioff extraction, temperature fits |
 | src/table/ | Device tables of current and charge, lookup, checks and table3D playback |
+| src/solver/ | Cell netlist reader, table-model transient solver (Newton on trapezoidal charge steps), edge measurements |
 | src/char/ | Function and arc finding, measurements, characterisation jobs |
 | src/liberty/ | Kit header reader, table lookup, Liberty writer |
 | src/config/ | TOML configuration with base files |
@@ -74,7 +75,7 @@ The repository is laid out as the following table shows.
 | config/ | Embedded default, the CI sample and the variants of the corners and options (config/variants/) |
 | signoff/ | signoff configuration and the pending list |
 | tests/unit/, tests/crosscheck/, tests/cases/, tests/fixtures/ | Unit tests, second-simulation checks on the CI sample, own inputs, inputs taken from elsewhere |
-| doc/ | Device data (devices.rst), characterisation method and results (characterisation.rst), design review table (design_review.rst) |
+| doc/ | Device data (devices.rst), device tables (tables.rst), solver (solver.rst), characterisation method and results (characterisation.rst), design review table (design_review.rst) |
 | reports/ | Reports of the runs that the documents quote |
-| bench/ | Benchmark of the budget of a step (devices, tables) |
+| bench/ | Benchmarks of the budget of a step (devices, tables) and of the solver against ngspice (solver) |
 | tests/faults/ | Planted-fault patches and the scripts that rebuild and check one device |
