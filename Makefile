@@ -9,7 +9,7 @@ CMAKE_DIR := build/cmake
 UFTEX     := $(CMAKE_DIR)/uftex
 SOURCES   := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
 
-.PHONY: all products devices tables liberty tool check pending clean
+.PHONY: all products devices tables liberty study tool check pending clean
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/jobs.mk
@@ -32,12 +32,12 @@ $(BUILD)/jobs.mk: $(CONFIG) $(UFTEX)
 	$(UFTEX) jobs --config $(CONFIG) --build $(BUILD) --tool $(UFTEX) > $@.tmp && mv $@.tmp $@
 	$(UFTEX) resolve --config $(CONFIG) --build $(BUILD) --out $(BUILD)/config.resolved.toml
 
-ifneq ($(filter all products devices tables liberty,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter all products devices tables liberty study,$(or $(MAKECMDGOALS),all)),)
 include $(BUILD)/jobs.mk
 endif
 
-products: $(DEVICE_REPORTS) $(TABLE_REPORTS) $(LIBRARIES) $(VERILOG)
-	@cat $(BUILD)/devices/figures.*.csv $(BUILD)/char/*/*.figures.csv > $(BUILD)/figures.csv
+products: $(DEVICE_REPORTS) $(TABLE_REPORTS) $(LIBRARIES) $(VERILOG) $(STUDY_REPORTS)
+	@cat $(BUILD)/devices/figures.*.csv $(BUILD)/char/*/*.figures.csv $(STUDY_FIGURES) > $(BUILD)/figures.csv
 	@cat $(BUILD)/char/*/*.timing
 
 devices: $(DEVICE_REPORTS)
@@ -45,6 +45,8 @@ devices: $(DEVICE_REPORTS)
 tables: $(TABLE_REPORTS)
 
 liberty: $(LIBRARIES) $(VERILOG)
+
+study: $(STUDY_REPORTS)
 
 # ----------------------------------------------------------------------------
 #  Checks: unit tests, the CI sample with its cross-checks, sign-off

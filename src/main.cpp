@@ -6,7 +6,9 @@
 #include "config/stamp.hpp"
 #include "device/sweep.hpp"
 #include "liberty/header.hpp"
+#include "ngspice/deck.hpp"
 #include "solver/cell.hpp"
+#include "solver/study.hpp"
 #include "table/sweep.hpp"
 
 #include <algorithm>
@@ -16,6 +18,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <string>
 
 namespace {
@@ -36,7 +39,9 @@ const char* const usage =
     "  table-check --device D --corner K --in DIR --out FILE\n"
     "  table-report --corner K --in FILE[,FILE...] --out FILE --run NAME\n"
     "  solve       --cell C --input A --edge rise|fall --slew NS --load PF --supply V --temp T\n"
-    "              [--side S] [--corner K] [--tables DIR]   one output edge from the device tables\n";
+    "              [--side S] [--corner K] [--tables DIR]   one output edge from the device tables\n"
+    "  study       --family F --corner K --out FILE --run NAME [--tables DIR]\n"
+    "  study-report --in FILE[,FILE...] --study DIR --reports DIR --run NAME\n";
 
 std::map<std::string, std::string> parse(int argc, char** argv) {
   std::map<std::string, std::string> options;
@@ -196,9 +201,23 @@ int main(int argc, char** argv) {
       }
     } else if (command == "table-report") {
       uftex::table::write_check_report(need(options, "in"), need(options, "corner"), need(options, "run"),
-                                       need(options, "out"));
+                                       need(options, "out"), uftex::table::unchecked_temperatures(config));
     } else if (command == "solve") {
       solve(config, build, options);
+    } else if (command == "study") {
+      const std::string out    = need(options, "out");
+      const std::string tables = options.count("tables") ? options.at("tables") : build + "/tables";
+      const auto rows = uftex::solver::run_study(config, need(options, "family"), need(options, "corner"), tables);
+      const std::string figures = std::filesystem::path(out).replace_extension(".figures.csv").string();
+      uftex::ngspice::write_text(figures, uftex::solver::study_figures(rows, need(options, "run")));
+      uftex::ngspice::write_text(out, uftex::solver::study_csv(rows));
+    } else if (command == "study-report") {
+      std::vector<std::string> inputs;
+      std::stringstream        list(need(options, "in"));
+      for (std::string path; std::getline(list, path, ',');) inputs.push_back(path);
+      for (const std::string& plot :
+           uftex::solver::write_study_report(inputs, need(options, "study"), need(options, "reports"), need(options, "run")))
+        std::cout << plot << "\n";
     } else if (command == "verilog") {
       uftex::characterise::run_verilog(config, need(options, "char"), need(options, "out"));
     } else {

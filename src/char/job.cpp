@@ -672,6 +672,44 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
   for (const std::string& report : table_reports) rules << " " << report;
   rules << "\n";
 
+  // Solver study, one job a family and corner on the checked tables, then one report
+  std::vector<std::string> study_tables, study_figures;
+  if (config.study_enabled) {
+    for (const std::string& corner : config.corners) {
+      std::string tables;
+      for (const std::string& name : config.table_devices)
+        tables += " " + build + "/tables/check." + name + "." + corner + ".csv";
+      const std::string kit_header = liberty::kit_header_path(config.pdk_root, corner);
+      for (const config::Family& family : config.families) {
+        const std::string csv = build + "/study/" + corner + "/" + family.name + ".csv";
+        const std::string run = build + "/runs/study_" + family.name + "_" + corner;
+        rules << csv << ":" << tables << " " << tool << " " << stamp["study"] << " " << kit_header
+              << " $(CELL_NETLISTS)\n\t@mkdir -p " << run << "\n\t" << tool << " study " << flags << " --family "
+              << family.name << " --corner " << corner << " --out $@ --run 'make on " << config_path << "' > " << run
+              << "/log 2>&1 || (tail -n 20 " << run << "/log; exit 1)\n\n";
+        study_tables.push_back(csv);
+        study_figures.push_back(build + "/study/" + corner + "/" + family.name + ".figures.csv");
+      }
+    }
+    std::string inputs;
+    for (const std::string& csv : study_tables) inputs += (inputs.empty() ? "" : ",") + csv;
+    const std::string report = build + "/reports/study.md";
+    rules << report << ":";
+    for (const std::string& csv : study_tables) rules << " " << csv;
+    rules << " " << stamp["study"] << "\n\t" << tool << " study-report " << flags << " --in " << inputs
+          << " --study " << build << "/study --reports " << build << "/reports --run 'make on " << config_path
+          << "'\n";
+    std::set<std::string> cells;
+    for (const config::Family& family : config.families) cells.insert(family.cells.begin(), family.cells.end());
+    for (const std::string& cell : cells) rules << "\tgnuplot " << build << "/study/study." << cell << ".gp\n";
+    rules << "\nSTUDY_REPORTS := " << report << "\n";
+  } else {
+    rules << "STUDY_REPORTS :=\n";
+  }
+  rules << "STUDY_FIGURES :=";
+  for (const std::string& figures : study_figures) rules << " " << figures;
+  rules << "\n";
+
   // Verilog delays come from the first corner at 25 C, or at its first temperature without one
   const double nominal = std::count(config.qualified.begin(), config.qualified.end(), 25.0) ? 25.0 : config.qualified.front();
   const std::string nominal_dir =

@@ -73,6 +73,12 @@ std::string text(const toml::table& root, const std::string& dotted) {
   throw ConfigError("config: key " + dotted + " is not a string");
 }
 
+bool flag(const toml::table& root, const std::string& dotted) {
+  const toml::node& node = need(root, dotted);
+  if (auto value = node.value<bool>()) return *value;
+  throw ConfigError("config: key " + dotted + " is not true or false");
+}
+
 std::vector<double> numbers(const toml::table& root, const std::string& dotted) {
   const toml::array* array = need(root, dotted).as_array();
   if (!array) throw ConfigError("config: key " + dotted + " is not an array");
@@ -157,6 +163,7 @@ Config load(const std::string& path) {
   if (step <= 0 || last < first) throw ConfigError("config: supply.study range is empty");
   for (int i = 0; first + i * step <= last + 1e-9; ++i)
     config.study_supplies.push_back(std::round((first + i * step) * 1e6) / 1e6);
+  config.study_enabled = flag(root, "study.enabled");
 
   config.jobs = static_cast<int>(number(root, "jobs"));
 

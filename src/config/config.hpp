@@ -47,6 +47,7 @@ struct Config {
 
   double              supply_nominal = 0;
   std::vector<double> study_supplies;
+  bool                study_enabled = false;   // solver study, with tables at the probes
   int                 jobs = 0;
 
   // Characterisation grids, in the kit header's units (ns, pF)

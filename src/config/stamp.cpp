@@ -39,7 +39,7 @@ void flatten(const toml::node& node, const std::string& path, std::ostringstream
 //  Keys of each step
 // ----------------------------------------------------------------------------
 const std::vector<std::string>& stamped_steps() {
-  static const std::vector<std::string> steps{"devices", "tables", "characterise"};
+  static const std::vector<std::string> steps{"devices", "tables", "characterise", "study"};
   return steps;
 }
 
@@ -49,13 +49,27 @@ std::vector<std::string> keys_read(const Config& config, const std::string& step
   if (step == "tables") {
     std::vector<std::string> keys{"models", "ngspice", "tables"};
     for (const std::string& name : config.table_devices) keys.push_back("devices." + name);
-    if (config.table_temperatures.empty()) keys.push_back("temperatures.qualified");
+    if (config.table_temperatures.empty()) {
+      keys.push_back("temperatures.qualified");
+      keys.push_back("temperatures.probe");
+      keys.push_back("study.enabled");
+    }
     return keys;
   }
 
   if (step == "characterise") {
     std::vector<std::string> keys{"cells", "liberty", "models", "ngspice", "supply.nominal", "temperatures.qualified"};
     for (const Family& family : config.families) keys.push_back("families." + family.name);
+    return keys;
+  }
+
+  // The study solves on the tables, so it reads their temperatures and the geometry of their
+  // devices, which the netlist reader compares with the cells
+  if (step == "study") {
+    std::vector<std::string> keys{"cells", "liberty.reference", "study", "supply.study", "tables.temperatures",
+                                  "temperatures"};
+    for (const Family& family : config.families) keys.push_back("families." + family.name + ".cells");
+    for (const std::string& name : config.table_devices) keys.push_back("devices." + name);
     return keys;
   }
 

@@ -77,11 +77,39 @@ Grid table_grid() {
 
 std::vector<double> temperatures_of(const config::Config& config) {
   std::vector<double> temperatures = config.table_temperatures;
-  if (temperatures.empty()) return table_temperatures(config.qualified);
+  if (temperatures.empty()) {
+    temperatures = table_temperatures(config.qualified);
+    if (config.study_enabled) temperatures.insert(temperatures.end(), config.probe.begin(), config.probe.end());
+    std::sort(temperatures.begin(), temperatures.end());
+    temperatures.erase(std::unique(temperatures.begin(), temperatures.end()), temperatures.end());
+    return temperatures;
+  }
   std::sort(temperatures.begin(), temperatures.end());
   if (temperatures.size() < 2 || std::adjacent_find(temperatures.begin(), temperatures.end()) != temperatures.end())
     throw TableError("config: tables.temperatures needs two or more distinct temperatures");
   return temperatures;
+}
+
+bool outside_qualified(const config::Config& config, double temperature) {
+  if (config.qualified.empty()) throw TableError("config: no qualified temperature");
+  const auto [low, high] = std::minmax_element(config.qualified.begin(), config.qualified.end());
+  return temperature < *low || temperature > *high;
+}
+
+std::vector<double> checked_temperatures(const config::Config& config) {
+  std::vector<double> checked;
+  for (double temperature : temperatures_of(config))
+    if (!outside_qualified(config, temperature)) checked.push_back(temperature);
+  if (checked.size() < 2)
+    throw TableError("config: fewer than two table temperatures lie in the qualified range, so none can be checked");
+  return checked;
+}
+
+std::vector<double> unchecked_temperatures(const config::Config& config) {
+  std::vector<double> unchecked;
+  for (double temperature : temperatures_of(config))
+    if (outside_qualified(config, temperature)) unchecked.push_back(temperature);
+  return unchecked;
 }
 
 std::string table_path(const std::string& directory, double temperature) {
@@ -324,12 +352,14 @@ double off_grid(std::mt19937& random, double low, double high, const std::vector
 
 CheckSummary run_table_checks(const config::Config& config, const config::Device& device, const std::string& corner,
                               const std::string& build, const std::string& templates, const std::string& table_dir) {
-  const double sign = device.p_channel ? -1.0 : 1.0;
-  TableSet     set;
-  for (double temperature : temperatures_of(config))
+  // Probe tables lie outside the qualified range, where no bound of these checks was set, so
+  // they are left out and the study marks every result from them extrapolated
+  const double              sign         = device.p_channel ? -1.0 : 1.0;
+  const std::vector<double> temperatures = checked_temperatures(config);
+  TableSet                  set;
+  for (double temperature : temperatures)
     set.add(read_table(table_path(table_dir, temperature), device.name, corner, temperature));
   const Grid& grid = set.tables().front().grid;
-  const std::vector<double> temperatures = temperatures_of(config);
 
   // Fixed points: off the grid in Vgs and Vds, between Vbs planes and between table
   // temperatures. Every ngspice temperature change sets up the whole model library again, so
@@ -518,7 +548,7 @@ void write_check_summary(const CheckSummary& summary, const std::string& path) {
 }
 
 void write_check_report(const std::string& summaries, const std::string& corner, const std::string& run,
-                        const std::string& output) {
+                        const std::string& output, const std::vector<double>& unchecked) {
   std::ostringstream text;
   text << "# Device table checks, " << corner << " corner\n\n";
   text << "Written by uftex from run " << run << ". Each device is checked at fixed points off the grid in Vgs and "
@@ -526,7 +556,15 @@ void write_check_report(const std::string& summaries, const std::string& corner,
           "points above " << check_current_floor * 1e6 << " uA are held to the bound of " << 100 * check_id_bound
        << "%. dqg/dVgs is the central difference of the table at grid nodes against the model's cgg plus its "
           "overlap capacitances, bound " << 100 * check_cgg_bound << "%. Playback runs the same Id table through "
-          "the XSPICE table3D code model at the same voltages and the nearest table temperature.\n\n";
+          "the XSPICE table3D code model at the same voltages and the nearest table temperature.";
+  if (!unchecked.empty()) {
+    text << " The tables at";
+    for (std::size_t i = 0; i < unchecked.size(); ++i)
+      text << (i == 0 ? " " : i + 1 == unchecked.size() ? " and " : ", ") << number(unchecked[i]);
+    text << " C lie outside the qualified range and are built for the solver study only. They are not checked, "
+            "and every result that uses them is marked extrapolated.";
+  }
+  text << "\n\n";
   text << "| Device | Points | Above floor | Worst Id error | At | Cgg points | Worst Cgg error | At | Playback points "
           "| Worst playback error | At |\n";
   text << "|---|---|---|---|---|---|---|---|---|---|---|\n";

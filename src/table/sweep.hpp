@@ -18,8 +18,16 @@ std::vector<double> table_temperatures(const std::vector<double>& qualified);
 // 20 mV above), Vbs -2.6 to +0.6 V (0.2 V planes in reverse bias, 0.1 V in forward bias)
 Grid table_grid();
 
-// Table temperatures of a configuration: tables.temperatures where given
+// Table temperatures of a configuration: tables.temperatures where given, else the qualified
+// temperatures, their midpoints and, when the study is enabled, the probes
 std::vector<double> temperatures_of(const config::Config& config);
+
+// Outside the span of the qualified temperatures
+bool outside_qualified(const config::Config& config, double temperature);
+
+// Table temperatures inside the qualified span, which the checks judge (two or more), and the others
+std::vector<double> checked_temperatures(const config::Config& config);
+std::vector<double> unchecked_temperatures(const config::Config& config);
 
 // Path of one table file
 std::string table_path(const std::string& directory, double temperature);
@@ -62,7 +70,7 @@ std::string check_failure(const CheckSummary& summary);
 // One summary a file, then a Markdown report of several (comma-separated paths)
 void write_check_summary(const CheckSummary& summary, const std::string& path);
 void write_check_report(const std::string& summaries, const std::string& corner, const std::string& run,
-                        const std::string& output);
+                        const std::string& output, const std::vector<double>& unchecked = {});
 
 // Index of the largest value; the first one wins a tie. Empty or NaN throws.
 std::size_t worst_of(const std::vector<double>& errors);
