@@ -377,8 +377,8 @@ std::vector<std::string> write_study_report(const std::vector<std::string>& inpu
       for (double supply : supplies) {
         plot << (first ? " " : ", ") << "'" << data << "' using (strcol(1) eq '" << cell << "' && strcol(3) eq '"
              << std::get<2>(key) << "' && strcol(4) eq '" << std::get<3>(key) << "' && strcol(5) eq '"
-             << slowest_state << "' && abs($6 - " << number(supply) << ") < 1e-6 ? $7 : NaN):($8 * 1000):($6) "
-             << "with linespoints pt 7 ps 0.5 lc palette";
+             << slowest_state << "' && abs($6 - " << number(supply) << ") < 1e-6 ? $7 : NaN):($8 * 1000) "
+             << "with linespoints pt 7 ps 0.5 lc palette cb " << number(supply);
         first = false;
       }
       plot << "\n";

@@ -43,6 +43,7 @@ rerun_steps() {
   grep -qE "uftex (device|device-report) " <<< "$printed" && steps+="devices "
   grep -qE "uftex (tables|table-check|table-report) " <<< "$printed" && steps+="tables "
   grep -qE "uftex (maxcap|characterise|liberty|verilog) " <<< "$printed" && steps+="characterise "
+  grep -qE "uftex (study|study-report) " <<< "$printed" && steps+="study "
   echo "${steps% }"
 }
 
@@ -103,6 +104,16 @@ expect_rerun "qualified of the base, held by the sample" ""
 
 echo "jobs = 1" | cat - "$sample" > "$sample.new" && mv "$sample.new" "$sample"
 expect_rerun "jobs in the sample" ""
+
+# The sample runs no study; with it switched on, only the study's own keys reach it
+replace_line "$sample" '^enabled *=' 'enabled = true'
+expect_rerun "the study switched on in the sample" "study"
+
+replace_line "$base" '^study *=' 'study = { first = 0.90, last = 1.85, step = 0.05 }'
+expect_rerun "supply.study with the study on" "study"
+
+replace_line "$base" '^seed *=' 'seed = 132'
+expect_rerun "tables.seed with the study on" "tables study"
 
 echo "$misses missed"
 ((misses == 0))

@@ -103,6 +103,12 @@ TEST(Config, CiOverridesOnlyQualified) {
   expect_default_values(config);
 }
 
+TEST(Config, StudyRunsOnTheDefaultAndNotOnTheSample) {
+  EXPECT_TRUE(load(project_file("default.toml")).study_enabled);
+  EXPECT_FALSE(load(project_file("ci.toml")).study_enabled);
+  expect_mentions(failure(case_file("study_flag.toml")), {"study.enabled"});
+}
+
 TEST(Config, UnknownFamilyThrows) {
   const Config config = load(project_file("default.toml"));
   EXPECT_THROW(config.family("lvt"), ConfigError);

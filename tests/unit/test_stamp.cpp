@@ -152,6 +152,30 @@ TEST(Stamp, CharacteriseStepHoldsItsKeysAndNoOthers) {
     EXPECT_FALSE(holds(text, part)) << part << " in\n" << text;
 }
 
+TEST(Stamp, StudyStepHoldsItsKeysAndNoOthers) {
+  Scratch scratch;
+  const std::string text = scratch.stamps().at("study");
+  for (const char* part : {"study.enabled = false", "supply.study.step", "liberty.reference.slew = 0.1",
+                           "liberty.reference.load", "temperatures.probe = [ -55, 150 ]", "temperatures.qualified",
+                           "tables.temperatures = [ 25, 37.5 ]", "families.svt.cells", "families.lvt.cells",
+                           "devices.nfet_01v8_lvt.w", "cells.directory", "model_library.digest = "})
+    EXPECT_TRUE(holds(text, part)) << part << " not in\n" << text;
+  for (const char* part : {"ngspice.", "supply.nominal", "liberty.slew", "families.svt.areas", "families.svt.nfet",
+                           "devices.pfet_01v8_hvt", "tables.seed", "fit.", "extraction.", "models.corners", "jobs"})
+    EXPECT_FALSE(holds(text, part)) << part << " in\n" << text;
+}
+
+// The probes and the study switch pick table temperatures only where tables.temperatures is absent
+TEST(Stamp, TableStepHoldsTheProbesOnlyWithoutTableTemperatures) {
+  Scratch scratch;
+  const std::string sample = stamp_text(load(scratch.sample().string()), "tables");
+  EXPECT_FALSE(holds(sample, "temperatures.probe"));
+  EXPECT_FALSE(holds(sample, "study."));
+  const std::string base = stamp_text(load(scratch.base().string()), "tables");
+  EXPECT_TRUE(holds(base, "temperatures.probe = [ -55, 150 ]"));
+  EXPECT_TRUE(holds(base, "study.enabled = true"));
+}
+
 TEST(Stamp, UnknownStepFails) {
   Scratch scratch;
   const Config config = load(scratch.sample().string());
@@ -177,11 +201,14 @@ TEST(Stamp, ChangeReachesExactlyTheStepsThatReadIt) {
       {"temperature mode", "base", "^temperature *=", "temperature = \"tnom\"", all},
       {"liberty.slew_points", "base", "^slew_points *=", "slew_points = 7", {"characterise"}},
       {"supply.nominal", "base", "^nominal *=", "nominal = 1.6", {"characterise"}},
-      {"supply.study", "base", "^study *=", "study = { first = 0.90, last = 1.90, step = 0.05 }", {}},
-      {"temperatures.probe", "base", "^probe *=", "probe = [-55, 155]", {"devices"}},
+      {"supply.study", "base", "^study *=", "study = { first = 0.90, last = 1.90, step = 0.05 }", {"study"}},
+      {"temperatures.probe", "base", "^probe *=", "probe = [-55, 155]", {"devices", "study"}},
+      {"the study switch", "sample", "^enabled *=", "enabled = true", {"study"}},
+      {"liberty.reference", "base", "^reference *=", "reference   = { slew = 0.2, load = 0.005 }", {"characterise", "study"}},
       {"tables.seed", "base", "^seed *=", "seed = 131", {"tables"}},
       {"qualified of the base, held by the sample", "base", "^qualified *=", "qualified = [-40, 0, 125]", {}},
-      {"qualified of the sample", "sample", "^qualified *=", "qualified = [-40, 0, 125]", {"devices", "characterise"}},
+      {"qualified of the sample", "sample", "^qualified *=", "qualified = [-40, 0, 125]",
+       {"devices", "characterise", "study"}},
       {"a second corner", "base", "^corners *=", "corners = [\"tt\", \"ff\"]", {}},
       {"jobs", "base", "^jobs *=", "jobs = 2", {}},
       {"a device no table uses", "base", "^vdd *= 5.0", "vdd = 5.5", {"devices"}},
@@ -208,14 +235,15 @@ TEST(Stamp, IncludedModelFileChangesEveryStepAndATouchNone) {
   EXPECT_TRUE(changed_steps(before, scratch.stamps()).empty());
 
   write(common, read(common) + ".param threshold_shift = 0.01\n");
-  EXPECT_EQ(changed_steps(before, scratch.stamps()), (std::set<std::string>{"devices", "tables", "characterise"}));
+  EXPECT_EQ(changed_steps(before, scratch.stamps()),
+            (std::set<std::string>{"devices", "tables", "characterise", "study"}));
 }
 
 TEST(Stamp, UnloadedSectionStillCounts) {
   Scratch    scratch;
   const auto before = scratch.stamps();
   write(scratch.models() / "corners/ff.spice", read(scratch.models() / "corners/ff.spice") + "* revised\n");
-  EXPECT_EQ(changed_steps(before, scratch.stamps()).size(), 3u);
+  EXPECT_EQ(changed_steps(before, scratch.stamps()).size(), 4u);
 }
 
 // ----------------------------------------------------------------------------
@@ -312,4 +340,32 @@ TEST(JobRules, EveryJobDependsOnTheStampOfItsStepAndNotOnTheConfigurationFile) {
   EXPECT_TRUE(holds(rules, "out/jobs.mk: $(CONFIG_FILES)\n"));
   for (const std::string& step : stamped_steps())
     EXPECT_TRUE(holds(rules, "out/stamps/" + step + ".stamp: FORCE\n\t@+tool stamp ")) << step;
+}
+
+// The CI sample has tables at two temperatures, so it runs no study
+TEST(JobRules, StudyJobsOnlyWhenEnabled) {
+  Scratch           scratch;
+  Config            config = load(scratch.sample().string());
+  const std::string off    = uftex::characterise::job_rules(config, scratch.sample().string(), "out", "tool");
+  EXPECT_FALSE(holds(off, "tool study"));
+  EXPECT_TRUE(holds(off, "STUDY_REPORTS :=\n"));
+  EXPECT_TRUE(holds(off, "STUDY_FIGURES :=\n"));
+
+  config.study_enabled = true;
+  const std::string on = uftex::characterise::job_rules(config, scratch.sample().string(), "out", "tool");
+  for (const char* family : {"svt", "lvt"}) {
+    const std::string target = std::string("out/study/tt/") + family + ".csv:";
+    ASSERT_TRUE(holds(on, target)) << family;
+    const std::string rule = on.substr(on.find(target), on.find("\n\n", on.find(target)) - on.find(target));
+    for (const char* part : {" out/tables/check.nfet_01v8.tt.csv", " out/tables/check.nfet_01v8_lvt.tt.csv",
+                             " out/tables/check.pfet_01v8.tt.csv", " tool ", " out/stamps/study.stamp ",
+                             "sky130_fd_sc_hd__tt_025C_1v80.lib", "$(CELL_NETLISTS)", " --family ",
+                             " > out/runs/study_"})
+      EXPECT_TRUE(holds(rule, part)) << part << " not in\n" << rule;
+  }
+  EXPECT_TRUE(holds(on, "out/reports/study.md: out/study/tt/svt.csv out/study/tt/lvt.csv out/stamps/study.stamp\n"
+                        "\ttool study-report "));
+  EXPECT_TRUE(holds(on, "\tgnuplot out/study/study.uftex__nor2_lvt.gp\n"));
+  EXPECT_TRUE(holds(on, "STUDY_REPORTS := out/reports/study.md\n"));
+  EXPECT_TRUE(holds(on, "STUDY_FIGURES := out/study/tt/svt.figures.csv out/study/tt/lvt.figures.csv\n"));
 }
