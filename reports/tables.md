@@ -1,6 +1,6 @@
 # Device table checks, tt corner
 
-Written by uftex from run make on config/default.toml. Each device is checked at fixed points off the grid in Vgs and Vds, between Vbs planes and between table temperatures, against a direct ngspice operating point; only points above 1 uA are held to the bound of 1%. dqg/dVgs is the central difference of the table at grid nodes against the model's cgg plus its overlap capacitances, bound 2%. Playback runs the same Id table through the XSPICE table3D code model at the same voltages and the nearest table temperature.
+Written by uftex from run make on config/default.toml. Each device is checked at fixed points off the grid in Vgs and Vds, between Vbs planes and between table temperatures, against a direct ngspice operating point; only points above 1 uA are held to the bound of 1%. dqg/dVgs is the central difference of the table at grid nodes against the model's cgg plus its overlap capacitances, bound 2%. Playback runs the same Id table through the XSPICE table3D code model at the same voltages and the nearest table temperature. The tables at -55 and 150 C lie outside the qualified range and are built for the solver study only. They are not checked, and every result that uses them is marked extrapolated.
 
 | Device | Points | Above floor | Worst Id error | At | Cgg points | Worst Cgg error | At | Playback points | Worst playback error | At |
 |---|---|---|---|---|---|---|---|---|---|---|
