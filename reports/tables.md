@@ -1,6 +1,6 @@
 # Device table checks, tt corner
 
-Written by uftex from run make on config/default.toml.
+Written by uftex from run make on config/default.toml. The tables at -55 and 150 C lie outside the qualified range and are built for the solver study only. They are not checked, and every result that uses them is marked extrapolated.
 
 ## Id against ngspice
 
