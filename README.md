@@ -15,7 +15,7 @@ The two commands below do all of the set-up on a fresh machine of the project's 
 
 | Command | What it does |
 |---|---|
-| `make` | Builds `uftex` and runs the main job on the embedded default, config/default.toml, into build/default/: device sweeps and fits, device tables with their checks, and the cell libraries |
+| `make` | Builds `uftex` and runs the main job on the embedded default, config/default.toml, into build/default/: device sweeps and fits, device tables with their checks, the solver study, the unseen-point gate and the cell libraries |
 | `make check` | Runs the unit tests, the CI sample (config/ci.toml, into build/ci/) with its cross-checks, and `signoff run` on every configuration directly under signoff/; prints signoff/pending first and a closing `N passed, N failed` line, in which a skipped test counts as failed |
 
 A run's outputs are listed in the following table.
@@ -25,7 +25,9 @@ A run's outputs are listed in the following table.
 | devices/CORNER/DEVICE.csv | Vth by four methods, SS, Ion, Ioff (source current), Ijunction (drain-bulk current less gmin) and Cgg of one device at every temperature; a current under extraction.current_floor is written below_floor |
 | devices/CORNER.csv, slopes.CORNER.csv, devices.CORNER.md | Per-corner table, temperature slopes and report |
 | reports/vth.CORNER.png | Vth(T) of every device and method |
-| tables/DEVICE/CORNER/T=T.bin | Id and charge table of one device at one temperature, with its grid and cache key |
+| tables/DEVICE/CORNER/T=T.bin | Id and charge table of one device at one temperature, with its grid and cache key; the probes are built when the study is enabled and are not checked |
+| study/CORNER.csv | Solver delay and slew of every cell, arc, output edge and side state, and the slowest, at the reference condition over the study supplies and every qualified and probe temperature, with the extrapolation mark |
+| reports/study.md, reports/study.CELL.png | D = delay(125 C) - delay(-40 C) at the end supplies, delay over temperature per cell, and a plot of delay against temperature with one curve per supply |
 | tables/check.DEVICE.CORNER.csv, tables/tables.CORNER.md | Worst errors of the table checks, and their report |
 | lib/uftex__CORNER.lib | NLDM Liberty, for example uftex__tt_025C_1v80.lib |
 | verilog/CELL.v | Functional model with a specify block of the reference-condition delays |
