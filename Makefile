@@ -9,7 +9,7 @@ CMAKE_DIR := build/cmake
 UFTEX     := $(CMAKE_DIR)/uftex
 SOURCES   := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
 
-.PHONY: all products devices tables liberty tool check pending clean
+.PHONY: all products devices tables liberty gate tool check pending clean
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/jobs.mk
@@ -32,19 +32,21 @@ $(BUILD)/jobs.mk: $(CONFIG) $(UFTEX)
 	$(UFTEX) jobs --config $(CONFIG) --build $(BUILD) --tool $(UFTEX) > $@.tmp && mv $@.tmp $@
 	$(UFTEX) resolve --config $(CONFIG) --build $(BUILD) --out $(BUILD)/config.resolved.toml
 
-ifneq ($(filter all products devices tables liberty,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter all products devices tables liberty gate,$(or $(MAKECMDGOALS),all)),)
 include $(BUILD)/jobs.mk
 endif
 
-products: $(DEVICE_REPORTS) $(TABLE_REPORTS) $(LIBRARIES) $(VERILOG)
+products: $(DEVICE_REPORTS) $(TABLE_REPORTS) $(LIBRARIES) $(VERILOG) $(GATE_REPORTS)
 	@cat $(BUILD)/devices/figures.*.csv $(BUILD)/char/*/*.figures.csv > $(BUILD)/figures.csv
-	@cat $(BUILD)/char/*/*.timing
+	@cat $(BUILD)/char/*/*.timing $(BUILD)/gate/*/*.timing
 
 devices: $(DEVICE_REPORTS)
 
 tables: $(TABLE_REPORTS)
 
 liberty: $(LIBRARIES) $(VERILOG)
+
+gate: $(GATE_REPORTS)
 
 # ----------------------------------------------------------------------------
 #  Checks: unit tests, the CI sample with its cross-checks, sign-off

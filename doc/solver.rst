@@ -331,3 +331,69 @@ bench 29.1 ms, with the bench's own window and step and without cache hits,
 a ratio of 18.5. Both are wall times in one run on a shared machine (load
 average near 4 on 8 cores), and the table load and the model load are left
 out. The ratio misses the 50 that the architecture sets.
+
+6 Unseen-point gate
+===================
+
+The gate compares the solver with direct ngspice runs at points that no table
+and no Liberty grid sampled. The points are kept in
+tests/cases/unseen_points.csv, which tests/cases/unseen_points.py writes. For
+every cell of the svt and lvt families, every input and both output edges,
+the list holds the points given in the following table, 14 for each arc and
+edge and 280 in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Points
+     - Values
+   * - Temperatures at 1.8 V
+     - -33, -20, 6, 31, 57, 81, 106 and 119 C, each between two table
+       temperatures
+   * - Supplies
+     - 1.03, 1.37, 1.62 and 1.89 V, off the study supplies, at four of the
+       temperatures above
+   * - Highest supply
+     - 1.95 V with the smallest slew (0.010 ns) and load (0.0005 pF), at
+       -33 C and 119 C
+   * - Slews and loads
+     - Geometric midpoints of the Liberty grids (slews 0.0137 ns to 1.1 ns,
+       loads from 0.0007 pF to 0.12 pF for the inverter and NAND2 and to
+       0.06 pF for the NOR2, from the max_capacitance of the CI sample), each
+       slew and each load once over the eight temperatures of an arc and edge
+
+The CI sample runs the point at 31 C of every cell, arc and edge (20 points,
+the rows of subset ci), because its tables are at 25 C and 37.5 C. The
+``[gate]`` keys ``points`` and ``subset`` of the configuration choose the list
+and its rows, and ``subset = "full"`` runs every row.
+
+At each point the solver runs every sensitising side state of the arc for the
+output edge, and the characterisation bench runs the same edges in ngspice,
+each from the DC operating point of its own initial input vector, with the
+temperature set by ``option temp`` and the supply by the bench's condition.
+The ngspice window is set from the solver's delay and transition and doubles
+until the output settles, as in the characterisation. Every side state is
+compared on its own, and the delay and the transition must each agree within
+5% of the ngspice value or 2 ps, whichever is larger. A point that either
+engine cannot run (outside a table grid, a temperature outside the tables, no
+convergence, no crossing) fails the gate with its name, as does a list that is
+missing, garbled or lacks a point for a cell, input and edge.
+
+The gate is a step of the flow with a stamp of its own (the keys ``cells``,
+``gate``, ``liberty.families``, ``families``, ``models``, ``ngspice``,
+``tables.devices``, the devices of the tables and the table temperatures). Its
+jobs are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Job
+     - Output
+   * - ``uftex gate``, one a family and corner, one model load each
+     - build/gate/CORNER/FAMILY.csv, every side state with both values, the
+       error and its share of the bound
+   * - ``uftex gate-report``, one a corner
+     - build/gate/CORNER.csv and build/gate/solver.CORNER.md, the worst error
+       of each cell and arc and of each family with its point

@@ -7,6 +7,7 @@
 #include "device/sweep.hpp"
 #include "liberty/header.hpp"
 #include "solver/cell.hpp"
+#include "solver/gate.hpp"
 #include "table/sweep.hpp"
 
 #include <algorithm>
@@ -16,6 +17,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <string>
 
 namespace {
@@ -36,7 +38,9 @@ const char* const usage =
     "  table-check --device D --corner K --in DIR --out FILE\n"
     "  table-report --corner K --in FILE[,FILE...] --out FILE --run NAME\n"
     "  solve       --cell C --input A --edge rise|fall --slew NS --load PF --supply V --temp T\n"
-    "              [--side S] [--corner K] [--tables DIR]   one output edge from the device tables\n";
+    "              [--side S] [--corner K] [--tables DIR]   one output edge from the device tables\n"
+    "  gate        --family F --corner K --out FILE   solver against ngspice at the unseen points\n"
+    "  gate-report --corner K --in FILE[,FILE...] --csv FILE --out FILE --run NAME\n";
 
 std::map<std::string, std::string> parse(int argc, char** argv) {
   std::map<std::string, std::string> options;
@@ -199,6 +203,21 @@ int main(int argc, char** argv) {
                                        need(options, "out"));
     } else if (command == "solve") {
       solve(config, build, options);
+    } else if (command == "gate" || command == "gate-report") {
+      try {
+        if (command == "gate") {
+          uftex::solver::run_gate(config, need(options, "family"), need(options, "corner"), paths, need(options, "out"));
+        } else {
+          std::vector<std::string> inputs;
+          std::stringstream        list(need(options, "in"));
+          for (std::string input; std::getline(list, input, ',');) inputs.push_back(input);
+          uftex::solver::run_gate_report(config, need(options, "corner"), inputs, need(options, "csv"),
+                                         need(options, "out"), need(options, "run"));
+        }
+      } catch (const uftex::solver::GateError& error) {
+        std::cerr << "uftex " << command << ": gate failed: " << error.what() << "\n";
+        return 1;
+      }
     } else if (command == "verilog") {
       uftex::characterise::run_verilog(config, need(options, "char"), need(options, "out"));
     } else {

@@ -74,6 +74,10 @@ class Bench {
   PointResult transient(std::size_t cell, int input, std::uint32_t side_state, double slew, double load,
                         const Condition& condition, double& scale);
 
+  // One edge of a transient alone, from the DC operating point of its initial input vector
+  EdgeResult edge(std::size_t cell, int input, std::uint32_t side_state, double slew, double load,
+                  const Condition& condition, bool input_rises, double scale);
+
   const std::vector<CellPorts>& cells() const { return cells_; }
   const std::string&            deck() const { return deck_; }
 
@@ -86,8 +90,6 @@ class Bench {
   std::vector<std::string> state(std::size_t cell, std::uint32_t vector, const Condition& condition,
                                  double load) const;
   std::string              tag(std::size_t cell) const;
-  EdgeResult               edge(std::size_t cell, int input, std::uint32_t side_state, double slew, double load,
-                                const Condition& condition, bool input_rises, double scale);
 
   BenchSetup             setup_;
   std::vector<CellPorts> cells_;

@@ -672,6 +672,37 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
   for (const std::string& report : table_reports) rules << " " << report;
   rules << "\n";
 
+  // Unseen-point gate, one job a family and corner, then one report a corner
+  std::vector<std::string> gate_reports;
+  for (const std::string& corner : config.corners) {
+    const std::string kit_header = liberty::kit_header_path(config.pdk_root, corner);
+    std::string       tables;
+    for (const std::string& name : config.table_devices) tables += " " + build + "/tables/" + name + "/" + corner + "/.written";
+    std::string results;
+    for (const config::Family& family : config.families) {
+      const std::string csv = build + "/gate/" + corner + "/" + family.name + ".csv";
+      const std::string run = build + "/runs/gate_" + family.name + "_" + corner;
+      rules << csv << ": " << tool << " " << stamp["gate"] << " " << config.gate_points << tables << " " << kit_header
+            << " spice/char_bench.sp spice/char_cell.sp";
+      for (const std::string& cell : family.cells) rules << " " << config.cell_dir << "/" << cell << ".sp";
+      rules << "\n\t@mkdir -p " << run << "\n\t" << tool << " gate " << flags << " --family " << family.name
+            << " --corner " << corner << " --out $@ > " << run << "/log 2>&1 || (tail -n 40 " << run
+            << "/log; exit 1)\n\n";
+      results += (results.empty() ? "" : ",") + csv;
+    }
+    const std::string report = build + "/gate/solver." + corner + ".md";
+    std::string prerequisites = results;
+    std::replace(prerequisites.begin(), prerequisites.end(), ',', ' ');
+    rules << report << ": " << prerequisites << " " << stamp["gate"] << " " << config.gate_points << "\n\t" << tool
+          << " gate-report " << flags << " --corner " << corner << " --in " << results << " --csv " << build
+          << "/gate/" << corner << ".csv --out $@ --run \"make on " << config_path
+          << ", commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)\"\n\n";
+    gate_reports.push_back(report);
+  }
+  rules << "GATE_REPORTS :=";
+  for (const std::string& report : gate_reports) rules << " " << report;
+  rules << "\n";
+
   // Verilog delays come from the first corner at 25 C, or at its first temperature without one
   const double nominal = std::count(config.qualified.begin(), config.qualified.end(), 25.0) ? 25.0 : config.qualified.front();
   const std::string nominal_dir =

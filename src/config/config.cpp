@@ -226,6 +226,10 @@ Config load(const std::string& path) {
   config.table_seed         = static_cast<unsigned long>(number(root, "tables.seed"));
   if (config.table_check_points < 1) throw ConfigError("config: tables.check_points must be at least 1");
 
+  config.gate_points = text(root, "gate.points");
+  config.gate_subset = text(root, "gate.subset");
+  if (config.gate_subset.empty()) throw ConfigError("config: gate.subset is empty");
+
   config.pdk_root = expand_variables("$PDK_ROOT");
   config.cell_dir = text(root, "cells.directory");
   return config;

@@ -66,6 +66,11 @@ struct Config {
   int           table_check_points = 0;
   unsigned long table_seed         = 0;
 
+  // Unseen-point gate of the solver: the list and the subset of its rows that runs ("full" runs
+  // every row)
+  std::string gate_points;
+  std::string gate_subset;
+
   // Current below which a device figure follows gmin, A
   double current_floor = 0;
 

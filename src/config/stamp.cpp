@@ -39,7 +39,7 @@ void flatten(const toml::node& node, const std::string& path, std::ostringstream
 //  Keys of each step
 // ----------------------------------------------------------------------------
 const std::vector<std::string>& stamped_steps() {
-  static const std::vector<std::string> steps{"devices", "tables", "characterise"};
+  static const std::vector<std::string> steps{"devices", "tables", "characterise", "gate"};
   return steps;
 }
 
@@ -56,6 +56,15 @@ std::vector<std::string> keys_read(const Config& config, const std::string& step
   if (step == "characterise") {
     std::vector<std::string> keys{"cells", "liberty", "models", "ngspice", "supply.nominal", "temperatures.qualified"};
     for (const Family& family : config.families) keys.push_back("families." + family.name);
+    return keys;
+  }
+
+  // The gate reads the tables through their files, so only their temperatures and devices count
+  if (step == "gate") {
+    std::vector<std::string> keys{"cells", "gate", "liberty.families", "models", "ngspice", "tables.devices"};
+    for (const Family& family : config.families) keys.push_back("families." + family.name);
+    for (const std::string& name : config.table_devices) keys.push_back("devices." + name);
+    keys.push_back(config.table_temperatures.empty() ? "temperatures.qualified" : "tables.temperatures");
     return keys;
   }
 

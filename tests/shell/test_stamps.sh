@@ -43,6 +43,7 @@ rerun_steps() {
   grep -qE "uftex (device|device-report) " <<< "$printed" && steps+="devices "
   grep -qE "uftex (tables|table-check|table-report) " <<< "$printed" && steps+="tables "
   grep -qE "uftex (maxcap|characterise|liberty|verilog) " <<< "$printed" && steps+="characterise "
+  grep -qE "uftex (gate|gate-report) " <<< "$printed" && steps+="gate "
   echo "${steps% }"
 }
 
@@ -75,7 +76,7 @@ touch "$scratch/models/parameters/common.spice"
 expect_rerun "a touched model file" ""
 
 replace_line "$base" '^options *=' 'options = { reltol = 2e-3, abstol = 1e-12, gmin = 1e-12 }'
-expect_rerun "reltol in the base" "devices tables characterise"
+expect_rerun "reltol in the base" "devices tables characterise gate"
 if grep -q 'reltol = 0.002' "$build/config.resolved.toml"; then
   echo "ok: the resolved configuration follows the base"
 else
@@ -87,7 +88,7 @@ replace_line "$base" '^slew_points *=' 'slew_points = 7'
 expect_rerun "liberty.slew_points" "characterise"
 
 echo ".param threshold_shift = 0.01" >> "$scratch/models/parameters/common.spice"
-expect_rerun "an included model file" "devices tables characterise"
+expect_rerun "an included model file" "devices tables characterise gate"
 
 replace_line "$base" '^study *=' 'study = { first = 0.90, last = 1.90, step = 0.05 }'
 expect_rerun "supply.study" ""
@@ -96,10 +97,13 @@ replace_line "$base" '^probe *=' 'probe = [-55, 155]'
 expect_rerun "temperatures.probe" "devices"
 
 replace_line "$base" '^seed *=' 'seed = 131'
-expect_rerun "tables.seed" "tables"
+expect_rerun "tables.seed" "tables gate"
 
 replace_line "$base" '^qualified *=' 'qualified = [-40, 0, 125]'
 expect_rerun "qualified of the base, held by the sample" ""
+
+replace_line "$sample" '^subset *=' 'subset = "full"'
+expect_rerun "gate.subset of the sample" "gate"
 
 echo "jobs = 1" | cat - "$sample" > "$sample.new" && mv "$sample.new" "$sample"
 expect_rerun "jobs in the sample" ""

@@ -152,6 +152,20 @@ TEST(Stamp, CharacteriseStepHoldsItsKeysAndNoOthers) {
     EXPECT_FALSE(holds(text, part)) << part << " in\n" << text;
 }
 
+TEST(Stamp, GateStepHoldsItsKeysAndNoOthers) {
+  Scratch scratch;
+  const std::string text = scratch.stamps().at("gate");
+  for (const char* part : {"gate.subset = 'ci'", "gate.points = 'tests/cases/unseen_points.csv'",
+                           "tables.temperatures = [ 25, 37.5 ]", "tables.devices", "devices.nfet_01v8_lvt.w",
+                           "families.lvt.cells", "liberty.families", "cells.directory", "ngspice.temperature",
+                           "model_library.digest = "})
+    EXPECT_TRUE(holds(text, part)) << part << " not in\n" << text;
+  for (const char* part : {"tables.seed", "tables.check_points", "temperatures.", "liberty.slew", "supply.",
+                           "devices.pfet_01v8_hvt", "fit.", "models.corners"})
+    EXPECT_FALSE(holds(text, part)) << part << " in\n" << text;
+  EXPECT_TRUE(holds(stamp_text(load(scratch.base().string()), "gate"), "temperatures.qualified"));
+}
+
 TEST(Stamp, UnknownStepFails) {
   Scratch scratch;
   const Config config = load(scratch.sample().string());
@@ -171,7 +185,7 @@ struct Change {
 };
 
 TEST(Stamp, ChangeReachesExactlyTheStepsThatReadIt) {
-  const std::set<std::string> all{"devices", "tables", "characterise"};
+  const std::set<std::string> all{"devices", "tables", "characterise", "gate"};
   const std::vector<Change>   changes{
       {"reltol in the base", "base", "^options *=", "options = { reltol = 2e-3, abstol = 1e-12, gmin = 1e-12 }", all},
       {"temperature mode", "base", "^temperature *=", "temperature = \"tnom\"", all},
@@ -186,6 +200,10 @@ TEST(Stamp, ChangeReachesExactlyTheStepsThatReadIt) {
       {"jobs", "base", "^jobs *=", "jobs = 2", {}},
       {"a device no table uses", "base", "^vdd *= 5.0", "vdd = 5.5", {"devices"}},
       {"an extraction key", "base", "^current_floor *=", "current_floor = 1e-15", {"devices"}},
+      {"the gate subset", "sample", "^subset *=", "subset = \"full\"", {"gate"}},
+      {"the gate list", "base", "^points *=", "points = \"tests/cases/other_points.csv\"", {"gate"}},
+      {"table temperatures of the sample", "sample", "^temperatures *=", "temperatures = [25, 50]", {"tables", "gate"}},
+      {"a table device", "base", "^devices *= \\[", "devices = [\"nfet_01v8\", \"nfet_01v8_lvt\", \"pfet_01v8\", \"pfet_01v8_hvt\"]", {"tables", "gate"}},
   };
   for (const Change& change : changes) {
     Scratch        scratch;
@@ -208,14 +226,15 @@ TEST(Stamp, IncludedModelFileChangesEveryStepAndATouchNone) {
   EXPECT_TRUE(changed_steps(before, scratch.stamps()).empty());
 
   write(common, read(common) + ".param threshold_shift = 0.01\n");
-  EXPECT_EQ(changed_steps(before, scratch.stamps()), (std::set<std::string>{"devices", "tables", "characterise"}));
+  EXPECT_EQ(changed_steps(before, scratch.stamps()),
+            (std::set<std::string>{"devices", "tables", "characterise", "gate"}));
 }
 
 TEST(Stamp, UnloadedSectionStillCounts) {
   Scratch    scratch;
   const auto before = scratch.stamps();
   write(scratch.models() / "corners/ff.spice", read(scratch.models() / "corners/ff.spice") + "* revised\n");
-  EXPECT_EQ(changed_steps(before, scratch.stamps()).size(), 3u);
+  EXPECT_EQ(changed_steps(before, scratch.stamps()).size(), 4u);
 }
 
 // ----------------------------------------------------------------------------
@@ -280,7 +299,8 @@ TEST(JobRules, EveryJobDependsOnTheStampOfItsStepAndNotOnTheConfigurationFile) {
   const std::map<std::string, std::string> step_of{
       {"device", "devices"},       {"device-report", "devices"}, {"tables", "tables"},
       {"table-check", "tables"},   {"table-report", "tables"},   {"maxcap", "characterise"},
-      {"characterise", "characterise"}, {"liberty", "characterise"}, {"verilog", "characterise"}};
+      {"characterise", "characterise"}, {"liberty", "characterise"}, {"verilog", "characterise"},
+      {"gate", "gate"},            {"gate-report", "gate"}};
 
   // A rule is a "target: prerequisites" line followed by its recipe lines
   std::istringstream lines(rules);
@@ -305,7 +325,8 @@ TEST(JobRules, EveryJobDependsOnTheStampOfItsStepAndNotOnTheConfigurationFile) {
   }
   EXPECT_EQ(jobs["devices"], 6);        // five sweeps and a report
   EXPECT_EQ(jobs["tables"], 7);         // three tables, their checks and a report
-  EXPECT_EQ(jobs["characterise"], 8);   // a maxcap, three temperatures of one family, three libraries, Verilog
+  EXPECT_EQ(jobs["characterise"], 12);  // two maxcaps, three temperatures of two families, three libraries, Verilog
+  EXPECT_EQ(jobs["gate"], 3);           // one a family and a report
 
   EXPECT_TRUE(holds(rules, "JOB_INPUTS := tool out/stamps/characterise.stamp "));
   EXPECT_TRUE(holds(rules, "CONFIG_FILES := " + scratch.sample().string() + " " + scratch.base().string() + "\n"));
