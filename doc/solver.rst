@@ -397,3 +397,55 @@ jobs are listed in the following table.
    * - ``uftex gate-report``, one a corner
      - build/gate/CORNER.csv and build/gate/solver.CORNER.md, the worst error
        of each cell and arc and of each family with its point
+
+The results of the gate are given in the following table, from ``make -j 3
+tables gate`` on config/default.toml (tables at all 15 table temperatures,
+the whole list) and from ``make products`` on config/ci.toml (subset ci),
+both with the tool of commit 185fa5f. The worst is the error with the
+greatest share of its bound, and reports/solver.md gives it for every cell
+and arc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Family
+     - Side states
+     - Worst delay error
+     - Worst transition error
+   * - Whole list
+     - svt
+     - 140
+     - +3.64% (+1.22 ps), 61% of the bound, uftex__nand2_svt B->Y fall,
+       -33 C, 1.8 V
+     - -1.31% (-0.66 ps), 26%, uftex__nand2_svt B->Y fall, 31 C, 1.8 V
+   * - Whole list
+     - lvt
+     - 140
+     - +3.05% (+0.88 ps), 44%, uftex__nand2_lvt B->Y fall, -20 C, 1.89 V
+     - -2.55% (-0.56 ps), 28%, uftex__nand2_lvt B->Y fall, -20 C, 1.89 V
+   * - CI subset
+     - svt
+     - 10
+     - +1.18% (+0.94 ps), 24%, uftex__nand2_svt B->Y fall, 31 C
+     - -1.31% (-0.66 ps), 26%, uftex__nand2_svt B->Y fall, 31 C
+   * - CI subset
+     - lvt
+     - 10
+     - -0.27% (-0.12 ps), 5%, uftex__nor2_lvt A->Y rise, 31 C
+     - +0.50% (+0.21 ps), 10%, uftex__nor2_lvt A->Y rise, 31 C
+
+The largest relative error of the whole list is +4.39% (0.93 ps, 46% of the
+bound) on uftex__nand2_svt B->Y fall at -33 C, 1.95 V, 0.010 ns and
+0.0005 pF, where the 2 ps floor applies. The NAND2's B->Y fall is the worst
+arc of both families, as in section 5.2. Each gate job of the whole list took
+24 s to 25 s of wall time (140 points, of which 7.6 s to 9.2 s in ngspice
+analyses and 0.3 s in the solver), and each of the CI sample 11 s to 14 s,
+most of it the model load.
+
+The planted fault tests/faults/lvt_tables.patch makes the solver read the
+n-channel transistors of uftex__inv_lvt from the nfet_01v8 tables. The gate of
+the CI sample then fails on uftex__inv_lvt A->Y fall at 31 C, 1.8 V,
+0.313 ns and 0.00637 pF with a delay error of +53.09% (1062% of the bound)
+and a transition error of +6.23% (125%), in ``signoff run signoff/uftex.toml
+--only faults`` at commit 185fa5f.

@@ -277,9 +277,12 @@ std::vector<std::string> gate_misses(const std::vector<GateRow>& rows) {
 
   std::vector<std::string> lines;
   for (std::size_t r : missed) {
-    const GateRow& row  = rows[r];
-    std::string    line = row.point.cell + " " + row.arc + " " + edge_name(row.point.output_rises) + " side " +
-                       row.side + " at " + describe(row.point) + ":";
+    const GateRow&     row = rows[r];
+    const UnseenPoint& p = row.point;
+    std::string line = p.cell + " " + row.arc + " " + edge_name(p.output_rises) + " side " + row.side + " at " +
+                       number(p.temperature, "%g") + " C, " + number(p.supply, "%g") + " V, slew " +
+                       number(p.slew, "%g") + " ns, load " + number(p.load, "%g") + " pF (list line " +
+                       std::to_string(p.line) + "):";
     auto part = [&](const char* what, double solver, double reference, double share) {
       line += std::string(" ") + what + " solver " + number(solver * 1e12, "%.4g") + " ps, ngspice " +
               number(reference * 1e12, "%.4g") + " ps, error " +
