@@ -400,8 +400,8 @@ jobs are listed in the following table.
 
 The results of the gate are given in the following table, from ``make -j 3
 tables gate`` on config/default.toml (tables at all 15 table temperatures,
-the whole list) and from ``make products`` on config/ci.toml (subset ci),
-both with the tool of commit 185fa5f. The worst is the error with the
+the whole list) and from ``make gate`` on config/ci.toml (subset ci), both
+with the tool of commit 185fa5f. The worst is the error with the
 greatest share of its bound, and reports/solver.md gives it for every cell
 and arc.
 
@@ -439,9 +439,9 @@ The largest relative error of the whole list is +4.39% (0.93 ps, 46% of the
 bound) on uftex__nand2_svt B->Y fall at -33 C, 1.95 V, 0.010 ns and
 0.0005 pF, where the 2 ps floor applies. The NAND2's B->Y fall is the worst
 arc of both families, as in section 5.2. Each gate job of the whole list took
-24 s to 25 s of wall time (140 points, of which 7.6 s to 9.2 s in ngspice
-analyses and 0.3 s in the solver), and each of the CI sample 11 s to 14 s,
-most of it the model load.
+24 s to 25 s of wall time for 140 points, of which 7.6 s to 9.2 s were spent
+in ngspice analyses and 0.3 s in the solver. Each job of the CI sample took
+11 s to 14 s, most of it the model load.
 
 The planted fault tests/faults/lvt_tables.patch makes the solver read the
 n-channel transistors of uftex__inv_lvt from the nfet_01v8 tables. The gate of
