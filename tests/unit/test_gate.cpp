@@ -384,3 +384,21 @@ TEST(GateReport, WorstOfEachFamilyInBothOrders) {
     EXPECT_NE(report.find("| svt | 1 | +0.00% (+0.00 ps), 0% of bound |"), std::string::npos) << report;
   }
 }
+
+// ----------------------------------------------------------------------------
+//  Points that cannot run
+// ----------------------------------------------------------------------------
+// Without tables no point can run; each must fail the job by name rather than drop out
+TEST(GateRun, PointWithoutTablesFailsByName) {
+  Scratch scratch;
+  const auto config = uftex::config::load(source("config/ci.toml"));
+  try {
+    uftex::solver::run_gate(config, "lvt", "tt", {scratch.path("build"), source("spice")}, scratch.path("lvt.csv"));
+    FAIL() << "the gate passed without tables";
+  } catch (const GateError& error) {
+    const std::string message = error.what();
+    EXPECT_NE(message.find("the solver or ngspice could not run 10 points"), std::string::npos) << message;
+    EXPECT_NE(message.find("uftex__inv_lvt input A output rise at 31 C"), std::string::npos) << message;
+    EXPECT_EQ(message.find("missed the bound"), std::string::npos) << message;
+  }
+}
