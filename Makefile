@@ -9,7 +9,7 @@ CMAKE_DIR := build/cmake
 UFTEX     := $(CMAKE_DIR)/uftex
 SOURCES   := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
 
-.PHONY: all products devices tables liberty study tool check pending clean
+.PHONY: all products devices tables liberty study gate tool check pending clean
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/jobs.mk
@@ -32,13 +32,13 @@ $(BUILD)/jobs.mk: $(CONFIG) $(UFTEX)
 	$(UFTEX) jobs --config $(CONFIG) --build $(BUILD) --tool $(UFTEX) > $@.tmp && mv $@.tmp $@
 	$(UFTEX) resolve --config $(CONFIG) --build $(BUILD) --out $(BUILD)/config.resolved.toml
 
-ifneq ($(filter all products devices tables liberty study,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter all products devices tables liberty study gate,$(or $(MAKECMDGOALS),all)),)
 include $(BUILD)/jobs.mk
 endif
 
-products: $(DEVICE_REPORTS) $(TABLE_REPORTS) $(LIBRARIES) $(VERILOG) $(STUDY_REPORTS)
+products: $(DEVICE_REPORTS) $(TABLE_REPORTS) $(LIBRARIES) $(VERILOG) $(STUDY_REPORTS) $(GATE_REPORTS)
 	@cat $(BUILD)/devices/figures.*.csv $(BUILD)/char/*/*.figures.csv $(STUDY_FIGURES) > $(BUILD)/figures.csv
-	@cat $(BUILD)/char/*/*.timing
+	@cat $(BUILD)/char/*/*.timing $(BUILD)/gate/*/*.timing
 
 devices: $(DEVICE_REPORTS)
 
@@ -47,6 +47,8 @@ tables: $(TABLE_REPORTS)
 liberty: $(LIBRARIES) $(VERILOG)
 
 study: $(STUDY_REPORTS)
+
+gate: $(GATE_REPORTS)
 
 # ----------------------------------------------------------------------------
 #  Checks: unit tests, the CI sample with its cross-checks, sign-off

@@ -419,3 +419,168 @@ state 6% and the LU factorisation and solution about 10%. A single run on
 the shared machine is not a stable figure: three other runs of the same code
 gave ratios of 19.5, 26.9 and 27.6, and the solver time of one family moved
 by a factor of about 1.8 between runs.
+
+6 Unseen-point gate
+===================
+
+The gate compares the solver with direct ngspice runs at points that no table
+and no Liberty grid sampled. The points are kept in
+tests/cases/unseen_points.csv, which tests/cases/unseen_points.py writes. For
+every cell of the svt and lvt families, every input and both output edges,
+the list holds the points given in the following table, 14 for each arc and
+edge and 280 in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Points
+     - Values
+   * - Temperatures at 1.8 V
+     - -33, -20, 6, 31, 57, 81, 106 and 119 C, each between two table
+       temperatures
+   * - Supplies
+     - 1.03, 1.37, 1.62 and 1.89 V, off the study supplies, at four of the
+       temperatures above
+   * - Highest supply
+     - 1.95 V with the smallest slew (0.010 ns) and load (0.0005 pF), at
+       -33 C and 119 C
+   * - Slews and loads
+     - Geometric midpoints of the Liberty grids (slews 0.0137 ns to 1.1 ns,
+       loads from 0.0007 pF to 0.12 pF for the inverter and NAND2 and to
+       0.06 pF for the NOR2, from the max_capacitance of the CI sample), each
+       slew and each load once over the eight temperatures of an arc and edge
+
+The CI sample runs the point at 31 C of every cell, arc and edge (20 points,
+the rows of subset ci), because its tables are at 25 C and 37.5 C. The
+``[gate]`` keys ``points`` and ``subset`` of the configuration choose the list
+and its rows, and ``subset = "full"`` runs every row.
+
+At each point the solver runs every sensitising side state of the arc for the
+output edge, and the characterisation bench runs the same edges in ngspice,
+each from the DC operating point of its own initial input vector, with the
+temperature set by ``option temp`` and the supply by the bench's condition.
+The ngspice window is set from the solver's delay and transition and doubles
+until the output settles, as in the characterisation. Every side state is
+compared on its own, and the delay and the transition must each agree within
+5% of the ngspice value or 2 ps, whichever is larger. A point that either
+engine cannot run (outside a table grid, a temperature outside the tables, no
+convergence, no crossing) fails the gate with its name, as does a list that is
+missing, garbled or lacks a point for a cell, input and edge.
+
+The gate is a step of the flow with a stamp of its own (the keys ``cells``,
+``gate``, ``liberty.families``, ``families``, ``models``, ``ngspice``,
+``tables.devices``, the devices of the tables and the table temperatures). Its
+jobs are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Job
+     - Output
+   * - ``uftex gate``, one a family and corner, one model load each
+     - build/gate/CORNER/FAMILY.csv, every side state with both values, the
+       error and its share of the bound
+   * - ``uftex gate-report``, one a corner
+     - build/gate/CORNER.csv and build/gate/solver.CORNER.md, the worst error
+       of each cell and arc and of each family with its point
+
+The results of the gate are given in the following table, from ``make -j 3
+tables gate`` on config/default.toml (tables at all 15 table temperatures,
+the whole list) and from ``make gate`` on config/ci.toml (subset ci), both
+with the tool of commit 185fa5f. The worst is the error with the
+greatest share of its bound, and reports/solver.md gives it for every cell
+and arc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Family
+     - Side states
+     - Worst delay error
+     - Worst transition error
+   * - Whole list
+     - svt
+     - 140
+     - +3.64% (+1.22 ps), 61% of the bound, uftex__nand2_svt B->Y fall,
+       -33 C, 1.8 V
+     - -1.31% (-0.66 ps), 26%, uftex__nand2_svt B->Y fall, 31 C, 1.8 V
+   * - Whole list
+     - lvt
+     - 140
+     - +3.05% (+0.88 ps), 44%, uftex__nand2_lvt B->Y fall, -20 C, 1.89 V
+     - -2.55% (-0.56 ps), 28%, uftex__nand2_lvt B->Y fall, -20 C, 1.89 V
+   * - CI subset
+     - svt
+     - 10
+     - +1.18% (+0.94 ps), 24%, uftex__nand2_svt B->Y fall, 31 C
+     - -1.31% (-0.66 ps), 26%, uftex__nand2_svt B->Y fall, 31 C
+   * - CI subset
+     - lvt
+     - 10
+     - -0.27% (-0.12 ps), 5%, uftex__nor2_lvt A->Y rise, 31 C
+     - +0.50% (+0.21 ps), 10%, uftex__nor2_lvt A->Y rise, 31 C
+
+The largest relative error of the whole list is +4.39% (0.93 ps, 46% of the
+bound) on uftex__nand2_svt B->Y fall at -33 C, 1.95 V, 0.010 ns and
+0.0005 pF, where the 2 ps floor applies. The NAND2's B->Y fall is the worst
+arc of both families, as in section 5.2. Each gate job of the whole list took
+24 s to 25 s of wall time for 140 points, of which 7.6 s to 9.2 s were spent
+in ngspice analyses and 0.3 s in the solver. Each job of the CI sample took
+11 s to 14 s, most of it the model load.
+
+The planted fault tests/faults/lvt_tables.patch makes the solver read the
+n-channel transistors of uftex__inv_lvt from the nfet_01v8 tables. The gate of
+the CI sample then fails on uftex__inv_lvt A->Y fall at 31 C, 1.8 V,
+0.313 ns and 0.00637 pF with a delay error of +53.09% (1062% of the bound)
+and a transition error of +6.23% (125%), in ``signoff run signoff/uftex.toml
+--only faults`` at commit 185fa5f.
+
+7 Study
+=======
+
+The study runs the solver at the reference condition (0.1 ns, 0.005 pF) for
+every cell, arc, output edge and side state over the study supplies (0.90 V
+to 1.95 V in 50 mV steps) and at every qualified and probe temperature. It
+writes build/study/CORNER.csv, the study figures, build/reports/study.md and
+one plot a cell of delay against temperature with one curve a supply. Rows at
+-55 C and 150 C carry the mark "extrapolated". The probe tables are built only
+when the study is enabled, and the table checks leave them out. The CI sample
+disables the study, because its tables are at 25 C and 37.5 C only.
+
+The sign of D = delay(125 C) - delay(-40 C) on the study supplies is given in
+the following table, from ``make tables study`` on config/default.toml
+(commit 9312453, reports/study.md). The supply pair brackets the first sign
+change on the 50 mV grid. The rise arcs keep D negative from 0.90 V to
+1.95 V, and every fall arc but one changes sign once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Fall arcs, D from 0.90 V to 1.95 V (ps)
+     - Sign change
+   * - uftex__inv_svt
+     - A: -78.7 to +5.7
+     - 1.15 V to 1.20 V
+   * - uftex__inv_lvt
+     - A: -9.2 to +6.0
+     - 1.05 V to 1.10 V
+   * - uftex__nand2_svt
+     - A: -239.3 to +11.6, B: -268.8 to +9.1
+     - 1.10 V to 1.15 V for both
+   * - uftex__nand2_lvt
+     - A: -12.1 to +10.9, B: -12.3 to +8.2
+     - 0.90 V to 0.95 V for both
+   * - uftex__nor2_svt
+     - A: -82.0 to +6.2, B: -61.5 to +7.9
+     - A 1.10 V to 1.15 V, B 1.00 V to 1.05 V
+   * - uftex__nor2_lvt
+     - A: -8.3 to +6.2, B: +3.2 to +7.6
+     - A 1.00 V to 1.05 V, B none
+
+The rise arcs at 0.90 V are slow (1.3 ns for the inverter and 5.8 ns for the
+NOR2 at -40 C), and they dominate D there. The unseen-point gate goes down to
+1.03 V only, so the solver has not been compared with ngspice at 0.90 V.

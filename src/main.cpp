@@ -8,6 +8,7 @@
 #include "liberty/header.hpp"
 #include "ngspice/deck.hpp"
 #include "solver/cell.hpp"
+#include "solver/gate.hpp"
 #include "solver/study.hpp"
 #include "table/sweep.hpp"
 
@@ -42,7 +43,9 @@ const char* const usage =
     "  solve       --cell C --input A --edge rise|fall --slew NS --load PF --supply V --temp T\n"
     "              [--side S] [--corner K] [--tables DIR]   one output edge from the device tables\n"
     "  study       --family F --corner K --out FILE --run NAME [--tables DIR]\n"
-    "  study-report --in FILE[,FILE...] --study DIR --reports DIR --run NAME\n";
+    "  study-report --in FILE[,FILE...] --study DIR --reports DIR --run NAME\n"
+    "  gate        --family F --corner K --out FILE   solver against ngspice at the unseen points\n"
+    "  gate-report --corner K --in FILE[,FILE...] --csv FILE --out FILE --run NAME\n";
 
 std::map<std::string, std::string> parse(int argc, char** argv) {
   std::map<std::string, std::string> options;
@@ -221,6 +224,21 @@ int main(int argc, char** argv) {
       for (const std::string& plot :
            uftex::solver::write_study_report(inputs, need(options, "study"), need(options, "reports"), need(options, "run")))
         std::cout << plot << "\n";
+    } else if (command == "gate" || command == "gate-report") {
+      try {
+        if (command == "gate") {
+          uftex::solver::run_gate(config, need(options, "family"), need(options, "corner"), paths, need(options, "out"));
+        } else {
+          std::vector<std::string> inputs;
+          std::stringstream        list(need(options, "in"));
+          for (std::string input; std::getline(list, input, ',');) inputs.push_back(input);
+          uftex::solver::run_gate_report(config, need(options, "corner"), inputs, need(options, "csv"),
+                                         need(options, "out"), need(options, "run"));
+        }
+      } catch (const uftex::solver::GateError& error) {
+        std::cerr << "uftex " << command << ": gate failed: " << error.what() << "\n";
+        return 1;
+      }
     } else if (command == "verilog") {
       uftex::characterise::run_verilog(config, need(options, "char"), need(options, "out"));
     } else {

@@ -39,7 +39,7 @@ void flatten(const toml::node& node, const std::string& path, std::ostringstream
 //  Keys of each step
 // ----------------------------------------------------------------------------
 const std::vector<std::string>& stamped_steps() {
-  static const std::vector<std::string> steps{"devices", "tables", "characterise", "study"};
+  static const std::vector<std::string> steps{"devices", "tables", "characterise", "study", "gate"};
   return steps;
 }
 
@@ -70,6 +70,15 @@ std::vector<std::string> keys_read(const Config& config, const std::string& step
                                   "temperatures"};
     for (const Family& family : config.families) keys.push_back("families." + family.name + ".cells");
     for (const std::string& name : config.table_devices) keys.push_back("devices." + name);
+    return keys;
+  }
+
+  // The gate reads the tables through their files, so only their temperatures and devices count
+  if (step == "gate") {
+    std::vector<std::string> keys{"cells", "gate", "liberty.families", "models", "ngspice", "tables.devices"};
+    for (const Family& family : config.families) keys.push_back("families." + family.name);
+    for (const std::string& name : config.table_devices) keys.push_back("devices." + name);
+    keys.push_back(config.table_temperatures.empty() ? "temperatures.qualified" : "tables.temperatures");
     return keys;
   }
 
