@@ -26,6 +26,7 @@ A run's outputs are listed in the following table.
 | devices/CORNER.csv, slopes.CORNER.csv, devices.CORNER.md | Per-corner table, temperature slopes and report |
 | reports/vth.CORNER.png | Vth(T) of every device and method |
 | tables/DEVICE/CORNER/T=T.bin | Id and charge table of one device at one temperature, with its grid and cache key; the probes are built when the study is enabled and are not checked |
+| gate/CORNER.csv, gate/solver.CORNER.md | Unseen-point gate: solver against direct ngspice at every point of tests/cases/unseen_points.csv (the ci subset for the CI sample), with the worst error of each cell and arc; a miss fails the step, and reports/solver.md is the copy from make on config/default.toml |
 | study/CORNER.csv | Solver delay and slew of every cell, arc, output edge and side state, and the slowest, at the reference condition over the study supplies and every qualified and probe temperature, with the extrapolation mark |
 | reports/study.md, reports/study.CELL.png | D = delay(125 C) - delay(-40 C) at the end supplies, delay over temperature per cell, and a plot of delay against temperature with one curve per supply |
 | tables/check.DEVICE.CORNER.csv, tables/tables.CORNER.md | Worst errors of the table checks, and their report |
