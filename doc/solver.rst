@@ -267,8 +267,8 @@ cross-check of 5.1 gives the same figures with it.
 
 The cross-check ``UFTEX_BUILD=build/ci build/cmake/uftex_crosscheck
 --gtest_filter='SolverCrosscheck.*'`` halves every step at one point of each
-svt cell, every arc, side state and output edge, and passes with the
-following worst moves.
+cell, every arc, side state and output edge, and passes with the following
+worst moves (the lvt rows from commit 27f9a74 with its test additions).
 
 .. list-table::
    :header-rows: 1
@@ -288,6 +288,18 @@ following worst moves.
    * - uftex__nor2_svt
      - 1.5 ns, 0.0005 pF, 0.90 V
      - 0.015%
+     - 0.113%
+   * - uftex__inv_lvt
+     - 1.5 ns, 0.0005 pF, 0.90 V
+     - 0.019%
+     - 0.117%
+   * - uftex__nand2_lvt
+     - 0.010 ns, 0.0005 pF, 1.95 V
+     - 0.005%
+     - 0.025%
+   * - uftex__nor2_lvt
+     - 1.5 ns, 0.0005 pF, 0.90 V
+     - 0.022%
      - 0.113%
 
 5.2 Agreement with ngspice

@@ -262,8 +262,8 @@ machine.
      - 8.1 to 12.7
      - 527.9 s
 
-The budget of 6 min is met on a lightly loaded machine and missed under the
-loads that are usual here (pending row mission:table-budget). In the run of
+With one job a device the budget of 6 min was met on a lightly loaded machine
+and missed under the loads that are usual here. In the run of
 section 5 the table jobs ended after 342 s to 355 s, and the check jobs took
 33 s to 35 s, most of it in the two library loads of the check deck and the
 playback deck. Each table job runs its fifteen temperatures in series on one
@@ -278,4 +278,8 @@ files and check summaries identical to those of the run of section 5. From
 commit 8c38e6f the job rules split the tables in the same way. One
 ``bench/step.sh tables`` run of that commit took 622.2 s at a load average
 of 10 to 14 from other work, with 1378 s of CPU time in all, which is about
-170 s of sweeps a core on eight idle cores before the check jobs.
+170 s of sweeps a core on eight idle cores before the check jobs. On a quiet
+machine (load average 0.9 before the run) ``bench/step.sh tables`` of commit
+27f9a74, with the probe tables of the study, 17 temperatures and 51 table
+jobs, took 235.2 s of wall time and 1447 s of CPU time, inside the budget of
+6 min.

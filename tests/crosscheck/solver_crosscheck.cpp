@@ -39,7 +39,8 @@ SolverSample load_sample() {
   SolverSample      sample;
   sample.config = uftex::config::load(build + "/config.resolved.toml");
   sample.header = uftex::liberty::read_corner_header(sample.config.pdk_root, "tt");
-  sample.tables = solver::load_tables(sample.config, build + "/tables", "tt", {"nfet_01v8", "pfet_01v8"}, temperature);
+  sample.tables = solver::load_tables(sample.config, build + "/tables", "tt", {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"},
+                                      temperature);
   return sample;
 }
 
@@ -157,4 +158,16 @@ TEST(SolverCrosscheck, StepHalvingNand2) {
 
 TEST(SolverCrosscheck, StepHalvingNor2) {
   expect_halving_holds("uftex__nor2_svt", {1.5 * ns, 0.0005 * pf, 0.90, temperature});
+}
+
+TEST(SolverCrosscheck, StepHalvingInverterLvt) {
+  expect_halving_holds("uftex__inv_lvt", {1.5 * ns, 0.0005 * pf, 0.90, temperature});
+}
+
+TEST(SolverCrosscheck, StepHalvingNand2Lvt) {
+  expect_halving_holds("uftex__nand2_lvt", {0.010 * ns, 0.0005 * pf, 1.95, temperature});
+}
+
+TEST(SolverCrosscheck, StepHalvingNor2Lvt) {
+  expect_halving_holds("uftex__nor2_lvt", {1.5 * ns, 0.0005 * pf, 0.90, temperature});
 }
