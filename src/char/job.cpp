@@ -64,20 +64,6 @@ liberty::Table greatest_of(const std::vector<liberty::Table>& tables) {
 
 namespace {
 
-Thresholds thresholds_of(const liberty::KitHeader& header) {
-  Thresholds th;
-  th.input_rise      = header.input_threshold_pct_rise / 100;
-  th.input_fall      = header.input_threshold_pct_fall / 100;
-  th.output_rise     = header.output_threshold_pct_rise / 100;
-  th.output_fall     = header.output_threshold_pct_fall / 100;
-  th.slew_lower_rise = header.slew_lower_threshold_pct_rise / 100;
-  th.slew_upper_rise = header.slew_upper_threshold_pct_rise / 100;
-  th.slew_lower_fall = header.slew_lower_threshold_pct_fall / 100;
-  th.slew_upper_fall = header.slew_upper_threshold_pct_fall / 100;
-  th.slew_derate     = header.slew_derate_from_library;
-  return th;
-}
-
 struct Measured {
   PointResult point;
   double      scale = 0;

@@ -3,6 +3,8 @@
 // ============================================================================
 #pragma once
 
+#include "liberty/header.hpp"
+
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -34,6 +36,8 @@ struct Thresholds {
   double slew_upper_fall  = 0.8;
   double slew_derate      = 1.0;
 };
+
+Thresholds thresholds_of(const liberty::KitHeader& header);
 
 struct EdgeTiming {
   double delay;        // s

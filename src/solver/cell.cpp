@@ -101,20 +101,6 @@ std::vector<std::string> devices_of(const CellNetlist& netlist) {
   return {names.begin(), names.end()};
 }
 
-characterise::Thresholds thresholds_of(const liberty::KitHeader& header) {
-  characterise::Thresholds th;
-  th.input_rise      = header.input_threshold_pct_rise / 100;
-  th.input_fall      = header.input_threshold_pct_fall / 100;
-  th.output_rise     = header.output_threshold_pct_rise / 100;
-  th.output_fall     = header.output_threshold_pct_fall / 100;
-  th.slew_lower_rise = header.slew_lower_threshold_pct_rise / 100;
-  th.slew_upper_rise = header.slew_upper_threshold_pct_rise / 100;
-  th.slew_lower_fall = header.slew_lower_threshold_pct_fall / 100;
-  th.slew_upper_fall = header.slew_upper_threshold_pct_fall / 100;
-  th.slew_derate     = header.slew_derate_from_library;
-  return th;
-}
-
 std::string describe(const Point& point) {
   return "slew " + number(point.slew * 1e9) + " ns, load " + number(point.load * 1e12) + " pF, " +
          number(point.supply) + " V, " + number(point.temperature) + " C";

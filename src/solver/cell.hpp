@@ -45,7 +45,7 @@ DeviceTables load_tables(const config::Config& config, const std::string& tables
 
 std::vector<std::string> devices_of(const CellNetlist& netlist);
 
-characterise::Thresholds thresholds_of(const liberty::KitHeader& header);
+using characterise::thresholds_of;
 
 // ----------------------------------------------------------------------------
 //  Cell runs
