@@ -9,7 +9,7 @@ CMAKE_DIR := build/cmake
 UFTEX     := $(CMAKE_DIR)/uftex
 SOURCES   := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
 
-.PHONY: all products devices tables liberty study gate tool check pending clean
+.PHONY: all products devices tables liberty study gate inversion tool check pending clean
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/jobs.mk
@@ -32,13 +32,14 @@ $(BUILD)/jobs.mk: $(CONFIG) $(UFTEX)
 	$(UFTEX) jobs --config $(CONFIG) --build $(BUILD) --tool $(UFTEX) > $@.tmp && mv $@.tmp $@
 	$(UFTEX) resolve --config $(CONFIG) --build $(BUILD) --out $(BUILD)/config.resolved.toml
 
-ifneq ($(filter all products devices tables liberty study gate,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter all products devices tables liberty study gate inversion,$(or $(MAKECMDGOALS),all)),)
 include $(BUILD)/jobs.mk
 endif
 
-products: $(DEVICE_REPORTS) $(TABLE_REPORTS) $(LIBRARIES) $(VERILOG) $(STUDY_REPORTS) $(GATE_REPORTS)
+products: $(DEVICE_REPORTS) $(TABLE_REPORTS) $(LIBRARIES) $(VERILOG) $(STUDY_REPORTS) $(GATE_REPORTS) \
+          $(INVERSION_REPORTS)
 	@cat $(BUILD)/devices/figures.*.csv $(BUILD)/char/*/*.figures.csv $(STUDY_FIGURES) > $(BUILD)/figures.csv
-	@cat $(BUILD)/char/*/*.timing $(BUILD)/gate/*/*.timing
+	@cat $(BUILD)/char/*/*.timing $(BUILD)/gate/*/*.timing $(BUILD)/inversion/*/*.timing
 
 devices: $(DEVICE_REPORTS)
 
@@ -49,6 +50,8 @@ liberty: $(LIBRARIES) $(VERILOG)
 study: $(STUDY_REPORTS)
 
 gate: $(GATE_REPORTS)
+
+inversion: $(INVERSION_REPORTS)
 
 # ----------------------------------------------------------------------------
 #  Checks: unit tests, the CI sample with its cross-checks, sign-off

@@ -9,6 +9,7 @@
 #include "ngspice/deck.hpp"
 #include "solver/cell.hpp"
 #include "solver/gate.hpp"
+#include "solver/inversion.hpp"
 #include "solver/study.hpp"
 #include "table/sweep.hpp"
 
@@ -45,7 +46,9 @@ const char* const usage =
     "  study       --family F --corner K --out FILE --run NAME [--tables DIR]\n"
     "  study-report --in FILE[,FILE...] --study DIR --reports DIR --run NAME\n"
     "  gate        --family F --corner K --out FILE   solver against ngspice at the unseen points\n"
-    "  gate-report --corner K --in FILE[,FILE...] --csv FILE --out FILE --run NAME\n";
+    "  gate-report --corner K --in FILE[,FILE...] --csv FILE --out FILE --run NAME\n"
+    "  inversion   --engine solver|ngspice --family F --corner K --out FILE\n"
+    "  inversion-report --in FILE[,FILE...] --inversion DIR --reports DIR --run NAME\n";
 
 std::map<std::string, std::string> parse(int argc, char** argv) {
   std::map<std::string, std::string> options;
@@ -237,6 +240,23 @@ int main(int argc, char** argv) {
         }
       } catch (const uftex::solver::GateError& error) {
         std::cerr << "uftex " << command << ": gate failed: " << error.what() << "\n";
+        return 1;
+      }
+    } else if (command == "inversion" || command == "inversion-report") {
+      try {
+        if (command == "inversion") {
+          uftex::solver::run_inversion(config, need(options, "family"), need(options, "corner"),
+                                       need(options, "engine"), paths, need(options, "out"));
+        } else {
+          std::vector<std::string> inputs;
+          std::stringstream        list(need(options, "in"));
+          for (std::string input; std::getline(list, input, ',');) inputs.push_back(input);
+          for (const std::string& plot : uftex::solver::run_inversion_report(
+                   config, inputs, need(options, "inversion"), need(options, "reports"), need(options, "run")))
+            std::cout << plot << "\n";
+        }
+      } catch (const uftex::solver::InversionError& error) {
+        std::cerr << "uftex " << command << ": inversion failed: " << error.what() << "\n";
         return 1;
       }
     } else if (command == "verilog") {

@@ -736,6 +736,42 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
   for (const std::string& report : gate_reports) rules << " " << report;
   rules << "\n";
 
+  // Inversion supply, one job an engine, family and corner, then one report of every corner
+  std::vector<std::string> inversion_results;
+  for (const std::string& corner : config.corners) {
+    const std::string kit_header = liberty::kit_header_path(config.pdk_root, corner);
+    std::string       tables;
+    for (const std::string& name : config.table_devices) tables += " " + build + "/tables/check." + name + "." + corner + ".csv";
+    for (const config::Family& family : config.families) {
+      std::string netlists;
+      for (const std::string& cell : family.cells) netlists += " " + config.cell_dir + "/" + cell + ".sp";
+      for (const std::string engine : {"solver", "ngspice"}) {
+        const std::string csv = build + "/inversion/" + corner + "/" + engine + "." + family.name + ".csv";
+        const std::string run = build + "/runs/inversion_" + engine + "_" + family.name + "_" + corner;
+        rules << csv << ": " << tool << " " << stamp["inversion"] << " " << kit_header << netlists
+              << (engine == "solver" ? tables : " spice/char_bench.sp spice/char_cell.sp") << "\n\t@mkdir -p " << run
+              << "\n\t" << tool << " inversion " << flags << " --engine " << engine << " --family " << family.name
+              << " --corner " << corner << " --out $@ > " << run << "/log 2>&1 || (tail -n 40 " << run
+              << "/log; exit 1)\n\n";
+        inversion_results.push_back(csv);
+      }
+    }
+  }
+  const std::string inversion_report = build + "/reports/inversion.md";
+  std::string       inversion_inputs;
+  for (const std::string& csv : inversion_results) inversion_inputs += (inversion_inputs.empty() ? "" : ",") + csv;
+  rules << inversion_report << ":";
+  for (const std::string& csv : inversion_results) rules << " " << csv;
+  rules << " " << stamp["inversion"] << "\n\t" << tool << " inversion-report " << flags << " --in " << inversion_inputs
+        << " --inversion " << build << "/inversion --reports " << build << "/reports --run \"make on " << config_path
+        << ", commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)\"\n";
+  {
+    std::vector<std::string> cells;
+    for (const config::Family& family : config.families) cells.insert(cells.end(), family.cells.begin(), family.cells.end());
+    for (const std::string& cell : cells) rules << "\tgnuplot " << build << "/inversion/inversion." << cell << ".gp\n";
+  }
+  rules << "\nINVERSION_REPORTS := " << inversion_report << "\n";
+
   // Verilog delays come from the first corner at 25 C, or at its first temperature without one
   const double nominal = std::count(config.qualified.begin(), config.qualified.end(), 25.0) ? 25.0 : config.qualified.front();
   const std::string nominal_dir =

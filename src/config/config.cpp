@@ -229,6 +229,8 @@ Config load(const std::string& path) {
   config.table_devices      = strings(root, "tables.devices");
   for (const std::string& name : config.table_devices) config.device(name);
   if (root.at_path("tables.temperatures").node()) config.table_temperatures = numbers(root, "tables.temperatures");
+  config.table_span         = number(root, "tables.interpolation_span");
+  if (!(config.table_span > 0)) throw ConfigError("config: tables.interpolation_span must be positive");
   config.table_check_points = static_cast<int>(number(root, "tables.check_points"));
   config.table_seed         = static_cast<unsigned long>(number(root, "tables.seed"));
   if (config.table_check_points < 1) throw ConfigError("config: tables.check_points must be at least 1");

@@ -64,6 +64,7 @@ struct Config {
   // Table checks
   std::vector<std::string> table_devices;
   std::vector<double>      table_temperatures;   // empty: the qualified ones and their midpoints
+  double                   table_span = 0;       // C, widest interval that the solver interpolates across
   int           table_check_points = 0;
   unsigned long table_seed         = 0;
 

@@ -39,7 +39,8 @@ void flatten(const toml::node& node, const std::string& path, std::ostringstream
 //  Keys of each step
 // ----------------------------------------------------------------------------
 const std::vector<std::string>& stamped_steps() {
-  static const std::vector<std::string> steps{"devices", "tables", "characterise", "study", "gate"};
+  static const std::vector<std::string> steps{"devices", "tables", "characterise", "study", "gate",
+                                                 "inversion"};
   return steps;
 }
 
@@ -66,8 +67,8 @@ std::vector<std::string> keys_read(const Config& config, const std::string& step
   // The study solves on the tables, so it reads their temperatures and the geometry of their
   // devices, which the netlist reader compares with the cells
   if (step == "study") {
-    std::vector<std::string> keys{"cells", "liberty.reference", "study", "supply.study", "tables.temperatures",
-                                  "temperatures"};
+    std::vector<std::string> keys{"cells",        "liberty.reference", "study", "supply.study",
+                                  "tables.interpolation_span", "tables.temperatures", "temperatures"};
     for (const Family& family : config.families) keys.push_back("families." + family.name + ".cells");
     for (const std::string& name : config.table_devices) keys.push_back("devices." + name);
     return keys;
@@ -75,10 +76,22 @@ std::vector<std::string> keys_read(const Config& config, const std::string& step
 
   // The gate reads the tables through their files, so only their temperatures and devices count
   if (step == "gate") {
-    std::vector<std::string> keys{"cells", "gate", "liberty.families", "models", "ngspice", "tables.devices"};
+    std::vector<std::string> keys{"cells",  "gate",           "liberty.families",         "models",
+                                  "ngspice", "tables.devices", "tables.interpolation_span"};
     for (const Family& family : config.families) keys.push_back("families." + family.name);
     for (const std::string& name : config.table_devices) keys.push_back("devices." + name);
     keys.push_back(config.table_temperatures.empty() ? "temperatures.qualified" : "tables.temperatures");
+    return keys;
+  }
+
+  // The inversion runs the solver on the tables and ngspice through the bench at the qualified
+  // end points and the study supplies
+  if (step == "inversion") {
+    std::vector<std::string> keys{"cells",          "liberty.families", "liberty.reference", "models",
+                                  "ngspice",        "supply.nominal",   "supply.study",      "tables.devices",
+                                  "tables.interpolation_span", "tables.temperatures", "temperatures.qualified"};
+    for (const Family& family : config.families) keys.push_back("families." + family.name);
+    for (const std::string& name : config.table_devices) keys.push_back("devices." + name);
     return keys;
   }
 

@@ -80,6 +80,10 @@ DeviceTables load_tables(const config::Config& config, const std::string& tables
       break;
     }
     if (k + 1 < temperatures.size() && temperatures[k] < temperature && temperature < temperatures[k + 1]) {
+      if (temperatures[k + 1] - temperatures[k] > config.table_span)
+        throw SolverError("tables: " + number(temperature) + " C lies between the tables at " +
+                          number(temperatures[k]) + " C and " + number(temperatures[k + 1]) +
+                          " C, further apart than tables.interpolation_span " + number(config.table_span) + " C");
       used = {temperatures[k], temperatures[k + 1]};
       break;
     }

@@ -108,6 +108,22 @@ std::vector<double> checked_temperatures(const config::Config& config) {
   return checked;
 }
 
+std::vector<double> check_temperatures(const config::Config& config) {
+  const std::vector<double> checked = checked_temperatures(config);
+  std::vector<double>       result;
+  std::vector<bool>         covered(checked.size(), false);
+  for (std::size_t t = 0; t + 1 < checked.size(); ++t) {
+    if (checked[t + 1] - checked[t] > config.table_span) continue;
+    covered[t] = covered[t + 1] = true;
+    for (double share : {1.0 / 3, 2.0 / 3})
+      result.push_back(std::round((checked[t] + share * (checked[t + 1] - checked[t])) * 1e6) / 1e6);
+  }
+  for (std::size_t t = 0; t < checked.size(); ++t)
+    if (!covered[t]) result.push_back(checked[t]);
+  std::sort(result.begin(), result.end());
+  return result;
+}
+
 std::vector<double> unchecked_temperatures(const config::Config& config) {
   std::vector<double> unchecked;
   for (double temperature : temperatures_of(config))
@@ -374,12 +390,9 @@ CheckSummary run_table_checks(const config::Config& config, const config::Device
   // Fixed points: off the grid in Vgs and Vds, between Vbs planes and between table
   // temperatures. Every ngspice temperature change sets up the whole model library again, so
   // the points share a few temperatures, a third and two thirds into each interval, and are
-  // run in temperature order.
-  std::vector<double> check_temperatures;
-  for (std::size_t t = 0; t + 1 < temperatures.size(); ++t)
-    for (double share : {1.0 / 3, 2.0 / 3})
-      check_temperatures.push_back(
-          std::round((temperatures[t] + share * (temperatures[t + 1] - temperatures[t])) * 1e6) / 1e6);
+  // run in temperature order. A table beside no interval of the interpolation span is checked
+  // at its own temperature, because no run interpolates away from it.
+  const std::vector<double> sampled = check_temperatures(config);
 
   std::mt19937 random(config.table_seed);
   std::vector<CheckPoint> points;
@@ -388,7 +401,7 @@ CheckSummary run_table_checks(const config::Config& config, const config::Device
     point.vgs         = off_grid(random, fine_gate_first, grid.vgs.back(), grid.vgs, 0.002);
     point.vds         = off_grid(random, grid.vds.front(), grid.vds.back(), grid.vds, 0.002);
     point.vbs         = off_grid(random, grid.vbs.front(), grid.vbs.back(), grid.vbs, 0.02);
-    point.temperature = check_temperatures[static_cast<std::size_t>(n) % check_temperatures.size()];
+    point.temperature = sampled[static_cast<std::size_t>(n) % sampled.size()];
     points.push_back(point);
   }
   std::stable_sort(points.begin(), points.end(),

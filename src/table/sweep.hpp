@@ -29,6 +29,11 @@ bool outside_qualified(const config::Config& config, double temperature);
 std::vector<double> checked_temperatures(const config::Config& config);
 std::vector<double> unchecked_temperatures(const config::Config& config);
 
+// Temperatures of the check points: a third and two thirds into every interval between adjacent
+// checked tables no wider than tables.interpolation_span, and each checked table that ends no
+// such interval at its own temperature
+std::vector<double> check_temperatures(const config::Config& config);
+
 // Path of one table file
 std::string table_path(const std::string& directory, double temperature);
 

@@ -122,7 +122,7 @@ TEST(Stamp, DeviceStepHoldsItsKeysAndNoOthers) {
 TEST(Stamp, TableStepHoldsOnlyTheTableDevices) {
   Scratch scratch;
   const std::string text = scratch.stamps().at("tables");
-  for (const char* part : {"tables.seed = 130", "tables.temperatures = [ 25, 37.5 ]", "devices.nfet_01v8.w",
+  for (const char* part : {"tables.seed = 130", "tables.temperatures = [ -40, 25, 37.5, 125 ]", "devices.nfet_01v8.w",
                            "devices.nfet_01v8_lvt.w", "devices.pfet_01v8.w", "ngspice.options.gmin"})
     EXPECT_TRUE(holds(text, part)) << part << " not in\n" << text;
   for (const char* part : {"devices.pfet_01v8_hvt", "devices.nfet_g5v0d10v5", "temperatures.", "fit.", "liberty."})
@@ -137,7 +137,7 @@ TEST(Stamp, TableStepHoldsQualifiedTemperaturesOnlyWithoutTableTemperatures) {
   EXPECT_FALSE(has_qualified(load(scratch.sample().string())));
   EXPECT_TRUE(has_qualified(load(scratch.base().string())));
 
-  replace_line(scratch.sample(), "^temperatures = \\[25, 37.5\\]", "temperatures = []");
+  replace_line(scratch.sample(), "^temperatures = \\[-40, 25, 37.5, 125\\]", "temperatures = []");
   EXPECT_TRUE(has_qualified(load(scratch.sample().string())));
 }
 
@@ -157,7 +157,7 @@ TEST(Stamp, StudyStepHoldsItsKeysAndNoOthers) {
   const std::string text = scratch.stamps().at("study");
   for (const char* part : {"study.enabled = false", "supply.study.step", "liberty.reference.slew = 0.1",
                            "liberty.reference.load", "temperatures.probe = [ -55, 150 ]", "temperatures.qualified",
-                           "tables.temperatures = [ 25, 37.5 ]", "families.svt.cells", "families.lvt.cells",
+                           "tables.temperatures = [ -40, 25, 37.5, 125 ]", "families.svt.cells", "families.lvt.cells",
                            "devices.nfet_01v8_lvt.w", "cells.directory", "model_library.digest = "})
     EXPECT_TRUE(holds(text, part)) << part << " not in\n" << text;
   for (const char* part : {"ngspice.", "supply.nominal", "liberty.slew", "families.svt.areas", "families.svt.nfet",
@@ -180,7 +180,7 @@ TEST(Stamp, GateStepHoldsItsKeysAndNoOthers) {
   Scratch scratch;
   const std::string text = scratch.stamps().at("gate");
   for (const char* part : {"gate.subset = 'ci'", "gate.points = 'tests/cases/unseen_points.csv'",
-                           "tables.temperatures = [ 25, 37.5 ]", "tables.devices", "devices.nfet_01v8_lvt.w",
+                           "tables.temperatures = [ -40, 25, 37.5, 125 ]", "tables.devices", "devices.nfet_01v8_lvt.w",
                            "families.lvt.cells", "liberty.families", "cells.directory", "ngspice.temperature",
                            "model_library.digest = "})
     EXPECT_TRUE(holds(text, part)) << part << " not in\n" << text;
@@ -209,28 +209,29 @@ struct Change {
 };
 
 TEST(Stamp, ChangeReachesExactlyTheStepsThatReadIt) {
-  const std::set<std::string> all{"devices", "tables", "characterise", "gate"};
+  const std::set<std::string> all{"devices", "tables", "characterise", "gate", "inversion"};
   const std::vector<Change>   changes{
       {"reltol in the base", "base", "^options *=", "options = { reltol = 2e-3, abstol = 1e-12, gmin = 1e-12 }", all},
       {"temperature mode", "base", "^temperature *=", "temperature = \"tnom\"", all},
       {"liberty.slew_points", "base", "^slew_points *=", "slew_points = 7", {"characterise"}},
-      {"supply.nominal", "base", "^nominal *=", "nominal = 1.6", {"characterise"}},
-      {"supply.study", "base", "^study *=", "study = { first = 0.90, last = 1.90, step = 0.05 }", {"study"}},
+      {"supply.nominal", "base", "^nominal *=", "nominal = 1.6", {"characterise", "inversion"}},
+      {"supply.study", "base", "^study *=", "study = { first = 0.90, last = 1.90, step = 0.05 }", {"study", "inversion"}},
       {"temperatures.probe", "base", "^probe *=", "probe = [-55, 155]", {"devices", "study"}},
       {"the study switch", "sample", "^enabled *=", "enabled = true", {"study"}},
-      {"liberty.reference", "base", "^reference *=", "reference   = { slew = 0.2, load = 0.005 }", {"characterise", "study"}},
+      {"liberty.reference", "base", "^reference *=", "reference   = { slew = 0.2, load = 0.005 }", {"characterise", "study", "inversion"}},
       {"tables.seed", "base", "^seed *=", "seed = 131", {"tables"}},
       {"qualified of the base, held by the sample", "base", "^qualified *=", "qualified = [-40, 0, 125]", {}},
       {"qualified of the sample", "sample", "^qualified *=", "qualified = [-40, 0, 125]",
-       {"devices", "characterise", "study"}},
+       {"devices", "characterise", "study", "inversion"}},
       {"a second corner", "base", "^corners *=", "corners = [\"tt\", \"ff\"]", {}},
       {"jobs", "base", "^jobs *=", "jobs = 2", {}},
       {"a device no table uses", "base", "^vdd *= 5.0", "vdd = 5.5", {"devices"}},
       {"an extraction key", "base", "^current_floor *=", "current_floor = 1e-15", {"devices"}},
       {"the gate subset", "sample", "^subset *=", "subset = \"full\"", {"gate"}},
       {"the gate list", "base", "^points *=", "points = \"tests/cases/other_points.csv\"", {"gate"}},
-      {"table temperatures of the sample", "sample", "^temperatures *=", "temperatures = [25, 50]", {"tables", "study", "gate"}},
-      {"a table device", "base", "^devices *= \\[", "devices = [\"nfet_01v8\", \"nfet_01v8_lvt\", \"pfet_01v8\", \"pfet_01v8_hvt\"]", {"tables", "study", "gate"}},
+      {"table temperatures of the sample", "sample", "^temperatures *=", "temperatures = [25, 50]", {"tables", "study", "gate", "inversion"}},
+      {"a table device", "base", "^devices *= \\[", "devices = [\"nfet_01v8\", \"nfet_01v8_lvt\", \"pfet_01v8\", \"pfet_01v8_hvt\"]", {"tables", "study", "gate", "inversion"}},
+      {"the interpolation span", "base", "^interpolation_span *=", "interpolation_span = 25", {"tables", "study", "gate", "inversion"}},
   };
   for (const Change& change : changes) {
     Scratch        scratch;
@@ -254,7 +255,7 @@ TEST(Stamp, IncludedModelFileChangesEveryStepAndATouchNone) {
 
   write(common, read(common) + ".param threshold_shift = 0.01\n");
   EXPECT_EQ(changed_steps(before, scratch.stamps()),
-            (std::set<std::string>{"devices", "tables", "characterise", "study", "gate"}));
+            (std::set<std::string>{"devices", "tables", "characterise", "study", "gate", "inversion"}));
 }
 
 TEST(Stamp, UnloadedSectionStillCounts) {
@@ -327,7 +328,8 @@ TEST(JobRules, EveryJobDependsOnTheStampOfItsStepAndNotOnTheConfigurationFile) {
       {"device", "devices"},       {"device-report", "devices"}, {"tables", "tables"},
       {"table-check", "tables"},   {"table-report", "tables"},   {"maxcap", "characterise"},
       {"characterise", "characterise"}, {"liberty", "characterise"}, {"verilog", "characterise"},
-      {"gate", "gate"},            {"gate-report", "gate"}};
+      {"gate", "gate"},            {"gate-report", "gate"},      {"inversion", "inversion"},
+      {"inversion-report", "inversion"}};
 
   // A rule is a "target: prerequisites" line followed by its recipe lines
   std::istringstream lines(rules);
@@ -351,9 +353,10 @@ TEST(JobRules, EveryJobDependsOnTheStampOfItsStepAndNotOnTheConfigurationFile) {
     EXPECT_FALSE(holds(prerequisites, scratch.sample().string())) << command[1];
   }
   EXPECT_EQ(jobs["devices"], 6);        // five sweeps and a report
-  EXPECT_EQ(jobs["tables"], 10);        // three devices at two temperatures, their checks and a report
+  EXPECT_EQ(jobs["tables"], 16);        // three devices at four temperatures, their checks and a report
   EXPECT_EQ(jobs["characterise"], 12);  // two maxcaps, three temperatures of two families, three libraries, Verilog
   EXPECT_EQ(jobs["gate"], 3);           // one a family and a report
+  EXPECT_EQ(jobs["inversion"], 5);      // one an engine and family and a report
 
   EXPECT_TRUE(holds(rules, "JOB_INPUTS := tool out/stamps/characterise.stamp "));
   EXPECT_TRUE(holds(rules, "CONFIG_FILES := " + scratch.sample().string() + " " + scratch.base().string() + "\n"));

@@ -147,7 +147,7 @@ TEST(StudyTables, ProbeTablesOnlyWithTheStudy) {
 
   const auto sample = uftex::config::load(UFTEX_SOURCE_DIR "/config/ci.toml");
   EXPECT_FALSE(sample.study_enabled);
-  EXPECT_EQ(uftex::table::temperatures_of(sample), (std::vector<double>{25, 37.5}));
+  EXPECT_EQ(uftex::table::temperatures_of(sample), (std::vector<double>{-40, 25, 37.5, 125}));
 }
 
 // A probe table must never be judged by the bounds of the qualified range
@@ -165,12 +165,47 @@ TEST(StudyTables, ChecksLeaveOutTheProbeTables) {
   EXPECT_TRUE(uftex::table::outside_qualified(config, 125.001));
 
   const auto sample = uftex::config::load(UFTEX_SOURCE_DIR "/config/ci.toml");
-  EXPECT_EQ(uftex::table::checked_temperatures(sample), (std::vector<double>{25, 37.5}));
+  EXPECT_EQ(uftex::table::checked_temperatures(sample), (std::vector<double>{-40, 25, 37.5, 125}));
   EXPECT_TRUE(uftex::table::unchecked_temperatures(sample).empty());
 
   // Explicit tables with one inside the qualified range leave nothing to check
   config.table_temperatures = {125, 150};
   EXPECT_THROW(uftex::table::checked_temperatures(config), uftex::table::TableError);
+}
+
+// The CI sample's tables at -40 C and 125 C lie beyond the interpolation span of their
+// neighbours, so they are checked at their own temperature and never interpolated across
+TEST(StudyTables, WideIntervalsAreNeitherSampledNorInterpolated) {
+  const auto sample  = uftex::config::load(UFTEX_SOURCE_DIR "/config/ci.toml");
+  const auto sampled = uftex::table::check_temperatures(sample);
+  ASSERT_EQ(sampled.size(), 4u);
+  EXPECT_EQ(sampled[0], -40);
+  EXPECT_NEAR(sampled[1], 25 + 12.5 / 3, 1e-6);
+  EXPECT_NEAR(sampled[2], 25 + 25.0 / 3, 1e-6);
+  EXPECT_EQ(sampled[3], 125);
+
+  const auto base = uftex::config::load(UFTEX_SOURCE_DIR "/config/default.toml");
+  const auto every = uftex::table::check_temperatures(base);
+  EXPECT_EQ(every.size(), 28u);
+  EXPECT_NEAR(every.front(), -40 + 12.5 / 3, 1e-6);
+
+  // 24.9 C lies 0.1 C inside the wide interval
+  try {
+    uftex::solver::load_tables(sample, "no_tables", "tt", {"nfet_01v8"}, 24.9);
+    FAIL() << "no throw";
+  } catch (const SolverError& error) {
+    EXPECT_NE(std::string(error.what()).find("between the tables at -40 C and 25 C"), std::string::npos)
+        << error.what();
+  }
+  auto narrow = sample;
+  narrow.table_span = 65;
+  EXPECT_THROW(uftex::solver::load_tables(narrow, "no_tables", "tt", {"nfet_01v8"}, 24.9), std::exception);
+  try {
+    uftex::solver::load_tables(narrow, "no_tables", "tt", {"nfet_01v8"}, 24.9);
+  } catch (const std::exception& error) {
+    EXPECT_EQ(std::string(error.what()).find("interpolation_span"), std::string::npos) << error.what();
+  }
+  EXPECT_EQ(uftex::table::check_temperatures(narrow).size(), 5u);
 }
 
 TEST(StudyTables, CheckReportNamesTheUncheckedProbeTables) {

@@ -43,7 +43,7 @@ TEST(TableGrid, TemperaturesAreQualifiedAndMidpoints) {
 
 TEST(TableGrid, ConfiguredTemperaturesNeedTwoDistinct) {
   config::Config config = config::load(UFTEX_SOURCE_DIR "/config/ci.toml");
-  EXPECT_EQ(temperatures_of(config), (std::vector<double>{25, 37.5}));
+  EXPECT_EQ(temperatures_of(config), (std::vector<double>{-40, 25, 37.5, 125}));
   config.table_temperatures = {25};
   EXPECT_THROW(temperatures_of(config), TableError);
   config.table_temperatures = {25, 25};
@@ -55,7 +55,7 @@ TEST(TableGrid, ConfiguredTemperaturesNeedTwoDistinct) {
 TEST(TableGrid, TablesAtAnotherTemperatureFail) {
   const config::Config config = config::load(UFTEX_SOURCE_DIR "/config/ci.toml");
   const std::string    folder = ::testing::TempDir() + "uftex_tables_temperature";
-  for (double temperature : {25.001, 24.999, -40.0})
+  for (double temperature : {25.001, 24.999, -27.5})
     EXPECT_THROW(run_tables(config, config.device("nfet_01v8"), "tt", folder, UFTEX_SOURCE_DIR "/spice",
                             folder + "/out", {25, temperature}),
                  TableError)
