@@ -602,7 +602,7 @@ std::vector<std::string> run_inversion_report(const config::Config& config, cons
     plot << "set output '" << report_dir << "/inversion." << cell << ".png'\n";
     plot << "set multiplot layout " << panels.size() << ",1\n";
     plot << "set termoption noenhanced\nset datafile separator ','\n";
-    plot << "set xlabel 'Supply (V)'\nset ylabel 'D (ps)'\nset key top left\nset grid\n";
+    plot << "set xlabel 'Supply (V)'\nset ylabel 'D (ps)'\nset key bottom right\nset grid\n";
     plot << "set xrange [" << number(config.study_supplies.front() - 0.02) << ":"
          << number(config.study_supplies.back() + 0.02) << "]\n";
     for (const ArcComparison* c : panels) {
