@@ -93,8 +93,7 @@ none.
 ==============
 
 The measurements below come from ``make`` on config/ci.toml at commit 48c7989
-(tables at -40, 25, 37.5 and 125 C, tt corner). The tables at -40 C and
-125 C are the same in the default run, so ``make inversion`` on
+(tables at -40, 25, 37.5 and 125 C, tt corner). The run of section 6 on
 config/default.toml gives the same figures. The roots and the worst D error of
 each arc and edge are given in the following table. Rise arcs have no root,
 and their D at both scan ends is given instead.
@@ -313,10 +312,13 @@ in the following table.
      - build/inversion/inversion.csv, build/reports/inversion.md and
        build/reports/inversion.CELL.png, D against supply from both engines
 
-In the CI run of section 5, the solver jobs took 2.0 s (lvt) and 3.0 s (svt)
-of wall time and the ngspice jobs 29.4 s (lvt, 554 analyses) and 35.5 s (svt,
-577 analyses) from an empty cache, of which 20.6 s and 26.8 s were spent in
-ngspice analyses.
+The step was timed in ``make -j 4 inversion`` on config/default.toml at
+commit 48c7989, from an empty cache, on tables at -40 C and 125 C copied from
+the CI sample and with its table checks held by ``make -o``, because the
+default tables at 17 temperatures were not built. It took 32.4 s of wall time.
+The solver jobs took 2.4 s (svt) and 2.3 s (lvt), and the ngspice jobs 30.8 s
+(svt, 577 analyses, 23.4 s in them) and 31.2 s (lvt, 554 analyses, 24.3 s).
+Its results equal those of the CI sample line for line.
 
 7 Tables of the CI sample
 =========================
