@@ -464,7 +464,8 @@ edge and 280 in all.
        slew and each load once over the eight temperatures of an arc and edge
 
 The CI sample runs the point at 31 C of every cell, arc and edge (20 points,
-the rows of subset ci), because its tables are at 25 C and 37.5 C. The
+the rows of subset ci), because its only adjacent tables are at 25 C and
+37.5 C (its tables at -40 C and 125 C serve the inversion alone). The
 ``[gate]`` keys ``points`` and ``subset`` of the configuration choose the list
 and its rows, and ``subset = "full"`` runs every row.
 
@@ -560,7 +561,7 @@ writes build/study/CORNER.csv, the study figures, build/reports/study.md and
 one plot a cell of delay against temperature with one curve a supply. Rows at
 -55 C and 150 C carry the mark "extrapolated". The probe tables are built only
 when the study is enabled, and the table checks leave them out. The CI sample
-disables the study, because its tables are at 25 C and 37.5 C only.
+disables the study, because its tables are at -40, 25, 37.5 and 125 C only.
 
 The sign of D = delay(125 C) - delay(-40 C) on the study supplies is given in
 the following table, from ``make tables study`` on config/default.toml
