@@ -15,7 +15,7 @@ The two commands below do all of the set-up on a fresh machine of the project's 
 
 | Command | What it does |
 |---|---|
-| `make` | Builds `uftex` and runs the main job on the embedded default, config/default.toml, into build/default/: device sweeps and fits, device tables with their checks, the solver study, the unseen-point gate and the cell libraries |
+| `make` | Builds `uftex` and runs the main job on the embedded default, config/default.toml, into build/default/: device sweeps and fits, device tables with their checks, the solver study, the unseen-point gate, the inversion supplies and the cell libraries |
 | `make check` | Runs the unit tests, the CI sample (config/ci.toml, into build/ci/) with its cross-checks, and `signoff run` on every configuration directly under signoff/; prints signoff/pending first and a closing `N passed, N failed` line, in which a skipped test counts as failed |
 
 A run's outputs are listed in the following table.
@@ -27,6 +27,7 @@ A run's outputs are listed in the following table.
 | reports/vth.CORNER.png | Vth(T) of every device and method |
 | tables/DEVICE/CORNER/T=T.bin | Id and charge table of one device at one temperature, with its grid and cache key; the probes are built when the study is enabled and are not checked |
 | gate/CORNER.csv, gate/solver.CORNER.md | Unseen-point gate: solver against direct ngspice at every point of tests/cases/unseen_points.csv (the ci subset for the CI sample), with the worst error of each cell and arc; a miss fails the step, and reports/solver.md is the copy from make on config/default.toml |
+| inversion/CORNER/ENGINE.FAMILY.csv, reports/inversion.md, reports/inversion.CELL.png | D = delay(125 C) - delay(-40 C) of every arc over the study supplies from the solver and from ngspice, the roots by bisection and the three inversion gates (a miss fails the step); the committed reports/inversion.md is the copy from make on config/default.toml |
 | study/CORNER.csv | Solver delay and slew of every cell, arc, output edge and side state, and the slowest, at the reference condition over the study supplies and every qualified and probe temperature, with the extrapolation mark |
 | reports/study.md, reports/study.CELL.png | D = delay(125 C) - delay(-40 C) at the end supplies, delay over temperature per cell, and a plot of delay against temperature with one curve per supply |
 | tables/check.DEVICE.CORNER.csv, tables/tables.CORNER.md | Worst errors of the table checks, and their report |
@@ -78,7 +79,7 @@ The repository is laid out as the following table shows.
 | config/ | Embedded default, the CI sample and the variants of the corners and options (config/variants/) |
 | signoff/ | signoff configuration and the pending list |
 | tests/unit/, tests/crosscheck/, tests/cases/, tests/fixtures/ | Unit tests, second-simulation checks on the CI sample, own inputs, inputs taken from elsewhere |
-| doc/ | Device data (devices.rst), device tables (tables.rst), solver (solver.rst), characterisation method and results (characterisation.rst), design review table (design_review.rst) |
+| doc/ | Device data (devices.rst), device tables (tables.rst), solver (solver.rst), inversion supply (inversion.rst), characterisation method and results (characterisation.rst), design review table (design_review.rst) |
 | reports/ | Reports of the runs that the documents quote |
 | bench/ | Benchmarks of the budget of a step (devices, tables) and of the solver against ngspice (solver) |
 | tests/faults/ | Planted-fault patches and the scripts that rebuild and check one device |
