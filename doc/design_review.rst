@@ -104,8 +104,9 @@ leaves, as the following table shows.
        the smallest slew and load must stay inside the grid.
    * - Covered by
      - the table grid (src/table/sweep.cpp) with unit test
-       TableGrid.CoversTheOvershootOfDr2; the in-grid solver test is not
-       built yet (pending row mission:solver)
+       TableGrid.CoversTheOvershootOfDr2, and the cross-check
+       SolverCrosscheck.SvtInverterStaysInsideTheGridAtTheHighestSupply
+       (2.212 V and -0.173 V at 1.95 V, 0.010 ns and 0.0005 pF)
 
 2.3 DR3 Interpolation error of the device tables
 ------------------------------------------------
@@ -169,7 +170,11 @@ root on these cells, as the following table shows.
        10 ps/V must agree within a voltage bound. Shallower roots are
        reported with their slope and listed.
    * - Covered by
-     - not built yet: pending row mission:inversion
+     - roots per arc in src/solver/inversion.cpp with the unit tests
+       InversionRoots.* and InversionGates.* (root counts in both orders, the
+       D and root bounds just
+       inside and outside), and the three gates on every arc of the six cells
+       in the CI sample (doc/inversion.rst)
 
 2.5 DR5 Corners built by CI and judged by sign-off
 --------------------------------------------------
