@@ -172,9 +172,8 @@ root on these cells, as the following table shows.
    * - Covered by
      - roots per arc in src/solver/inversion.cpp with the unit tests
        InversionRoots.* and InversionGates.* (root counts in both orders, the
-       D and root bounds just
-       inside and outside), and the three gates on every arc of the six cells
-       in the CI sample (doc/inversion.rst)
+       D and root bounds just inside and outside), and the three gates on
+       every arc of the six cells in the CI sample (doc/inversion.rst)
 
 2.5 DR5 Corners built by CI and judged by sign-off
 --------------------------------------------------
