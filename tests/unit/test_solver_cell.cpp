@@ -3,6 +3,8 @@
 // ============================================================================
 #include "solver/cell.hpp"
 
+#include "synthetic_device.hpp"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -26,8 +28,7 @@ namespace {
 // ----------------------------------------------------------------------------
 //  Synthetic table
 // ----------------------------------------------------------------------------
-// Vgs and Vbs end at +-1.5 V and +-1 V, Vds at 2 V. Every quantity is smooth and
-// nonlinear, and the current is zero on the Vds = 0 line.
+// Vgs and Vbs end at +-1.5 V and +-1 V, Vds at 2 V
 DeviceTable synthetic(const std::string& device) {
   DeviceTable table;
   table.device      = device;
@@ -36,23 +37,7 @@ DeviceTable synthetic(const std::string& device) {
   table.grid.vgs    = {-1.5, -0.9, -0.4, 0.0, 0.3, 0.7, 1.1, 1.5};
   table.grid.vds    = {0.0, 0.1, 0.4, 0.9, 1.4, 2.0};
   table.grid.vbs    = {-1.0, -0.4, 0.0, 0.5, 1.0};
-  const std::size_t size = table.grid.vgs.size() * table.grid.vds.size() * table.grid.vbs.size();
-  for (auto& values : table.values) values.assign(size, 0);
-
-  for (std::size_t k = 0; k < table.grid.vbs.size(); ++k)
-    for (std::size_t i = 0; i < table.grid.vgs.size(); ++i)
-      for (std::size_t j = 0; j < table.grid.vds.size(); ++j) {
-        const double vgs = table.grid.vgs[i], vds = table.grid.vds[j], vbs = table.grid.vbs[k];
-        const double drive = std::log1p(std::exp((vgs + 0.2 * vbs - 0.4) / 0.08)) * 0.08;
-        table.at(uftex::table::id, k, i, j) = 2e-4 * (drive * drive + 1e-9) * std::tanh(vds / 0.3) * (1 + 0.05 * vds);
-        const double qg = 1e-15 * (0.8 * vgs + 0.3 * std::tanh(vgs - 0.5 * vds) + 0.1 * vbs);
-        const double qd = -1e-15 * (0.2 * vgs - 0.25 * vds + 0.05 * vds * vds);
-        const double qb = -1e-15 * (0.1 * vgs + 0.3 * vbs * (1 - 0.1 * vbs));
-        table.at(uftex::table::qg, k, i, j) = qg;
-        table.at(uftex::table::qd, k, i, j) = qd;
-        table.at(uftex::table::qb, k, i, j) = qb;
-        table.at(uftex::table::qs, k, i, j) = -(qg + qd + qb);
-      }
+  uftex::testing::fill_synthetic(table);
   return table;
 }
 
@@ -62,10 +47,7 @@ TableSet set_of(const std::string& device) {
   return set;
 }
 
-std::vector<uftex::config::Device> devices() {
-  return {{"nfet_01v8", "sky130_fd_pr__nfet_01v8", false, 0.65, 0.15, 1.8},
-          {"pfet_01v8", "sky130_fd_pr__pfet_01v8", true, 1.00, 0.15, 1.8}};
-}
+std::vector<uftex::config::Device> devices() { return uftex::testing::unit_devices(); }
 
 // Central differences of every current and charge by every terminal voltage
 void expect_exact_slopes(const TableTransistor& transistor, const TerminalValues& voltage) {
