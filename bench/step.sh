@@ -5,7 +5,7 @@
 # Budgets on 8 cores: devices 2 min, tables 6 min. Each run starts from an empty build
 # folder, so every analysis is simulated. Usage: bench/step.sh devices|tables [RUNS]
 #
-# bench/step.sh solver [OPTIONS] times every solver edge of the CI sample point against the
+# bench/step.sh solver [OPTIONS] times every solver edge at one point at 31 C against the
 # ngspice bench on the tables of BUILD (build/ci unless set), which make tables
 # CONFIG=config/ci.toml BUILD=build/ci writes. OPTIONS go to uftex_solver_bench.
 set -euo pipefail

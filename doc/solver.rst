@@ -352,8 +352,8 @@ one, and both runs stay inside every table grid.
 ---------
 
 The benchmark ``bench/step.sh solver`` (the program bench/solver_bench.cpp)
-times every arc, side state and input edge of the six cells at the CI sample
-point (0.037 ns, 0.0021 pF, 1.62 V, 31 C) on the tables of ``make tables
+times every arc, side state and input edge of the six cells at one point
+(0.037 ns, 0.0021 pF, 1.62 V, 31 C), off every grid, on the tables of ``make tables
 CONFIG=config/ci.toml BUILD=build/ci``, with the solver and with the ngspice
 characterisation bench, in one run. The following table lists what each time
 holds.
