@@ -9,7 +9,7 @@ CMAKE_DIR := build/cmake
 UFTEX     := $(CMAKE_DIR)/uftex
 SOURCES   := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
 
-.PHONY: all products devices tables liberty study gate inversion tool check pending clean
+.PHONY: all products devices tables liberty study gate inversion tool check release-check pending clean
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/jobs.mk
@@ -58,6 +58,11 @@ inversion: $(INVERSION_REPORTS)
 # ----------------------------------------------------------------------------
 check:
 	@bash tests/run_checks.sh
+
+# make on the embedded default, then signoff --release on every configuration under signoff/release/
+release-check:
+	$(MAKE) --no-print-directory all CONFIG=config/default.toml BUILD=build/default
+	@bash tests/release_check.sh
 
 pending:
 	@bash -c 'source tests/check_functions.sh && print_pending signoff/pending'

@@ -1,6 +1,7 @@
 // ============================================================================
 //  main.cpp  uftex command line
 // ============================================================================
+#include "char/derate_step.hpp"
 #include "char/job.hpp"
 #include "config/config.hpp"
 #include "config/stamp.hpp"
@@ -33,7 +34,8 @@ const char* const usage =
     "  stamp       --step S --out FILE            rewrite the stamp of a step if it changed\n"
     "  maxcap      --family F --corner K --out FILE\n"
     "  characterise --family F --corner K --temp T --maxcap FILE --out DIR\n"
-    "  liberty     --corner K --temp T --char DIR --out FILE [--pending FILE]\n"
+    "  derate      --out FILE --run NAME           temperature derate of every cell\n"
+    "  liberty     --corner K --temp T --char DIR --derate FILE --out FILE [--pending FILE]\n"
     "  verilog     --char DIR --out DIR\n"
     "  device      --device D --corner K --out FILE\n"
     "  device-report --corner K --in DIR --out DIR --run NAME\n"
@@ -173,7 +175,9 @@ int main(int argc, char** argv) {
       const std::string pending =
           options.count("pending") ? options.at("pending") : UFTEX_SOURCE_DIR "/signoff/pending";
       uftex::characterise::run_library(config, need(options, "corner"), temperature_of(need(options, "temp")),
-                                       need(options, "char"), pending, need(options, "out"));
+                                       need(options, "char"), need(options, "derate"), pending, need(options, "out"));
+    } else if (command == "derate") {
+      uftex::characterise::run_derate(config, build, need(options, "out"), need(options, "run"));
     } else if (command == "device") {
       const auto& device = config.device(need(options, "device"));
       uftex::device::write_device_csv(

@@ -4,7 +4,9 @@
 #include "char/job.hpp"
 
 #include "char/bench.hpp"
+#include "char/derate_step.hpp"
 #include "char/misses.hpp"
+#include "liberty/derate.hpp"
 #include "liberty/header.hpp"
 #include "liberty/lookup.hpp"
 #include "liberty/writer.hpp"
@@ -275,6 +277,7 @@ void run_characterise(const config::Config& config, const std::string& family_na
 
     std::vector<std::vector<double>> rise_capacitance(ports.inputs.size()), fall_capacitance(ports.inputs.size());
     std::vector<ArcError>            arc_errors;
+    std::vector<liberty::ReferenceArc> references;
     for (const Arc& arc : find_arcs(table)) {
       std::vector<double> arc_slews = slews, arc_loads = loads;
       std::vector<std::map<std::pair<double, double>, Measured>> memo(arc.states.size());
@@ -374,6 +377,12 @@ void run_characterise(const config::Config& config, const std::string& family_na
       timing.cell_fall       = greatest_of(cell_fall);
       timing.fall_transition = greatest_of(fall_transition);
       output.timing.push_back(timing);
+      liberty::ReferenceArc reference{arc.related_pin, ports.output, {}};
+      const liberty::Table* reference_tables[] = {&timing.cell_rise, &timing.rise_transition, &timing.cell_fall,
+                                                  &timing.fall_transition};
+      for (std::size_t f = 0; f < liberty::derate_figures; ++f)
+        reference.values[f] = liberty::bilinear(*reference_tables[f], config.reference_slew, config.reference_load);
+      references.push_back(reference);
       specify << arc.related_pin << " " << ports.output << " "
               << format_number(liberty::bilinear(timing.cell_rise, config.reference_slew, config.reference_load)) << " "
               << format_number(liberty::bilinear(timing.cell_fall, config.reference_slew, config.reference_load))
@@ -421,7 +430,13 @@ void run_characterise(const config::Config& config, const std::string& family_na
     for (const auto& [suffix, text] : {std::pair<std::string, std::string>{".cell", group},
                                        std::pair<std::string, std::string>{".figures.csv", figures.str()},
                                        std::pair<std::string, std::string>{".arcs", write_arc_errors(arc_errors)},
-                                       std::pair<std::string, std::string>{".specify", specify.str()}}) {
+                                       std::pair<std::string, std::string>{".specify", specify.str()},
+                                       std::pair<std::string, std::string>{
+                                           ".reference",
+                                           liberty::write_reference(
+                                               references, "at slew " + format_number(config.reference_slew) +
+                                                               " ns, load " + format_number(config.reference_load) +
+                                                               " pF of " + library_corner)}}) {
       ngspice::write_text(output_dir + "/" + ports.name + suffix, text);
     }
   }
@@ -441,7 +456,8 @@ void run_characterise(const config::Config& config, const std::string& family_na
 //  Library
 // ----------------------------------------------------------------------------
 void run_library(const config::Config& config, const std::string& corner, double temperature,
-                 const std::string& char_dir, const std::string& pending_path, const std::string& output) {
+                 const std::string& char_dir, const std::string& derate_path, const std::string& pending_path,
+                 const std::string& output) {
   const liberty::KitHeader header = liberty::read_corner_header(config.pdk_root, corner);
   const std::string        library_corner = config::corner_name(corner, temperature, config.supply_nominal);
   const std::vector<regress::PendingRow> pending = regress::read_pending(ngspice::read_text(pending_path));
@@ -451,6 +467,11 @@ void run_library(const config::Config& config, const std::string& corner, double
   info.temperature    = temperature;
   info.voltage        = config.supply_nominal;
   info.extrapolated   = extrapolated(temperature);
+  for (double other : library_temperatures(config))
+    if (other != temperature)
+      info.other_conditions.emplace_back(config::corner_name(corner, other, config.supply_nominal), other);
+  const std::vector<liberty::DerateRow> derate =
+      liberty::read_derate_csv(ngspice::read_text(derate_path), derate_path);
 
   std::vector<std::string> groups;
   std::vector<CellArcs>    recorded;
@@ -483,7 +504,13 @@ void run_library(const config::Config& config, const std::string& corner, double
         info.notes.push_back(cell + " is left out: none of its arcs is written.");
         continue;
       }
-      groups.push_back(group);
+
+      // Temperature derate about this library's own nominal temperature
+      std::array<double, liberty::derate_figures> factors = liberty::derate_factors(derate, corner, cell);
+      for (double& k : factors) k = liberty::derate_about(k, derate_nominal, temperature);
+      const std::string factors_name = cell + "_temperature";
+      info.library_groups.push_back(liberty::scaling_factors_group(factors_name, factors));
+      groups.push_back(liberty::with_scaling_factors(group, factors_name));
     }
   }
 
@@ -589,7 +616,22 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
             << flags << " --family " << family.name << " --corner " << corner << " --out $@ > " << run
             << "/log 2>&1 || (tail -n 20 " << run << "/log; exit 1)\n\n";
     }
-    for (double temperature : config.qualified) {
+  }
+
+  // Temperature derate of every cell, on the reference values of every library temperature
+  const std::string derate = build + "/lib/derate.csv";
+  std::string       all_timings;
+  for (const std::string& corner : config.corners)
+    for (double temperature : library_temperatures(config))
+      for (const config::Family& family : config.families)
+        all_timings += " " + build + "/char/" + config::corner_name(corner, temperature, config.supply_nominal) +
+                       "/" + family.name + ".timing";
+  rules << derate << ":" << all_timings << " " << stamp["characterise"] << "\n\t" << tool << " derate " << flags
+        << " --out $@ --run \"make on " << config_path << " at commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)\"\n\n";
+
+  for (const std::string& corner : config.corners) {
+    const std::string kit_header = liberty::kit_header_path(config.pdk_root, corner);
+    for (double temperature : library_temperatures(config)) {
       const std::string name   = config::corner_name(corner, temperature, config.supply_nominal);
       const std::string dir    = build + "/char/" + name;
       std::string       timings;
@@ -604,8 +646,9 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
         timings += " " + timing;
       }
       const std::string library = build + "/lib/uftex__" + name + ".lib";
-      rules << library << ":" << timings << " " << stamp["characterise"] << " " << kit_header << " signoff/pending\n\t" << tool
-            << " liberty " << flags << " --corner " << corner << " --temp " << format_number(temperature) << " --char " << dir << " --out $@\n\n";
+      rules << library << ":" << timings << " " << derate << " " << stamp["characterise"] << " " << kit_header
+            << " signoff/pending\n\t" << tool << " liberty " << flags << " --corner " << corner << " --temp "
+            << format_number(temperature) << " --char " << dir << " --derate " << derate << " --out $@\n\n";
       libraries.push_back(library);
     }
   }

@@ -47,9 +47,12 @@ void run_characterise(const config::Config& config, const std::string& family, c
 
 // Library of every configured cell that is not excluded, from the cell groups of one corner.
 // An arc whose CELL.arcs error exceeds the arcs bound is left out and named in the header
-// comment; one without its row on the pending list stops the step.
+// comment; one without its row on the pending list stops the step. Each cell carries its
+// temperature derate from derate.csv, and the library an operating_conditions group for every
+// other library temperature.
 void run_library(const config::Config& config, const std::string& corner, double temperature,
-                 const std::string& char_dir, const std::string& pending_path, const std::string& output);
+                 const std::string& char_dir, const std::string& derate_path, const std::string& pending_path,
+                 const std::string& output);
 
 // Verilog models with a specify block from the reference-condition delays of one corner
 void run_verilog(const config::Config& config, const std::string& char_dir, const std::string& output_dir);

@@ -175,6 +175,7 @@ Config load(const std::string& path) {
   config.exclude     = strings(root, "liberty.exclude");
   config.reference_slew = number(root, "liberty.reference.slew");
   config.reference_load = number(root, "liberty.reference.load");
+  config.probe_libraries = flag(root, "liberty.probe_libraries");
   if (config.slew_points < 2 || config.load_points < 2 || config.slew_first <= 0 ||
       config.slew_last <= config.slew_first || config.load_first <= 0)
     throw ConfigError("config: liberty grid is degenerate");

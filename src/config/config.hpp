@@ -58,6 +58,7 @@ struct Config {
   int                      load_points = 0;
   double                   reference_slew = 0;
   double                   reference_load = 0;
+  bool                     probe_libraries = false;   // libraries at the probe temperatures too
   std::vector<Family>      families;
   std::vector<Device>      devices;
 

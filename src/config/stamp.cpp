@@ -60,6 +60,7 @@ std::vector<std::string> keys_read(const Config& config, const std::string& step
 
   if (step == "characterise") {
     std::vector<std::string> keys{"cells", "liberty", "models", "ngspice", "supply.nominal", "temperatures.qualified"};
+    if (config.probe_libraries) keys.push_back("temperatures.probe");
     for (const Family& family : config.families) keys.push_back("families." + family.name);
     return keys;
   }

@@ -252,8 +252,8 @@ std::string write_library(const LibraryInfo& info, const KitHeader& header,
   if (!header.substituted_for.empty())
     out << "       The kit ships no " << header.substituted_for << " library, so that header stands in.\n";
   if (info.extrapolated)
-    out << "       Temperature " << number(info.temperature)
-        << " C lies outside -40 C to 125 C: every value here is model extrapolation.\n";
+    out << "       Extrapolated: " << number(info.temperature)
+        << " C lies outside the qualified range of -40 C to 125 C, so every value here is model extrapolation.\n";
   for (const std::string& note : info.notes) out << "       " << note << "\n";
   out << "    */\n";
   out << "    technology (\"cmos\");\n";
@@ -292,6 +292,14 @@ std::string write_library(const LibraryInfo& info, const KitHeader& header,
   out << "        voltage : " << number(info.voltage) << ";\n";
   out << "        tree_type : \"" << header.tree_type << "\";\n";
   out << "    }\n";
+  for (const auto& [name, temperature] : info.other_conditions) {
+    out << "    operating_conditions (\"" << name << "\") {\n";
+    out << "        process : " << number(header.process) << ";\n";
+    out << "        temperature : " << number(temperature) << ";\n";
+    out << "        voltage : " << number(info.voltage) << ";\n";
+    out << "        tree_type : \"" << header.tree_type << "\";\n";
+    out << "    }\n";
+  }
 
   for (const auto& [kind, name] : templates) {
     const std::size_t cross = name.rfind('x');
@@ -309,6 +317,7 @@ std::string write_library(const LibraryInfo& info, const KitHeader& header,
     out << "    }\n";
   }
 
+  for (const std::string& group : info.library_groups) out << group;
   for (const std::string& group : cell_groups) out << group;
   out << "}\n";
   return out.str();

@@ -8,6 +8,7 @@
 
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace uftex::liberty {
@@ -34,6 +35,11 @@ struct LibraryInfo {
   double      voltage     = 0;
   bool        extrapolated = false;
   std::vector<std::string> notes; // header comment lines
+
+  // More operating_conditions groups (name, temperature) at the library's process and voltage,
+  // and library-level groups (scaling_factors) written ahead of the cells
+  std::vector<std::pair<std::string, double>> other_conditions;
+  std::vector<std::string>                    library_groups;
 };
 
 // Header, templates and the given cell groups

@@ -3,6 +3,7 @@
 // ============================================================================
 #include "char/job.hpp"
 #include "char/misses.hpp"
+#include "liberty/derate.hpp"
 #include "liberty/writer.hpp"
 #include "ngspice/deck.hpp"
 #include "regress/pending.hpp"
@@ -75,6 +76,12 @@ struct Folder {
     ngspice::write_text(file("uftex__nand2_svt.arcs"), "A->Y 0.3\nB->Y 0.4\n");
     ngspice::write_text(file("uftex__nor2_svt.cell"), cell_group("uftex__nor2_svt", {"A", "B"}, {"A", "B"}));
     ngspice::write_text(file("uftex__nor2_svt.arcs"), "A->Y 0.5\nB->Y " + nor2_b_ratio + "\n");
+
+    std::vector<liberty::DerateRow> derate;
+    for (const std::string cell : {"uftex__inv_svt", "uftex__nand2_svt", "uftex__nor2_svt"})
+      for (const char* figure : liberty::derate_figure_names())
+        derate.push_back({"tt", "svt", cell, figure, "A->Y", 25, 0.05, 1, 1, 0, 0.001, false, "test"});
+    ngspice::write_text(file("derate.csv"), liberty::write_derate_csv(derate));
   }
   ~Folder() { fs::remove_all(path); }
 
@@ -88,7 +95,7 @@ struct Folder {
   // Text of the written library, or the failure
   std::string library(const std::string& pending_path) const {
     try {
-      run_library(config, "tt", 25, path.string(), pending_path, file("out.lib"));
+      run_library(config, "tt", 25, path.string(), file("derate.csv"), pending_path, file("out.lib"));
       return ngspice::read_text(file("out.lib"));
     } catch (const std::exception& error) {
       return std::string("failed: ") + error.what();

@@ -328,6 +328,7 @@ TEST(JobRules, EveryJobDependsOnTheStampOfItsStepAndNotOnTheConfigurationFile) {
       {"device", "devices"},       {"device-report", "devices"}, {"tables", "tables"},
       {"table-check", "tables"},   {"table-report", "tables"},   {"maxcap", "characterise"},
       {"characterise", "characterise"}, {"liberty", "characterise"}, {"verilog", "characterise"},
+      {"derate", "characterise"},
       {"gate", "gate"},            {"gate-report", "gate"},      {"inversion", "inversion"},
       {"inversion-report", "inversion"}};
 
@@ -354,7 +355,7 @@ TEST(JobRules, EveryJobDependsOnTheStampOfItsStepAndNotOnTheConfigurationFile) {
   }
   EXPECT_EQ(jobs["devices"], 6);        // five sweeps and a report
   EXPECT_EQ(jobs["tables"], 16);        // three devices at four temperatures, their checks and a report
-  EXPECT_EQ(jobs["characterise"], 12);  // two maxcaps, three temperatures of two families, three libraries, Verilog
+  EXPECT_EQ(jobs["characterise"], 13);  // two maxcaps, six jobs, the derate, three libraries, Verilog
   EXPECT_EQ(jobs["gate"], 3);           // one a family and a report
   EXPECT_EQ(jobs["inversion"], 5);      // one an engine and family and a report
 
@@ -391,4 +392,30 @@ TEST(JobRules, StudyJobsOnlyWhenEnabled) {
   EXPECT_TRUE(holds(on, "\tgnuplot out/study/study.uftex__nor2_lvt.gp\n"));
   EXPECT_TRUE(holds(on, "STUDY_REPORTS := out/reports/study.md\n"));
   EXPECT_TRUE(holds(on, "STUDY_FIGURES := out/study/tt/svt.figures.csv out/study/tt/lvt.figures.csv\n"));
+}
+
+// Every library waits for the derate, which waits for every characterisation job; probe
+// libraries come only when asked for
+TEST(JobRules, LibrariesFollowTheDerateOfEveryTemperature) {
+  Scratch     scratch;
+  Config      config = load(scratch.sample().string());
+  std::string rules  = uftex::characterise::job_rules(config, scratch.sample().string(), "out", "tool");
+  const std::string derate = "out/lib/derate.csv:";
+  ASSERT_TRUE(holds(rules, derate));
+  std::string rule = rules.substr(rules.find(derate), rules.find("\n\n", rules.find(derate)) - rules.find(derate));
+  for (const char* part : {" out/char/tt_n40C_1v80/svt.timing", " out/char/tt_025C_1v80/lvt.timing",
+                           " out/char/tt_125C_1v80/svt.timing", " out/stamps/characterise.stamp", "\ttool derate "})
+    EXPECT_TRUE(holds(rule, part)) << part << " not in\n" << rule;
+  EXPECT_FALSE(holds(rule, "tt_150C"));
+  const std::string library = "out/lib/uftex__tt_125C_1v80.lib:";
+  rule = rules.substr(rules.find(library), rules.find("\n\n", rules.find(library)) - rules.find(library));
+  EXPECT_TRUE(holds(rule, " out/lib/derate.csv ")) << rule;
+  EXPECT_TRUE(holds(rule, " --derate out/lib/derate.csv ")) << rule;
+  EXPECT_FALSE(holds(rules, "out/lib/uftex__tt_150C_1v80.lib"));
+
+  config.probe_libraries = true;
+  rules = uftex::characterise::job_rules(config, scratch.sample().string(), "out", "tool");
+  EXPECT_TRUE(holds(rules, "out/lib/uftex__tt_150C_1v80.lib:"));
+  EXPECT_TRUE(holds(rules, "out/lib/uftex__tt_n55C_1v80.lib:"));
+  EXPECT_TRUE(holds(rules, "out/char/tt_150C_1v80/lvt.timing:"));
 }

@@ -213,5 +213,5 @@ TEST(Writer, ExtrapolatedLibraryIsMarked) {
   hot.temperature  = 150;
   hot.extrapolated = true;
   const std::string text = write_library(hot, header(), {write_cell(inverter(), 1.5)});
-  expect_contains(text, {"Temperature 150.0000000000 C lies outside", "nom_temperature : 150.0000000000"});
+  expect_contains(text, {"Extrapolated: 150.0000000000 C lies outside", "nom_temperature : 150.0000000000"});
 }
