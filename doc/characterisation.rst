@@ -644,3 +644,42 @@ say nothing about the devices. Five more states at -40 C and 25 C have 34% to
 (nand2 A&!B, 8.5 pW of 94.4 pW). The cell_leakage_power of each cell is the
 mean over its states and carries the same shares. The leakage check of
 tests/crosscheck (nand2 A&B at 25 C) judges a state with 0.6% from gmin.
+
+7 Temperature derate
+====================
+
+Each cell of every written library carries a scaling_factors group with
+k_temp_cell_rise, k_temp_cell_fall, k_temp_rise_transition and
+k_temp_fall_transition, and names it with the cell attribute
+``scaling_factors``. The characterise step writes the four table values of
+every arc at the reference condition (0.1 ns, 0.005 pF) to
+char/CORNER/CELL.reference, by bilinear lookup in the tables that it writes.
+The derate step takes, for each cell and table kind, the arc that is slowest
+at 25 C, and fits the line value(T) / value(25 C) = 1 + k (T - 25 C) by least
+squares over the qualified temperatures. A cell without its values at one
+temperature stops the step with its name.
+
+Liberty applies the factor about the library's nom_temperature, so the
+library at temperature T0 carries the same line as k / (1 + k (T0 - 25 C)).
+Each library also holds an operating_conditions group for every other library
+temperature, so that STA can select one with ``set_operating_conditions``.
+lib/derate.csv holds the measured ratio, the fitted ratio and the residual of
+every cell, table kind and temperature, and reports/derate.md gives them with
+the OpenSTA comparison. A cell with a large residual is shown there and kept
+in the library, because the residual is the error of a linear derate and not
+of the tables.
+
+A library at a probe temperature (-55 C or 150 C) is written only when
+``[liberty] probe_libraries`` is set. Its header comment then starts with
+"Extrapolated", its derate rows are marked ``extrapolated`` and take no part
+in the fit.
+
+8 Release check
+===============
+
+``make release-check`` runs ``make`` on config/default.toml and then ``signoff
+run --release`` on every configuration under signoff/release/. The project
+cells' configuration, signoff/release/uftex.toml, judges both families at the
+eight qualified temperatures at tt and 1.8 V. The verdicts and check lines go
+to reports/release-check.md with the run that wrote the libraries. Only
+SIGNOFF PASS is signed off.
