@@ -21,4 +21,5 @@ for family in svt lvt; do
 done
 (( failed == 0 ))
 
-$tool liberty --config config/ci.toml --build build/ci --corner tt --temp 125 --char build/ci/char/$corner --out build/ci/lib/uftex__$corner.lib
+$tool liberty --config config/ci.toml --build build/ci --corner tt --temp 125 --char build/ci/char/$corner \
+  --derate build/ci/lib/derate.csv --out build/ci/lib/uftex__$corner.lib
