@@ -152,6 +152,15 @@ TEST(Stamp, CharacteriseStepHoldsItsKeysAndNoOthers) {
     EXPECT_FALSE(holds(text, part)) << part << " in\n" << text;
 }
 
+// Probe libraries make the characterisation read the probe temperatures
+TEST(Stamp, CharacteriseStepHoldsTheProbesOnlyWithProbeLibraries) {
+  Scratch scratch;
+  Config  config = load(scratch.sample().string());
+  EXPECT_FALSE(holds(stamp_text(config, "characterise"), "temperatures.probe"));
+  config.probe_libraries = true;
+  EXPECT_TRUE(holds(stamp_text(config, "characterise"), "temperatures.probe"));
+}
+
 TEST(Stamp, StudyStepHoldsItsKeysAndNoOthers) {
   Scratch scratch;
   const std::string text = scratch.stamps().at("study");
