@@ -18,6 +18,8 @@ The two commands below do all of the set-up on a fresh machine of the project's 
 | `make` | Builds `uftex` and runs the main job on the embedded default, config/default.toml, into build/default/: device sweeps and fits, device tables with their checks, the solver study, the unseen-point gate, the inversion supplies and the cell libraries |
 | `make check` | Runs the unit tests, the CI sample (config/ci.toml, into build/ci/) with its cross-checks, and `signoff run` on every configuration directly under signoff/; prints signoff/pending first and a closing `N passed, N failed` line, in which a skipped test counts as failed |
 
+`make release-check` runs `make` and then `signoff run --release` on every configuration under signoff/release/, and writes the verdicts to reports/release-check.md.
+
 A run's outputs are listed in the following table.
 
 | Path under the build folder | Content |
@@ -31,7 +33,9 @@ A run's outputs are listed in the following table.
 | study/CORNER.csv | Solver delay and slew of every cell, arc, output edge and side state, and the slowest, at the reference condition over the study supplies and every qualified and probe temperature, with the extrapolation mark |
 | reports/study.md, reports/study.CELL.png | D = delay(125 C) - delay(-40 C) at the end supplies, delay over temperature per cell, and a plot of delay against temperature with one curve per supply |
 | tables/check.DEVICE.CORNER.csv, tables/tables.CORNER.md | Worst errors of the table checks, and their report |
-| lib/uftex__CORNER.lib | NLDM Liberty, for example uftex__tt_025C_1v80.lib |
+| lib/uftex__CORNER.lib | NLDM Liberty, for example uftex__tt_025C_1v80.lib, with a scaling_factors temperature derate per cell and an operating_conditions group for every library temperature |
+| lib/derate.csv, reports/derate.md | Measured ratio value(T) / value(25 C) of each cell and table kind at the reference condition, the fitted linear derate and its residual, with the extrapolation mark |
+| char/CORNER/CELL.reference | Delay and transition of every arc at the reference condition, the input of the derate |
 | verilog/CELL.v | Functional model with a specify block of the reference-condition delays |
 | char/CORNER/CELL.figures.csv | Every figure of a cell (name, value, unit, temperature, extrapolation mark, run) |
 | char/CORNER/CELL.arcs | Worst centre interpolation error of each arc as a share of the arcs bound; an arc above 1 is left out of the library and must stand on signoff/pending |
@@ -44,7 +48,7 @@ A run's outputs are listed in the following table.
 
 ## 2. Sign-off
 
-Sign-off is the machine's `signoff` command (read `signoff help`), configured in signoff/uftex.toml. The project writes no check of its own for what that command judges. Only a last line of `SIGNOFF PASS` is signed off. Figures and parts that are not met or not built yet stand in signoff/pending, one row each with its reason, and `make check` prints that list.
+Sign-off is the machine's `signoff` command (read `signoff help`), configured in signoff/uftex.toml for the CI sample and in signoff/release/uftex.toml for every library of the default run. The project writes no check of its own for what that command judges. Only a last line of `SIGNOFF PASS` is signed off. Figures and parts that are not met or not built yet stand in signoff/pending, one row each with its reason, and `make check` prints that list.
 
 ## 3. Tools and packages
 
@@ -72,14 +76,14 @@ The repository is laid out as the following table shows.
 | src/table/ | Device tables of current and charge, lookup, checks and table3D playback |
 | src/solver/ | Cell netlist reader, table-model transient solver (Newton on trapezoidal charge steps), edge measurements |
 | src/char/ | Function and arc finding, measurements, characterisation jobs |
-| src/liberty/ | Kit header reader, table lookup, Liberty writer |
+| src/liberty/ | Kit header reader, table lookup, Liberty writer, temperature derate |
 | src/config/ | TOML configuration with base files |
 | spice/ | Deck templates |
 | cells/ | Project cell netlists and functional Verilog |
 | config/ | Embedded default, the CI sample and the variants of the corners and options (config/variants/) |
-| signoff/ | signoff configuration and the pending list |
+| signoff/ | signoff configurations of the CI sample (directly under signoff/) and of the release (signoff/release/), and the pending list |
 | tests/unit/, tests/crosscheck/, tests/cases/, tests/fixtures/ | Unit tests, second-simulation checks on the CI sample, own inputs, inputs taken from elsewhere |
 | doc/ | Device data (devices.rst), device tables (tables.rst), solver (solver.rst), inversion supply (inversion.rst), characterisation method and results (characterisation.rst), design review table (design_review.rst) |
 | reports/ | Reports of the runs that the documents quote |
 | bench/ | Benchmarks of the budget of a step (devices, tables) and of the solver against ngspice (solver) |
-| tests/faults/ | Planted-fault patches and the scripts that rebuild and check one device |
+| tests/faults/ | Planted-fault patches and the scripts that rebuild and check one device or one library |
