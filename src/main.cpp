@@ -12,6 +12,7 @@
 #include "solver/gate.hpp"
 #include "solver/inversion.hpp"
 #include "solver/study.hpp"
+#include "sta/flow.hpp"
 #include "table/sweep.hpp"
 
 #include <algorithm>
@@ -50,7 +51,9 @@ const char* const usage =
     "  gate        --family F --corner K --out FILE   solver against ngspice at the unseen points\n"
     "  gate-report --corner K --in FILE[,FILE...] --csv FILE --out FILE --run NAME\n"
     "  inversion   --engine solver|ngspice --family F --corner K --out FILE\n"
-    "  inversion-report --in FILE[,FILE...] --inversion DIR --reports DIR --run NAME\n";
+    "  inversion-report --in FILE[,FILE...] --inversion DIR --reports DIR --run NAME\n"
+    "  sta         --library LIB --family F --design FILE --sdc FILE --out DIR\n"
+    "              map with Yosys, time with OpenSTA, read the SDF back, write path.csv\n";
 
 std::map<std::string, std::string> parse(int argc, char** argv) {
   std::map<std::string, std::string> options;
@@ -261,6 +264,19 @@ int main(int argc, char** argv) {
         }
       } catch (const uftex::solver::InversionError& error) {
         std::cerr << "uftex " << command << ": inversion failed: " << error.what() << "\n";
+        return 1;
+      }
+    } else if (command == "sta") {
+      try {
+        const uftex::sta::StaResult result = uftex::sta::run_sta(
+            config, {need(options, "library"), need(options, "family"), need(options, "design"), need(options, "sdc"),
+                     need(options, "out"), UFTEX_SOURCE_DIR "/sta"});
+        std::cout << "uftex sta: " << result.path.library << " " << result.path.family << ":";
+        for (const auto& [cell, count] : result.cells) std::cout << " " << count << " " << cell;
+        std::cout << "; path " << result.path.start << " to " << result.path.end << " through "
+                  << result.path.arcs.size() - 1 << " arcs, " << result.path.delay() << " ns\n";
+      } catch (const uftex::sta::StaError& error) {
+        std::cerr << "uftex sta: step failed: " << error.what() << "\n";
         return 1;
       }
     } else if (command == "verilog") {

@@ -1,0 +1,27 @@
+# ============================================================================
+#  time.tcl  Longest path of a mapped design, SDF written or read back
+# ============================================================================
+# Settings from the caller
+foreach name {library netlist top sdc sdf sdf_mode} {
+  if {![info exists $name]} {
+    error "time.tcl: $name is not set"
+  }
+}
+if {$sdf_mode != "write" && $sdf_mode != "read"} {
+  error "time.tcl: sdf_mode must be write or read, not $sdf_mode"
+}
+
+read_liberty $library
+read_verilog $netlist
+link_design $top
+read_sdc $sdc
+if {$sdf_mode == "read"} {
+  read_sdf $sdf
+}
+
+# Six digits, so that each arc of the report matches its SDF value to 1 fs
+report_checks -path_delay max -format full -digits 6 -fields {fanout cap slew input_pins net}
+
+if {$sdf_mode == "write"} {
+  write_sdf -digits 6 $sdf
+}
