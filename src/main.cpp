@@ -6,6 +6,7 @@
 #include "config/config.hpp"
 #include "config/stamp.hpp"
 #include "device/sweep.hpp"
+#include "liberty/derate_check.hpp"
 #include "liberty/header.hpp"
 #include "ngspice/deck.hpp"
 #include "solver/cell.hpp"
@@ -37,6 +38,7 @@ const char* const usage =
     "  derate      --out FILE --run NAME           temperature derate of every cell\n"
     "  liberty     --corner K --temp T --char DIR --derate FILE --out FILE [--pending FILE]\n"
     "  verilog     --char DIR --out DIR\n"
+    "  derate-check [--sta FILE]                  OpenSTA read-back of the derate, lib/derate_sta.csv\n"
     "  device      --device D --corner K --out FILE\n"
     "  device-report --corner K --in DIR --out DIR --run NAME\n"
     "  device-check --in FILE\n"
@@ -261,6 +263,13 @@ int main(int argc, char** argv) {
         }
       } catch (const uftex::solver::InversionError& error) {
         std::cerr << "uftex " << command << ": inversion failed: " << error.what() << "\n";
+        return 1;
+      }
+    } else if (command == "derate-check") {
+      try {
+        uftex::liberty::run_derate_check(config, build, options.count("sta") ? options.at("sta") : "sta", std::cout);
+      } catch (const uftex::liberty::DerateCheckError& error) {
+        std::cerr << "uftex derate-check: check failed: " << error.what() << "\n";
         return 1;
       }
     } else if (command == "verilog") {

@@ -1,0 +1,129 @@
+// ============================================================================
+//  derate_check.hpp  OpenSTA read-back of the temperature derate
+// ============================================================================
+#pragma once
+
+#include "config/config.hpp"
+
+#include <map>
+#include <ostream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace uftex::liberty {
+
+struct DerateCheckError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// ----------------------------------------------------------------------------
+//  derate.csv
+// ----------------------------------------------------------------------------
+struct DerateEntry {
+  std::string corner;
+  std::string family;
+  std::string cell;
+  std::string figure;         // cell_rise, cell_fall, rise_transition, fall_transition
+  std::string arc;            // A->Y
+  double      temperature  = 0;   // C
+  double      value        = 0;   // ns at the reference condition
+  double      ratio        = 0;
+  double      fitted_ratio = 0;
+  double      residual     = 0;
+  double      k_temp       = 0;   // per C about 25 C
+  bool        extrapolated = false;
+  std::string run;
+};
+
+// A missing file, another header, a short row, a garbled number, an unknown figure or an
+// extrapolation mark other than yes or no throws naming the file and line
+std::vector<DerateEntry> read_derate_entries(const std::string& path);
+
+// ----------------------------------------------------------------------------
+//  OpenSTA output of sta/derate.tcl
+// ----------------------------------------------------------------------------
+struct StaValue {
+  std::string conditions;     // operating_conditions name, or "default"
+  std::string cell;
+  std::string arc;
+  std::string figure;
+  double      value = 0;      // ns
+};
+
+struct StaLog {
+  std::string           library;
+  std::vector<StaValue> values;
+};
+
+// Any OpenSTA warning or error, any line of another form, a repeated value, no value, or an
+// output that stops before its end line throws naming the source and line
+StaLog parse_sta_log(const std::string& text, const std::string& source);
+
+// As parse_sta_log; a missing or empty file throws
+StaLog read_sta_log(const std::string& path);
+
+// A value that the log lacks throws
+double sta_value(const StaLog& log, const std::string& conditions, const std::string& cell, const std::string& arc,
+                 const std::string& figure);
+
+// ----------------------------------------------------------------------------
+//  Temperature factors of a written library
+// ----------------------------------------------------------------------------
+struct LibraryFactors {
+  double                                               nom_temperature = 0;
+  std::map<std::string, std::map<std::string, double>> cells;   // cell, figure -> k_temp
+};
+
+// A cell's scaling_factors attribute that names no group, a garbled line inside a group, or a
+// library without nom_temperature throws with the file and line
+LibraryFactors read_library_factors(const std::string& path);
+
+// ----------------------------------------------------------------------------
+//  Factor check
+// ----------------------------------------------------------------------------
+// Liberty's linear form, value(T) = value(nom) (1 + k (T - nom)), against OpenSTA's value.
+// Limit is a share of the expected value.
+constexpr double factor_limit = 1e-3;
+
+// Largest difference between k_temp of derate.csv and of the library, per C. Both files carry
+// k_temp to at least ten decimals.
+constexpr double k_temp_limit = 1e-9;
+
+struct FactorCheck {
+  double expected = 0;   // ns
+  double error    = 0;   // (OpenSTA - expected) / expected
+  bool   passes   = false;
+};
+
+FactorCheck check_factor(double sta, double nominal, double k_temp, double temperature, double nom_temperature);
+
+// ----------------------------------------------------------------------------
+//  Comparison with the library of each temperature
+// ----------------------------------------------------------------------------
+struct DerateComparison {
+  std::string corner;
+  std::string family;
+  std::string cell;
+  std::string figure;
+  std::string arc;
+  double      temperature   = 0;
+  double      derated       = 0;   // ns, 25 C library under that temperature's conditions
+  double      characterised = 0;   // ns, library of that temperature
+  bool        extrapolated  = false;
+  std::string run;
+};
+
+std::string comparison_csv(const std::vector<DerateComparison>& rows);
+
+// Row of the largest difference as a share of the characterised value, either sign; null when
+// there is no row
+const DerateComparison* largest_difference(const std::vector<DerateComparison>& rows);
+
+// Runs OpenSTA on every qualified library of each corner under build/lib, checks the factors
+// against derate.csv and writes build/lib/derate_sta.csv. Any failed read-back or factor check
+// throws after every row has been tried.
+void run_derate_check(const config::Config& config, const std::string& build, const std::string& sta,
+                      std::ostream& out);
+
+}  // namespace uftex::liberty
