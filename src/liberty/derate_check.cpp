@@ -23,14 +23,11 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const char* const derate_header =
-    "corner,family,cell,figure,arc,temperature,value_ns,ratio,fitted_ratio,residual,k_temp,extrapolated,run";
-
 const char* const comparison_header =
     "corner,family,cell,figure,arc,temperature,derated_ns,characterised_ns,difference_ps,difference_pct,"
     "extrapolated,run";
 
-const std::set<std::string> figures = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+const std::set<std::string> figures(derate_figure_names().begin(), derate_figure_names().end());
 
 constexpr double reference_temperature = 25;
 
@@ -59,14 +56,6 @@ double parse_number(const std::string& field) {
   return value;
 }
 
-std::vector<std::string> split(const std::string& line, char separator) {
-  std::vector<std::string> fields;
-  std::stringstream        stream(line);
-  for (std::string field; std::getline(stream, field, separator);) fields.push_back(field);
-  if (!line.empty() && line.back() == separator) fields.push_back("");
-  return fields;
-}
-
 std::vector<std::string> words(const std::string& line) {
   std::vector<std::string> found;
   std::istringstream       stream(line);
@@ -88,49 +77,16 @@ bool starts_with(const std::string& text, const std::string& prefix) { return te
 // ----------------------------------------------------------------------------
 //  derate.csv
 // ----------------------------------------------------------------------------
-std::vector<DerateEntry> read_derate_entries(const std::string& path) {
+std::vector<DerateRow> load_derate_csv(const std::string& path) {
   std::ifstream file(path);
   if (!file) throw DerateCheckError("cannot read " + path);
-  std::string line;
-  if (!std::getline(file, line) || trim(line) != derate_header)
-    throw DerateCheckError(path + " line 1: not a derate CSV (header)");
-
-  std::vector<DerateEntry> entries;
-  for (int line_number = 2; std::getline(file, line); ++line_number) {
-    const std::string where = path + " line " + std::to_string(line_number);
-    if (!line.empty() && line.back() == '\r') line.pop_back();
-    const std::vector<std::string> fields = split(line, ',');
-    if (fields.size() != 13)
-      throw DerateCheckError(where + ": " + std::to_string(fields.size()) + " fields, expected 13");
-    for (std::size_t k : {0, 1, 2, 3, 4})
-      if (fields[k].empty()) throw DerateCheckError(where + ": empty field " + std::to_string(k + 1));
-
-    auto value = [&](std::size_t k, const char* what) {
-      const double parsed = parse_number(fields[k]);
-      if (std::isnan(parsed)) throw DerateCheckError(where + ": " + what + " \"" + fields[k] + "\" is not a number");
-      return parsed;
-    };
-    DerateEntry entry;
-    entry.corner       = fields[0];
-    entry.family       = fields[1];
-    entry.cell         = fields[2];
-    entry.figure       = fields[3];
-    entry.arc          = fields[4];
-    entry.temperature  = value(5, "temperature");
-    entry.value        = value(6, "value_ns");
-    entry.ratio        = value(7, "ratio");
-    entry.fitted_ratio = value(8, "fitted_ratio");
-    entry.residual     = value(9, "residual");
-    entry.k_temp       = value(10, "k_temp");
-    if (!figures.count(entry.figure)) throw DerateCheckError(where + ": unknown figure " + entry.figure);
-    if (entry.arc.find("->") == std::string::npos) throw DerateCheckError(where + ": arc " + entry.arc + " has no ->");
-    if (fields[11] != "yes" && fields[11] != "no") throw DerateCheckError(where + ": extrapolated must be yes or no");
-    entry.extrapolated = fields[11] == "yes";
-    entry.run          = fields[12];
-    entries.push_back(entry);
+  std::ostringstream text;
+  text << file.rdbuf();
+  try {
+    return read_derate_csv(text.str(), path);
+  } catch (const DerateError& error) {
+    throw DerateCheckError(error.what());
   }
-  if (entries.empty()) throw DerateCheckError(path + ": no rows");
-  return entries;
 }
 
 // ----------------------------------------------------------------------------
@@ -221,7 +177,7 @@ LibraryFactors read_library_factors(const std::string& path) {
   };
   auto attribute = [](const std::string& body, const std::string& where) {
     const auto colon = body.find(':');
-    if (colon == std::string::npos || body.back() != ';') throw DerateCheckError(where + ": garbled line: " + body);
+    if (colon == std::string::npos || body.empty() || body.back() != ';') throw DerateCheckError(where + ": garbled line: " + body);
     return std::make_pair(trim(body.substr(0, colon)), trim(body.substr(colon + 1, body.size() - colon - 2)));
   };
 
@@ -304,7 +260,7 @@ std::string comparison_csv(const std::vector<DerateComparison>& rows) {
     text << row.corner << "," << row.family << "," << row.cell << "," << row.figure << "," << row.arc << ","
          << number(row.temperature) << "," << number(row.derated) << "," << number(row.characterised) << ","
          << fixed(difference * 1e3, 4) << "," << fixed(100 * difference / row.characterised, 4) << ","
-         << (row.extrapolated ? "yes" : "no") << "," << row.run << "\n";
+         << (row.extrapolated ? "extrapolated" : "no") << "," << row.run << "\n";
   }
   return text.str();
 }
@@ -372,8 +328,8 @@ void run_derate_check(const config::Config& config, const std::string& build, co
   std::sort(temperatures.begin(), temperatures.end());
   if (temperatures.empty()) throw DerateCheckError("no qualified temperature besides 25 C");
 
-  const std::string              csv_path = build + "/lib/derate.csv";
-  const std::vector<DerateEntry> entries  = read_derate_entries(csv_path);
+  const std::string            csv_path = build + "/lib/derate.csv";
+  const std::vector<DerateRow> entries  = load_derate_csv(csv_path);
   const std::string              sta_dir  = build + "/sta";
   fs::create_directories(sta_dir);
 
@@ -386,9 +342,9 @@ void run_derate_check(const config::Config& config, const std::string& build, co
     auto library = [&](double temperature) { return build + "/lib/uftex__" + name_at(temperature) + ".lib"; };
 
     // Entries of this corner by cell, figure and temperature
-    std::map<CellFigure, std::map<double, const DerateEntry*>> table;
+    std::map<CellFigure, std::map<double, const DerateRow*>> table;
     std::vector<CellFigure>                                    order;
-    for (const DerateEntry& entry : entries) {
+    for (const DerateRow& entry : entries) {
       if (entry.corner != corner) continue;
       const CellFigure key{entry.cell, entry.figure};
       if (!table.count(key)) order.push_back(key);
@@ -429,7 +385,7 @@ void run_derate_check(const config::Config& config, const std::string& build, co
         failures.push_back(label + ": no row at 25 C in " + csv_path);
         continue;
       }
-      const DerateEntry& reference = *base->second;
+      const DerateRow& reference = *base->second;
 
       const auto cell_factors = factors.cells.find(cell);
       if (cell_factors == factors.cells.end() || !cell_factors->second.count(figure)) {
@@ -437,8 +393,8 @@ void run_derate_check(const config::Config& config, const std::string& build, co
         continue;
       }
       const double k_temp = cell_factors->second.at(figure);
-      if (!(std::fabs(k_temp - reference.k_temp) <= k_temp_limit))
-        failures.push_back(label + ": k_temp " + number(k_temp) + " in the library, " + number(reference.k_temp) +
+      if (!(std::fabs(k_temp - reference.k) <= k_temp_limit))
+        failures.push_back(label + ": k_temp " + number(k_temp) + " in the library, " + number(reference.k) +
                            " in " + csv_path);
 
       try {
@@ -455,7 +411,7 @@ void run_derate_check(const config::Config& config, const std::string& build, co
             failures.push_back(label + ": no row at " + number(temperature) + " C in " + csv_path);
             continue;
           }
-          const DerateEntry& entry = *row->second;
+          const DerateRow& entry = *row->second;
           if (entry.arc != reference.arc)
             failures.push_back(label + ": arc " + entry.arc + " at " + number(temperature) + " C, " + reference.arc +
                                " at 25 C");

@@ -4,6 +4,7 @@
 #pragma once
 
 #include "config/config.hpp"
+#include "liberty/derate.hpp"
 
 #include <map>
 #include <ostream>
@@ -20,25 +21,9 @@ struct DerateCheckError : std::runtime_error {
 // ----------------------------------------------------------------------------
 //  derate.csv
 // ----------------------------------------------------------------------------
-struct DerateEntry {
-  std::string corner;
-  std::string family;
-  std::string cell;
-  std::string figure;         // cell_rise, cell_fall, rise_transition, fall_transition
-  std::string arc;            // A->Y
-  double      temperature  = 0;   // C
-  double      value        = 0;   // ns at the reference condition
-  double      ratio        = 0;
-  double      fitted_ratio = 0;
-  double      residual     = 0;
-  double      k_temp       = 0;   // per C about 25 C
-  bool        extrapolated = false;
-  std::string run;
-};
-
-// A missing file, another header, a short row, a garbled number, an unknown figure or an
-// extrapolation mark other than yes or no throws naming the file and line
-std::vector<DerateEntry> read_derate_entries(const std::string& path);
+// Rows of the fit's derate.csv; a missing or unreadable file, or any row that read_derate_csv
+// refuses, throws naming the file and line
+std::vector<DerateRow> load_derate_csv(const std::string& path);
 
 // ----------------------------------------------------------------------------
 //  OpenSTA output of sta/derate.tcl
@@ -86,8 +71,8 @@ LibraryFactors read_library_factors(const std::string& path);
 // Limit is a share of the expected value.
 constexpr double factor_limit = 1e-3;
 
-// Largest difference between k_temp of derate.csv and of the library, per C. Both files carry
-// k_temp to at least ten decimals.
+// Largest difference between k_temp of derate.csv and of the library, per C. derate.csv carries
+// nine significant digits and the library ten decimals.
 constexpr double k_temp_limit = 1e-9;
 
 struct FactorCheck {

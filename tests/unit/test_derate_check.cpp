@@ -168,63 +168,33 @@ TEST_F(DerateFiles, EmptyLogFileFails) {
 //  derate.csv
 // ----------------------------------------------------------------------------
 TEST_F(DerateFiles, ReadsDerateRows) {
-  const auto entries = uftex::liberty::read_derate_entries(write("derate.csv", csv_header + csv_rows));
-  ASSERT_EQ(entries.size(), 2u);
-  EXPECT_EQ(entries[0].cell, "uftex__inv_svt");
-  EXPECT_EQ(entries[0].arc, "A->Y");
-  EXPECT_DOUBLE_EQ(entries[0].temperature, -40);
-  EXPECT_DOUBLE_EQ(entries[1].value, 0.0765862425);
-  EXPECT_DOUBLE_EQ(entries[1].k_temp, -0.00141964671);
-  EXPECT_FALSE(entries[1].extrapolated);
+  const auto rows = uftex::liberty::load_derate_csv(write("derate.csv", csv_header + csv_rows));
+  ASSERT_EQ(rows.size(), 2u);
+  EXPECT_EQ(rows[0].cell, "uftex__inv_svt");
+  EXPECT_EQ(rows[0].arc, "A->Y");
+  EXPECT_DOUBLE_EQ(rows[0].temperature, -40);
+  EXPECT_DOUBLE_EQ(rows[1].value, 0.0765862425);
+  EXPECT_DOUBLE_EQ(rows[1].k, -0.00141964671);
 }
 
-TEST_F(DerateFiles, MissingColumnFails) {
+TEST_F(DerateFiles, MissingColumnFailsWithFileAndLine) {
   std::string header = csv_header;
   header.erase(header.find(",k_temp"), 7);
   const std::string path = write("derate.csv", header + csv_rows);
-  EXPECT_NE(failure([&] { uftex::liberty::read_derate_entries(path); }).find(path + " line 1: not a derate CSV"),
-            std::string::npos);
-}
-
-TEST_F(DerateFiles, ShortRowFails) {
-  const std::string path = write("derate.csv", csv_header + "tt,svt,uftex__inv_svt,cell_rise,A->Y,25,0.0765862425\n");
-  EXPECT_NE(failure([&] { uftex::liberty::read_derate_entries(path); }).find(path + " line 2: 7 fields, expected 13"),
-            std::string::npos);
+  EXPECT_NE(failure([&] { uftex::liberty::load_derate_csv(path); }).find(path + ":1:"), std::string::npos);
 }
 
 TEST_F(DerateFiles, GarbledNumberFailsWithFileAndLine) {
   std::string rows = csv_rows;
   rows.replace(rows.find("0.0765862425"), 12, "0.07658b2425");
   const std::string path = write("derate.csv", csv_header + rows);
-  EXPECT_NE(failure([&] { uftex::liberty::read_derate_entries(path); })
-                .find(path + " line 3: value_ns \"0.07658b2425\" is not a number"),
+  EXPECT_NE(failure([&] { uftex::liberty::load_derate_csv(path); }).find(path + ":3: '0.07658b2425' is not a number"),
             std::string::npos);
-}
-
-TEST_F(DerateFiles, UnknownFigureFails) {
-  std::string rows = csv_rows;
-  rows.replace(rows.find("cell_rise"), 9, "cell_rize");
-  const std::string path = write("derate.csv", csv_header + rows);
-  EXPECT_NE(failure([&] { uftex::liberty::read_derate_entries(path); }).find("line 2: unknown figure cell_rize"),
-            std::string::npos);
-}
-
-TEST_F(DerateFiles, BadExtrapolationMarkFails) {
-  std::string rows = csv_rows;
-  rows.replace(rows.find(",no,"), 4, ",0,");
-  const std::string path = write("derate.csv", csv_header + rows);
-  EXPECT_NE(failure([&] { uftex::liberty::read_derate_entries(path); }).find("extrapolated must be yes or no"),
-            std::string::npos);
-}
-
-TEST_F(DerateFiles, HeaderOnlyFails) {
-  const std::string path = write("derate.csv", csv_header);
-  EXPECT_NE(failure([&] { uftex::liberty::read_derate_entries(path); }).find("no rows"), std::string::npos);
 }
 
 TEST_F(DerateFiles, MissingDerateFileFails) {
   const std::string path = (root_ / "derate.csv").string();
-  EXPECT_NE(failure([&] { uftex::liberty::read_derate_entries(path); }).find("cannot read"), std::string::npos);
+  EXPECT_NE(failure([&] { uftex::liberty::load_derate_csv(path); }).find("cannot read " + path), std::string::npos);
 }
 
 // ----------------------------------------------------------------------------
@@ -278,6 +248,14 @@ TEST_F(DerateFiles, MisspelledFactorFails) {
 TEST_F(DerateFiles, GarbledFactorFails) {
   std::string text = library_text;
   text.replace(text.find("0.0004556111"), 12, "0.00045S6111");
+  const std::string path = write("derate.lib", text);
+  EXPECT_NE(failure([&] { uftex::liberty::read_library_factors(path); }).find(path + " line 5: garbled line"),
+            std::string::npos);
+}
+
+TEST_F(DerateFiles, BlankLineInGroupFails) {
+  std::string text = library_text;
+  text.insert(text.find("        k_temp_cell_fall"), "\n");
   const std::string path = write("derate.lib", text);
   EXPECT_NE(failure([&] { uftex::liberty::read_library_factors(path); }).find(path + " line 5: garbled line"),
             std::string::npos);
