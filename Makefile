@@ -9,7 +9,7 @@ CMAKE_DIR := build/cmake
 UFTEX     := $(CMAKE_DIR)/uftex
 SOURCES   := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
 
-.PHONY: all products devices tables liberty study gate inversion tool check release-check pending clean
+.PHONY: all products devices tables liberty study gate inversion sta tool check release-check pending clean
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/jobs.mk
@@ -32,12 +32,12 @@ $(BUILD)/jobs.mk: $(CONFIG) $(UFTEX)
 	$(UFTEX) jobs --config $(CONFIG) --build $(BUILD) --tool $(UFTEX) > $@.tmp && mv $@.tmp $@
 	$(UFTEX) resolve --config $(CONFIG) --build $(BUILD) --out $(BUILD)/config.resolved.toml
 
-ifneq ($(filter all products devices tables liberty study gate inversion,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter all products devices tables liberty study gate inversion sta,$(or $(MAKECMDGOALS),all)),)
 include $(BUILD)/jobs.mk
 endif
 
-products: $(DEVICE_REPORTS) $(TABLE_REPORTS) $(LIBRARIES) $(VERILOG) $(STUDY_REPORTS) $(GATE_REPORTS) \
-          $(INVERSION_REPORTS)
+products: $(DEVICE_REPORTS) $(TABLE_REPORTS) $(LIBRARIES) $(VERILOG) $(DERATE_REPORTS) $(STUDY_REPORTS) \
+          $(GATE_REPORTS) $(INVERSION_REPORTS) $(STA_PATHS)
 	@cat $(BUILD)/devices/figures.*.csv $(BUILD)/char/*/*.figures.csv $(STUDY_FIGURES) > $(BUILD)/figures.csv
 	@cat $(BUILD)/char/*/*.timing $(BUILD)/gate/*/*.timing $(BUILD)/inversion/*/*.timing
 
@@ -45,7 +45,9 @@ devices: $(DEVICE_REPORTS)
 
 tables: $(TABLE_REPORTS)
 
-liberty: $(LIBRARIES) $(VERILOG)
+liberty: $(LIBRARIES) $(VERILOG) $(DERATE_REPORTS)
+
+sta: $(STA_PATHS)
 
 study: $(STUDY_REPORTS)
 

@@ -37,6 +37,7 @@ const char* const usage =
     "  maxcap      --family F --corner K --out FILE\n"
     "  characterise --family F --corner K --temp T --maxcap FILE --out DIR\n"
     "  derate      --out FILE --run NAME           temperature derate of every cell\n"
+    "  derate-report --in FILE --sta FILE --out FILE   reports/derate.md from derate.csv and derate_sta.csv\n"
     "  liberty     --corner K --temp T --char DIR --derate FILE --out FILE [--pending FILE]\n"
     "  verilog     --char DIR --out DIR\n"
     "  derate-check [--sta FILE]                  OpenSTA read-back of the derate, lib/derate_sta.csv\n"
@@ -183,6 +184,8 @@ int main(int argc, char** argv) {
                                        need(options, "char"), need(options, "derate"), pending, need(options, "out"));
     } else if (command == "derate") {
       uftex::characterise::run_derate(config, build, need(options, "out"), need(options, "run"));
+    } else if (command == "derate-report") {
+      uftex::characterise::run_derate_report(config, need(options, "in"), need(options, "sta"), need(options, "out"));
     } else if (command == "device") {
       const auto& device = config.device(need(options, "device"));
       uftex::device::write_device_csv(

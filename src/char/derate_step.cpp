@@ -166,4 +166,46 @@ void run_derate(const config::Config& config, const std::string& build, const st
   ngspice::write_text(output, liberty::write_derate_csv(derate_rows(config, build, run)));
 }
 
+std::string sta_section(const std::vector<liberty::DerateComparison>& rows) {
+  if (rows.empty()) throw liberty::DerateError("derate report: the OpenSTA comparison has no rows");
+  std::ostringstream out;
+  out << "OpenSTA read the 25 C library of each corner, selected the operating_conditions of each other qualified "
+      << "temperature with set_operating_conditions and reported the arc of each fit at the reference condition. "
+      << "The same arc was reported from the library characterised at that temperature. The difference is the "
+      << "error of the linear derate at that point, a reported figure and not a gate. Every derated value was "
+      << "also checked against value(25 C) (1 + k (T - 25 C)) with the factor read from the library, within "
+      << "0.1%.\n\n";
+
+  std::map<std::string, const liberty::DerateComparison*> largest;
+  for (const auto& row : rows) {
+    const double share = std::abs(row.derated / row.characterised - 1);
+    auto&        worst = largest[row.family];
+    if (!worst || share > std::abs(worst->derated / worst->characterised - 1)) worst = &row;
+  }
+  out << "The largest difference of each family is given in the following table.\n\n";
+  out << "| Family | Cell | Table | T (C) | Difference (ps) | Difference (%) |\n|---|---|---|---|---|---|\n";
+  for (const auto& [family, row] : largest)
+    out << "| " << family << " | " << row->cell << " | " << row->figure << " | " << format_number(row->temperature)
+        << " | " << signed_fixed(1e3 * (row->derated - row->characterised), 2) << " | "
+        << signed_fixed(100 * (row->derated / row->characterised - 1), 2) << " |\n";
+
+  out << "\nEvery cell, table kind and temperature is given in the following table.\n\n";
+  out << "| Corner | Cell | Table | Arc | T (C) | Derated (ns) | Characterised (ns) | Difference (ps) | Difference (%) "
+         "| Mark |\n|---|---|---|---|---|---|---|---|---|---|\n";
+  for (const auto& row : rows)
+    out << "| " << row.corner << " | " << row.cell << " | " << row.figure << " | " << row.arc << " | "
+        << format_number(row.temperature) << " | " << fixed(row.derated, 5) << " | " << fixed(row.characterised, 5)
+        << " | " << signed_fixed(1e3 * (row.derated - row.characterised), 2) << " | "
+        << signed_fixed(100 * (row.derated / row.characterised - 1), 2) << " | "
+        << (row.extrapolated ? "extrapolated" : "-") << " |\n";
+  return out.str();
+}
+
+void run_derate_report(const config::Config& config, const std::string& derate_csv, const std::string& sta_csv,
+                       const std::string& output) {
+  const auto rows = liberty::read_derate_csv(ngspice::read_text(derate_csv), derate_csv);
+  const auto sta  = liberty::read_comparison_csv(ngspice::read_text(sta_csv), sta_csv);
+  ngspice::write_text(output, derate_report(config, rows, sta_section(sta), rows.front().run));
+}
+
 }  // namespace uftex::characterise

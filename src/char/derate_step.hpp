@@ -5,6 +5,7 @@
 
 #include "config/config.hpp"
 #include "liberty/derate.hpp"
+#include "liberty/derate_check.hpp"
 
 #include <string>
 #include <vector>
@@ -23,9 +24,13 @@ constexpr double derate_nominal = 25.0;
 std::vector<liberty::DerateRow> derate_rows(const config::Config& config, const std::string& build,
                                             const std::string& run);
 
-// derate.csv, then the Markdown report with the OpenSTA comparison as its last section
+// derate.csv, then the Markdown report with the OpenSTA comparison of derate_sta.csv as its last
+// section
 void run_derate(const config::Config& config, const std::string& build, const std::string& output,
                 const std::string& run);
+std::string sta_section(const std::vector<liberty::DerateComparison>& rows);
+void run_derate_report(const config::Config& config, const std::string& derate_csv, const std::string& sta_csv,
+                       const std::string& output);
 std::string derate_report(const config::Config& config, const std::vector<liberty::DerateRow>& rows,
                           const std::string& sta_section, const std::string& run);
 

@@ -581,6 +581,9 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
   std::ostringstream rules;
   const std::string  flags = "--config " + config_path + " --build " + build;
   std::vector<std::string> libraries;
+  std::vector<std::string> qualified_libraries;
+  const std::string        sta_design      = "tests/cases/designs/adder4.v";
+  const std::string        sta_constraints = "tests/cases/designs/adder4.sdc";
 
   rules << "# Written by uftex jobs from " << config_path << "\n";
   const unsigned cores = std::max(1u, std::thread::hardware_concurrency());
@@ -650,8 +653,38 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
             << " signoff/pending\n\t" << tool << " liberty " << flags << " --corner " << corner << " --temp "
             << format_number(temperature) << " --char " << dir << " --derate " << derate << " --out $@\n\n";
       libraries.push_back(library);
+      if (!extrapolated(temperature)) qualified_libraries.push_back(library);
     }
   }
+  // OpenSTA read-back of the derate, then the derate report
+  const std::string derate_sta    = build + "/lib/derate_sta.csv";
+  const std::string derate_report = build + "/reports/derate.md";
+  rules << derate_sta << ":";
+  for (const std::string& library : qualified_libraries) rules << " " << library;
+  rules << " " << derate << " sta/derate.tcl\n\t" << tool << " derate-check " << flags << "\n\n";
+  rules << derate_report << ": " << derate << " " << derate_sta << "\n\t" << tool << " derate-report " << flags
+        << " --in " << derate << " --sta " << derate_sta << " --out $@\n\n";
+  rules << "DERATE_REPORTS := " << derate_report << "\n";
+
+  // Mapping of the test design to each family of each qualified library, timed by OpenSTA
+  std::vector<std::string> sta_paths;
+  for (const std::string& library : qualified_libraries) {
+    const std::string name = fs::path(library).stem().string();
+    for (const config::Family& family : config.families) {
+      const std::string dir  = build + "/sta/" + name + "/" + family.name;
+      const std::string path = dir + "/path.csv";
+      rules << path << ": " << library << " " << tool << " " << sta_design << " " << sta_constraints
+            << " sta/map.ys sta/map.abc sta/time.tcl\n\t@mkdir -p " << dir << "\n\t" << tool << " sta " << flags
+            << " --library " << library << " --family " << family.name << " --design " << sta_design << " --sdc "
+            << sta_constraints << " --out " << dir << " > " << dir << "/step.log 2>&1 || (tail -n 20 " << dir
+            << "/step.log; exit 1)\n\n";
+      sta_paths.push_back(path);
+    }
+  }
+  rules << "STA_PATHS :=";
+  for (const std::string& path : sta_paths) rules << " " << path;
+  rules << "\n";
+
   // Device sweeps, one job a device and corner, then one report a corner
   std::vector<std::string> reports;
   for (const std::string& corner : config.corners) {

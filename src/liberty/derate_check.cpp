@@ -265,6 +265,42 @@ std::string comparison_csv(const std::vector<DerateComparison>& rows) {
   return text.str();
 }
 
+std::vector<DerateComparison> read_comparison_csv(const std::string& text, const std::string& where) {
+  std::istringstream lines(text);
+  std::string        line;
+  if (!std::getline(lines, line) || line != comparison_header)
+    throw DerateCheckError(where + ":1: header is not " + std::string(comparison_header));
+  std::vector<DerateComparison> rows;
+  for (int line_number = 2; std::getline(lines, line); ++line_number) {
+    if (line.empty()) continue;
+    const std::string        at = where + ":" + std::to_string(line_number);
+    std::vector<std::string> fields;
+    std::istringstream       stream(line);
+    for (std::string field; std::getline(stream, field, ',');) fields.push_back(field);
+    if (fields.size() != 12) throw DerateCheckError(at + ": " + std::to_string(fields.size()) + " fields, not 12");
+    DerateComparison row;
+    row.corner        = fields[0];
+    row.family        = fields[1];
+    row.cell          = fields[2];
+    row.figure        = fields[3];
+    row.arc           = fields[4];
+    row.temperature   = parse_number(fields[5]);
+    row.derated       = parse_number(fields[6]);
+    row.characterised = parse_number(fields[7]);
+    for (std::size_t k : {5, 6, 7, 8, 9})
+      if (std::isnan(parse_number(fields[k]))) throw DerateCheckError(at + ": '" + fields[k] + "' is not a number");
+    if (!(row.characterised > 0)) throw DerateCheckError(at + ": characterised value is not positive");
+    if (fields[10] != "extrapolated" && fields[10] != "no")
+      throw DerateCheckError(at + ": extrapolation mark '" + fields[10] + "' is neither extrapolated nor no");
+    if (!figures.count(row.figure)) throw DerateCheckError(at + ": unknown figure " + row.figure);
+    row.extrapolated = fields[10] == "extrapolated";
+    row.run          = fields[11];
+    rows.push_back(row);
+  }
+  if (rows.empty()) throw DerateCheckError(where + ": no rows");
+  return rows;
+}
+
 const DerateComparison* largest_difference(const std::vector<DerateComparison>& rows) {
   const DerateComparison* largest = nullptr;
   auto share = [](const DerateComparison& row) { return std::fabs(row.derated / row.characterised - 1); };

@@ -101,6 +101,9 @@ struct DerateComparison {
 
 std::string comparison_csv(const std::vector<DerateComparison>& rows);
 
+// derate_sta.csv as comparison_csv writes it; a garbled line throws with the file and line
+std::vector<DerateComparison> read_comparison_csv(const std::string& text, const std::string& where);
+
 // Row of the largest difference as a share of the characterised value, either sign; null when
 // there is no row
 const DerateComparison* largest_difference(const std::vector<DerateComparison>& rows);

@@ -4,6 +4,7 @@
 #include "char/derate_step.hpp"
 #include "config/config.hpp"
 #include "liberty/derate.hpp"
+#include "liberty/derate_check.hpp"
 #include "liberty/writer.hpp"
 #include "ngspice/deck.hpp"
 
@@ -275,4 +276,45 @@ TEST(Derate, ScalingFactorsGroupAndCellAttribute) {
                   "        area : 1;\n    }\n");
   EXPECT_THROW(liberty::with_scaling_factors(with, "again"), DerateError);
   EXPECT_THROW(liberty::with_scaling_factors("pin (\"A\") {\n", "x"), DerateError);
+}
+
+// ----------------------------------------------------------------------------
+//  OpenSTA section of the report
+// ----------------------------------------------------------------------------
+namespace {
+
+liberty::DerateComparison comparison(const std::string& family, const std::string& cell, double derated) {
+  return {"tt", family, cell, "cell_rise", "A->Y", -40, derated, 0.100, false, "run"};
+}
+
+}  // namespace
+
+TEST(DerateReport, LargestDifferenceOfEachFamilyInEitherOrder) {
+  const auto small = comparison("svt", "uftex__inv_svt", 0.101);
+  const auto large = comparison("svt", "uftex__nor2_svt", 0.097);
+  const auto other = comparison("lvt", "uftex__inv_lvt", 0.1005);
+  for (const auto& rows : {std::vector<liberty::DerateComparison>{small, large, other},
+                           std::vector<liberty::DerateComparison>{other, large, small}}) {
+    const std::string text = characterise::sta_section(rows);
+    EXPECT_NE(text.find("| svt | uftex__nor2_svt | cell_rise | -40 | -3.00 | -3.00 |"), std::string::npos) << text;
+    EXPECT_NE(text.find("| lvt | uftex__inv_lvt | cell_rise | -40 | +0.50 | +0.50 |"), std::string::npos) << text;
+  }
+  EXPECT_THROW(characterise::sta_section({}), DerateError);
+}
+
+TEST(DerateReport, ComparisonCsvReadsBackAndGarbledFailsWithItsLine) {
+  const std::string text = liberty::comparison_csv({comparison("svt", "uftex__inv_svt", 0.101)});
+  EXPECT_EQ(liberty::read_comparison_csv(text, "derate_sta.csv").size(), 1u);
+  std::string garbled = text;
+  garbled.replace(garbled.find("0.101"), 5, "0.1x1");
+  try {
+    liberty::read_comparison_csv(garbled, "derate_sta.csv");
+    FAIL() << "garbled number read";
+  } catch (const liberty::DerateCheckError& error) {
+    EXPECT_NE(std::string(error.what()).find("derate_sta.csv:2"), std::string::npos) << error.what();
+  }
+  EXPECT_THROW(liberty::read_comparison_csv(text.substr(0, text.find('\n') + 1), "derate_sta.csv"),
+               liberty::DerateCheckError);
+  EXPECT_THROW(liberty::read_comparison_csv(text.substr(0, text.rfind(",run")), "derate_sta.csv"),
+               liberty::DerateCheckError);
 }
