@@ -2,15 +2,17 @@
 # ============================================================================
 #  step.sh  Benchmark of one step of the default run, empty cache
 # ============================================================================
-# Budgets on 8 cores: devices 2 min, tables 6 min. Each run starts from an empty build
-# folder, so every analysis is simulated. Usage: bench/step.sh devices|tables [RUNS]
+# Budgets on 8 cores: devices 2 min, tables 6 min, liberty 5 min (max_capacitance and
+# characterisation of both families at the 8 qualified temperatures, then the libraries and
+# Verilog models). Each run starts from an empty build folder, so every analysis is simulated.
+# Usage: bench/step.sh devices|tables|liberty [RUNS]
 #
 # bench/step.sh solver [OPTIONS] times every solver edge at one point at 31 C against the
 # ngspice bench on the tables of BUILD (build/ci unless set), which make tables
 # CONFIG=config/ci.toml BUILD=build/ci writes. OPTIONS go to uftex_solver_bench.
 set -euo pipefail
 cd "$(dirname "$0")/.."
-step=${1:?usage: bench/step.sh devices|tables [RUNS] | solver [OPTIONS]}
+step=${1:?usage: bench/step.sh devices|tables|liberty [RUNS] | solver [OPTIONS]}
 make --no-print-directory tool > /dev/null
 
 if [[ $step == solver ]]; then
@@ -27,6 +29,7 @@ fi
 
 runs=${2:-3}
 
+echo "load: $(uptime)"
 for run in $(seq 1 "$runs"); do
   folder=$(mktemp -d)
   /usr/bin/time -f "$step run $run: %e s wall, %U s user, %M kB largest process" \
