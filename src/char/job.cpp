@@ -43,6 +43,23 @@ std::vector<double> geometric(double first, double last, int points) {
   return values;
 }
 
+double geometric_middle(double low, double high) {
+  if (!(low > 0) || !(high > low)) throw std::invalid_argument("geometric middle: bad interval");
+  return std::stod(format_number(std::sqrt(low * high)));
+}
+
+std::vector<double> split_axis(const std::vector<double>& axis, const std::set<std::size_t>& intervals,
+                               std::size_t limit) {
+  std::vector<double> result = axis;
+  if (axis.size() + intervals.size() > limit) return result;
+  for (std::size_t i : intervals) {
+    if (i + 1 >= axis.size()) throw std::invalid_argument("split of an interval past the axis end");
+    result.push_back(geometric_middle(axis[i], axis[i + 1]));
+  }
+  std::sort(result.begin(), result.end());
+  return result;
+}
+
 liberty::Table greatest_of(const std::vector<liberty::Table>& tables) {
   if (tables.empty()) throw std::invalid_argument("greatest of no tables");
   liberty::Table result = tables.front();
@@ -317,8 +334,8 @@ void run_characterise(const config::Config& config, const std::string& family_na
         for (std::size_t state = 0; state < arc.states.size(); ++state) {
           for (std::size_t i = 0; i + 1 < arc_slews.size(); ++i) {
             for (std::size_t j = 0; j + 1 < arc_loads.size(); ++j) {
-              const double slew  = std::sqrt(arc_slews[i] * arc_slews[i + 1]);
-              const double load  = std::sqrt(arc_loads[j] * arc_loads[j + 1]);
+              const double slew  = geometric_middle(arc_slews[i], arc_slews[i + 1]);
+              const double load  = geometric_middle(arc_loads[j], arc_loads[j + 1]);
               const double scale = std::max(memo[state].at({arc_slews[i + 1], arc_loads[j + 1]}).scale,
                                             memo[state].at({arc_slews[i], arc_loads[j + 1]}).scale);
               const Measured& centre = measure(state, slew, load, scale);
@@ -339,13 +356,8 @@ void run_characterise(const config::Config& config, const std::string& family_na
         const bool room = arc_slews.size() < 16 || arc_loads.size() < 16;
         if (split_slews.empty() || round == 3 || !room) break;
 
-        std::vector<double> added_slews, added_loads;
-        for (std::size_t i : split_slews) added_slews.push_back(std::stod(format_number(std::sqrt(arc_slews[i] * arc_slews[i + 1]))));
-        for (std::size_t j : split_loads) added_loads.push_back(std::stod(format_number(std::sqrt(arc_loads[j] * arc_loads[j + 1]))));
-        if (arc_slews.size() + added_slews.size() <= 16) arc_slews.insert(arc_slews.end(), added_slews.begin(), added_slews.end());
-        if (arc_loads.size() + added_loads.size() <= 16) arc_loads.insert(arc_loads.end(), added_loads.begin(), added_loads.end());
-        std::sort(arc_slews.begin(), arc_slews.end());
-        std::sort(arc_loads.begin(), arc_loads.end());
+        arc_slews = split_axis(arc_slews, split_slews, 16);
+        arc_loads = split_axis(arc_loads, split_loads, 16);
       }
       // An arc still over the bound is recorded in CELL.arcs and left out by the liberty step
       const double worst = worst_ratio(centre_ratios);

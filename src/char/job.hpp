@@ -10,6 +10,7 @@
 #include "config/stamp.hpp"
 #include "liberty/model.hpp"
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -22,6 +23,16 @@ struct JobPaths {
 
 // Geometric series of `points` values from first to last
 std::vector<double> geometric(double first, double last, int points);
+
+// Geometric middle of an interval, rounded as index values are written. A grid-cell centre and
+// the index value that a split of its interval adds are the same number, so a centre that is
+// simulated once serves as a grid point after the split.
+double geometric_middle(double low, double high);
+
+// Axis with each listed interval split at its geometric middle, sorted; unchanged when the
+// splits would take it past `limit` points. An interval that does not exist throws.
+std::vector<double> split_axis(const std::vector<double>& axis, const std::set<std::size_t>& intervals,
+                               std::size_t limit);
 
 // Worst of the sensitising side states, point by point. Tables must share their shape.
 liberty::Table greatest_of(const std::vector<liberty::Table>& tables);
