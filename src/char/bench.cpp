@@ -172,17 +172,66 @@ DcResult Bench::operating_point(std::size_t cell, std::uint32_t vector, const Co
 //  Transients of one point, one per edge
 // ----------------------------------------------------------------------------
 std::string input_wave(const std::string& source, double from_level, double to_level, double start, double ramp,
-                       double stop) {
-  return "alter " + source + "[pwl] = [ 0 " + format_number(from_level) + " " + format_number(start) + " " +
-         format_number(from_level) + " " + format_number(start + ramp) + " " + format_number(to_level) + " " +
-         format_number(stop) + " " + format_number(to_level) + " ]";
+                       double stop, int segments) {
+  if (segments < 1) throw SimulationError("input wave: a ramp needs at least one segment");
+  std::string command = "alter " + source + "[pwl] = [ 0 " + format_number(from_level);
+  for (int k = 0; k <= segments; ++k) {
+    const double level = k == segments ? to_level : from_level + (to_level - from_level) * k / segments;
+    command += " " + format_number(start + ramp * k / segments) + " " + format_number(level);
+  }
+  command += " " + format_number(stop) + " " + format_number(to_level) + " ]";
+
+  // ngspice drops the end of a longer command line without an error, which cuts the ramp short
+  if (command.size() >= 1000) throw SimulationError("input wave: command of " + std::to_string(command.size()) +
+                                                    " characters, over ngspice's line length");
+  return command;
+}
+
+// ----------------------------------------------------------------------------
+//  Edge window
+// ----------------------------------------------------------------------------
+// A ramp shorter than half the output transition takes the step from the output and is cut
+// into 40 straight pieces instead. ngspice places a time point at every corner and shortens
+// the step after it, so the ramp keeps a fine step and the long settling window does not. The
+// supply energy needs the fine ramp: without the pieces the falling-output energy of inv_lvt
+// at 10 ps and 0.17 pF moves by 6%.
+EdgeWindow edge_window(double slew, double scale, double transition, const Thresholds& thresholds,
+                       bool input_rises) {
+  if (!(scale > 0)) throw SimulationError("edge window: expected time must be positive");
+  if (!(transition >= 0)) throw SimulationError("edge window: expected transition must not be negative");
+  EdgeWindow window;
+  window.start = 20e-12;
+  window.ramp  = ramp_time(slew, thresholds, input_rises);
+  window.stop  = window.start + window.ramp + 3 * scale + 20e-12;
+
+  const double step_ramp = std::min(ramp_time(slew, thresholds, true), ramp_time(slew, thresholds, false));
+  if (transition >= 2 * step_ramp) {
+    window.max_step      = std::min(scale, transition) / 50;
+    window.ramp_segments = 40;
+  } else {
+    window.max_step = std::min(step_ramp, scale) / 50;
+  }
+  window.max_step = std::max(0.05e-12, window.max_step);
+  return window;
+}
+
+// ----------------------------------------------------------------------------
+//  Expected times
+// ----------------------------------------------------------------------------
+Expected Expected::scaled(double factor) const {
+  return {settle * factor, rise_input_output * factor, fall_input_output * factor};
+}
+
+Expected cautious(const Expected& a, const Expected& b) {
+  return {std::max(a.settle, b.settle), std::min(a.rise_input_output, b.rise_input_output),
+          std::min(a.fall_input_output, b.fall_input_output)};
 }
 
 // The analysis runs without uic, so it starts from the operating point at t = 0, where the pwl
 // holds the edge's own initial level. A stack node then starts from its DC value rather than
 // from whatever an earlier edge left on it.
 EdgeResult Bench::edge(std::size_t cell, int input, std::uint32_t side_state, double slew, double load,
-                       const Condition& condition, bool input_rises, double scale) {
+                       const Condition& condition, bool input_rises, double scale, double transition) {
   const CellPorts&  ports  = cells_.at(cell);
   const std::string prefix = tag(cell);
   const std::string pin    = lower(ports.inputs.at(input));
@@ -190,23 +239,20 @@ EdgeResult Bench::edge(std::size_t cell, int input, std::uint32_t side_state, do
   const Thresholds& th     = setup_.thresholds;
   const double      supply = condition.supply;
 
-  const double ramp      = ramp_time(slew, th, input_rises);
-  const double step_ramp = std::min(ramp_time(slew, th, true), ramp_time(slew, th, false));
-  const double start     = 20e-12;
-  const double from      = input_rises ? 0.0 : supply;
-  const double to        = input_rises ? supply : 0.0;
+  const double from = input_rises ? 0.0 : supply;
+  const double to   = input_rises ? supply : 0.0;
 
   for (int attempt = 0; attempt < 8; ++attempt, scale *= 2) {
-    const double settle   = 3 * scale + 20e-12;
-    const double stop     = start + ramp + settle;
-    const double max_step = std::max(0.05e-12, std::min(step_ramp, scale) / 50);
+    const EdgeWindow window = edge_window(slew, scale, transition, th, input_rises);
+    const double     start  = window.start;
+    const double     stop   = window.stop;
 
     std::vector<std::string> commands = state(cell, side_state, condition, load);
     for (std::string& command : commands)
       if (command.rfind("alter " + source + "[pwl]", 0) == 0)
-        command = input_wave(source, from, to, start, ramp, stop);
-    commands.push_back("tran " + format_number(max_step) + " " + format_number(stop) + " 0 " +
-                       format_number(max_step));
+        command = input_wave(source, from, to, start, window.ramp, stop, window.ramp_segments);
+    commands.push_back("tran " + format_number(window.max_step) + " " + format_number(stop) + " 0 " +
+                       format_number(window.max_step));
 
     const std::string in_name     = "v(" + prefix + "_" + pin + ")";
     const std::string out_name    = "v(" + prefix + "_" + lower(ports.output) + ")";
@@ -215,7 +261,7 @@ EdgeResult Bench::edge(std::size_t cell, int input, std::uint32_t side_state, do
     ngspice::Vectors  v = run(commands, {"time", in_name, out_name, supply_name, pin_name});
 
     const auto& time = v["time"];
-    if (time.empty() || std::abs(time.back() - stop) > 1e-3 * max_step)
+    if (time.empty() || std::abs(time.back() - stop) > 1e-3 * window.max_step)
       throw SimulationError("transient " + ports.name + ": analysis ended at " +
                             format_number(time.empty() ? 0.0 : time.back()) + " s, not at " + format_number(stop));
     const double end = time.back();
@@ -241,15 +287,27 @@ EdgeResult Bench::edge(std::size_t cell, int input, std::uint32_t side_state, do
 
 PointResult Bench::transient(std::size_t cell, int input, std::uint32_t side_state, double slew, double load,
                              const Condition& condition, double& scale) {
+  Expected          expected{scale, 0, 0};
+  const PointResult result = transient(cell, input, side_state, slew, load, condition, expected);
+  scale                    = expected.settle;
+  return result;
+}
+
+PointResult Bench::transient(std::size_t cell, int input, std::uint32_t side_state, double slew, double load,
+                             const Condition& condition, Expected& expected) {
   PointResult result;
-  result.first  = edge(cell, input, side_state, slew, load, condition, true, scale);
-  result.second = edge(cell, input, side_state, slew, load, condition, false, scale);
+  result.first  = edge(cell, input, side_state, slew, load, condition, true, expected.settle,
+                       expected.rise_input_output);
+  result.second = edge(cell, input, side_state, slew, load, condition, false, expected.settle,
+                       expected.fall_input_output);
   if (result.first.output_rises == result.second.output_rises)
     throw SimulationError("transient " + cells_.at(cell).name + " pin " + cells_.at(cell).inputs.at(input) +
                           ": both input edges move the output the same way");
 
-  scale = std::max({result.first.delay, result.second.delay, 1e-12}) +
-          1.5 * std::max(result.first.transition, result.second.transition);
+  expected.settle = std::max({result.first.delay, result.second.delay, 1e-12}) +
+                    1.5 * std::max(result.first.transition, result.second.transition);
+  expected.rise_input_output = result.first.transition;
+  expected.fall_input_output = result.second.transition;
   return result;
 }
 

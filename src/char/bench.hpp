@@ -62,6 +62,20 @@ struct Condition {
   double supply      = 1.8;  // V
 };
 
+// Expected times of a point, carried from a neighbouring one
+struct Expected {
+  double settle            = 20e-12;  // s, input to settled output, the longer edge
+  double rise_input_output = 0;       // s, output transition after the input rises, 0 unknown
+  double fall_input_output = 0;       // s, after the input falls
+
+  // Every time scaled, as from one load to a heavier one
+  Expected scaled(double factor) const;
+};
+
+// Longer settle time and shorter transitions of two neighbours, so that the window is long enough
+// for either and the step short enough for either
+Expected cautious(const Expected& a, const Expected& b);
+
 class Bench {
  public:
   Bench(const BenchSetup& setup, std::vector<CellPorts> cells);
@@ -73,10 +87,13 @@ class Bench {
   // operating point of its own initial input vector.
   PointResult transient(std::size_t cell, int input, std::uint32_t side_state, double slew, double load,
                         const Condition& condition, double& scale);
+  PointResult transient(std::size_t cell, int input, std::uint32_t side_state, double slew, double load,
+                        const Condition& condition, Expected& expected);
 
-  // One edge of a transient alone, from the DC operating point of its initial input vector
+  // One edge of a transient alone, from the DC operating point of its initial input vector.
+  // `transition` is the expected output transition of the edge, 0 when unknown.
   EdgeResult edge(std::size_t cell, int input, std::uint32_t side_state, double slew, double load,
-                  const Condition& condition, bool input_rises, double scale);
+                  const Condition& condition, bool input_rises, double scale, double transition = 0);
 
   const std::vector<CellPorts>& cells() const { return cells_; }
   const std::string&            deck() const { return deck_; }
@@ -99,9 +116,22 @@ class Bench {
 
 std::string format_number(double value);
 
-// alter command of a pwl source that holds `from_level` until `start`, ramps to `to_level` and
-// holds it until `stop`
+// Time frame of one edge transient. `scale` is the expected time from input to settled output,
+// `transition` the expected output transition of the edge (0 when unknown).
+struct EdgeWindow {
+  double start         = 0;   // s, input ramp begins
+  double ramp          = 0;   // s, full-swing input ramp
+  double stop          = 0;   // s, end of the analysis
+  double max_step      = 0;   // s
+  int    ramp_segments = 1;   // straight pieces of the ramp, each corner a breakpoint
+};
+
+EdgeWindow edge_window(double slew, double scale, double transition, const Thresholds& thresholds,
+                       bool input_rises);
+
+// alter command of a pwl source that holds `from_level` until `start`, ramps to `to_level` in
+// `segments` equal straight pieces and holds it until `stop`
 std::string input_wave(const std::string& source, double from_level, double to_level, double start, double ramp,
-                       double stop);
+                       double stop, int segments = 1);
 
 }  // namespace uftex::characterise

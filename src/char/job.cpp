@@ -83,7 +83,7 @@ namespace {
 
 struct Measured {
   PointResult point;
-  double      scale = 0;
+  Expected    expected;
 };
 
 // Delay, transition and energy tables of one sensitising state, in library units
@@ -296,13 +296,13 @@ void run_characterise(const config::Config& config, const std::string& family_na
       std::vector<double> arc_slews = slews, arc_loads = loads;
       std::vector<std::map<std::pair<double, double>, Measured>> memo(arc.states.size());
 
-      auto measure = [&](std::size_t state, double slew, double load, double scale) -> const Measured& {
+      auto measure = [&](std::size_t state, double slew, double load, Expected expected) -> const Measured& {
         auto found = memo[state].find({slew, load});
         if (found != memo[state].end()) return found->second;
         Measured measured;
         measured.point = bench.transient(c, arc.input_index, arc.states[state].side_state, slew * time_unit,
-                                         load * load_unit, condition, scale);
-        measured.scale = scale;
+                                         load * load_unit, condition, expected);
+        measured.expected = expected;
         ++points;
         return memo[state].emplace(std::make_pair(slew, load), measured).first->second;
       };
@@ -315,14 +315,14 @@ void run_characterise(const config::Config& config, const std::string& family_na
         tables.clear();
         for (std::size_t state = 0; state < arc.states.size(); ++state) {
           StateTables state_tables(arc_slews, arc_loads);
-          double      first_scale = 20e-12;
+          Expected    first_expected;
           for (std::size_t i = 0; i < arc_slews.size(); ++i) {
-            double scale = first_scale;
+            Expected expected = first_expected;
             for (std::size_t j = 0; j < arc_loads.size(); ++j) {
-              if (j > 0) scale *= std::max(1.0, 0.8 * arc_loads[j] / arc_loads[j - 1]);
-              const Measured& measured = measure(state, arc_slews[i], arc_loads[j], scale);
-              scale = measured.scale;
-              if (j == 0) first_scale = scale;
+              if (j > 0) expected = expected.scaled(std::max(1.0, 0.8 * arc_loads[j] / arc_loads[j - 1]));
+              const Measured& measured = measure(state, arc_slews[i], arc_loads[j], expected);
+              expected = measured.expected;
+              if (j == 0) first_expected = expected;
               state_tables.set(i, j, measured.point, arc_loads[j], condition.supply, time_unit, load_unit, energy_unit);
             }
           }
@@ -336,9 +336,9 @@ void run_characterise(const config::Config& config, const std::string& family_na
             for (std::size_t j = 0; j + 1 < arc_loads.size(); ++j) {
               const double slew  = geometric_middle(arc_slews[i], arc_slews[i + 1]);
               const double load  = geometric_middle(arc_loads[j], arc_loads[j + 1]);
-              const double scale = std::max(memo[state].at({arc_slews[i + 1], arc_loads[j + 1]}).scale,
-                                            memo[state].at({arc_slews[i], arc_loads[j + 1]}).scale);
-              const Measured& centre = measure(state, slew, load, scale);
+              const Expected  expected = cautious(memo[state].at({arc_slews[i + 1], arc_loads[j + 1]}).expected,
+                                                  memo[state].at({arc_slews[i], arc_loads[j + 1]}).expected);
+              const Measured& centre   = measure(state, slew, load, expected);
               for (const EdgeResult* edge : {&centre.point.first, &centre.point.second}) {
                 const liberty::Table& delay = edge->output_rises ? tables[state].delay_rise : tables[state].delay_fall;
                 const liberty::Table& slope = edge->output_rises ? tables[state].slew_rise : tables[state].slew_fall;
