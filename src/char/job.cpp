@@ -45,6 +45,23 @@ std::vector<double> geometric(double first, double last, int points) {
   return values;
 }
 
+double geometric_middle(double low, double high) {
+  if (!(low > 0) || !(high > low)) throw std::invalid_argument("geometric middle: bad interval");
+  return std::stod(format_number(std::sqrt(low * high)));
+}
+
+std::vector<double> split_axis(const std::vector<double>& axis, const std::set<std::size_t>& intervals,
+                               std::size_t limit) {
+  std::vector<double> result = axis;
+  if (axis.size() + intervals.size() > limit) return result;
+  for (std::size_t i : intervals) {
+    if (i + 1 >= axis.size()) throw std::invalid_argument("split of an interval past the axis end");
+    result.push_back(geometric_middle(axis[i], axis[i + 1]));
+  }
+  std::sort(result.begin(), result.end());
+  return result;
+}
+
 liberty::Table greatest_of(const std::vector<liberty::Table>& tables) {
   if (tables.empty()) throw std::invalid_argument("greatest of no tables");
   liberty::Table result = tables.front();
@@ -68,7 +85,7 @@ namespace {
 
 struct Measured {
   PointResult point;
-  double      scale = 0;
+  Expected    expected;
 };
 
 // Delay, transition and energy tables of one sensitising state, in library units
@@ -282,13 +299,13 @@ void run_characterise(const config::Config& config, const std::string& family_na
       std::vector<double> arc_slews = slews, arc_loads = loads;
       std::vector<std::map<std::pair<double, double>, Measured>> memo(arc.states.size());
 
-      auto measure = [&](std::size_t state, double slew, double load, double scale) -> const Measured& {
+      auto measure = [&](std::size_t state, double slew, double load, Expected expected) -> const Measured& {
         auto found = memo[state].find({slew, load});
         if (found != memo[state].end()) return found->second;
         Measured measured;
         measured.point = bench.transient(c, arc.input_index, arc.states[state].side_state, slew * time_unit,
-                                         load * load_unit, condition, scale);
-        measured.scale = scale;
+                                         load * load_unit, condition, expected);
+        measured.expected = expected;
         ++points;
         return memo[state].emplace(std::make_pair(slew, load), measured).first->second;
       };
@@ -301,14 +318,14 @@ void run_characterise(const config::Config& config, const std::string& family_na
         tables.clear();
         for (std::size_t state = 0; state < arc.states.size(); ++state) {
           StateTables state_tables(arc_slews, arc_loads);
-          double      first_scale = 20e-12;
+          Expected    first_expected;
           for (std::size_t i = 0; i < arc_slews.size(); ++i) {
-            double scale = first_scale;
+            Expected expected = first_expected;
             for (std::size_t j = 0; j < arc_loads.size(); ++j) {
-              if (j > 0) scale *= std::max(1.0, 0.8 * arc_loads[j] / arc_loads[j - 1]);
-              const Measured& measured = measure(state, arc_slews[i], arc_loads[j], scale);
-              scale = measured.scale;
-              if (j == 0) first_scale = scale;
+              if (j > 0) expected = expected.scaled(std::max(1.0, 0.8 * arc_loads[j] / arc_loads[j - 1]));
+              const Measured& measured = measure(state, arc_slews[i], arc_loads[j], expected);
+              expected = measured.expected;
+              if (j == 0) first_expected = expected;
               state_tables.set(i, j, measured.point, arc_loads[j], condition.supply, time_unit, load_unit, energy_unit);
             }
           }
@@ -320,11 +337,11 @@ void run_characterise(const config::Config& config, const std::string& family_na
         for (std::size_t state = 0; state < arc.states.size(); ++state) {
           for (std::size_t i = 0; i + 1 < arc_slews.size(); ++i) {
             for (std::size_t j = 0; j + 1 < arc_loads.size(); ++j) {
-              const double slew  = std::sqrt(arc_slews[i] * arc_slews[i + 1]);
-              const double load  = std::sqrt(arc_loads[j] * arc_loads[j + 1]);
-              const double scale = std::max(memo[state].at({arc_slews[i + 1], arc_loads[j + 1]}).scale,
-                                            memo[state].at({arc_slews[i], arc_loads[j + 1]}).scale);
-              const Measured& centre = measure(state, slew, load, scale);
+              const double slew  = geometric_middle(arc_slews[i], arc_slews[i + 1]);
+              const double load  = geometric_middle(arc_loads[j], arc_loads[j + 1]);
+              const Expected  expected = cautious(memo[state].at({arc_slews[i + 1], arc_loads[j + 1]}).expected,
+                                                  memo[state].at({arc_slews[i], arc_loads[j + 1]}).expected);
+              const Measured& centre   = measure(state, slew, load, expected);
               for (const EdgeResult* edge : {&centre.point.first, &centre.point.second}) {
                 const liberty::Table& delay = edge->output_rises ? tables[state].delay_rise : tables[state].delay_fall;
                 const liberty::Table& slope = edge->output_rises ? tables[state].slew_rise : tables[state].slew_fall;
@@ -342,13 +359,8 @@ void run_characterise(const config::Config& config, const std::string& family_na
         const bool room = arc_slews.size() < 16 || arc_loads.size() < 16;
         if (split_slews.empty() || round == 3 || !room) break;
 
-        std::vector<double> added_slews, added_loads;
-        for (std::size_t i : split_slews) added_slews.push_back(std::stod(format_number(std::sqrt(arc_slews[i] * arc_slews[i + 1]))));
-        for (std::size_t j : split_loads) added_loads.push_back(std::stod(format_number(std::sqrt(arc_loads[j] * arc_loads[j + 1]))));
-        if (arc_slews.size() + added_slews.size() <= 16) arc_slews.insert(arc_slews.end(), added_slews.begin(), added_slews.end());
-        if (arc_loads.size() + added_loads.size() <= 16) arc_loads.insert(arc_loads.end(), added_loads.begin(), added_loads.end());
-        std::sort(arc_slews.begin(), arc_slews.end());
-        std::sort(arc_loads.begin(), arc_loads.end());
+        arc_slews = split_axis(arc_slews, split_slews, 16);
+        arc_loads = split_axis(arc_loads, split_loads, 16);
       }
       // An arc still over the bound is recorded in CELL.arcs and left out by the liberty step
       const double worst = worst_ratio(centre_ratios);
