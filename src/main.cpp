@@ -35,7 +35,7 @@ const char* const usage =
     "  resolve     --out FILE                     write the resolved configuration\n"
     "  stamp       --step S --out FILE            rewrite the stamp of a step if it changed\n"
     "  maxcap      --family F --corner K --out FILE\n"
-    "  characterise --family F --corner K --temp T --maxcap FILE --out DIR\n"
+    "  characterise --family F --cell C --corner K --temp T --maxcap FILE --out DIR\n"
     "  derate      --out FILE --run NAME           temperature derate of every cell\n"
     "  derate-report --in FILE --sta FILE --out FILE   reports/derate.md from derate.csv and derate_sta.csv\n"
     "  liberty     --corner K --temp T --char DIR --derate FILE --out FILE [--pending FILE]\n"
@@ -174,9 +174,9 @@ int main(int argc, char** argv) {
       uftex::characterise::run_max_capacitance(config, need(options, "family"), need(options, "corner"), paths,
                                                need(options, "out"));
     } else if (command == "characterise") {
-      uftex::characterise::run_characterise(config, need(options, "family"), need(options, "corner"),
-                                            temperature_of(need(options, "temp")), need(options, "maxcap"), paths,
-                                            need(options, "out"));
+      uftex::characterise::run_characterise(config, need(options, "family"), need(options, "cell"),
+                                            need(options, "corner"), temperature_of(need(options, "temp")),
+                                            need(options, "maxcap"), paths, need(options, "out"));
     } else if (command == "liberty") {
       const std::string pending =
           options.count("pending") ? options.at("pending") : UFTEX_SOURCE_DIR "/signoff/pending";

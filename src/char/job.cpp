@@ -228,11 +228,20 @@ std::map<std::string, double> read_max_capacitance(const std::string& path) {
 // ----------------------------------------------------------------------------
 //  Characterisation of one family at one temperature
 // ----------------------------------------------------------------------------
-void run_characterise(const config::Config& config, const std::string& family_name, const std::string& corner,
-                      double temperature, const std::string& max_capacitance_file, const JobPaths& paths,
-                      const std::string& output_dir) {
+config::Family one_cell(const config::Family& family, const std::string& cell) {
+  const auto found = std::find(family.cells.begin(), family.cells.end(), cell);
+  if (found == family.cells.end()) throw std::runtime_error("family " + family.name + " has no cell " + cell);
+  config::Family single = family;
+  single.cells          = {cell};
+  single.areas          = {family.areas.at(static_cast<std::size_t>(found - family.cells.begin()))};
+  return single;
+}
+
+void run_characterise(const config::Config& config, const std::string& family_name, const std::string& cell_name,
+                      const std::string& corner, double temperature, const std::string& max_capacitance_file,
+                      const JobPaths& paths, const std::string& output_dir) {
   const auto                    started = std::chrono::steady_clock::now();
-  const config::Family&         family  = config.family(family_name);
+  const config::Family          family  = one_cell(config.family(family_name), cell_name);
   const liberty::KitHeader      header  = liberty::read_corner_header(config.pdk_root, corner);
   const std::map<std::string, double> max_capacitance = read_max_capacitance(max_capacitance_file);
   Bench                         bench   = make_bench(config, family, corner, header, paths);
@@ -455,13 +464,13 @@ void run_characterise(const config::Config& config, const std::string& family_na
 
   const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   std::ostringstream summary;
-  summary << "job " << family_name << " " << library_corner << ": " << points << " points, " << bench.simulations
+  summary << "job " << cell_name << " " << library_corner << ": " << points << " points, " << bench.simulations
           << " ngspice analyses, " << bench.cache_hits << " cache hits, " << format_number(wall) << " s wall, "
           << format_number(bench.simulation_seconds) << " s in ngspice analyses, worst centre interpolation error "
           << format_number(100 * worst_interpolation) << "% of the arcs bound, " << missed
           << " arcs over it\n";
   std::cout << summary.str();
-  ngspice::write_text(output_dir + "/" + family_name + ".timing", summary.str());
+  ngspice::write_text(output_dir + "/" + cell_name + ".timing", summary.str());
 }
 
 // ----------------------------------------------------------------------------
@@ -639,8 +648,9 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
   for (const std::string& corner : config.corners)
     for (double temperature : library_temperatures(config))
       for (const config::Family& family : config.families)
-        all_timings += " " + build + "/char/" + config::corner_name(corner, temperature, config.supply_nominal) +
-                       "/" + family.name + ".timing";
+        for (const std::string& cell : family.cells)
+          all_timings += " " + build + "/char/" + config::corner_name(corner, temperature, config.supply_nominal) +
+                         "/" + cell + ".timing";
   rules << derate << ":" << all_timings << " " << stamp["characterise"] << "\n\t" << tool << " derate " << flags
         << " --out $@ --run \"make on " << config_path << " at commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)\"\n\n";
 
@@ -651,14 +661,16 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
       const std::string dir    = build + "/char/" + name;
       std::string       timings;
       for (const config::Family& family : config.families) {
-        const std::string timing = dir + "/" + family.name + ".timing";
         const std::string maxcap = build + "/char/" + corner + "/" + family.name + ".maxcap";
-        const std::string run    = build + "/runs/char_" + family.name + "_" + name;
-        rules << timing << ": " << maxcap << " $(JOB_INPUTS) " << kit_header << "\n\t@mkdir -p " << run << "\n\t"
-              << tool << " characterise " << flags << " --family " << family.name << " --corner " << corner
-              << " --temp " << format_number(temperature) << " --maxcap " << maxcap << " --out " << dir << " > "
-              << run << "/log 2>&1 || (tail -n 20 " << run << "/log; exit 1)\n\n";
-        timings += " " + timing;
+        for (const std::string& cell : family.cells) {
+          const std::string timing = dir + "/" + cell + ".timing";
+          const std::string run    = build + "/runs/char_" + cell + "_" + name;
+          rules << timing << ": " << maxcap << " $(JOB_INPUTS) " << kit_header << "\n\t@mkdir -p " << run << "\n\t"
+                << tool << " characterise " << flags << " --family " << family.name << " --cell " << cell
+                << " --corner " << corner << " --temp " << format_number(temperature) << " --maxcap " << maxcap
+                << " --out " << dir << " > " << run << "/log 2>&1 || (tail -n 20 " << run << "/log; exit 1)\n\n";
+          timings += " " + timing;
+        }
       }
       const std::string library = build + "/lib/uftex__" + name + ".lib";
       rules << library << ":" << timings << " " << derate << " " << stamp["characterise"] << " " << kit_header
@@ -866,7 +878,8 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
       build + "/char/" + config::corner_name(config.corners.front(), nominal, config.supply_nominal);
   const std::string verilog = build + "/verilog/.written";
   rules << verilog << ":";
-  for (const config::Family& family : config.families) rules << " " << nominal_dir << "/" << family.name << ".timing";
+  for (const config::Family& family : config.families)
+    for (const std::string& cell : family.cells) rules << " " << nominal_dir << "/" << cell << ".timing";
   for (const config::Family& family : config.families)
     for (const std::string& cell : family.cells) rules << " " << config.cell_dir << "/" << cell << ".v";
   rules << " " << stamp["characterise"] << "\n\t" << tool << " verilog " << flags << " --char " << nominal_dir

@@ -50,11 +50,13 @@ TruthTable truth_table(Bench& bench, std::size_t cell, const Condition& conditio
 void run_max_capacitance(const config::Config& config, const std::string& family, const std::string& corner,
                          const JobPaths& paths, const std::string& output);
 
-// One family at one corner and temperature; writes CELL.cell (a Liberty cell group),
-// CELL.figures.csv, CELL.specify and CELL.arcs per cell into the output folder
-void run_characterise(const config::Config& config, const std::string& family, const std::string& corner,
-                      double temperature, const std::string& max_capacitance_file, const JobPaths& paths,
-                      const std::string& output_dir);
+// One cell of a family at one corner and temperature; writes CELL.cell (a Liberty cell group),
+// CELL.figures.csv, CELL.specify, CELL.arcs, CELL.reference and CELL.timing into the output folder.
+// The bench deck holds that cell alone, because the idle cells of a family deck are solved at
+// every time step too and double the cost of an analysis.
+void run_characterise(const config::Config& config, const std::string& family, const std::string& cell,
+                      const std::string& corner, double temperature, const std::string& max_capacitance_file,
+                      const JobPaths& paths, const std::string& output_dir);
 
 // Library of every configured cell that is not excluded, from the cell groups of one corner.
 // An arc whose CELL.arcs error exceeds the arcs bound is left out and named in the header

@@ -364,7 +364,7 @@ TEST(JobRules, EveryJobDependsOnTheStampOfItsStepAndNotOnTheConfigurationFile) {
   }
   EXPECT_EQ(jobs["devices"], 6);        // five sweeps and a report
   EXPECT_EQ(jobs["tables"], 16);        // three devices at four temperatures, their checks and a report
-  EXPECT_EQ(jobs["characterise"], 13);  // two maxcaps, six jobs, the derate, three libraries, Verilog
+  EXPECT_EQ(jobs["characterise"], 25);  // two maxcaps, 18 cell jobs, the derate, three libraries, Verilog
   EXPECT_EQ(jobs["gate"], 3);           // one a family and a report
   EXPECT_EQ(jobs["inversion"], 5);      // one an engine and family and a report
 
@@ -412,8 +412,8 @@ TEST(JobRules, LibrariesFollowTheDerateOfEveryTemperature) {
   const std::string derate = "out/lib/derate.csv:";
   ASSERT_TRUE(holds(rules, derate));
   std::string rule = rules.substr(rules.find(derate), rules.find("\n\n", rules.find(derate)) - rules.find(derate));
-  for (const char* part : {" out/char/tt_n40C_1v80/svt.timing", " out/char/tt_025C_1v80/lvt.timing",
-                           " out/char/tt_125C_1v80/svt.timing", " out/stamps/characterise.stamp", "\ttool derate "})
+  for (const char* part : {" out/char/tt_n40C_1v80/uftex__inv_svt.timing", " out/char/tt_025C_1v80/uftex__nor2_lvt.timing",
+                           " out/char/tt_125C_1v80/uftex__nand2_svt.timing", " out/stamps/characterise.stamp", "\ttool derate "})
     EXPECT_TRUE(holds(rule, part)) << part << " not in\n" << rule;
   EXPECT_FALSE(holds(rule, "tt_150C"));
   const std::string library = "out/lib/uftex__tt_125C_1v80.lib:";
@@ -426,5 +426,5 @@ TEST(JobRules, LibrariesFollowTheDerateOfEveryTemperature) {
   rules = uftex::characterise::job_rules(config, scratch.sample().string(), "out", "tool");
   EXPECT_TRUE(holds(rules, "out/lib/uftex__tt_150C_1v80.lib:"));
   EXPECT_TRUE(holds(rules, "out/lib/uftex__tt_n55C_1v80.lib:"));
-  EXPECT_TRUE(holds(rules, "out/char/tt_150C_1v80/lvt.timing:"));
+  EXPECT_TRUE(holds(rules, "out/char/tt_150C_1v80/uftex__nand2_lvt.timing:"));
 }

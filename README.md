@@ -39,7 +39,7 @@ A run's outputs are listed in the following table.
 | verilog/CELL.v | Functional model with a specify block of the reference-condition delays |
 | char/CORNER/CELL.figures.csv | Every figure of a cell (name, value, unit, temperature, extrapolation mark, run) |
 | char/CORNER/CELL.arcs | Worst centre interpolation error of each arc as a share of the arcs bound; an arc above 1 is left out of the library and must stand on signoff/pending |
-| char/CORNER/FAMILY.timing | Points, ngspice analyses, cache hits and times of one job |
+| char/CORNER/CELL.timing | Points, ngspice analyses, cache hits and times of one characterisation job (one cell at one corner and temperature) |
 | figures.csv | All figures of the run |
 | config.resolved.toml | The configuration after its base files were applied |
 | stamps/STEP.stamp | Configuration keys that one step reads and the digest of the model files; rewritten only when they change, so that make reruns only that step |
