@@ -12,13 +12,15 @@ UFTEX cell characterisation
 
 Every Liberty value is measured by a direct ngspice transient or operating
 point of the cell's own transistor netlist (cells/CELL.sp) with the kit's
-combined model library. One job runs one family at one corner and temperature
+combined model library. One job runs one cell at one corner and temperature
 in one libngspice session, so the model library is loaded once a job. The
-bench deck (spice/char_bench.sp with spice/char_cell.sp per cell) holds every
-cell of the family with its own supply source, input sources and load, and
-every source and load is set by ``alter`` before each analysis. The command
-sequence therefore fixes the state of a result, and the result cache keys on
-it.
+bench deck (spice/char_bench.sp with spice/char_cell.sp) holds that cell alone
+with its own supply source, input sources and load, and every source and load
+is set by ``alter`` before each analysis. The command sequence therefore fixes
+the state of a result, and the result cache keys on it. A deck of the whole
+family would solve the idle cells at every time step as well. The three lvt
+cells at -40 C took 107 s of one core as three one-cell jobs against 211 s as
+one family job (DR13 of doc/design_review.rst, section 5).
 
 The thresholds, units and slew derate come from the header of the shipped
 sky130_fd_sc_hd library of the same process corner (the sf and fs corners take
@@ -97,7 +99,15 @@ under a key of the project's own.
 The transient window of an edge is the ramp plus three times the expected
 input-to-settled time plus 20 ps. The expected time is carried from the
 neighbouring point, and the maximum time step is a fiftieth of the shorter of
-the ramp and that time. An output that has not settled within 2% of its rail
+the ramp and that time. An edge whose expected output transition, also carried
+from the neighbouring point, is at least twice the ramp takes a fiftieth of
+that transition instead, and its ramp is written as 40 straight pieces. ngspice
+places a time point at every corner of the pieces, so the ramp keeps a fine
+step while the long settling window does not. The supply energy needs the fine
+ramp: with one straight ramp and the coarse step, the falling-output energy of
+uftex__inv_lvt at 10 ps and 0.17 pF moves by 6%. A grid-cell centre is placed
+at the value, rounded to nine digits, that a split of that interval adds, so a
+split reuses the centre's run. An output that has not settled within 2% of its rail
 at the end of an edge window doubles the expected time and reruns the point,
 at most eight times, after which the job fails.
 

@@ -514,3 +514,43 @@ the following table shows.
        ctest shell.stamps (tests/shell/test_stamps.sh), where make -n on the CI
        sample reruns exactly the steps whose keys change and nothing for
        supply.study.
+
+5 Findings of the build
+=======================
+
+The characterisation budget of section 15 was measured while the Liberty step
+was built, and the plan's job size missed it. The change is entered here in
+the form of the findings above.
+
+5.1 DR13 One characterisation job a family
+------------------------------------------
+
+One job a family solves the idle cells at every time step, as the following
+table shows.
+
+.. list-table::
+   :widths: 18 82
+
+   * - Identifier
+     - DR13
+   * - Failing case
+     - make liberty of the default run (both families at eight temperatures)
+       took 1272 s on 8 cores shared with other work at commit b28dbe0, 5722
+       s of CPU, against the budget of 5 min. The bench deck of a family holds
+       its three cells, and every analysis solves all of them: an analysis of
+       the inverter carries the eight transistors of the NAND2 and NOR2 as
+       well. After a time-step change for slow outputs (doc/characterisation.rst,
+       section 2), the lvt family at -40 C still
+       took 211 s as one job, and the same cells took 107 s of one core as
+       three one-cell jobs, with every delay and slew at the reference
+       condition equal to nine digits.
+   * - Severity
+     - High
+   * - Fix
+     - One job a cell, corner and temperature (section 8.2), with a bench deck
+       that holds that cell alone. The model library is then loaded three
+       times a family and temperature instead of once (7 s to 8 s a load), and
+       the max_capacitance job stays one a family.
+   * - Covered by
+     - bench/step.sh liberty (the budget), JobRules.* for the rules, and the
+       signoff arcs check of every library.
