@@ -8,6 +8,7 @@
 #include "device/sweep.hpp"
 #include "liberty/header.hpp"
 #include "ngspice/deck.hpp"
+#include "paths/simulate.hpp"
 #include "solver/cell.hpp"
 #include "solver/gate.hpp"
 #include "solver/inversion.hpp"
@@ -15,6 +16,7 @@
 #include "table/sweep.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -37,6 +39,9 @@ const char* const usage =
     "  derate      --out FILE --run NAME           temperature derate of every cell\n"
     "  liberty     --corner K --temp T --char DIR --derate FILE --out FILE [--pending FILE]\n"
     "  verilog     --char DIR --out DIR\n"
+    "  path-sim    --library FILE --family F --netlist FILE --path FILE --sdc FILE --out FILE [--step-check yes]\n"
+    "              timed path in ngspice against its STA delay\n"
+    "  path-gate   --in FILE[,FILE...] --out FILE   worst path error of several results\n"
     "  device      --device D --corner K --out FILE\n"
     "  device-report --corner K --in DIR --out DIR --run NAME\n"
     "  device-check --in FILE\n"
@@ -261,6 +266,57 @@ int main(int argc, char** argv) {
         }
       } catch (const uftex::solver::InversionError& error) {
         std::cerr << "uftex " << command << ": inversion failed: " << error.what() << "\n";
+        return 1;
+      }
+    } else if (command == "path-sim" || command == "path-gate") {
+      namespace timed = uftex::paths;
+      try {
+        std::vector<timed::PathResult> results;
+        bool                           step_failed = false;
+        if (command == "path-sim") {
+          timed::PathRun run;
+          run.library     = need(options, "library");
+          run.family      = need(options, "family");
+          run.netlist     = need(options, "netlist");
+          run.path        = need(options, "path");
+          run.constraints = need(options, "sdc");
+          run.templates   = paths.templates;
+          run.cache_dir   = build + "/cache";
+          run.deck_copy   = std::filesystem::path(need(options, "out")).replace_extension(".sp").string();
+          const std::string step = options.count("step-check") ? options.at("step-check") : "no";
+          if (step != "yes" && step != "no") throw std::runtime_error("--step-check must be yes or no");
+          run.step_check = step == "yes";
+          results.push_back(timed::simulate_path(config, run));
+          if (run.step_check) {
+            const double change = std::abs(results[0].halved_delay - results[0].spice_delay) / results[0].spice_delay;
+            std::printf("half step: %.6g ns against %.6g ns, change %.3g%%\n", results[0].halved_delay * 1e9,
+                        results[0].spice_delay * 1e9, 100 * change);
+            step_failed = !(change < 0.005);
+          }
+        } else {
+          std::stringstream list(need(options, "in"));
+          for (std::string input; std::getline(list, input, ',');)
+            for (const auto& result : timed::read_results(input)) results.push_back(result);
+        }
+
+        std::string text = timed::result_header() + "\n";
+        for (const auto& result : results) text += timed::result_line(result) + "\n";
+        uftex::ngspice::write_text(need(options, "out"), text);
+        const auto& worst = results.at(timed::worst_result(results));
+        std::printf("%s %s %s: STA %.5g ns, ngspice %.5g ns, error %+.2f%% (vector %s)\n", worst.family.c_str(),
+                    worst.library.c_str(), worst.path.c_str(), worst.sta_delay * 1e9, worst.spice_delay * 1e9,
+                    100 * worst.error, worst.vector.c_str());
+        if (step_failed) {
+          std::cerr << "uftex " << command << ": half the step moves the path delay by 0.5% or more\n";
+          return 1;
+        }
+        if (!timed::within_bound(worst.error)) {
+          std::cerr << "uftex " << command << ": path error " << 100 * worst.error << "% of " << worst.family << " "
+                    << worst.library << " exceeds " << 100 * timed::path_bound << "%\n";
+          return 1;
+        }
+      } catch (const timed::PathError& error) {
+        std::cerr << "uftex " << command << ": " << error.what() << "\n";
         return 1;
       }
     } else if (command == "verilog") {

@@ -1,0 +1,6 @@
+# Reference condition of the Liberty flow
+create_clock -name virtual -period 10
+set_input_delay 0 -clock virtual [all_inputs]
+set_output_delay 0 -clock virtual [all_outputs]
+set_input_transition -rise 0.1 [all_inputs]
+set_load 0.005 [all_outputs]
