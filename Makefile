@@ -37,7 +37,7 @@ include $(BUILD)/jobs.mk
 endif
 
 products: $(DEVICE_REPORTS) $(TABLE_REPORTS) $(LIBRARIES) $(VERILOG) $(DERATE_REPORTS) $(STUDY_REPORTS) \
-          $(GATE_REPORTS) $(INVERSION_REPORTS) $(STA_PATHS)
+          $(GATE_REPORTS) $(INVERSION_REPORTS) $(STA_PATHS) $(PATH_REPORTS)
 	@cat $(BUILD)/devices/figures.*.csv $(BUILD)/char/*/*.figures.csv $(STUDY_FIGURES) > $(BUILD)/figures.csv
 	@cat $(BUILD)/char/*/*.timing $(BUILD)/gate/*/*.timing $(BUILD)/inversion/*/*.timing
 
@@ -47,7 +47,7 @@ tables: $(TABLE_REPORTS)
 
 liberty: $(LIBRARIES) $(VERILOG) $(DERATE_REPORTS)
 
-sta: $(STA_PATHS)
+sta: $(STA_PATHS) $(PATH_REPORTS)
 
 study: $(STUDY_REPORTS)
 

@@ -9,6 +9,7 @@
 #include "liberty/derate_check.hpp"
 #include "liberty/header.hpp"
 #include "ngspice/deck.hpp"
+#include "paths/report.hpp"
 #include "paths/simulate.hpp"
 #include "solver/cell.hpp"
 #include "solver/gate.hpp"
@@ -46,6 +47,7 @@ const char* const usage =
     "  path-sim    --library FILE --family F --netlist FILE --path FILE --sdc FILE --out FILE [--step-check yes]\n"
     "              timed path in ngspice against its STA delay\n"
     "  path-gate   --in FILE[,FILE...] --out FILE   worst path error of several results\n"
+    "  paths-report --in FILE[,FILE...] --out FILE --run NAME\n"
     "  device      --device D --corner K --out FILE\n"
     "  device-report --corner K --in DIR --out DIR --run NAME\n"
     "  device-check --in FILE\n"
@@ -296,6 +298,12 @@ int main(int argc, char** argv) {
         std::cerr << "uftex derate-check: check failed: " << error.what() << "\n";
         return 1;
       }
+    } else if (command == "paths-report") {
+      std::vector<uftex::paths::PathResult> results;
+      std::stringstream                     list(need(options, "in"));
+      for (std::string input; std::getline(list, input, ',');)
+        for (const auto& result : uftex::paths::read_results(input)) results.push_back(result);
+      uftex::ngspice::write_text(need(options, "out"), uftex::paths::paths_report(results, need(options, "run")));
     } else if (command == "path-sim" || command == "path-gate") {
       namespace timed = uftex::paths;
       try {

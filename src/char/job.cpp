@@ -709,6 +709,42 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
   for (const std::string& path : sta_paths) rules << " " << path;
   rules << "\n";
 
+  // Longest sensitised path of each mapping in ngspice, then the gate of each corner and the report
+  std::vector<std::string> path_gates;
+  for (const std::string& corner : config.corners) {
+    std::string results;
+    for (const std::string& library : qualified_libraries) {
+      const std::string name = fs::path(library).stem().string();
+      if (name.rfind("uftex__" + corner + "_", 0) != 0) continue;
+      for (const config::Family& family : config.families) {
+        const std::string dir    = build + "/sta/" + name + "/" + family.name;
+        const std::string result = build + "/paths/" + name + "/" + family.name + ".csv";
+        rules << result << ": " << dir << "/path.csv " << tool << " " << sta_constraints
+              << " spice/path_bench.sp $(CELL_NETLISTS)\n\t@mkdir -p " << build << "/paths/" << name << "\n\t"
+              << tool << " path-sim " << flags << " --library " << library << " --family " << family.name
+              << " --netlist " << dir << "/mapped.v --path " << dir << "/path.csv --sdc " << sta_constraints
+              << " --out $@ > " << build << "/paths/" << name << "/" << family.name << ".log 2>&1 || (tail -n 20 "
+              << build << "/paths/" << name << "/" << family.name << ".log; exit 1)\n\n";
+        results += (results.empty() ? "" : ",") + result;
+      }
+    }
+    if (results.empty()) continue;
+    const std::string gate = build + "/paths/" + corner + ".csv";
+    std::string       prerequisites = results;
+    std::replace(prerequisites.begin(), prerequisites.end(), ',', ' ');
+    rules << gate << ": " << prerequisites << "\n\t" << tool << " path-gate " << flags << " --in " << results
+          << " --out $@\n\n";
+    path_gates.push_back(gate);
+  }
+  const std::string paths_report = build + "/reports/paths.md";
+  std::string       gates;
+  for (const std::string& gate : path_gates) gates += (gates.empty() ? "" : ",") + gate;
+  rules << paths_report << ":";
+  for (const std::string& gate : path_gates) rules << " " << gate;
+  rules << "\n\t" << tool << " paths-report " << flags << " --in " << gates << " --out $@ --run \"make on "
+        << config_path << ", commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)\"\n\n";
+  rules << "PATH_REPORTS := " << paths_report << "\n";
+
   // Device sweeps, one job a device and corner, then one report a corner
   std::vector<std::string> reports;
   for (const std::string& corner : config.corners) {
