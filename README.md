@@ -36,6 +36,9 @@ A run's outputs are listed in the following table.
 | lib/uftex__CORNER.lib | NLDM Liberty, for example uftex__tt_025C_1v80.lib, with a scaling_factors temperature derate per cell and an operating_conditions group for every library temperature |
 | lib/derate.csv, reports/derate.md | Measured ratio value(T) / value(25 C) of each cell and table kind at the reference condition, the fitted linear derate and its residual, with the extrapolation mark |
 | char/CORNER/CELL.reference | Delay and transition of every arc at the reference condition, the input of the derate |
+| lib/derate_sta.csv, sta/derate.CORNER.log | OpenSTA's value of each fitted arc from the 25 C library under the operating_conditions of every other qualified temperature and from that temperature's own library, with the difference; the OpenSTA log of the check |
+| sta/LIBRARY/FAMILY/ | adder4 mapped by Yosys to one family (mapped.v), OpenSTA's paths longest first (path.csv), the SDF and its read-back, and the logs of both tools |
+| paths/LIBRARY/FAMILY.csv, paths/CORNER.csv, reports/paths.md | Longest sensitised path of each mapping simulated at transistor level in ngspice against its STA delay, and the timed-path gate (10%) of each corner |
 | verilog/CELL.v | Functional model with a specify block of the reference-condition delays |
 | char/CORNER/CELL.figures.csv | Every figure of a cell (name, value, unit, temperature, extrapolation mark, run) |
 | char/CORNER/CELL.arcs | Worst centre interpolation error of each arc as a share of the arcs bound; an arc above 1 is left out of the library and must stand on signoff/pending |
@@ -76,9 +79,12 @@ The repository is laid out as the following table shows.
 | src/table/ | Device tables of current and charge, lookup, checks and table3D playback |
 | src/solver/ | Cell netlist reader, table-model transient solver (Newton on trapezoidal charge steps), edge measurements |
 | src/char/ | Function and arc finding, measurements, characterisation jobs |
-| src/liberty/ | Kit header reader, table lookup, Liberty writer, temperature derate |
+| src/liberty/ | Kit header reader, table lookup, Liberty writer, temperature derate and its OpenSTA check |
+| src/sta/ | Yosys mapping and OpenSTA timing of the test design, SDF read-back, path file |
+| src/paths/ | Mapped-netlist reader, sensitising vectors, transistor-level path simulation and gate |
 | src/config/ | TOML configuration with base files |
 | spice/ | Deck templates |
+| sta/ | Yosys and ABC scripts, OpenSTA Tcl of the timing and of the derate check |
 | cells/ | Project cell netlists and functional Verilog |
 | config/ | Embedded default, the CI sample and the variants of the corners and options (config/variants/) |
 | signoff/ | signoff configurations of the CI sample (directly under signoff/) and of the release (signoff/release/), and the pending list |
