@@ -281,10 +281,11 @@ int main(int argc, char** argv) {
         const uftex::sta::StaResult result = uftex::sta::run_sta(
             config, {need(options, "library"), need(options, "family"), need(options, "design"), need(options, "sdc"),
                      need(options, "out"), UFTEX_SOURCE_DIR "/sta"});
-        std::cout << "uftex sta: " << result.path.library << " " << result.path.family << ":";
+        const uftex::sta::TimedPath& longest = result.paths.front();
+        std::cout << "uftex sta: " << result.library << " " << result.family << ":";
         for (const auto& [cell, count] : result.cells) std::cout << " " << count << " " << cell;
-        std::cout << "; path " << result.path.start << " to " << result.path.end << " through "
-                  << result.path.arcs.size() - 1 << " arcs, " << result.path.delay() << " ns\n";
+        std::cout << "; " << result.paths.size() << " paths, the first " << longest.start << " to " << longest.end
+                  << " through " << longest.arcs.size() - 1 << " arcs, " << longest.delay() << " ns\n";
       } catch (const uftex::sta::StaError& error) {
         std::cerr << "uftex sta: step failed: " << error.what() << "\n";
         return 1;

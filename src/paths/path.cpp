@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <charconv>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <sstream>
 
@@ -45,10 +46,36 @@ std::string TimedPath::cells() const {
   return text;
 }
 
-std::vector<TimedPath> read_paths(const std::string& file) {
+std::string write_paths(const std::string& family, const std::string& library, const std::vector<TimedPath>& paths) {
+  const auto plain = [](const std::string& name) { return !name.empty() && name.find_first_of(", \t\n") == std::string::npos; };
+  if (!plain(family) || !plain(library)) throw PathError("path file: family or library name is empty or holds a blank");
+  if (paths.empty()) throw PathError("path file: no path to write");
+
+  std::ostringstream out;
+  out << "# family=" << family << " library=" << library << "\n" << path_header << "\n";
+  for (std::size_t p = 0; p < paths.size(); ++p) {
+    const TimedPath& path = paths[p];
+    if (path.rows.size() < 2) throw PathError("path file: path " + std::to_string(p + 1) + " has no cell arc");
+    for (std::size_t i = 0; i < path.rows.size(); ++i) {
+      const PathRow& row = path.rows[i];
+      for (const std::string* field : {&row.instance, &row.cell, &row.from_pin, &row.to_pin, &row.from_net, &row.to_net})
+        if (!plain(*field))
+          throw PathError("path file: path " + std::to_string(p + 1) + " row " + std::to_string(i) +
+                          " holds an empty name or one with a comma or blank");
+      char numbers[96];
+      std::snprintf(numbers, sizeof numbers, "%.6f,%.6f,%.6f", row.arc_delay, row.arrival, row.slew);
+      out << i << "," << row.instance << "," << row.cell << "," << row.from_pin << "," << row.to_pin << ","
+          << row.from_net << "," << row.to_net << "," << (row.rises ? "rise" : "fall") << "," << numbers << "\n";
+    }
+  }
+  return out.str();
+}
+
+PathFile read_paths(const std::string& file) {
   std::ifstream input(file, std::ios::binary);
   if (!input) throw PathError(file + ": cannot read the path file");
-  std::vector<TimedPath> paths;
+  PathFile                result;
+  std::vector<TimedPath>& paths = result.paths;
 
   const auto finish = [&](int line) {
     if (paths.empty()) return;
@@ -66,7 +93,24 @@ std::vector<TimedPath> read_paths(const std::string& file) {
       throw PathError(file + ":" + std::to_string(line_number) + ": " + message);
     };
     line = trim(line);
-    if (line.empty() || line[0] == '#') continue;
+
+    // Header comment, then the column header
+    if (line_number == 1) {
+      if (line.rfind("# ", 0) != 0) fail("expected the header comment # family=NAME library=NAME");
+      std::istringstream pairs(line.substr(2));
+      for (std::string pair; pairs >> pair;) {
+        const std::size_t equals = pair.find('=');
+        const std::string key    = pair.substr(0, equals);
+        std::string*      target = key == "family" ? &result.family : key == "library" ? &result.library : nullptr;
+        if (equals == std::string::npos || equals + 1 == pair.size() || !target || !target->empty())
+          fail("bad header field " + pair);
+        *target = pair.substr(equals + 1);
+      }
+      if (result.family.empty() || result.library.empty()) fail("the header comment needs family and library");
+      continue;
+    }
+    if (line.empty()) continue;
+    if (line[0] == '#') fail("comment after the first line");
     if (!header_seen) {
       if (line != path_header) fail("expected the header " + std::string(path_header));
       header_seen = true;
@@ -94,6 +138,7 @@ std::vector<TimedPath> read_paths(const std::string& file) {
     if (!parse_number(fields[8], row.arc_delay) || !parse_number(fields[9], row.arrival) ||
         !parse_number(fields[10], row.slew))
       fail("arc_delay_ns, arrival_ns or slew_ns is not a number");
+    if (row.arrival < 0 || !(row.slew > 0)) fail("negative arrival or a slew that is not positive");
 
     const bool port = row.instance == "-";
     if (port) {
@@ -113,6 +158,7 @@ std::vector<TimedPath> read_paths(const std::string& file) {
       fail("arc starts on " + row.from_net + " but the previous row ends on " + path.rows.back().to_net);
     path.rows.push_back(row);
   }
+  if (line_number == 0) throw PathError(file + ": empty path file");
   if (!header_seen) throw PathError(file + ": no header line");
   if (paths.empty()) throw PathError(file + ": no path");
   finish(line_number);
@@ -121,7 +167,7 @@ std::vector<TimedPath> read_paths(const std::string& file) {
   // one, so they are sorted here by arrival
   std::stable_sort(paths.begin(), paths.end(),
                    [](const TimedPath& a, const TimedPath& b) { return a.delay() > b.delay(); });
-  return paths;
+  return result;
 }
 
 void check_path(const TimedPath& path, const Logic& logic) {

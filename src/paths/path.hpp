@@ -11,6 +11,9 @@
 
 namespace uftex::paths {
 
+// ----------------------------------------------------------------------------
+//  Path file
+// ----------------------------------------------------------------------------
 // One arc of the path; the first row is the start port. Times in the library's unit.
 struct PathRow {
   int         order = 0;
@@ -38,9 +41,22 @@ struct TimedPath {
   std::string        cells() const;   // cell of every arc, in path order
 };
 
-// Reads the path CSV of the timing step. Comment lines start with '#'. Each start port row
-// (order 0) begins another path. The paths are returned longest first, in file order on a tie.
-std::vector<TimedPath> read_paths(const std::string& file);
+// "# family=svt library=uftex__tt_025C_1v80", the column header, then the rows of every path,
+// each path from its start port row (order 0)
+struct PathFile {
+  std::string            family;
+  std::string            library;
+  std::vector<TimedPath> paths;
+};
+
+// Paths in the order given, times with six decimals. An empty name or one holding a comma or
+// blank, or a path without a cell arc, throws.
+std::string write_paths(const std::string& family, const std::string& library, const std::vector<TimedPath>& paths);
+
+// A missing file, a wrong header comment or column header, any other comment, a short row, a bad
+// number or edge, or a row out of order throws with the file and line. The paths are returned
+// longest first, in file order on a tie.
+PathFile read_paths(const std::string& file);
 
 // Every arc must be a pin pair of its instance in the netlist, on the nets that the path gives,
 // from a primary input to a primary output

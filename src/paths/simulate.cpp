@@ -337,6 +337,14 @@ PathResult simulate_path(const config::Config& config, const PathRun& run) {
   if (std::abs(library.voltage - config.supply_nominal) > 1e-9)
     throw PathError(run.library + ": nom_voltage " + format_number(library.voltage) + " is not the supply " +
                     format_number(config.supply_nominal) + " of " + config.source_path);
+
+  // Path file of this library and family
+  const PathFile file = read_paths(run.path);
+  if (file.family != run.family || file.library != library.name)
+    throw PathError(run.path + ": paths of " + file.family + " on " + file.library + ", not of " + run.family +
+                    " on " + library.name);
+
+  // Thresholds and cells
   const liberty::KitHeader        header     = liberty::read_kit_header(run.library);
   const characterise::Thresholds  thresholds = characterise::thresholds_of(header);
   const config::Family&           family     = config.family(run.family);
@@ -352,7 +360,7 @@ PathResult simulate_path(const config::Config& config, const PathRun& run) {
       models.emplace(instance.cell, read_cell_model(config.cell_dir + "/" + instance.cell + ".v", instance.cell));
   }
   const Logic     logic(netlist, models);
-  const std::vector<TimedPath> paths = read_paths(run.path);
+  const std::vector<TimedPath>& paths = file.paths;
   for (const TimedPath& listed : paths) check_path(listed, logic);
   const Chosen         chosen     = choose_path(logic, paths);
   const TimedPath&     path       = paths[chosen.index];

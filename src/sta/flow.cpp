@@ -23,6 +23,12 @@ namespace fs = std::filesystem;
 // ABC prints this for any library without a buffer cell; the map command of map.abc needs none
 static const char* const abc_buffer_notice = "ABC: Warnings: genlib library reader cannot detect the buffer gate.";
 
+// Limits of report_checks in time.tcl. adder4 has 137 distinct pin sequences from an input to an
+// output, at most 46 of them to one output (s[3]), so both limits stand well clear of the design
+// and a report that reaches either is taken as cut.
+static const int group_path_count    = 1000;
+static const int endpoint_path_count = 200;
+
 // ----------------------------------------------------------------------------
 //  Child processes
 // ----------------------------------------------------------------------------
@@ -80,6 +86,8 @@ std::string sta_settings(const StaRequest& request, const std::string& top, cons
          "set sdc      " + tcl_word(fs::absolute(request.sdc).string()) + "\n" +
          "set sdf      " + tcl_word(out + "/" + top + ".sdf") + "\n" +
          "set sdf_mode " + mode + "\n" +
+         "set group_path_count    " + std::to_string(group_path_count) + "\n" +
+         "set endpoint_path_count " + std::to_string(endpoint_path_count) + "\n" +
          "source " + tcl_word(fs::absolute(request.scripts).string() + "/time.tcl") + "\n";
 }
 
@@ -130,24 +138,33 @@ StaResult run_sta(const config::Config& config, const StaRequest& request) {
   // Timing, SDF out
   const std::string sdf = out + "/" + top + ".sdf";
   fs::remove(sdf);
+  fs::remove(out + "/path.csv");
   ngspice::write_text(out + "/sta_write.tcl", sta_settings(request, top, "write"));
   run_step({"sta", "-no_init", "-no_splash", "-exit", "sta_write.tcl"}, out, out + "/sta.log", label);
   check_log(out + "/sta.log", label);
-  result.path         = parse_report(ngspice::read_text(out + "/sta.log"), out + "/sta.log");
-  result.path.family  = family.name;
-  result.path.library = library;
+  result.family  = family.name;
+  result.library = library;
+  result.paths   = parse_report(ngspice::read_text(out + "/sta.log"), out + "/sta.log");
+  check_complete(result.paths, group_path_count, endpoint_path_count);
 
-  // Same path with the SDF read back
+  // Same paths with the SDF read back
   ngspice::write_text(out + "/sta_read.tcl", sta_settings(request, top, "read"));
   run_step({"sta", "-no_init", "-no_splash", "-exit", "sta_read.tcl"}, out, out + "/sdf.log", label);
   check_log(out + "/sdf.log", label);
-  const TimedPath annotated = parse_report(ngspice::read_text(out + "/sdf.log"), out + "/sdf.log");
-  const std::vector<IoPath> iopaths = read_iopaths(ngspice::read_text(sdf), sdf);
+  const std::vector<TimedPath> annotated = parse_report(ngspice::read_text(out + "/sdf.log"), out + "/sdf.log");
+  const std::vector<IoPath>    iopaths   = read_iopaths(ngspice::read_text(sdf), sdf);
   result.sdf_step = printed_step(iopaths);
-  check_iopaths(result.path, iopaths);
-  compare_paths(result.path, annotated, result.sdf_step);
+  for (const TimedPath& path : result.paths) check_iopaths(path, iopaths);
+  compare_reports(result.paths, annotated, result.sdf_step);
 
-  ngspice::write_text(out + "/path.csv", path_csv(result.path));
+  // Path file in the report's order; path-sim sorts by arrival
+  std::vector<paths::TimedPath> rows;
+  for (const TimedPath& path : result.paths) rows.push_back(file_path(path));
+  try {
+    ngspice::write_text(out + "/path.csv", paths::write_paths(family.name, library, rows));
+  } catch (const paths::PathError& error) {
+    throw StaError(label + ": " + error.what());
+  }
   return result;
 }
 

@@ -22,8 +22,10 @@ struct StaRequest {
 };
 
 struct StaResult {
+  std::string                family;
+  std::string                library;
   std::map<std::string, int> cells;
-  TimedPath                  path;
+  std::vector<TimedPath>     paths;   // report order, worst slack first
   double                     sdf_step = 0;
 };
 

@@ -1,17 +1,13 @@
 // ============================================================================
-//  path.cpp  Longest timed path: OpenSTA report and path file
+//  path.cpp  Timed paths of an OpenSTA report
 // ============================================================================
 #include "sta/path.hpp"
 
 #include <cmath>
-#include <cstdio>
-#include <fstream>
+#include <map>
 #include <sstream>
 
 namespace uftex::sta {
-
-const char* const path_header =
-    "order,instance,cell,from_pin,to_pin,from_net,to_net,edge,arc_delay_ns,arrival_ns,slew_ns";
 
 double TimedPath::delay() const {
   if (arcs.empty()) throw StaError("path " + start + " to " + end + " has no arcs");
@@ -101,44 +97,65 @@ bool read_row(const std::vector<std::string>& tokens, Row& row, bool& understood
 // ----------------------------------------------------------------------------
 //  Report
 // ----------------------------------------------------------------------------
-TimedPath parse_report(const std::string& text, const std::string& label) {
-  TimedPath          path;
-  std::istringstream stream(text);
-  int                paths = 0;
-  int                line_number = 0;
-  bool               in_path = false;
-  bool               done = false;
-  bool               open_arc = false;    // input pin row read, output row still to come
-  bool               need_net = false;    // driver row read, its net line still to come
-  std::string        net;
-  double             arrival_line = -1;
+std::vector<TimedPath> parse_report(const std::string& text, const std::string& label) {
+  std::vector<TimedPath> paths;
+  std::istringstream     stream(text);
+  int                    line_number = 0;
+  int                    start_line  = 0;
+  bool                   in_path = false;
+  bool                   done = true;
+  bool                   open_arc = false;    // input pin row read, output row still to come
+  bool                   need_net = false;    // driver row read, its net line still to come
+  std::string            net;
+  double                 arrival_line = -1;
 
   auto fail = [&](const std::string& what, const std::string& line) {
     throw StaError(label + ":" + std::to_string(line_number) + ": " + what + ": " + line);
   };
 
+  // Checks of a whole path, when its data arrival time is read
+  auto finish = [&]() {
+    TimedPath&        path  = paths.back();
+    const std::string where = label + ":" + std::to_string(start_line) + ": path " + std::to_string(paths.size());
+    if (path.arcs.size() < 3 || !path.arcs.back().to_pin.empty() || path.arcs.back().instance != "-")
+      throw StaError(where + " does not run from an input port through a cell to an output port");
+    path.arcs.pop_back();
+    if (path.arcs.front().to_pin != path.start)
+      throw StaError(where + ": first row " + path.arcs.front().to_pin + " is not the startpoint " + path.start);
+    if (arrival_line != path.arcs.back().arrival)
+      throw StaError(where + ": data arrival time differs from the last arc");
+  };
+
   for (std::string line; std::getline(stream, line);) {
     ++line_number;
     if (line.rfind("Startpoint:", 0) == 0) {
-      if (++paths > 1) fail("more than one path in the report", line);
-      path.start = point_name(line, 10);
+      if (!done) fail("path " + std::to_string(paths.size()) + " has no data arrival time", line);
+      paths.emplace_back();
+      paths.back().start = point_name(line, 10);
+      start_line = line_number;
+      in_path = done = open_arc = need_net = false;
+      net.clear();
+      arrival_line = -1;
       continue;
     }
     if (line.rfind("Endpoint:", 0) == 0) {
-      path.end = point_name(line, 8);
+      if (paths.empty() || done) fail("endpoint outside a path", line);
+      paths.back().end = point_name(line, 8);
       continue;
     }
-    if (paths == 0 || done) continue;
+    if (paths.empty() || done) continue;
     if (!in_path) {
       if (line.rfind("-----", 0) == 0) in_path = true;
       continue;
     }
 
+    TimedPath& path = paths.back();
     const auto tokens = words(line);
     if (tokens.empty()) continue;
     if (line.find("data arrival time") != std::string::npos) {
       if (tokens.size() != 4 || !number(tokens[0], arrival_line)) fail("unreadable arrival", line);
       done = true;
+      finish();
       continue;
     }
 
@@ -196,16 +213,22 @@ TimedPath parse_report(const std::string& text, const std::string& label) {
     }
   }
 
-  if (paths == 0) throw StaError(label + ": no path in the report");
-  if (!done) throw StaError(label + ": the path has no data arrival time");
-  if (path.arcs.size() < 3 || !path.arcs.back().to_pin.empty() || path.arcs.back().instance != "-")
-    throw StaError(label + ": the path does not run from an input port through a cell to an output port");
-  path.arcs.pop_back();
-  if (path.arcs.front().to_pin != path.start)
-    throw StaError(label + ": first row " + path.arcs.front().to_pin + " is not the startpoint " + path.start);
-  if (arrival_line != path.arcs.back().arrival)
-    throw StaError(label + ": data arrival time differs from the last arc");
-  return path;
+  if (paths.empty()) throw StaError(label + ": no path in the report");
+  if (!done)
+    throw StaError(label + ":" + std::to_string(start_line) + ": path " + std::to_string(paths.size()) +
+                   " has no data arrival time");
+  return paths;
+}
+
+void check_complete(const std::vector<TimedPath>& paths, int group_count, int endpoint_count) {
+  if (static_cast<int>(paths.size()) >= group_count)
+    throw StaError("the report holds " + std::to_string(paths.size()) + " paths, the group_path_count of " +
+                   std::to_string(group_count) + ", so it may be cut");
+  std::map<std::string, int> per_end;
+  for (const TimedPath& path : paths)
+    if (++per_end[path.end] >= endpoint_count)
+      throw StaError("the report holds " + std::to_string(endpoint_count) + " paths to " + path.end +
+                     ", the endpoint_path_count, so it may be cut");
 }
 
 // ----------------------------------------------------------------------------
@@ -235,81 +258,56 @@ void compare_paths(const TimedPath& written, const TimedPath& annotated, double 
   }
 }
 
-// ----------------------------------------------------------------------------
-//  Path file
-// ----------------------------------------------------------------------------
-std::string path_csv(const TimedPath& path) {
-  std::ostringstream out;
-  out << "# start=" << path.start << " end=" << path.end << " family=" << path.family << " library=" << path.library
-      << "\n"
-      << path_header << "\n";
-  for (std::size_t i = 0; i < path.arcs.size(); ++i) {
-    const PathArc& arc = path.arcs[i];
-    for (const std::string* field : {&arc.instance, &arc.cell, &arc.from_pin, &arc.to_pin, &arc.from_net, &arc.to_net})
-      if (field->empty() || field->find_first_of(", \n") != std::string::npos)
-        throw StaError("path file: row " + std::to_string(i) + " holds an empty name or one with a comma or blank");
-    char numbers[96];
-    std::snprintf(numbers, sizeof numbers, "%.6f,%.6f,%.6f", arc.arc_delay, arc.arrival, arc.slew);
-    out << i << "," << arc.instance << "," << arc.cell << "," << arc.from_pin << "," << arc.to_pin << ","
-        << arc.from_net << "," << arc.to_net << "," << arc.edge << "," << numbers << "\n";
-  }
-  return out.str();
+namespace {
+
+// Start, end and every pin and edge of the path
+std::string signature(const TimedPath& path) {
+  std::string key = path.start + " " + path.end;
+  for (const PathArc& arc : path.arcs) key += " " + arc.instance + "/" + arc.from_pin + "/" + arc.to_pin + "/" + arc.edge;
+  return key;
 }
 
-TimedPath read_path_csv(const std::string& file) {
-  std::ifstream in(file);
-  if (!in) throw StaError(file + ": cannot read the path file");
-  TimedPath   path;
-  int         line_number = 0;
-  std::string line;
-  auto fail = [&](const std::string& what) {
-    throw StaError(file + ":" + std::to_string(line_number) + ": " + what);
-  };
+}  // namespace
 
-  // Header comment
-  ++line_number;
-  if (!std::getline(in, line) || line.rfind("# ", 0) != 0) fail("missing the header comment");
-  for (const std::string& pair : words(line.substr(2))) {
-    const std::size_t equals = pair.find('=');
-    if (equals == std::string::npos || equals + 1 == pair.size()) fail("bad header field " + pair);
-    const std::string key = pair.substr(0, equals), value = pair.substr(equals + 1);
-    if (key == "start") path.start = value;
-    else if (key == "end") path.end = value;
-    else if (key == "family") path.family = value;
-    else if (key == "library") path.library = value;
-    else fail("unknown header field " + key);
+void compare_reports(const std::vector<TimedPath>& written, const std::vector<TimedPath>& annotated, double step) {
+  if (written.size() != annotated.size())
+    throw StaError("the report with SDF holds " + std::to_string(annotated.size()) + " paths, not " +
+                   std::to_string(written.size()));
+  std::map<std::string, const TimedPath*> by_signature;
+  for (const TimedPath& path : annotated)
+    if (!by_signature.emplace(signature(path), &path).second)
+      throw StaError("the report with SDF lists path " + path.start + " to " + path.end + " twice");
+  for (std::size_t i = 0; i < written.size(); ++i) {
+    const auto found = by_signature.find(signature(written[i]));
+    if (found == by_signature.end())
+      throw StaError("path " + std::to_string(i + 1) + " (" + written[i].start + " to " + written[i].end +
+                     ") is missing from the report with SDF");
+    compare_paths(written[i], *found->second, step);
   }
-  if (path.start.empty() || path.end.empty() || path.family.empty() || path.library.empty())
-    fail("header comment lacks start, end, family or library");
+}
 
-  ++line_number;
-  if (!std::getline(in, line) || line != path_header) fail("column header is not " + std::string(path_header));
-
-  while (std::getline(in, line)) {
-    ++line_number;
-    std::vector<std::string> fields;
-    std::stringstream        row(line);
-    for (std::string field; std::getline(row, field, ',');) fields.push_back(field);
-    if (!line.empty() && line.back() == ',') fields.push_back("");
-    if (fields.size() != 11) fail("expected 11 fields, found " + std::to_string(fields.size()));
-    for (std::size_t i = 1; i < 8; ++i)
-      if (fields[i].empty()) fail("empty field " + std::to_string(i + 1));
-
-    double order = 0;
-    if (!number(fields[0], order) || order != static_cast<double>(path.arcs.size())) fail("rows out of order");
-    PathArc arc{fields[1], fields[2], fields[3], fields[4], fields[5], fields[6], fields[7], 0, 0, 0, 0};
-    if (arc.edge != "rise" && arc.edge != "fall") fail("edge " + arc.edge + " is neither rise nor fall");
-    if (!number(fields[8], arc.arc_delay) || !number(fields[9], arc.arrival) || !number(fields[10], arc.slew))
-      fail("bad number");
-    if (arc.slew <= 0 || arc.arrival < 0) fail("negative arrival or slew");
-    if (path.arcs.empty() && (arc.instance != "-" || arc.cell != "-" || arc.to_pin != path.start))
-      fail("first row is not the start port " + path.start);
-    if (!path.arcs.empty() && (arc.instance == "-" || arc.from_net != path.arcs.back().to_net))
-      fail("row does not continue from net " + path.arcs.back().to_net);
-    path.arcs.push_back(arc);
+// ----------------------------------------------------------------------------
+//  Path file rows
+// ----------------------------------------------------------------------------
+paths::TimedPath file_path(const TimedPath& path) {
+  paths::TimedPath rows;
+  for (std::size_t i = 0; i < path.arcs.size(); ++i) {
+    const PathArc& arc = path.arcs[i];
+    paths::PathRow row;
+    row.order     = static_cast<int>(i);
+    row.instance  = arc.instance;
+    row.cell      = arc.cell;
+    row.from_pin  = arc.from_pin;
+    row.to_pin    = arc.to_pin;
+    row.from_net  = arc.from_net;
+    row.to_net    = arc.to_net;
+    row.rises     = arc.edge == "rise";
+    row.arc_delay = arc.arc_delay;
+    row.arrival   = arc.arrival;
+    row.slew      = arc.slew;
+    rows.rows.push_back(row);
   }
-  if (path.arcs.size() < 2) throw StaError(file + ": the path file holds no arc");
-  return path;
+  return rows;
 }
 
 }  // namespace uftex::sta

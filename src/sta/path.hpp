@@ -1,7 +1,9 @@
 // ============================================================================
-//  path.hpp  Longest timed path: OpenSTA report and path file
+//  path.hpp  Timed paths of an OpenSTA report
 // ============================================================================
 #pragma once
+
+#include "paths/path.hpp"
 
 #include <stdexcept>
 #include <string>
@@ -32,28 +34,29 @@ struct PathArc {
 struct TimedPath {
   std::string          start;
   std::string          end;
-  std::string          family;
-  std::string          library;
   std::vector<PathArc> arcs;
 
   double delay() const;   // arrival at the end port
 };
 
-// Reads the one path of `report_checks -format full -fields {fanout cap slew input_pins net}`.
-// A second path, a missing column or any line of the path that is not understood throws with
-// the label and the line.
-TimedPath parse_report(const std::string& text, const std::string& label);
+// Reads every path of `report_checks -format full -fields {fanout cap slew input_pins net}`, in
+// the report's order. A missing column, a path without its data arrival time or any line of a
+// path that is not understood throws with the label and the line.
+std::vector<TimedPath> parse_report(const std::string& text, const std::string& label);
+
+// Fewer than `group_count` paths in all and fewer than `endpoint_count` to every endpoint, so
+// that report_checks cut no list; otherwise throws with the endpoint
+void check_complete(const std::vector<TimedPath>& paths, int group_count, int endpoint_count);
 
 // The same arcs, pins, nets and edges in both, with delays within step and arrivals within
 // step per arc so far; a difference throws with the arc
 void compare_paths(const TimedPath& written, const TimedPath& annotated, double step);
 
-extern const char* const path_header;
+// Every path of the first run has exactly one path of the second with its pins and edges, and
+// compare_paths holds for each pair; the order of the two reports may differ on a tie
+void compare_reports(const std::vector<TimedPath>& written, const std::vector<TimedPath>& annotated, double step);
 
-std::string path_csv(const TimedPath& path);
-
-// A missing file, a wrong header, a short row, a bad number or edge, or rows out of order
-// throw with the file and line
-TimedPath read_path_csv(const std::string& file);
+// The rows of the path file
+paths::TimedPath file_path(const TimedPath& path);
 
 }  // namespace uftex::sta

@@ -192,7 +192,7 @@ TEST(PathVector, ThreeGatePathHasItsOnlySensitisingVector) {
   // vector before the edge is a = 0, b = 1, c = 1, index 0b110
   const auto netlist = uftex::paths::read_netlist(case_file("sensitise.v"));
   const Logic logic(netlist, svt_models());
-  const auto paths = uftex::paths::read_paths(case_file("sensitise_true.csv"));
+  const auto paths = uftex::paths::read_paths(case_file("sensitise_true.csv")).paths;
   ASSERT_EQ(paths.size(), 1u);
   uftex::paths::check_path(paths[0], logic);
   const auto found = uftex::paths::find_vector(logic, paths[0]);
@@ -209,7 +209,7 @@ TEST(PathVector, PathThatNoVectorSensitisesFailsWithItsName) {
   // z = nand2(a, !a) holds 1 whatever a is
   const auto netlist = uftex::paths::read_netlist(case_file("sensitise.v"));
   const Logic logic(netlist, svt_models());
-  const auto paths = uftex::paths::read_paths(case_file("sensitise_false.csv"));
+  const auto paths = uftex::paths::read_paths(case_file("sensitise_false.csv")).paths;
   uftex::paths::check_path(paths[0], logic);
   expect_mentions(failure([&] { uftex::paths::find_vector(logic, paths[0]); }),
                   {"no input vector sensitises path a rise -> z rise", "sensitise_false.csv"});
@@ -220,7 +220,7 @@ TEST(PathVector, LongestSensitisedPathIsChosen) {
   // The false path is 0.15 ns and the true one 0.13 ns; the file lists the true one first
   const auto netlist = uftex::paths::read_netlist(case_file("sensitise.v"));
   const Logic logic(netlist, svt_models());
-  const auto paths = uftex::paths::read_paths(case_file("sensitise_both.csv"));
+  const auto paths = uftex::paths::read_paths(case_file("sensitise_both.csv")).paths;
   ASSERT_EQ(paths.size(), 2u);
   EXPECT_EQ(paths[0].name(), "a rise -> z rise");
   const auto chosen = uftex::paths::choose_path(logic, paths);
@@ -233,13 +233,14 @@ TEST(PathVector, EdgeThatTheLogicCannotGiveIsNotSensitised) {
   Scratch scratch;
   const std::string wrong_edge = scratch.file(
       "edge.csv",
+      "# family=svt library=uftex__tt_025C_1v80\n"
       "order,instance,cell,from_pin,to_pin,from_net,to_net,edge,arc_delay_ns,arrival_ns,slew_ns\n"
       "0,-,-,-,-,-,a,rise,0,0,0.1\n"
       "1,u1,uftex__nand2_svt,A,Y,a,n1,rise,0.05,0.05,0.04\n"
       "2,u3,uftex__nor2_svt,A,Y,n1,y,fall,0.08,0.13,0.07\n");
   const auto netlist = uftex::paths::read_netlist(case_file("sensitise.v"));
   const Logic logic(netlist, svt_models());
-  const auto paths = uftex::paths::read_paths(wrong_edge);
+  const auto paths = uftex::paths::read_paths(wrong_edge).paths;
   expect_mentions(failure([&] { uftex::paths::find_vector(logic, paths[0]); }), {"a rise -> y fall"});
 }
 
@@ -248,16 +249,23 @@ TEST(PathFile, GarbledPathFileFailsWithFileAndLine) {
                   {"garbled_path.csv:4:", "10 fields"});
 
   Scratch scratch;
-  const std::string header = "order,instance,cell,from_pin,to_pin,from_net,to_net,edge,arc_delay_ns,arrival_ns,slew_ns\n";
+  const std::string comment = "# family=svt library=uftex__tt_025C_1v80\n";
+  const std::string header  = comment + "order,instance,cell,from_pin,to_pin,from_net,to_net,edge,arc_delay_ns,arrival_ns,slew_ns\n";
   const std::map<std::string, std::pair<std::string, std::string>> cases{
-      {"edge", {header + "0,-,-,-,-,-,a,up,0,0,0.1\n", ":2:"}},
-      {"number", {header + "0,-,-,-,-,-,a,rise,0,0,0.1\n1,u1,uftex__nand2_svt,A,Y,a,n1,fall,0.O5,0.05,0.04\n", ":3:"}},
-      {"chain", {header + "0,-,-,-,-,-,a,rise,0,0,0.1\n1,u1,uftex__nand2_svt,A,Y,b,n1,fall,0.05,0.05,0.04\n", ":3:"}},
-      {"order", {header + "0,-,-,-,-,-,a,rise,0,0,0.1\n2,u1,uftex__nand2_svt,A,Y,a,n1,fall,0.05,0.05,0.04\n", ":3:"}},
-      {"no port", {header + "1,u1,uftex__nand2_svt,A,Y,a,n1,fall,0.05,0.05,0.04\n", ":2:"}},
-      {"header", {"order,instance\n", ":1:"}},
+      {"edge", {header + "0,-,-,-,-,-,a,up,0,0,0.1\n", ":3:"}},
+      {"number", {header + "0,-,-,-,-,-,a,rise,0,0,0.1\n1,u1,uftex__nand2_svt,A,Y,a,n1,fall,0.O5,0.05,0.04\n", ":4:"}},
+      {"chain", {header + "0,-,-,-,-,-,a,rise,0,0,0.1\n1,u1,uftex__nand2_svt,A,Y,b,n1,fall,0.05,0.05,0.04\n", ":4:"}},
+      {"order", {header + "0,-,-,-,-,-,a,rise,0,0,0.1\n2,u1,uftex__nand2_svt,A,Y,a,n1,fall,0.05,0.05,0.04\n", ":4:"}},
+      {"no port", {header + "1,u1,uftex__nand2_svt,A,Y,a,n1,fall,0.05,0.05,0.04\n", ":3:"}},
+      {"header", {comment + "order,instance\n", ":2:"}},
+      {"no comment", {header.substr(comment.size()) + "0,-,-,-,-,-,a,rise,0,0,0.1\n", ":1:"}},
+      {"no library", {"# family=svt\n" + header.substr(comment.size()), ":1:"}},
+      {"repeated key", {"# family=svt library=x family=lvt\n" + header.substr(comment.size()), ":1:"}},
+      {"late comment", {header + "0,-,-,-,-,-,a,rise,0,0,0.1\n# start a\n", ":4:"}},
+      {"no slew", {header + "0,-,-,-,-,-,a,rise,0,0,0\n", ":3:"}},
       {"no arc", {header + "0,-,-,-,-,-,a,rise,0,0,0.1\n", "no cell arc"}},
-      {"empty", {"", "no header"}}};
+      {"no path", {header, "no path"}},
+      {"empty", {"", "empty"}}};
   for (const auto& [name, entry] : cases) {
     const std::string path = scratch.file("path.csv", entry.first);
     const std::string message = failure([&] { uftex::paths::read_paths(path); });
@@ -268,7 +276,8 @@ TEST(PathFile, GarbledPathFileFailsWithFileAndLine) {
 
 TEST(PathFile, PathNotInTheNetlistFails) {
   Scratch scratch;
-  const std::string header = "order,instance,cell,from_pin,to_pin,from_net,to_net,edge,arc_delay_ns,arrival_ns,slew_ns\n";
+  const std::string header = "# family=svt library=uftex__tt_025C_1v80\n"
+                             "order,instance,cell,from_pin,to_pin,from_net,to_net,edge,arc_delay_ns,arrival_ns,slew_ns\n";
   const std::string start  = "0,-,-,-,-,-,a,rise,0,0,0.1\n";
   const std::map<std::string, std::string> cases{
       {"instance", "1,u9,uftex__nand2_svt,A,Y,a,n1,fall,0.05,0.05,0.04\n"},
@@ -279,9 +288,33 @@ TEST(PathFile, PathNotInTheNetlistFails) {
   const auto netlist = uftex::paths::read_netlist(case_file("sensitise.v"));
   const Logic logic(netlist, svt_models());
   for (const auto& [name, row] : cases) {
-    const auto paths = uftex::paths::read_paths(scratch.file("path.csv", header + start + row));
+    const auto paths = uftex::paths::read_paths(scratch.file("path.csv", header + start + row)).paths;
     const std::string message = failure([&] { uftex::paths::check_path(paths[0], logic); });
-    EXPECT_NE(message.find("path.csv:3:"), std::string::npos) << name << ": " << message;
+    EXPECT_NE(message.find("path.csv:4:"), std::string::npos) << name << ": " << message;
+  }
+}
+
+TEST(PathFile, PathsOfAnotherLibraryOrFamilyFail) {
+  const auto  config = uftex::config::load(source("config/ci.toml"));
+  const std::string good = [] {
+    std::ifstream input(case_file("sensitise_true.csv"));
+    return std::string(std::istreambuf_iterator<char>(input), {});
+  }();
+  Scratch scratch;
+  uftex::paths::PathRun run;
+  run.library     = case_file("uftex__tt_025C_1v80_header.lib");
+  run.family      = "svt";
+  run.netlist     = case_file("sensitise.v");
+  run.constraints = case_file("constraints.sdc");
+  run.templates   = source("spice");
+  const std::map<std::string, std::string> cases{
+      {"library", "family=svt library=uftex__tt_125C_1v80"}, {"family", "family=lvt library=uftex__tt_025C_1v80"}};
+  for (const auto& [name, header] : cases) {
+    std::string text = good;
+    text.replace(2, text.find('\n') - 2, header);
+    run.path = scratch.file(name + ".csv", text);
+    expect_mentions(failure([&] { uftex::paths::simulate_path(config, run); }),
+                    {"not of svt on uftex__tt_025C_1v80"});
   }
 }
 
@@ -369,7 +402,7 @@ TEST(PathDeck, EveryInstanceInputAndLoadIsPresent) {
   const auto config  = uftex::config::load(source("config/ci.toml"));
   const auto netlist = uftex::paths::read_netlist(case_file("sensitise.v"));
   const Logic logic(netlist, svt_models());
-  const auto paths = uftex::paths::read_paths(case_file("sensitise_true.csv"));
+  const auto paths = uftex::paths::read_paths(case_file("sensitise_true.csv")).paths;
   const auto library = uftex::paths::read_library_conditions(case_file("uftex__tt_025C_1v80_header.lib"));
   const auto deck = uftex::paths::path_deck(config, logic, paths[0], library, "svt", 5e-15, 0b110, source("spice"));
 
