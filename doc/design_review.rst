@@ -554,3 +554,37 @@ table shows.
    * - Covered by
      - bench/step.sh liberty (the budget), JobRules.* for the rules, and the
        signoff arcs check of every library.
+
+5.2 DR14 The longest timed path is false
+----------------------------------------
+
+The longest path that STA reports cannot be simulated on the test design, as
+the following table shows.
+
+.. list-table::
+   :widths: 18 82
+
+   * - Identifier
+     - DR14
+   * - Failing case
+     - adder4 mapped to either family of the CI sample's libraries. The
+       longest path runs from a[0] or b[0] through the first stage's XOR into
+       the carry chain. With a0 = 1 the first carry is b0 | cin, so
+       sensitising the path through the XOR needs cin = 1, which holds that
+       carry at 1, and no input vector moves the carry along it. The plan
+       simulates the longest path of each mapped design, and with a single
+       path listed the gate fails on every library for want of a vector.
+   * - Severity
+     - High
+   * - Fix
+     - OpenSTA lists every distinct path of the mapped design (137 for
+       adder4, with a report that reaches its path limits rejected), and the
+       gate simulates the longest path that an input vector sensitises. The
+       number of longer listed paths without a vector and the longest STA
+       delay are reported beside it (section 10). One edge pair is listed for
+       each pin sequence, the worst, so a sequence whose worst edges are false
+       but whose other edges could be sensitised is not simulated.
+   * - Covered by
+     - The unit tests of src/paths (vector finder, choice of the longest
+       sensitised path) and src/sta (several paths in one report, report
+       limits), and the timed-path gate of the CI sample.
