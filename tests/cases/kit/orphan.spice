@@ -1,0 +1,7 @@
+* ============================================================================
+*  orphan.spice  Kit reader case, continuation line before any statement
+* ============================================================================
++ VPWR Y
+.subckt garbled__orphan A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends

@@ -1,0 +1,7 @@
+* ============================================================================
+*  unterminated.spice  Kit reader case, file ends inside a .subckt
+* ============================================================================
+
+.subckt garbled__at_end A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
