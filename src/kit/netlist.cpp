@@ -21,9 +21,10 @@ std::string lower(std::string text) {
   return text;
 }
 
+// Comments dropped and continuations appended; the words are split only where needed
 struct Line {
-  int                      number = 0;
-  std::vector<std::string> words;
+  int         number = 0;
+  std::string text;
 };
 
 // Inline comments start at ';' or at a '$' that opens a word
@@ -66,7 +67,12 @@ std::vector<std::string> join_assignments(const std::vector<std::string>& words)
   return joined;
 }
 
-// Logical lines: comments dropped, continuation lines joined to the line they continue
+std::size_t first_word(const std::string& text) {
+  std::size_t k = 0;
+  while (k < text.size() && std::isspace(static_cast<unsigned char>(text[k]))) ++k;
+  return k;
+}
+
 std::vector<Line> logical_lines(const std::string& path) {
   std::ifstream file(path);
   if (!file) throw KitError(path + ": cannot be read");
@@ -75,37 +81,38 @@ std::vector<Line> logical_lines(const std::string& path) {
   int               count = 0;
   for (std::string text; std::getline(file, text);) {
     ++count;
-    std::vector<std::string> words = split(strip_comment(text));
-    if (words.empty() || words.front()[0] == '*') continue;
+    const std::size_t first = first_word(text);
+    if (first == text.size() || text[first] == '*') continue;
+    text = strip_comment(text);
+    if (first_word(text) == text.size()) continue;
 
-    if (words.front()[0] == '+') {
+    if (text[first] == '+') {
       if (lines.empty()) throw KitError(path + ":" + std::to_string(count) + ": continuation line continues nothing");
-      words.front().erase(0, 1);
-      for (const std::string& word : words)
-        if (!word.empty()) lines.back().words.push_back(word);
+      lines.back().text += " " + text.substr(first + 1);
       continue;
     }
-    lines.push_back({count, words});
+    lines.push_back({count, std::move(text)});
   }
   if (file.bad()) throw KitError(path + ": read error after line " + std::to_string(count));
-
-  for (Line& line : lines)
-    if (std::any_of(line.words.begin(), line.words.end(),
-                    [](const std::string& word) { return word.front() == '=' || word.back() == '='; }))
-      line.words = join_assignments(line.words);
   return lines;
 }
 
-KitDevice read_device(const Line& line, const std::string& where) {
+std::vector<std::string> words_of(const Line& line) {
+  std::vector<std::string> words = split(line.text);
+  if (std::any_of(words.begin(), words.end(), [](const std::string& word) { return word.front() == '=' || word.back() == '='; }))
+    words = join_assignments(words);
+  return words;
+}
+
+KitDevice read_device(const std::vector<std::string>& words, int line, const std::string& where) {
   KitDevice device;
-  device.name = line.words.front();
-  device.line = line.number;
+  device.name = words.front();
+  device.line = line;
 
   std::vector<std::string> positional;
   std::set<std::string>    keys;
-  for (std::size_t k = 0; k < line.words.size(); ++k) {
-    const std::string& word  = line.words[k];
-    const std::size_t  equal = word.find('=');
+  for (const std::string& word : words) {
+    const std::size_t equal = word.find('=');
     if (equal == std::string::npos) {
       if (!device.parameters.empty())
         throw KitError(where + ": device " + device.name + ": '" + word + "' follows the parameters");
@@ -211,18 +218,20 @@ KitCell read_kit_cell(const std::string& path, const std::string& cell) {
   bool              inside = false, ended = false;
   std::set<std::string> names;
   for (const Line& line : logical_lines(path)) {
-    const std::string where   = path + ":" + std::to_string(line.number) + ": cell " + cell;
-    const std::string keyword = lower(line.words.front());
-
     // other cells are passed over, but a second definition of this one is an error
+    if (!inside && line.text[first_word(line.text)] != '.') continue;
+    const std::vector<std::string> words   = words_of(line);
+    const std::string              where   = path + ":" + std::to_string(line.number) + ": cell " + cell;
+    const std::string              keyword = lower(words.front());
+
     if (!inside) {
-      if (keyword != ".subckt" || line.words.size() < 2 || lower(line.words[1]) != wanted) continue;
+      if (keyword != ".subckt" || words.size() < 2 || lower(words[1]) != wanted) continue;
       if (ended)
         throw KitError(where + ": defined again (first at line " + std::to_string(result.line) + ")");
       inside      = true;
       result.line = line.number;
-      for (std::size_t k = 2; k < line.words.size(); ++k) {
-        const std::string& port = line.words[k];
+      for (std::size_t k = 2; k < words.size(); ++k) {
+        const std::string& port = words[k];
         if (port.find('=') != std::string::npos || lower(port) == "params:")
           throw KitError(where + ": .subckt parameters are not supported ('" + port + "')");
         for (const std::string& known : result.ports)
@@ -234,7 +243,7 @@ KitCell read_kit_cell(const std::string& path, const std::string& cell) {
     }
 
     if (keyword == ".ends") {
-      if (line.words.size() > 2 || (line.words.size() == 2 && lower(line.words[1]) != wanted))
+      if (words.size() > 2 || (words.size() == 2 && lower(words[1]) != wanted))
         throw KitError(where + ": .ends names another cell");
       if (result.devices.empty()) throw KitError(where + ": .subckt has no devices");
       inside = false;
@@ -245,9 +254,9 @@ KitCell read_kit_cell(const std::string& path, const std::string& cell) {
       throw KitError(path + ":" + std::to_string(result.line) + ": cell " + cell + ": .subckt has no .ends before line " +
                      std::to_string(line.number));
     if (keyword[0] != 'x' && keyword[0] != 'm')
-      throw KitError(where + ": unsupported line '" + line.words.front() + " ...'");
+      throw KitError(where + ": unsupported line '" + words.front() + " ...'");
 
-    KitDevice device = read_device(line, where);
+    KitDevice device = read_device(words, line.number, where);
     if (!names.insert(lower(device.name)).second) throw KitError(where + ": device " + device.name + " is given twice");
     result.devices.push_back(std::move(device));
   }
