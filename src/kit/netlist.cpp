@@ -151,8 +151,8 @@ KitDevice read_device(const std::vector<std::string>& words, int line, const std
 }  // namespace
 
 const std::string& KitDevice::parameter(const std::string& key) const {
-  for (const auto& [name, value] : parameters)
-    if (name == key) return value;
+  for (const auto& [known, value] : parameters)
+    if (known == key) return value;
   throw KitError("device " + name + " has no parameter " + key);
 }
 

@@ -15,12 +15,13 @@ struct KitError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// w and l stay in the kit's units, which the models' scale option of 1.0u turns into microns
 struct KitDevice {
   std::string                                      name;     // X0
   std::array<std::string, 4>                       nodes;    // drain, gate, source, bulk
   std::string                                      model;    // sky130_fd_pr__nfet_01v8, lower case
   std::vector<std::pair<std::string, std::string>> parameters;   // file order, keys in lower case
-  double                                           width  = 0;   // w in the file's own scale
+  double                                           width  = 0;   // 650000u reads as 0.65
   double                                           length = 0;
   int                                              line   = 0;
 
