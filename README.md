@@ -82,6 +82,7 @@ The repository is laid out as the following table shows.
 | src/liberty/ | Kit header reader, table lookup, Liberty writer, temperature derate and its OpenSTA check |
 | src/sta/ | Yosys mapping and OpenSTA timing of the test design, SDF read-back, path file |
 | src/paths/ | Mapped-netlist reader, sensitising vectors, transistor-level path simulation and gate |
+| src/kit/ | Kit-cell netlist reader, shipped corners of the kit, histogram statistics (the kit-cell step is not built yet) |
 | src/config/ | TOML configuration with base files |
 | spice/ | Deck templates |
 | sta/ | Yosys and ABC scripts, OpenSTA Tcl of the timing and of the derate check |
