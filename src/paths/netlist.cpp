@@ -490,13 +490,13 @@ class Expression {
   }
 };
 
-namespace {
-
 std::string trim(const std::string& text) {
   const auto first = text.find_first_not_of(" \t\r\n");
   if (first == std::string::npos) return "";
   return text.substr(first, text.find_last_not_of(" \t\r\n") - first + 1);
 }
+
+namespace {
 
 // Operators by rising precedence: | then ^ then &, and ~ or ! on one operand
 class FunctionParser {

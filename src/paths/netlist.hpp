@@ -16,6 +16,9 @@ struct PathError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// Text without its surrounding blanks
+std::string trim(const std::string& text);
+
 // Bits are named as the netlist and the timing report name them: "cin", "a[3]"
 struct Instance {
   std::string                        name;

@@ -12,20 +12,14 @@
 
 namespace uftex::paths {
 
-namespace {
-
-std::string trim(const std::string& text) {
-  const auto first = text.find_first_not_of(" \t\r\n");
-  if (first == std::string::npos) return "";
-  return text.substr(first, text.find_last_not_of(" \t\r\n") - first + 1);
-}
-
 bool parse_number(const std::string& text, double& value) {
   const char* first = text.data();
   const char* last  = first + text.size();
   const auto  result = std::from_chars(first, last, value);
   return !text.empty() && result.ec == std::errc() && result.ptr == last && std::isfinite(value);
 }
+
+namespace {
 
 const char* const path_header =
     "order,instance,cell,from_pin,to_pin,from_net,to_net,edge,arc_delay_ns,arrival_ns,slew_ns";

@@ -11,6 +11,9 @@
 
 namespace uftex::paths {
 
+// Whole field read as a finite number
+bool parse_number(const std::string& text, double& value);
+
 // ----------------------------------------------------------------------------
 //  Path file
 // ----------------------------------------------------------------------------

@@ -27,23 +27,6 @@ namespace uftex::paths {
 namespace fs = std::filesystem;
 using characterise::format_number;
 
-namespace {
-
-std::string trim(const std::string& text) {
-  const auto first = text.find_first_not_of(" \t\r\n");
-  if (first == std::string::npos) return "";
-  return text.substr(first, text.find_last_not_of(" \t\r\n") - first + 1);
-}
-
-bool parse_number(const std::string& text, double& value) {
-  const char* first = text.data();
-  const char* last  = first + text.size();
-  const auto  result = std::from_chars(first, last, value);
-  return !text.empty() && result.ec == std::errc() && result.ptr == last && std::isfinite(value);
-}
-
-}  // namespace
-
 // ----------------------------------------------------------------------------
 //  Path error and the worst result
 // ----------------------------------------------------------------------------
