@@ -33,9 +33,9 @@ second OpenSTA run reads the SDF back and lists the same paths. A warning or
 error line in either log, an empty or missing log, a report that reaches
 OpenSTA's path limits, or a path that the read-back does not repeat fails the
 step. Each SDF IOPATH value on the paths must equal the arc delay that OpenSTA
-reports, to the SDF's last printed digit, and one arc of the path at 25 C is
-worked by hand from four cell_rise values of its Liberty table in the unit
-test StaPath.*.
+reports, to the SDF's last printed digit. One arc of the path at 25 C equals a
+bilinear lookup of four cell_rise values of its Liberty table, written out as
+a hand calculation in the unit test StaPath.*.
 
 3 Timed-path gate
 =================

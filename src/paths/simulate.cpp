@@ -104,7 +104,7 @@ std::vector<PathResult> read_results(const std::string& file) {
     if (numbers[3] != result.false_paths || result.false_paths < 0) fail("false_paths " + fields[8] + " is not a count");
     if (result.family.empty() || result.library.empty()) fail("empty family or library");
 
-    // The error is recomputed, so a row whose error was edited by hand cannot pass
+    // The error is recomputed, so a row whose error disagrees with its two delays cannot pass
     if (std::abs(path_error(result.sta_delay, result.spice_delay) - result.error) > 1e-6)
       fail("error " + fields[6] + " does not follow from the two delays");
     results.push_back(result);

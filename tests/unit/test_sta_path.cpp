@@ -1,5 +1,5 @@
 // ============================================================================
-//  test_sta_path.cpp  OpenSTA report, path file and one arc by hand
+//  test_sta_path.cpp  OpenSTA report, path file and one table lookup
 // ============================================================================
 #include "liberty/lookup.hpp"
 #include "ngspice/deck.hpp"
