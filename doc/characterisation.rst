@@ -679,6 +679,31 @@ the OpenSTA comparison. A cell with a large residual is shown there and kept
 in the library, because the residual is the error of a linear derate and not
 of the tables.
 
+The factors and residuals of the default run are in reports/derate.md (``make``
+on config/default.toml at commit c1919af). The largest residual over the
+qualified temperatures is 1.32% in svt and 1.75% in lvt, both on the
+rise_transition of the NOR2 at -40 C, and the largest on a delay is 0.87%
+(uftex__nor2_svt cell_rise) and 1.17% (uftex__inv_lvt cell_fall), also at
+-40 C. The line is fitted through 25 C, so the ends of the range carry the
+curvature of value(T).
+
+The derate is checked by OpenSTA. It reads the 25 C library, selects the
+operating_conditions of each other qualified temperature with
+``set_operating_conditions`` and reports the arc of each fit at the reference
+condition, and the same arc is reported from the library characterised at that
+temperature. Every derated value must equal value(25 C) (1 + k (T - 25 C)) with
+the factor read from the library within 0.1%, the library's factors must equal
+those of lib/derate.csv, and any OpenSTA warning fails the check (tests/shell
+test_derate_check.sh plants a doubled factor, a flipped sign and a missing
+group). The difference between the derated and the characterised value is the
+error of the linear derate and is reported, not gated. In the default run it is
+largest on the NOR2's rise_transition at -40 C, -1.54 ps (-1.27%) in svt and
+-1.98 ps (-1.68%) in lvt, and on a delay -0.91 ps (-0.81%, uftex__nor2_svt
+cell_rise at 125 C) and -0.51 ps (-1.21%, uftex__inv_lvt cell_fall at -40 C).
+Note that OpenSTA 3.1.0 reads an unknown attribute inside a scaling_factors
+group without a warning and takes the factor as zero, so the check reads the
+factors from the library itself and refuses any other name.
+
 A library at a probe temperature (-55 C or 150 C) is written only when
 ``[liberty] probe_libraries`` is set. Its header comment then starts with
 "Extrapolated", its derate rows are marked ``extrapolated`` and take no part
@@ -693,3 +718,11 @@ cells' configuration, signoff/release/uftex.toml, judges both families at the
 eight qualified temperatures at tt and 1.8 V. The verdicts and check lines go
 to reports/release-check.md with the run that wrote the libraries. Only
 SIGNOFF PASS is signed off.
+
+``make release-check`` at commit c1919af ended in SIGNOFF PASS for the six
+cells at the eight temperatures (liberty 182 items, logic 96, arcs 928). It
+took 707 s on six cores (taskset -c 2-7) while CI ran on the other two. The
+characterisation alone (``bench/step.sh liberty``, both families at eight
+temperatures with the derate and its OpenSTA check) took 229 s on eight cores
+at commit 3d0c01c, with another job on two of them, against the budget of
+5 min.

@@ -55,3 +55,38 @@ The gate fails the run when missed and never stands on signoff/pending.
 The longest path of adder4 is false on every library (doc/design_review.rst,
 DR14), so the simulated path is the longest sensitised one, and the report
 gives the number of longer paths without a vector beside it.
+
+4 Results
+=========
+
+The gate of the default run (``make`` on config/default.toml at commit
+c1919af, reports/paths.md) passed on both families at the eight qualified
+temperatures. The worst error of each family is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 26 14 14 14
+
+   * - Family
+     - Library
+     - Simulated path
+     - STA (ns)
+     - ngspice (ns)
+     - Error
+   * - svt
+     - uftex__tt_125C_1v80
+     - b[0] rise to s[3] fall
+     - 0.66748
+     - 0.63399
+     - +5.28%
+   * - lvt
+     - uftex__tt_125C_1v80
+     - b[0] fall to s[3] rise
+     - 0.58978
+     - 0.57075
+     - +3.33%
+
+Every simulated path has 11 arcs, and STA is slower than ngspice on every
+library, by 2.0% to 5.3% in svt and 2.9% to 3.3% in lvt. Two to six longer
+listed paths had no sensitising vector on each library. Halving the time step
+of the path simulation moved the delay by at most 0.0031% on the CI sample.
