@@ -89,4 +89,6 @@ temperatures. The worst error of each family is given in the following table.
 Every simulated path has 11 arcs, and STA is slower than ngspice on every
 library, by 2.0% to 5.3% in svt and 2.9% to 3.3% in lvt. Two to six longer
 listed paths had no sensitising vector on each library. Halving the time step
-of the path simulation moved the delay by at most 0.0031% on the CI sample.
+of the path simulation (``uftex path-sim --step-check yes`` on the six CI sample
+libraries and families, at commit 4e8b8f3) moved the delay by at most 0.0031%,
+against the 0.5% that the option allows.
