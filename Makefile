@@ -9,7 +9,7 @@ CMAKE_DIR := build/cmake
 UFTEX     := $(CMAKE_DIR)/uftex
 SOURCES   := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
 
-.PHONY: all products devices tables liberty study gate inversion sta tool check release-check pending clean
+.PHONY: all products devices tables liberty kit study gate inversion sta tool check release-check pending clean
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/jobs.mk
@@ -32,20 +32,23 @@ $(BUILD)/jobs.mk: $(CONFIG) $(UFTEX)
 	$(UFTEX) jobs --config $(CONFIG) --build $(BUILD) --tool $(UFTEX) > $@.tmp && mv $@.tmp $@
 	$(UFTEX) resolve --config $(CONFIG) --build $(BUILD) --out $(BUILD)/config.resolved.toml
 
-ifneq ($(filter all products devices tables liberty study gate inversion sta,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter all products devices tables liberty kit study gate inversion sta,$(or $(MAKECMDGOALS),all)),)
 include $(BUILD)/jobs.mk
 endif
 
 products: $(DEVICE_REPORTS) $(TABLE_REPORTS) $(LIBRARIES) $(VERILOG) $(DERATE_REPORTS) $(STUDY_REPORTS) \
-          $(GATE_REPORTS) $(INVERSION_REPORTS) $(STA_PATHS) $(PATH_REPORTS)
+          $(GATE_REPORTS) $(INVERSION_REPORTS) $(STA_PATHS) $(PATH_REPORTS) $(KIT_LIBRARIES)
 	@cat $(BUILD)/devices/figures.*.csv $(BUILD)/char/*/*.figures.csv $(STUDY_FIGURES) > $(BUILD)/figures.csv
 	@cat $(BUILD)/char/*/*.timing $(BUILD)/gate/*/*.timing $(BUILD)/inversion/*/*.timing
+	$(if $(KIT_LIBRARIES),@cat $(BUILD)/kit/*/*.timing)
 
 devices: $(DEVICE_REPORTS)
 
 tables: $(TABLE_REPORTS)
 
 liberty: $(LIBRARIES) $(VERILOG) $(DERATE_REPORTS)
+
+kit: $(KIT_LIBRARIES)
 
 sta: $(STA_PATHS) $(PATH_REPORTS)
 

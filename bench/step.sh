@@ -4,15 +4,17 @@
 # ============================================================================
 # Budgets on 8 cores: devices 2 min, tables 6 min, liberty 5 min (max_capacitance and
 # characterisation of both families at the 8 qualified temperatures, then the libraries and
-# Verilog models). Each run starts from an empty build folder, so every analysis is simulated.
-# Usage: bench/step.sh devices|tables|liberty [RUNS]
+# Verilog models), kit 12 min (the six kit cells at the six shipped corners, one job a cell and
+# corner, then one library a corner). Each run starts from an empty build folder, so every
+# analysis is simulated.
+# Usage: bench/step.sh devices|tables|liberty|kit [RUNS]
 #
 # bench/step.sh solver [OPTIONS] times every solver edge at one point at 31 C against the
 # ngspice bench on the tables of BUILD (build/ci unless set), which make tables
 # CONFIG=config/ci.toml BUILD=build/ci writes. OPTIONS go to uftex_solver_bench.
 set -euo pipefail
 cd "$(dirname "$0")/.."
-step=${1:?usage: bench/step.sh devices|tables|liberty [RUNS] | solver [OPTIONS]}
+step=${1:?usage: bench/step.sh devices|tables|liberty|kit [RUNS] | solver [OPTIONS]}
 make --no-print-directory tool > /dev/null
 
 if [[ $step == solver ]]; then

@@ -43,6 +43,8 @@ const char* const usage =
     "  derate-report --in FILE --sta FILE --out FILE   reports/derate.md from derate.csv and derate_sta.csv\n"
     "  liberty     --corner K --temp T --char DIR --derate FILE --out FILE [--pending FILE]\n"
     "  verilog     --char DIR --out DIR\n"
+    "  kit-cell    --cell C --corner K --netlist DIR --out DIR   one kit cell at one shipped corner\n"
+    "  kit-liberty --corner K --char DIR --out FILE [--pending FILE]\n"
     "  derate-check [--sta FILE]                  OpenSTA read-back of the derate, lib/derate_sta.csv\n"
     "  path-sim    --library FILE --family F --netlist FILE --path FILE --sdc FILE --out FILE [--step-check yes]\n"
     "              timed path in ngspice against its STA delay\n"
@@ -189,6 +191,14 @@ int main(int argc, char** argv) {
           options.count("pending") ? options.at("pending") : UFTEX_SOURCE_DIR "/signoff/pending";
       uftex::characterise::run_library(config, need(options, "corner"), temperature_of(need(options, "temp")),
                                        need(options, "char"), need(options, "derate"), pending, need(options, "out"));
+    } else if (command == "kit-cell") {
+      uftex::characterise::run_kit_cell(config, need(options, "cell"), need(options, "corner"), paths,
+                                        need(options, "netlist"), need(options, "out"));
+    } else if (command == "kit-liberty") {
+      const std::string pending =
+          options.count("pending") ? options.at("pending") : UFTEX_SOURCE_DIR "/signoff/pending";
+      uftex::characterise::run_kit_library(config, need(options, "corner"), need(options, "char"), pending,
+                                           need(options, "out"));
     } else if (command == "derate") {
       uftex::characterise::run_derate(config, build, need(options, "out"), need(options, "run"));
     } else if (command == "derate-report") {

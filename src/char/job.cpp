@@ -6,6 +6,7 @@
 #include "char/bench.hpp"
 #include "char/derate_step.hpp"
 #include "char/misses.hpp"
+#include "kit/lef.hpp"
 #include "liberty/derate.hpp"
 #include "liberty/header.hpp"
 #include "liberty/lookup.hpp"
@@ -119,14 +120,11 @@ std::string temperature_label(double temperature) { return format_number(tempera
 // ----------------------------------------------------------------------------
 //  Bench and function
 // ----------------------------------------------------------------------------
-Bench make_bench(const config::Config& config, const config::Family& family, const std::string& corner,
-                 const liberty::KitHeader& header, const JobPaths& paths) {
-  std::vector<CellPorts> cells;
-  for (const std::string& cell : family.cells)
-    cells.push_back(read_cell_ports(config.cell_dir + "/" + cell + ".sp", cell));
+Bench make_bench(const config::Config& config, const std::string& title, const std::string& process,
+                 const std::vector<CellPorts>& cells, const liberty::KitHeader& header, const JobPaths& paths) {
   BenchSetup setup;
-  setup.family           = family.name;
-  setup.corner           = corner;
+  setup.family           = title;
+  setup.corner           = process;
   setup.models_file      = config.models_file;
   setup.options_line     = config.options_line();
   setup.temperature_mode = config.temperature_mode;
@@ -134,6 +132,14 @@ Bench make_bench(const config::Config& config, const config::Family& family, con
   setup.cache_dir        = paths.build + "/cache";
   setup.thresholds       = thresholds_of(header);
   return Bench(setup, cells);
+}
+
+Bench make_bench(const config::Config& config, const config::Family& family, const std::string& corner,
+                 const liberty::KitHeader& header, const JobPaths& paths) {
+  std::vector<CellPorts> cells;
+  for (const std::string& cell : family.cells)
+    cells.push_back(read_cell_ports(config.cell_dir + "/" + cell + ".sp", cell));
+  return make_bench(config, family.name, corner, cells, header, paths);
 }
 
 TruthTable truth_table(Bench& bench, std::size_t cell, const Condition& condition) {
@@ -154,6 +160,50 @@ TruthTable truth_table(Bench& bench, std::size_t cell, const Condition& conditio
 // ----------------------------------------------------------------------------
 //  max_capacitance
 // ----------------------------------------------------------------------------
+double least_max_capacitance(Bench& bench, std::size_t cell, const std::vector<Condition>& conditions,
+                             double target, double slew, double unit) {
+  if (conditions.empty()) throw std::invalid_argument("max_capacitance without a condition");
+  double                 least = std::numeric_limits<double>::infinity();
+  const std::vector<Arc> arcs  = find_arcs(truth_table(bench, cell, conditions.front()));
+
+  for (const Condition& condition : conditions) {
+    for (const Arc& arc : arcs) {
+      for (const Sensitisation& state : arc.states) {
+        double scale = 1e-9;
+        auto   transition_at = [&](double load) {
+          const PointResult point = bench.transient(cell, arc.input_index, state.side_state, slew, load, condition, scale);
+          return std::max(point.first.transition, point.second.transition) - target;
+        };
+
+        // Secant on the load; the transition is close to linear in it
+        double a = 0.02 * unit, b = 0.1 * unit;
+        double fa = transition_at(a), fb = transition_at(b);
+        int    step = 0;
+        while (std::abs(fb) > 0.002 * target) {
+          if (++step > 12 || fb == fa)
+            throw SimulationError("max_capacitance of " + bench.cells()[cell].name + " did not converge");
+          const double next = std::clamp(b - fb * (b - a) / (fb - fa), b / 4, b * 4);
+          a = b, fa = fb;
+          b = next, fb = transition_at(b);
+        }
+        least = std::min(least, b);
+      }
+    }
+  }
+  return least;
+}
+
+namespace {
+
+std::string max_capacitance_heading(const config::Config& config, const liberty::KitHeader& header) {
+  std::ostringstream text;
+  text << "# max_capacitance (" << header.capacitive_load_unit << ") at which the output transition reaches "
+       << header.default_max_transition << " with a " << config.slew_last << " input slew\n";
+  return text.str();
+}
+
+}  // namespace
+
 void run_max_capacitance(const config::Config& config, const std::string& family_name, const std::string& corner,
                          const JobPaths& paths, const std::string& output) {
   const config::Family&     family = config.family(family_name);
@@ -163,39 +213,13 @@ void run_max_capacitance(const config::Config& config, const std::string& family
   const double              slew   = config.slew_last * header.time_scale();
   const double              unit   = header.capacitance_scale();
 
+  std::vector<Condition> conditions;
+  for (double temperature : config.qualified) conditions.push_back({temperature, config.supply_nominal});
+
   std::ostringstream text;
-  text << "# max_capacitance (" << header.capacitive_load_unit << ") at which the output transition reaches "
-       << header.default_max_transition << " with a " << config.slew_last << " input slew\n";
+  text << max_capacitance_heading(config, header);
   for (std::size_t c = 0; c < bench.cells().size(); ++c) {
-    double    least = std::numeric_limits<double>::infinity();
-    Condition condition{config.qualified.front(), config.supply_nominal};
-    const std::vector<Arc> arcs = find_arcs(truth_table(bench, c, condition));
-
-    for (double temperature : config.qualified) {
-      condition.temperature = temperature;
-      for (const Arc& arc : arcs) {
-        for (const Sensitisation& state : arc.states) {
-          double scale = 1e-9;
-          auto   transition_at = [&](double load) {
-            const PointResult point = bench.transient(c, arc.input_index, state.side_state, slew, load, condition, scale);
-            return std::max(point.first.transition, point.second.transition) - target;
-          };
-
-          // Secant on the load; the transition is close to linear in it
-          double a = 0.02 * unit, b = 0.1 * unit;
-          double fa = transition_at(a), fb = transition_at(b);
-          int    step = 0;
-          while (std::abs(fb) > 0.002 * target) {
-            if (++step > 12 || fb == fa)
-              throw SimulationError("max_capacitance of " + bench.cells()[c].name + " did not converge");
-            const double next = std::clamp(b - fb * (b - a) / (fb - fa), b / 4, b * 4);
-            a = b, fa = fb;
-            b = next, fb = transition_at(b);
-          }
-          least = std::min(least, b);
-        }
-      }
-    }
+    const double least = least_max_capacitance(bench, c, conditions, target, slew, unit);
     text << bench.cells()[c].name << " " << format_number(least / unit) << "\n";
     std::cout << bench.cells()[c].name << " max_capacitance " << format_number(least / unit) << "\n";
   }
@@ -237,16 +261,15 @@ config::Family one_cell(const config::Family& family, const std::string& cell) {
   return single;
 }
 
-void run_characterise(const config::Config& config, const std::string& family_name, const std::string& cell_name,
-                      const std::string& corner, double temperature, const std::string& max_capacitance_file,
-                      const JobPaths& paths, const std::string& output_dir) {
-  const auto                    started = std::chrono::steady_clock::now();
-  const config::Family          family  = one_cell(config.family(family_name), cell_name);
-  const liberty::KitHeader      header  = liberty::read_corner_header(config.pdk_root, corner);
-  const std::map<std::string, double> max_capacitance = read_max_capacitance(max_capacitance_file);
-  Bench                         bench   = make_bench(config, family, corner, header, paths);
-  const Condition               condition{temperature, config.supply_nominal};
+namespace {
 
+// Every cell of the bench at one condition; the summary goes to JOB.timing
+void characterise_bench(const config::Config& config, Bench& bench, const liberty::KitHeader& header,
+                        const std::string& corner, const Condition& condition, const std::vector<double>& areas,
+                        const std::map<std::string, double>& max_capacitance,
+                        const std::string& max_capacitance_file, const std::string& job_name,
+                        const std::string& output_dir, std::chrono::steady_clock::time_point started) {
+  const double temperature = condition.temperature;
   const double time_unit    = header.time_scale();
   const double load_unit    = header.capacitance_scale();
   const double energy_unit  = header.voltage_scale() * header.voltage_scale() * load_unit;
@@ -258,7 +281,7 @@ void run_characterise(const config::Config& config, const std::string& family_na
   for (std::size_t i = 0; i < slews.size(); ++i)
     if (std::abs(std::log(slews[i] / 0.1)) < std::abs(std::log(slews[capacitance_slew] / 0.1))) capacitance_slew = i;
 
-  const std::string library_corner = config::corner_name(corner, temperature, config.supply_nominal);
+  const std::string library_corner = config::corner_name(corner, temperature, condition.supply);
   const std::string mark           = extrapolated(temperature) ? "yes" : "no";
   fs::create_directories(output_dir);
   int    points              = 0;
@@ -275,7 +298,7 @@ void run_characterise(const config::Config& config, const std::string& family_na
     const TruthTable table = truth_table(bench, c, condition);
     liberty::CellModel model;
     model.name = ports.name;
-    model.area = family.areas.at(c);
+    model.area = areas.at(c);
 
     std::ostringstream figures;
     std::ostringstream specify;
@@ -464,18 +487,79 @@ void run_characterise(const config::Config& config, const std::string& family_na
 
   const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   std::ostringstream summary;
-  summary << "job " << cell_name << " " << library_corner << ": " << points << " points, " << bench.simulations
+  summary << "job " << job_name << " " << library_corner << ": " << points << " points, " << bench.simulations
           << " ngspice analyses, " << bench.cache_hits << " cache hits, " << format_number(wall) << " s wall, "
           << format_number(bench.simulation_seconds) << " s in ngspice analyses, worst centre interpolation error "
           << format_number(100 * worst_interpolation) << "% of the arcs bound, " << missed
           << " arcs over it\n";
   std::cout << summary.str();
-  ngspice::write_text(output_dir + "/" + cell_name + ".timing", summary.str());
+  ngspice::write_text(output_dir + "/" + job_name + ".timing", summary.str());
+}
+
+}  // namespace
+
+void run_characterise(const config::Config& config, const std::string& family_name, const std::string& cell_name,
+                      const std::string& corner, double temperature, const std::string& max_capacitance_file,
+                      const JobPaths& paths, const std::string& output_dir) {
+  const auto                    started = std::chrono::steady_clock::now();
+  const config::Family          family  = one_cell(config.family(family_name), cell_name);
+  const liberty::KitHeader      header  = liberty::read_corner_header(config.pdk_root, corner);
+  const std::map<std::string, double> max_capacitance = read_max_capacitance(max_capacitance_file);
+  Bench                         bench   = make_bench(config, family, corner, header, paths);
+  const Condition               condition{temperature, config.supply_nominal};
+  characterise_bench(config, bench, header, corner, condition, family.areas, max_capacitance, max_capacitance_file,
+                     cell_name, output_dir, started);
 }
 
 // ----------------------------------------------------------------------------
 //  Library
 // ----------------------------------------------------------------------------
+namespace {
+
+// Cell group of CELL.cell less its missed arcs, each named in the header comment. False when the
+// cell is left out because none of its arcs is written.
+bool library_group(const std::string& cell, const std::string& char_dir, const std::string& library_corner,
+                   liberty::LibraryInfo& info, std::vector<CellArcs>& recorded, std::string& group) {
+  const std::string path = char_dir + "/" + cell + ".cell";
+  std::ifstream     file(path);
+  if (!file) throw std::runtime_error("library " + info.name + ": no cell group " + path);
+  std::ostringstream text;
+  text << file.rdbuf();
+  if (text.str().find("cell (\"" + cell + "\")") == std::string::npos)
+    throw std::runtime_error("library " + info.name + ": " + path + " holds no group for " + cell);
+
+  // Missed arcs
+  group = text.str();
+  CellArcs arcs{cell, read_arc_errors_file(char_dir + "/" + cell + ".arcs")};
+  if (liberty::timing_groups(group) != static_cast<int>(arcs.arcs.size()))
+    throw std::runtime_error("library " + info.name + ": " + cell + ".arcs does not list the arcs of " + path);
+  for (const ArcError& arc : arcs.arcs) {
+    if (arc_written(arc.ratio)) continue;
+    group = liberty::without_arc(group, arc.arc.substr(0, arc.arc.find("->")));
+    info.notes.push_back(miss_note(cell, arc, library_corner));
+  }
+  recorded.push_back(arcs);
+  if (liberty::timing_groups(group) == 0) {
+    info.notes.push_back(cell + " is left out: none of its arcs is written.");
+    return false;
+  }
+  return true;
+}
+
+// A missed arc stops the step until it stands on the pending list
+void stop_on_unlisted_misses(const std::vector<CellArcs>& recorded, const std::string& library_corner,
+                             const std::string& library, const std::string& pending_path,
+                             const std::vector<regress::PendingRow>& pending) {
+  const std::vector<std::string> unlisted = unlisted_misses(recorded, library_corner, pending);
+  if (unlisted.empty()) return;
+  std::string message = "library " + library + ": arcs miss the arcs bound after refinement and have no row on " +
+                        pending_path + ":";
+  for (const std::string& miss : unlisted) message += "\n  " + miss;
+  throw std::runtime_error(message);
+}
+
+}  // namespace
+
 void run_library(const config::Config& config, const std::string& corner, double temperature,
                  const std::string& char_dir, const std::string& derate_path, const std::string& pending_path,
                  const std::string& output) {
@@ -502,29 +586,8 @@ void run_library(const config::Config& config, const std::string& corner, double
         info.notes.push_back(cell + " is left out: its model misses (signoff/pending).");
         continue;
       }
-      const std::string path = char_dir + "/" + cell + ".cell";
-      std::ifstream     file(path);
-      if (!file) throw std::runtime_error("library " + info.name + ": no cell group " + path);
-      std::ostringstream text;
-      text << file.rdbuf();
-      if (text.str().find("cell (\"" + cell + "\")") == std::string::npos)
-        throw std::runtime_error("library " + info.name + ": " + path + " holds no group for " + cell);
-
-      // Missed arcs
-      std::string group = text.str();
-      CellArcs    arcs{cell, read_arc_errors_file(char_dir + "/" + cell + ".arcs")};
-      if (liberty::timing_groups(group) != static_cast<int>(arcs.arcs.size()))
-        throw std::runtime_error("library " + info.name + ": " + cell + ".arcs does not list the arcs of " + path);
-      for (const ArcError& arc : arcs.arcs) {
-        if (arc_written(arc.ratio)) continue;
-        group = liberty::without_arc(group, arc.arc.substr(0, arc.arc.find("->")));
-        info.notes.push_back(miss_note(cell, arc, library_corner));
-      }
-      recorded.push_back(arcs);
-      if (liberty::timing_groups(group) == 0) {
-        info.notes.push_back(cell + " is left out: none of its arcs is written.");
-        continue;
-      }
+      std::string group;
+      if (!library_group(cell, char_dir, library_corner, info, recorded, group)) continue;
 
       // Temperature derate about this library's own nominal temperature
       std::array<double, liberty::derate_figures> factors = liberty::derate_factors(derate, corner, cell);
@@ -535,15 +598,7 @@ void run_library(const config::Config& config, const std::string& corner, double
     }
   }
 
-  // A missed arc stops the step until it stands on the pending list
-  const std::vector<std::string> unlisted = unlisted_misses(recorded, library_corner, pending);
-  if (!unlisted.empty()) {
-    std::string message = "library " + info.name + ": arcs miss the arcs bound after refinement and have no row on " +
-                          pending_path + ":";
-    for (const std::string& miss : unlisted) message += "\n  " + miss;
-    throw std::runtime_error(message);
-  }
-
+  stop_on_unlisted_misses(recorded, library_corner, info.name, pending_path, pending);
   ngspice::write_text(output, liberty::write_library(info, header, groups));
 }
 
@@ -592,6 +647,77 @@ void run_verilog(const config::Config& config, const std::string& char_dir, cons
       ngspice::write_text(output_dir + "/" + cell + ".v", text);
     }
   }
+}
+
+// ----------------------------------------------------------------------------
+//  Kit cells
+// ----------------------------------------------------------------------------
+KitJob plan_kit_job(const config::Config& config, const std::string& cell, const std::string& corner) {
+  KitJob job;
+  job.corner      = kit::shipped_corner(config.pdk_root, corner);
+  job.cell        = kit::read_kit_cell(kit::kit_spice_path(config.pdk_root), cell);
+  kit::kit_flavours(job.cell);
+  job.condition   = {job.corner.temperature, job.corner.supply};
+  job.header_path = kit::kit_liberty_path(config.pdk_root, corner);
+  job.area        = kit::macro_area(kit::kit_lef_path(config.pdk_root), cell);
+  return job;
+}
+
+void run_kit_cell(const config::Config& config, const std::string& cell, const std::string& corner,
+                  const JobPaths& paths, const std::string& netlist_dir, const std::string& output_dir) {
+  const auto               started = std::chrono::steady_clock::now();
+  const KitJob             job     = plan_kit_job(config, cell, corner);
+  const liberty::KitHeader header  = liberty::read_kit_header(job.header_path);
+
+  // The netlist is the kit's own, written out alone so that the bench includes nothing else
+  fs::create_directories(netlist_dir);
+  const std::string netlist = netlist_dir + "/" + cell + ".sp";
+  kit::write_kit_cell(job.cell, netlist);
+  Bench bench = make_bench(config, "kit", job.corner.process, {read_cell_ports(netlist, cell)}, header, paths);
+
+  const double unit  = header.capacitance_scale();
+  const double least = least_max_capacitance(bench, 0, {job.condition}, header.default_max_transition * header.time_scale(),
+                                             config.slew_last * header.time_scale(), unit);
+  fs::create_directories(output_dir);
+  const std::string maxcap = output_dir + "/" + cell + ".maxcap";
+  ngspice::write_text(maxcap, max_capacitance_heading(config, header) + cell + " " + format_number(least / unit) + "\n");
+  std::cout << cell << " max_capacitance " << format_number(least / unit) << " after " << bench.simulations
+            << " ngspice analyses\n";
+
+  characterise_bench(config, bench, header, job.corner.process, job.condition, {job.area},
+                     {{cell, std::stod(format_number(least / unit))}}, maxcap, cell, output_dir, started);
+}
+
+std::string kit_library_name(const std::string& corner) { return "uftex_hd__" + corner; }
+
+void run_kit_library(const config::Config& config, const std::string& corner, const std::string& char_dir,
+                     const std::string& pending_path, const std::string& output) {
+  const kit::KitCorner     kit_corner = kit::shipped_corner(config.pdk_root, corner);
+  const liberty::KitHeader header     = liberty::read_kit_header(kit::kit_liberty_path(config.pdk_root, corner));
+  const std::vector<regress::PendingRow> pending = regress::read_pending(ngspice::read_text(pending_path));
+  liberty::LibraryInfo info;
+  info.name           = kit_library_name(corner);
+  info.subject        = "sky130_fd_sc_hd cells, on the kit's own netlists";
+  info.process_corner = kit_corner.process;
+  info.temperature    = kit_corner.temperature;
+  info.voltage        = kit_corner.supply;
+  info.extrapolated   = extrapolated(kit_corner.temperature);
+  info.notes.push_back("Cell names are the kit's. Each area is the SIZE of the cell's macro in sky130_fd_sc_hd.lef,");
+  info.notes.push_back("because ngspice gives none.");
+
+  std::vector<std::string> groups;
+  std::vector<CellArcs>    recorded;
+  for (const std::string& cell : config.kit_cells) {
+    if (config.excluded(cell, info.name)) {
+      info.notes.push_back(cell + " is left out: its model misses (signoff/pending).");
+      continue;
+    }
+    std::string group;
+    if (library_group(cell, char_dir, corner, info, recorded, group)) groups.push_back(group);
+  }
+
+  stop_on_unlisted_misses(recorded, corner, info.name, pending_path, pending);
+  ngspice::write_text(output, liberty::write_library(info, header, groups));
 }
 
 // ----------------------------------------------------------------------------
@@ -921,6 +1047,33 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
   rules << " " << stamp["characterise"] << "\n\t" << tool << " verilog " << flags << " --char " << nominal_dir
         << " --out " << build << "/verilog && touch $@\n\n";
   rules << "VERILOG := " << verilog << "\n";
+
+  // Kit cells, one job a cell and corner on the kit's own netlist, then one library a corner
+  const std::string        kit_spice = kit::kit_spice_path(config.pdk_root);
+  const std::string        kit_lef   = kit::kit_lef_path(config.pdk_root);
+  std::vector<std::string> kit_libraries;
+  for (const std::string& corner : config.kit_corners) {
+    const std::string kit_liberty = kit::kit_liberty_path(config.pdk_root, corner);
+    const std::string dir         = build + "/kit/" + corner;
+    std::string       timings;
+    for (const std::string& cell : config.kit_cells) {
+      const std::string timing = dir + "/" + cell + ".timing";
+      const std::string run    = build + "/runs/kit_" + cell + "_" + corner;
+      rules << timing << ": " << tool << " " << stamp["characterise"] << " " << kit_spice << " " << kit_lef << " "
+            << kit_liberty << " spice/char_bench.sp spice/char_cell.sp\n\t@mkdir -p " << run << "\n\t" << tool
+            << " kit-cell " << flags << " --cell " << cell << " --corner " << corner << " --netlist " << run
+            << " --out " << dir << " > " << run << "/log 2>&1 || (tail -n 20 " << run << "/log; exit 1)\n\n";
+      timings += " " + timing;
+    }
+    const std::string library = build + "/kit/lib/" + kit_library_name(corner) + ".lib";
+    rules << library << ":" << timings << " " << tool << " " << stamp["characterise"] << " " << kit_liberty
+          << " signoff/pending\n\t" << tool << " kit-liberty " << flags << " --corner " << corner << " --char "
+          << dir << " --out $@\n\n";
+    kit_libraries.push_back(library);
+  }
+  rules << "KIT_LIBRARIES :=";
+  for (const std::string& library : kit_libraries) rules << " " << library;
+  rules << "\n";
 
   rules << "LIBRARIES :=";
   for (const std::string& library : libraries) rules << " " << library;

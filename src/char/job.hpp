@@ -8,6 +8,8 @@
 #include "liberty/header.hpp"
 #include "config/config.hpp"
 #include "config/stamp.hpp"
+#include "kit/corner.hpp"
+#include "kit/netlist.hpp"
 #include "liberty/model.hpp"
 
 #include <set>
@@ -41,9 +43,18 @@ liberty::Table greatest_of(const std::vector<liberty::Table>& tables);
 Bench make_bench(const config::Config& config, const config::Family& family, const std::string& corner,
                  const liberty::KitHeader& header, const JobPaths& paths);
 
+// Bench of the given cells on the models section of `process`; `title` names the deck
+Bench make_bench(const config::Config& config, const std::string& title, const std::string& process,
+                 const std::vector<CellPorts>& cells, const liberty::KitHeader& header, const JobPaths& paths);
+
 // Output level at every input vector by DC operating point; an output that is not within 10%
 // of a rail throws
 TruthTable truth_table(Bench& bench, std::size_t cell, const Condition& condition);
+
+// Load (F) at which the slower output transition of the cell reaches `target` (s) with a `slew`
+// (s) input, least over every arc, side state and condition; `unit` (F) sets the first guesses
+double least_max_capacitance(Bench& bench, std::size_t cell, const std::vector<Condition>& conditions,
+                             double target, double slew, double unit);
 
 // Load at which the slowest output transition reaches default_max_transition, over every
 // temperature of the configuration; writes "cell value" lines in the header's capacitance unit
@@ -69,6 +80,36 @@ void run_library(const config::Config& config, const std::string& corner, double
 
 // Verilog models with a specify block from the reference-condition delays of one corner
 void run_verilog(const config::Config& config, const std::string& char_dir, const std::string& output_dir);
+
+// ----------------------------------------------------------------------------
+//  Kit cells
+// ----------------------------------------------------------------------------
+// One kit cell at one shipped corner. The models section, temperature and supply come from the
+// corner's name, never from the configuration's supply or temperatures.
+struct KitJob {
+  kit::KitCorner corner;
+  kit::KitCell   cell;
+  Condition      condition;
+  std::string    header_path;   // the kit's Liberty file of the corner
+  double         area = 0;      // um2, SIZE of the kit's LEF macro
+};
+
+// A corner that the kit does not ship, a cell that its SPICE lacks and a device outside the
+// bench's kit flavours throw; no other corner or cell is taken in their place
+KitJob plan_kit_job(const config::Config& config, const std::string& cell, const std::string& corner);
+
+// Writes the cell's .subckt to NETLIST_DIR/CELL.sp, finds its max_capacitance at the corner
+// (CELL.maxcap) and characterises it as run_characterise does a project cell, into output_dir
+void run_kit_cell(const config::Config& config, const std::string& cell, const std::string& corner,
+                  const JobPaths& paths, const std::string& netlist_dir, const std::string& output_dir);
+
+// Name of the kit-cell library of one corner, uftex_hd__tt_025C_1v80
+std::string kit_library_name(const std::string& corner);
+
+// Library of the configured kit cells at one corner, with the header of the kit's own library of
+// that corner. Missed arcs and excluded cells are left out as in run_library.
+void run_kit_library(const config::Config& config, const std::string& corner, const std::string& char_dir,
+                     const std::string& pending_path, const std::string& output);
 
 // Make fragment with one rule per job
 std::string job_rules(const config::Config& config, const std::string& config_path, const std::string& build,

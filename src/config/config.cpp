@@ -240,6 +240,17 @@ Config load(const std::string& path) {
   config.gate_subset = text(root, "gate.subset");
   if (config.gate_subset.empty()) throw ConfigError("config: gate.subset is empty");
 
+  config.kit_cells   = strings(root, "kit.cells");
+  config.kit_corners = strings(root, "kit.corners");
+  for (const char* key : {"kit.cells", "kit.corners"}) {
+    const std::vector<std::string>& names = std::string(key) == "kit.cells" ? config.kit_cells : config.kit_corners;
+    for (std::size_t i = 0; i < names.size(); ++i) {
+      if (names[i].empty()) throw ConfigError(std::string("config: ") + key + " holds an empty name");
+      for (std::size_t j = 0; j < i; ++j)
+        if (names[j] == names[i]) throw ConfigError(std::string("config: ") + key + " names " + names[i] + " twice");
+    }
+  }
+
   config.pdk_root = expand_variables("$PDK_ROOT");
   config.cell_dir = text(root, "cells.directory");
   return config;

@@ -81,6 +81,10 @@ struct Config {
   std::map<std::string, double> residual_bounds;
   std::vector<std::string> exclude;
 
+  // Kit cells by full name and the shipped corners at which they are characterised
+  std::vector<std::string> kit_cells;
+  std::vector<std::string> kit_corners;
+
   std::string pdk_root;
   std::string cell_dir;
 

@@ -18,9 +18,10 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// The corner list picks which jobs exist, and each job is given its own corner, so a new
-// corner must not rerun the jobs of the others
-bool picks_jobs(const std::string& path) { return path == "models.corners"; }
+// A corner list picks which jobs exist, and each job is given its own corner, so a new corner
+// must not rerun the jobs of the others. The kit cell list stays, because every kit library
+// lists its cells.
+bool picks_jobs(const std::string& path) { return path == "models.corners" || path == "kit.corners"; }
 
 void flatten(const toml::node& node, const std::string& path, std::ostringstream& out) {
   if (picks_jobs(path)) return;
@@ -59,7 +60,9 @@ std::vector<std::string> keys_read(const Config& config, const std::string& step
   }
 
   if (step == "characterise") {
-    std::vector<std::string> keys{"cells", "liberty", "models", "ngspice", "supply.nominal", "temperatures.qualified"};
+    std::vector<std::string> keys{"cells",   "kit",            "liberty",
+                                  "models",  "ngspice",        "supply.nominal",
+                                  "temperatures.qualified"};
     if (config.probe_libraries) keys.push_back("temperatures.probe");
     for (const Family& family : config.families) keys.push_back("families." + family.name);
     return keys;

@@ -246,7 +246,7 @@ std::string write_library(const LibraryInfo& info, const KitHeader& header,
 
   std::ostringstream out;
   out << "library (\"" << info.name << "\") {\n";
-  out << "    /* Written by uftex from its own ngspice runs of the project cells.\n";
+  out << "    /* Written by uftex from its own ngspice runs of " << info.subject << ".\n";
   out << "       Units, thresholds, slew derate, voltage map, process and tree type are read from\n";
   out << "       " << header.source_library << " of the installed sky130_fd_sc_hd.\n";
   if (!header.substituted_for.empty())

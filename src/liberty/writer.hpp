@@ -35,6 +35,7 @@ struct LibraryInfo {
   double      voltage     = 0;
   bool        extrapolated = false;
   std::vector<std::string> notes; // header comment lines
+  std::string subject = "the project cells";   // whose ngspice runs the values come from
 
   // More operating_conditions groups (name, temperature) at the library's process and voltage,
   // and library-level groups (scaling_factors) written ahead of the cells

@@ -4,6 +4,7 @@
 #include "char/job.hpp"
 #include "config/config.hpp"
 #include "config/stamp.hpp"
+#include "kit/corner.hpp"
 #include "ngspice/cache.hpp"
 
 #include <gtest/gtest.h>
@@ -146,9 +147,10 @@ TEST(Stamp, CharacteriseStepHoldsItsKeysAndNoOthers) {
   const std::string text = scratch.stamps().at("characterise");
   for (const char* part : {"liberty.slew_points = 9", "liberty.reference.slew = 0.1", "supply.nominal = 1.8",
                            "families.svt.cells", "cells.directory = 'cells'", "temperatures.qualified",
-                           "ngspice.options.abstol"})
+                           "ngspice.options.abstol", "kit.cells = [\n    'sky130_fd_sc_hd__inv_2'"})
     EXPECT_TRUE(holds(text, part)) << part << " not in\n" << text;
-  for (const char* part : {"supply.study", "temperatures.probe", "devices.", "fit.", "tables.", "models.corners"})
+  for (const char* part : {"supply.study", "temperatures.probe", "devices.", "fit.", "tables.", "models.corners",
+                           "kit.corners"})
     EXPECT_FALSE(holds(text, part)) << part << " in\n" << text;
 }
 
@@ -232,7 +234,9 @@ TEST(Stamp, ChangeReachesExactlyTheStepsThatReadIt) {
       {"qualified of the base, held by the sample", "base", "^qualified *=", "qualified = [-40, 0, 125]", {}},
       {"qualified of the sample", "sample", "^qualified *=", "qualified = [-40, 0, 125]",
        {"devices", "characterise", "study", "inversion"}},
-      {"a second corner", "base", "^corners *=", "corners = [\"tt\", \"ff\"]", {}},
+      {"a second corner", "base", "^corners *= \\[\"tt\"\\]", "corners = [\"tt\", \"ff\"]", {}},
+      {"kit cells of the sample", "sample", "", "cells = [\"sky130_fd_sc_hd__inv_2\"]", {"characterise"}},
+      {"a second kit corner", "sample", "^corners *=", "corners = [\"tt_025C_1v80\", \"ss_n40C_1v60\"]", {}},
       {"jobs", "base", "^jobs *=", "jobs = 2", {}},
       {"a device no table uses", "base", "^vdd *= 5.0", "vdd = 5.5", {"devices"}},
       {"an extraction key", "base", "^current_floor *=", "current_floor = 1e-15", {"devices"}},
@@ -337,7 +341,7 @@ TEST(JobRules, EveryJobDependsOnTheStampOfItsStepAndNotOnTheConfigurationFile) {
       {"device", "devices"},       {"device-report", "devices"}, {"tables", "tables"},
       {"table-check", "tables"},   {"table-report", "tables"},   {"maxcap", "characterise"},
       {"characterise", "characterise"}, {"liberty", "characterise"}, {"verilog", "characterise"},
-      {"derate", "characterise"},
+      {"derate", "characterise"},  {"kit-cell", "characterise"}, {"kit-liberty", "characterise"},
       {"gate", "gate"},            {"gate-report", "gate"},      {"inversion", "inversion"},
       {"inversion-report", "inversion"}};
 
@@ -364,7 +368,8 @@ TEST(JobRules, EveryJobDependsOnTheStampOfItsStepAndNotOnTheConfigurationFile) {
   }
   EXPECT_EQ(jobs["devices"], 6);        // five sweeps and a report
   EXPECT_EQ(jobs["tables"], 16);        // three devices at four temperatures, their checks and a report
-  EXPECT_EQ(jobs["characterise"], 25);  // two maxcaps, 18 cell jobs, the derate, three libraries, Verilog
+  // two maxcaps, 18 cell jobs, the derate, three libraries, Verilog, six kit cells and their library
+  EXPECT_EQ(jobs["characterise"], 32);
   EXPECT_EQ(jobs["gate"], 3);           // one a family and a report
   EXPECT_EQ(jobs["inversion"], 5);      // one an engine and family and a report
 
@@ -427,4 +432,56 @@ TEST(JobRules, LibrariesFollowTheDerateOfEveryTemperature) {
   EXPECT_TRUE(holds(rules, "out/lib/uftex__tt_150C_1v80.lib:"));
   EXPECT_TRUE(holds(rules, "out/lib/uftex__tt_n55C_1v80.lib:"));
   EXPECT_TRUE(holds(rules, "out/char/tt_150C_1v80/uftex__nand2_lvt.timing:"));
+}
+
+// The kit step is a block of its own: one job a kit cell and corner on the kit's files, one
+// library a corner, and none of it in the project-cell libraries
+TEST(JobRules, KitCellsOneJobACellAndCorner) {
+  Scratch           scratch;
+  Config            config = load(scratch.sample().string());
+  const std::string pdk    = config.pdk_root + "/sky130A/libs.ref/sky130_fd_sc_hd";
+  std::string       rules  = uftex::characterise::job_rules(config, scratch.sample().string(), "out", "tool");
+
+  const std::string job = "out/kit/tt_025C_1v80/sky130_fd_sc_hd__mux2i_1.timing:";
+  ASSERT_TRUE(holds(rules, job));
+  std::string rule = rules.substr(rules.find(job), rules.find("\n\n", rules.find(job)) - rules.find(job));
+  for (const std::string& part : std::vector<std::string>{" tool ", " out/stamps/characterise.stamp ", " " + pdk + "/spice/sky130_fd_sc_hd.spice ",
+                                 " " + pdk + "/lef/sky130_fd_sc_hd.lef ", " " + pdk + "/lib/sky130_fd_sc_hd__tt_025C_1v80.lib ",
+                                 " spice/char_bench.sp spice/char_cell.sp", "\ttool kit-cell ",
+                                 " --cell sky130_fd_sc_hd__mux2i_1 --corner tt_025C_1v80 ",
+                                 " --netlist out/runs/kit_sky130_fd_sc_hd__mux2i_1_tt_025C_1v80 ",
+                                 " --out out/kit/tt_025C_1v80 "})
+    EXPECT_TRUE(holds(rule, part)) << part << " not in\n" << rule;
+  EXPECT_FALSE(holds(rule, "$(JOB_INPUTS)")) << rule;
+  EXPECT_FALSE(holds(rule, "cells/")) << rule;
+
+  const std::string library = "out/kit/lib/uftex_hd__tt_025C_1v80.lib:";
+  ASSERT_TRUE(holds(rules, library));
+  rule = rules.substr(rules.find(library), rules.find("\n\n", rules.find(library)) - rules.find(library));
+  for (const char* cell : {"inv_2", "nand3_1", "nor2_4", "a21oi_1", "mux2i_1", "clkinv_8"})
+    EXPECT_TRUE(holds(rule, std::string(" out/kit/tt_025C_1v80/sky130_fd_sc_hd__") + cell + ".timing")) << cell;
+  for (const char* part : {" out/stamps/characterise.stamp ", " signoff/pending", "\ttool kit-liberty ",
+                           " --corner tt_025C_1v80 --char out/kit/tt_025C_1v80 --out $@"})
+    EXPECT_TRUE(holds(rule, part)) << part << " not in\n" << rule;
+  EXPECT_TRUE(holds(rules, "KIT_LIBRARIES := out/kit/lib/uftex_hd__tt_025C_1v80.lib\n"));
+  EXPECT_FALSE(holds(rules.substr(rules.find("\nLIBRARIES :=")), "uftex_hd__"));
+
+  // The default run: every cell at every shipped corner
+  config.kit_corners = uftex::kit::kit_corners();
+  rules              = uftex::characterise::job_rules(config, scratch.sample().string(), "out", "tool");
+  int jobs = 0, libraries = 0;
+  for (std::size_t at = rules.find("\ttool kit-cell "); at != std::string::npos; at = rules.find("\ttool kit-cell ", at + 1))
+    ++jobs;
+  for (std::size_t at = rules.find("\ttool kit-liberty "); at != std::string::npos; at = rules.find("\ttool kit-liberty ", at + 1))
+    ++libraries;
+  EXPECT_EQ(jobs, 36);
+  EXPECT_EQ(libraries, 6);
+  EXPECT_TRUE(holds(rules, "out/kit/lib/uftex_hd__ff_n40C_1v95.lib out/kit/lib/uftex_hd__ff_100C_1v95.lib\n"));
+
+  // No kit cells, no kit rules
+  config.kit_cells.clear();
+  config.kit_corners.clear();
+  rules = uftex::characterise::job_rules(config, scratch.sample().string(), "out", "tool");
+  EXPECT_FALSE(holds(rules, "kit-cell"));
+  EXPECT_TRUE(holds(rules, "KIT_LIBRARIES :=\n"));
 }
