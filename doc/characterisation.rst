@@ -693,3 +693,81 @@ cells' configuration, signoff/release/uftex.toml, judges both families at the
 eight qualified temperatures at tt and 1.8 V. The verdicts and check lines go
 to reports/release-check.md with the run that wrote the libraries. Only
 SIGNOFF PASS is signed off.
+
+9 Kit cells
+===========
+
+The sky130_fd_sc_hd cells of ``[kit] cells`` are characterised by the code of
+sections 1 and 2 at every corner of ``[kit] corners``. One job runs one cell at
+one corner, as the project cells run one job a cell since DR13, so the default
+run has 36 kit jobs and the CI sample six (``make kit``). Each job reads the
+cell's ``.subckt`` from the kit's SPICE in the PDK, writes it alone to its run
+folder (build/runs/kit_CELL_CORNER/CELL.sp) and stops unless every device is a
+sky130_fd_pr__nfet_01v8 or a sky130_fd_pr__pfet_01v8_hvt. No kit netlist is
+kept in the repository.
+
+The models section, temperature and supply are those of the corner's name, so
+ss_n40C_1v60 runs section ss at -40 C and 1.60 V. The thresholds, units and
+slew derate come from the kit library of that corner. max_capacitance is
+found as in section 1, at that one temperature and supply, in the same session
+as the tables. A cell that the kit's SPICE lacks, or a corner whose library
+the kit does not ship, stops the job, and no other cell or corner is taken in
+its place.
+
+One library is written a corner, build/kit/lib/uftex_hd__CORNER.lib. The name
+keeps the project's prefix so that it is never taken for the kit's own
+library. The header is that of the kit library of the same corner, the cells
+keep the kit's names, and every table, capacitance and power value comes from
+the job's ngspice runs. The area of each cell is the SIZE of its macro in the
+kit's LEF (width times height), because the liberty check of sign-off compares
+it with the other views and ngspice gives none. This is stated in the header
+comment. A kit library holds no scaling_factors group, because each corner
+has one temperature. Missed arcs are left out and named as in section 2.
+
+The cost of each job of ``make kit`` on config/ci.toml (commit ac37e30, two
+jobs side by side on a shared machine, 5 min 5 s for the step) is given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell at tt_025C_1v80
+     - max_capacitance (pF)
+     - Points
+     - Wall (s)
+     - Worst centre error (share of bound)
+   * - sky130_fd_sc_hd__inv_2
+     - 0.2823
+     - 554
+     - 24.1
+     - 0.47
+   * - sky130_fd_sc_hd__nand3_1
+     - 0.1391
+     - 1060
+     - 48.7
+     - 0.41
+   * - sky130_fd_sc_hd__nor2_4
+     - 0.2812
+     - 1050
+     - 132.0
+     - 0.41
+   * - sky130_fd_sc_hd__a21oi_1
+     - 0.0695
+     - 2020
+     - 109.4
+     - 0.47
+   * - sky130_fd_sc_hd__mux2i_1
+     - 0.0686
+     - 1918
+     - 148.9
+     - 0.48
+   * - sky130_fd_sc_hd__clkinv_8
+     - 1.6942
+     - 445
+     - 67.6
+     - 0.44
+
+``signoff run signoff/kit.toml`` on that library passed. The reference check
+gave a median error of 8.61% over 9364 table entries against the kit's tables
+(bound 25%), with sky130_fd_sc_hd__clkinv_8 furthest at a median of 17.5%, and
+all 144 arcs items passed.

@@ -445,12 +445,17 @@ TEST(JobRules, KitCellsOneJobACellAndCorner) {
   const std::string job = "out/kit/tt_025C_1v80/sky130_fd_sc_hd__mux2i_1.timing:";
   ASSERT_TRUE(holds(rules, job));
   std::string rule = rules.substr(rules.find(job), rules.find("\n\n", rules.find(job)) - rules.find(job));
-  for (const std::string& part : std::vector<std::string>{" tool ", " out/stamps/characterise.stamp ", " " + pdk + "/spice/sky130_fd_sc_hd.spice ",
-                                 " " + pdk + "/lef/sky130_fd_sc_hd.lef ", " " + pdk + "/lib/sky130_fd_sc_hd__tt_025C_1v80.lib ",
-                                 " spice/char_bench.sp spice/char_cell.sp", "\ttool kit-cell ",
-                                 " --cell sky130_fd_sc_hd__mux2i_1 --corner tt_025C_1v80 ",
-                                 " --netlist out/runs/kit_sky130_fd_sc_hd__mux2i_1_tt_025C_1v80 ",
-                                 " --out out/kit/tt_025C_1v80 "})
+  const std::vector<std::string> parts{" tool ",
+                                       " out/stamps/characterise.stamp ",
+                                       " " + pdk + "/spice/sky130_fd_sc_hd.spice ",
+                                       " " + pdk + "/lef/sky130_fd_sc_hd.lef ",
+                                       " " + pdk + "/lib/sky130_fd_sc_hd__tt_025C_1v80.lib ",
+                                       " spice/char_bench.sp spice/char_cell.sp",
+                                       "\ttool kit-cell ",
+                                       " --cell sky130_fd_sc_hd__mux2i_1 --corner tt_025C_1v80 ",
+                                       " --netlist out/runs/kit_sky130_fd_sc_hd__mux2i_1_tt_025C_1v80 ",
+                                       " --out out/kit/tt_025C_1v80 "};
+  for (const std::string& part : parts)
     EXPECT_TRUE(holds(rule, part)) << part << " not in\n" << rule;
   EXPECT_FALSE(holds(rule, "$(JOB_INPUTS)")) << rule;
   EXPECT_FALSE(holds(rule, "cells/")) << rule;
