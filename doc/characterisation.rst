@@ -771,3 +771,13 @@ following table.
 gave a median error of 8.61% over 9364 table entries against the kit's tables
 (bound 25%), with sky130_fd_sc_hd__clkinv_8 furthest at a median of 17.5%, and
 all 144 arcs items passed.
+
+A second run took config/default.toml with ``[kit] corners`` set to
+ss_n40C_1v60 alone (``make kit``, commit fbed323, 4 min 58 s on two jobs).
+The S->Y arc of sky130_fd_sc_hd__mux2i_1 missed the arcs bound by 1.17 times
+after refinement, so the liberty step stopped on it as section 2 requires.
+With that arc left out under a row of a scratch pending list, the reference
+check gave a median error of 19.24% over 4864 entries, with
+sky130_fd_sc_hd__nor2_4 furthest at 22.7%. Every cell is faster than the
+kit's tables there (median signed errors of -9% to -23%), which leaves little
+room below the 25% bound at the slow corners.
