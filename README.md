@@ -40,6 +40,7 @@ A run's outputs are listed in the following table.
 | sta/LIBRARY/FAMILY/ | adder4 mapped by Yosys to one family (mapped.v), OpenSTA's paths longest first (path.csv), the SDF and its read-back, and the logs of both tools |
 | paths/LIBRARY/FAMILY.csv, paths/CORNER.csv, reports/paths.md | Longest sensitised path of each mapping simulated at transistor level in ngspice against its STA delay, and the timed-path gate (10%) of each corner |
 | verilog/CELL.v | Functional model with a specify block of the reference-condition delays |
+| kit/lib/uftex_hd__CORNER.lib | The six sky130_fd_sc_hd kit cells of [kit] cells characterised from the kit's own netlists at a shipped corner of [kit] corners, with the kit library's header and cell names; every value is from the project's own ngspice runs and the area is the kit LEF's macro size |
 | char/CORNER/CELL.figures.csv | Every figure of a cell (name, value, unit, temperature, extrapolation mark, run) |
 | char/CORNER/CELL.arcs | Worst centre interpolation error of each arc as a share of the arcs bound; an arc above 1 is left out of the library and must stand on signoff/pending |
 | char/CORNER/CELL.timing | Points, ngspice analyses, cache hits and times of one characterisation job (one cell at one corner and temperature) |
@@ -51,7 +52,7 @@ A run's outputs are listed in the following table.
 
 ## 2. Sign-off
 
-Sign-off is the machine's `signoff` command (read `signoff help`), configured in signoff/uftex.toml for the CI sample and in signoff/release/uftex.toml for every library of the default run. The project writes no check of its own for what that command judges. Only a last line of `SIGNOFF PASS` is signed off. Figures and parts that are not met or not built yet stand in signoff/pending, one row each with its reason, and `make check` prints that list.
+Sign-off is the machine's `signoff` command (read `signoff help`), configured in signoff/uftex.toml and signoff/kit.toml for the CI sample and in signoff/release/uftex.toml and signoff/release/kit.toml for every library of the default run. The project writes no check of its own for what that command judges. Only a last line of `SIGNOFF PASS` is signed off. Figures and parts that are not met or not built yet stand in signoff/pending, one row each with its reason, and `make check` prints that list.
 
 ## 3. Tools and packages
 
@@ -82,7 +83,7 @@ The repository is laid out as the following table shows.
 | src/liberty/ | Kit header reader, table lookup, Liberty writer, temperature derate and its OpenSTA check |
 | src/sta/ | Yosys mapping and OpenSTA timing of the test design, SDF read-back, path file |
 | src/paths/ | Mapped-netlist reader, sensitising vectors, transistor-level path simulation and gate |
-| src/kit/ | Kit-cell netlist reader, shipped corners of the kit, histogram statistics (the kit-cell step is not built yet) |
+| src/kit/ | Kit-cell netlist and LEF readers, shipped corners of the kit, histogram statistics |
 | src/config/ | TOML configuration with base files |
 | spice/ | Deck templates |
 | sta/ | Yosys and ABC scripts, OpenSTA Tcl of the timing and of the derate check |
