@@ -6,6 +6,7 @@
 #include "config/config.hpp"
 #include "config/stamp.hpp"
 #include "device/sweep.hpp"
+#include "kit/report.hpp"
 #include "liberty/derate_check.hpp"
 #include "liberty/header.hpp"
 #include "ngspice/deck.hpp"
@@ -45,6 +46,8 @@ const char* const usage =
     "  verilog     --char DIR --out DIR\n"
     "  kit-cell    --cell C --corner K --netlist DIR --out DIR   one kit cell at one shipped corner\n"
     "  kit-liberty --corner K --char DIR --out FILE [--pending FILE]\n"
+    "  kit-report  --signoff DIR --corners K[,K...] --run NAME   reports/kit.md and the error histograms\n"
+    "              of a kit signoff run, without --config\n"
     "  derate-check [--sta FILE]                  OpenSTA read-back of the derate, lib/derate_sta.csv\n"
     "  path-sim    --library FILE --family F --netlist FILE --path FILE --sdc FILE --out FILE [--step-check yes]\n"
     "              timed path in ngspice against its STA delay\n"
@@ -164,6 +167,15 @@ int main(int argc, char** argv) {
   const std::string command = argv[1];
   try {
     const auto options = parse(argc, argv);
+    if (command == "kit-report") {
+      std::vector<std::string> corners;
+      std::stringstream        list(need(options, "corners"));
+      for (std::string corner; std::getline(list, corner, ',');) corners.push_back(corner);
+      const auto data = uftex::kit::read_kit_run(need(options, "signoff"), corners);
+      std::cout << uftex::kit::write_kit_report(data, need(options, "build") + "/reports", need(options, "run"));
+      return 0;
+    }
+
     const std::string config_path = need(options, "config");
     const uftex::config::Config config = uftex::config::load(config_path);
     const std::string build = options.count("build") ? options.at("build") : "build";
