@@ -814,3 +814,55 @@ check gave a median error of 19.24% over 4864 entries, with
 sky130_fd_sc_hd__nor2_4 furthest at 22.7%. Every cell is faster than the
 kit's tables there (median signed errors of -9% to -23%), which leaves little
 room below the 25% bound at the slow corners.
+
+``uftex kit-report`` reads models/reference.CORNER.csv of a signoff run of
+the kit cells for each corner given, and the delay and slew items of the arcs
+check in its report.json. It writes reports/kit.md under the build folder with
+the median, the 90th percentile and the worst point of delay and slew error at
+each corner and for each cell, and one histogram of each for every corner and
+every cell in reports/kit/. The command runs gnuplot on each script itself and
+fails unless every PNG is written. The error of a table entry is
+``(own - kit) / |kit|`` with no floor, because the median of its magnitude
+over a corner is signoff's kit_median_error figure, and reports/kit.md gives
+both. A signoff
+run without the arcs check (``--only``), a missing file or column, a garbled
+number and a corner with no rows fail with the file and line. The arcs items
+give the error of the tables against signoff's own ngspice run, taken against
+the slowest side state.
+
+``uftex kit-report`` at commit 3f559e7 read a whole run of signoff/kit.toml
+(signoff 1.6c, SIGNOFF PASS) on the CI-sample library of commit ac37e30
+(sha256 52e235dc04fa). Its figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt_025C_1v80
+     - Median (%)
+     - 90th percentile (%)
+     - Worst (%)
+   * - Delay, 4682 entries
+     - 8.81
+     - 24.69
+     - -3266.66
+   * - Slew, 4682 entries
+     - 8.45
+     - 20.87
+     - -52.03
+   * - Delay against signoff's ngspice, 52 items
+     - 0.09
+     - 1.08
+     - -3.63
+   * - Slew against signoff's ngspice, 52 items
+     - 0.23
+     - 0.60
+     - -1.24
+
+Delay and slew together give 8.61%, as signoff does. The worst delay entry is
+sky130_fd_sc_hd__nor2_4 B-Y cell_fall at index 12 3, where the project gives
+-6.276 ps and the kit 0.198 ps. All 39 delay entries beyond 100% are cell_fall
+entries at index_1 positions 10 to 15 (counted from 0), where the kit's delay is a few
+picoseconds or negative. The worst slew entry is the first point of
+sky130_fd_sc_hd__clkinv_8 fall_transition (4.33 ps against 9.02 ps).
+sky130_fd_sc_hd__clkinv_8 has the largest cell medians, 15.8% on delay and
+18.4% on slew, both below the kit's values.
