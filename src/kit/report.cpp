@@ -386,7 +386,8 @@ void draw(const Plot& plot, const std::string& reports_dir) {
   PlotLabels        labels;
   const std::size_t beyond = beyond_limit(plot.values, plot.limit);
   labels.title             = plot.title + " (" + std::to_string(plot.values.size()) + " points";
-  if (beyond > 0) labels.title += ", " + std::to_string(beyond) + " beyond " + fixed(plot.limit, 0) + "% in the end bins";
+  if (beyond > 0)
+    labels.title += ", " + std::to_string(beyond) + " beyond " + fixed(plot.limit, 0) + "% in the end bins";
   labels.title += ")";
   labels.x_label  = plot.x_label;
   labels.png_path = reports_dir + "/" + plot.stem + ".png";
@@ -433,7 +434,8 @@ std::vector<ReferencePoint> read_reference(const std::string& path) {
   for (const auto& name : wanted) {
     const auto found = std::find(header.begin(), header.end(), name);
     if (found == header.end()) throw ReportError(at(path, 1) + "no column " + name);
-    if (std::find(found + 1, header.end(), name) != header.end()) throw ReportError(at(path, 1) + "two columns " + name);
+    if (std::find(found + 1, header.end(), name) != header.end())
+      throw ReportError(at(path, 1) + "two columns " + name);
     column[name] = static_cast<std::size_t>(found - header.begin());
   }
 
@@ -529,7 +531,8 @@ SignoffReport read_signoff_report(const std::string& path) {
     point.ngspice_least    = *std::min_element(values.begin(), values.end());
     point.ngspice_greatest = *std::max_element(values.begin(), values.end());
     if (point.ngspice_greatest == 0)
-      throw ReportError(at(path, ngspice.line) + "ngspice_ps of " + name + " is zero, so the relative error is undefined");
+      throw ReportError(at(path, ngspice.line) + "ngspice_ps of " + name +
+                        " is zero, so the relative error is undefined");
     report.arcs.push_back(std::move(point));
   }
   return report;
@@ -576,7 +579,8 @@ KitReportData read_kit_run(const std::string& signoff_dir, const std::vector<std
   for (const auto& corner : data.corners)
     for (Quantity quantity : {Quantity::delay, Quantity::slew})
       if (select_arcs(corner, "", quantity).empty())
-        throw ReportError(data.signoff.path + ": no arcs " + quantity_name(quantity) + " item of corner " + corner.name);
+        throw ReportError(data.signoff.path + ": no arcs " + quantity_name(quantity) + " item of corner " +
+                          corner.name);
   return data;
 }
 
@@ -626,7 +630,8 @@ std::string kit_report(const KitReportData& data, const std::string& run) {
   out << "Written by uftex kit-report from the signoff run " << data.signoff.name << " in " << data.signoff_dir
       << " (signoff " << data.signoff.version << ", verdict " << data.signoff.verdict << ") on the libraries of run "
       << run << ".";
-  for (const auto& [input, hash] : data.signoff.inputs) out << " The run read " << input << " (sha256 " << hash.substr(0, 12) << ").";
+  for (const auto& [input, hash] : data.signoff.inputs)
+    out << " The run read " << input << " (sha256 " << hash.substr(0, 12) << ").";
   out << " The kit cells are the kit's own plain netlists, characterised by the project's flow, and every own "
          "value comes from the project's ngspice runs.\n\n";
 

@@ -143,7 +143,8 @@ TEST(KitReport, CornerAndCellRows) {
 
   EXPECT_TRUE(holds(text, "on the libraries of run the test case."));
   EXPECT_TRUE(holds(text, "nfet_01v8 with pfet_01v8_hvt"));
-  EXPECT_TRUE(holds(text, "| tt_025C_1v80 | 25 | 1.80 | 9 | 10.00 | kit_median_error_tt_025C_1v80_plain_pct | 10.00 |"));
+  EXPECT_TRUE(
+      holds(text, "| tt_025C_1v80 | 25 | 1.80 | 9 | 10.00 | kit_median_error_tt_025C_1v80_plain_pct | 10.00 |"));
   EXPECT_TRUE(holds(text, "| tt_025C_1v80 | delay | 5 | 20.00 | 5.00 | 252.00 | -400.00 | sky130_fd_sc_hd__nand3_1 "
                           "A-Y cell_fall [6 0] | -6 | 2 |"));
   EXPECT_TRUE(holds(text, "| tt_025C_1v80 | slew | 4 | 6.50 | -0.50 | 17.00 | 20.00 | sky130_fd_sc_hd__nand3_1 A-Y "
@@ -151,7 +152,8 @@ TEST(KitReport, CornerAndCellRows) {
   EXPECT_TRUE(holds(text, "| tt_025C_1v80 sky130_fd_sc_hd__inv_2 | delay | 3 | 10.00 | 5.00 | 26.00 | -30.00 | "
                           "sky130_fd_sc_hd__inv_2 A-Y cell_fall [0 1] | 70 | 100 |"));
   EXPECT_TRUE(holds(text, "| tt_025C_1v80 sky130_fd_sc_hd__inv_2 | slew | 2 | 6.00 | -4.00 | 9.20 | -10.00 |"));
-  EXPECT_TRUE(holds(text, "| tt_025C_1v80 sky130_fd_sc_hd__nand3_1 | delay | 2 | 210.00 | -190.00 | 362.00 | -400.00 |"));
+  EXPECT_TRUE(
+      holds(text, "| tt_025C_1v80 sky130_fd_sc_hd__nand3_1 | delay | 2 | 210.00 | -190.00 | 362.00 | -400.00 |"));
   EXPECT_TRUE(holds(text, "| tt_025C_1v80 sky130_fd_sc_hd__nand3_1 | slew | 2 | 11.50 | 8.50 | 18.30 | 20.00 |"));
 
   // Arcs items against the slowest side state
