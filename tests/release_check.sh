@@ -34,6 +34,16 @@ for config in "${configs[@]}"; do
 done
 
 # ----------------------------------------------------------------------------
+#  Kit-cell error report
+# ----------------------------------------------------------------------------
+if ! build/cmake/uftex kit-report --signoff build/signoff/kit \
+       --corners tt_025C_1v80,tt_100C_1v80,ss_n40C_1v60,ss_100C_1v60,ff_n40C_1v95,ff_100C_1v95 \
+       --build build/default --run "$run"; then
+  echo "release-check: kit report failed"
+  failed=$((failed + 1))
+fi
+
+# ----------------------------------------------------------------------------
 #  Report
 # ----------------------------------------------------------------------------
 {

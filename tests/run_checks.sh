@@ -39,5 +39,15 @@ for config in signoff/*.toml; do
   if signoff run "$config"; then count "signoff $config" 1 0; else count "signoff $config" 0 1; fi
 done
 
+# ----------------------------------------------------------------------------
+#  Kit-cell error report of the CI sample
+# ----------------------------------------------------------------------------
+if build/cmake/uftex kit-report --signoff build/signoff/kit --corners tt_025C_1v80 --build build/ci \
+     --run "make on config/ci.toml at commit $(git rev-parse --short HEAD 2>/dev/null || echo none)"; then
+  count "kit report" 1 0
+else
+  count "kit report" 0 1
+fi
+
 echo "$passed passed, $failed failed"
 [[ $failed -eq 0 ]]

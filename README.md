@@ -41,6 +41,7 @@ A run's outputs are listed in the following table.
 | paths/LIBRARY/FAMILY.csv, paths/CORNER.csv, reports/paths.md | Longest sensitised path of each mapping simulated at transistor level in ngspice against its STA delay, and the timed-path gate (10%) of each corner |
 | verilog/CELL.v | Functional model with a specify block of the reference-condition delays |
 | kit/lib/uftex_hd__CORNER.lib | The six sky130_fd_sc_hd kit cells of [kit] cells characterised from the kit's own netlists at a shipped corner of [kit] corners, with the kit library's header and cell names; every value is from the project's own ngspice runs and the area is the kit LEF's macro size |
+| reports/kit.md, reports/kit/*.png | Kit-cell error against the kit's tables and against signoff's ngspice per corner and cell, with histograms (uftex kit-report on the signoff run of signoff/kit.toml, after make check and make release-check) |
 | char/CORNER/CELL.figures.csv | Every figure of a cell (name, value, unit, temperature, extrapolation mark, run) |
 | char/CORNER/CELL.arcs | Worst centre interpolation error of each arc as a share of the arcs bound; an arc above 1 is left out of the library and must stand on signoff/pending |
 | char/CORNER/CELL.timing | Points, ngspice analyses, cache hits and times of one characterisation job (one cell at one corner and temperature) |
