@@ -92,7 +92,7 @@ The repository is laid out as the following table shows.
 | config/ | Embedded default, the CI sample and the variants of the corners and options (config/variants/) |
 | signoff/ | signoff configurations of the CI sample (directly under signoff/) and of the release (signoff/release/), and the pending list |
 | tests/unit/, tests/crosscheck/, tests/cases/, tests/fixtures/ | Unit tests, second-simulation checks on the CI sample, own inputs, inputs taken from elsewhere |
-| doc/ | Device data (devices.rst), device tables (tables.rst), solver (solver.rst), inversion supply (inversion.rst), characterisation method and results (characterisation.rst), mapping, STA and timed paths (paths.rst), design review table (design_review.rst) |
+| doc/ | Device data (devices.rst), device tables (tables.rst), solver (solver.rst), inversion supply (inversion.rst), characterisation method and results (characterisation.rst), mapping, STA and timed paths (paths.rst), kit cells against the shipped tables (kit.rst), design review table (design_review.rst) |
 | reports/ | Reports of the runs that the documents quote |
 | bench/ | Benchmarks of the budget of a step (devices, tables) and of the solver against ngspice (solver) |
 | tests/faults/ | Planted-fault patches and the scripts that rebuild and check one device or one library |
