@@ -94,5 +94,5 @@ The repository is laid out as the following table shows.
 | tests/unit/, tests/crosscheck/, tests/cases/, tests/fixtures/ | Unit tests, second-simulation checks on the CI sample, own inputs, inputs taken from elsewhere |
 | doc/ | Device data (devices.rst), device tables (tables.rst), solver (solver.rst), inversion supply (inversion.rst), characterisation method and results (characterisation.rst), mapping, STA and timed paths (paths.rst), kit cells against the shipped tables (kit.rst), design review table (design_review.rst) |
 | reports/ | Reports of the runs that the documents quote |
-| bench/ | Benchmarks of the budget of a step (devices, tables) and of the solver against ngspice (solver) |
+| bench/ | Benchmarks of the budget of a step (devices, tables, liberty, kit) and of the solver against ngspice (solver) |
 | tests/faults/ | Planted-fault patches and the scripts that rebuild and check one device or one library |
