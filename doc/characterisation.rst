@@ -723,9 +723,10 @@ SIGNOFF PASS is signed off.
 cells at the eight temperatures (liberty 182 items, logic 96, arcs 928). It
 took 707 s on six cores (taskset -c 2-7) while CI ran on the other two. The
 characterisation alone (``bench/step.sh liberty``, both families at eight
-temperatures with the derate and its OpenSTA check) took 229 s on eight cores
-at commit 3d0c01c, with another job on two of them, against the budget of
-5 min.
+temperatures with the derate and its OpenSTA check) took 228 s wall and 1492 s
+of CPU on eight otherwise idle cores at commit 9d8a17b, against the budget of
+5 min. The same step took 1272 s on eight shared cores at commit b28dbe0,
+before the time-step rule of section 2 and one job a cell (DR13).
 
 9 Kit cells
 ===========

@@ -118,3 +118,11 @@ slews where the kit's delay is a few picoseconds or negative (for example
 106550% at ff_100C_1v95, nand3_1 B-Y, 37.2 ps against 0.035 ps), so the worst
 point says little about the model and the median and 90th percentile are the
 figures to read.
+
+3 Budget
+========
+
+``bench/step.sh kit`` times ``make kit`` of the default run, the six cells at
+the six corners in 36 jobs, from an empty build folder. At commit 9d8a17b on
+eight otherwise idle cores it took 526 s wall and 3274 s of CPU, against the
+budget of 12 min.
