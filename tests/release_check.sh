@@ -69,10 +69,11 @@ fi
     echo
     echo "## $section. $config"
     echo
-    echo "The check lines of the run are given below as signoff printed them."
+    echo "The check lines of the run are given below as signoff printed them, less the N/A line of the lock check,"
+    echo "which names a folder outside the project."
     echo
     echo '```'
-    grep -E '^(PASS|FAIL|OPEN|N/A|ERROR) |^ +note:|^SIGNOFF ' "$logs/$name.log"
+    grep -E '^(PASS|FAIL|OPEN|N/A|ERROR) |^ +note:|^SIGNOFF ' "$logs/$name.log" | grep -v -E '^N/A +lock '
     echo '```'
   done
 } > "$report"

@@ -1,6 +1,6 @@
 # Kit cells against the kit's tables
 
-Written by uftex kit-report from the signoff run kit in build/signoff/kit (signoff 1.6c, verdict PASS) on the libraries of run make on config/default.toml at commit 9fd1ffa (make release-check). The run read build/default/kit/lib/uftex_hd__ff_100C_1v95.lib (sha256 dcdca335d754). The run read build/default/kit/lib/uftex_hd__ff_n40C_1v95.lib (sha256 90bbfbccda7d). The run read build/default/kit/lib/uftex_hd__ss_100C_1v60.lib (sha256 bb8e27f16e7c). The run read build/default/kit/lib/uftex_hd__ss_n40C_1v60.lib (sha256 00323653ee91). The run read build/default/kit/lib/uftex_hd__tt_025C_1v80.lib (sha256 52e235dc04fa). The run read build/default/kit/lib/uftex_hd__tt_100C_1v80.lib (sha256 40ecb6c8f379). The kit cells are the kit's own plain netlists, characterised by the project's flow, and every own value comes from the project's ngspice runs.
+Written by uftex kit-report from the signoff run kit in build/signoff/kit (signoff 1.6c, verdict PASS) on the libraries of run make on config/default.toml at commit 9fd1ffa. The run read build/default/kit/lib/uftex_hd__ff_100C_1v95.lib (sha256 dcdca335d754). The run read build/default/kit/lib/uftex_hd__ff_n40C_1v95.lib (sha256 90bbfbccda7d). The run read build/default/kit/lib/uftex_hd__ss_100C_1v60.lib (sha256 bb8e27f16e7c). The run read build/default/kit/lib/uftex_hd__ss_n40C_1v60.lib (sha256 00323653ee91). The run read build/default/kit/lib/uftex_hd__tt_025C_1v80.lib (sha256 52e235dc04fa). The run read build/default/kit/lib/uftex_hd__tt_100C_1v80.lib (sha256 40ecb6c8f379). The kit cells are the kit's own plain netlists, characterised by the project's flow, and every own value comes from the project's ngspice runs.
 
 The kit's sky130_fd_sc_hd netlists hold two devices, which are the bench's hvt flavour pair. The kit-cell job stops on any other device, so the mapping in the following table holds for every cell here.
 
