@@ -5,6 +5,7 @@
 
 #include "char/bench.hpp"
 #include "ngspice/deck.hpp"
+#include "report/format.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -16,6 +17,9 @@
 
 namespace uftex::characterise {
 
+using report::fixed;
+using report::signed_fixed;
+
 namespace {
 
 bool outside_qualified(double temperature) { return temperature < -40 || temperature > 125; }
@@ -26,18 +30,6 @@ std::string read_file(const std::string& path, const std::string& cell) {
   std::ostringstream text;
   text << file.rdbuf();
   return text.str();
-}
-
-std::string fixed(double value, int digits) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
-  return buffer;
-}
-
-std::string signed_fixed(double value, int digits) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%+.*f", digits, value);
-  return buffer;
 }
 
 }  // namespace

@@ -16,8 +16,7 @@ namespace uftex::characterise {
 // [liberty] probe_libraries is set
 std::vector<double> library_temperatures(const config::Config& config);
 
-// Nominal temperature of the derate fit, 25 C, which the qualified list must hold
-constexpr double derate_nominal = 25.0;
+using liberty::derate_nominal;
 
 // Fit of every cell, figure and corner from CELL.reference of each library temperature under
 // BUILD/char; a cell without its file at one temperature stops the step with its name

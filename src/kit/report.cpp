@@ -5,6 +5,7 @@
 
 #include "kit/corner.hpp"
 #include "kit/histogram.hpp"
+#include "report/format.hpp"
 
 #include <sys/wait.h>
 
@@ -22,6 +23,8 @@
 
 namespace uftex::kit {
 
+using report::fixed;
+
 namespace {
 
 // ----------------------------------------------------------------------------
@@ -33,12 +36,6 @@ constexpr double kit_bin_pct   = 5;
 constexpr double kit_limit_pct = 100;
 constexpr double arcs_bin_pct   = 0.5;
 constexpr double arcs_limit_pct = 10;
-
-std::string fixed(double value, int digits) {
-  char text[48];
-  std::snprintf(text, sizeof text, "%.*f", digits, value);
-  return text;
-}
 
 std::string picoseconds(double value) {
   char text[48];

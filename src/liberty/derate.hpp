@@ -36,6 +36,9 @@ std::vector<ReferenceArc> read_reference(const std::string& text, const std::str
 // Index of the arc with the greatest value of one figure; ties keep the first
 std::size_t slowest_arc(const std::vector<ReferenceArc>& arcs, std::size_t figure);
 
+// Nominal temperature of the derate fit, which the qualified list must hold
+constexpr double derate_nominal = 25.0;
+
 // ----------------------------------------------------------------------------
 //  Fit
 // ----------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 #include "liberty/derate_check.hpp"
 
 #include "ngspice/deck.hpp"
+#include "report/format.hpp"
 
 #include <sys/wait.h>
 
@@ -19,6 +20,8 @@
 
 namespace uftex::liberty {
 
+using report::fixed;
+
 namespace fs = std::filesystem;
 
 namespace {
@@ -29,17 +32,9 @@ const char* const comparison_header =
 
 const std::set<std::string> figures(derate_figure_names().begin(), derate_figure_names().end());
 
-constexpr double reference_temperature = 25;
-
 std::string number(double value) {
   char buffer[32];
   std::snprintf(buffer, sizeof buffer, "%.9g", value);
-  return buffer;
-}
-
-std::string fixed(double value, int digits) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
   return buffer;
 }
 
@@ -356,11 +351,11 @@ using CellFigure = std::pair<std::string, std::string>;
 // ----------------------------------------------------------------------------
 void run_derate_check(const config::Config& config, const std::string& build, const std::string& sta,
                       std::ostream& out) {
-  if (std::find(config.qualified.begin(), config.qualified.end(), reference_temperature) == config.qualified.end())
+  if (std::find(config.qualified.begin(), config.qualified.end(), derate_nominal) == config.qualified.end())
     throw DerateCheckError("25 C is not a qualified temperature, so no library carries the derate");
   std::vector<double> temperatures;
   for (double temperature : config.qualified)
-    if (temperature != reference_temperature) temperatures.push_back(temperature);
+    if (temperature != derate_nominal) temperatures.push_back(temperature);
   std::sort(temperatures.begin(), temperatures.end());
   if (temperatures.empty()) throw DerateCheckError("no qualified temperature besides 25 C");
 
@@ -393,13 +388,13 @@ void run_derate_check(const config::Config& config, const std::string& build, co
     // OpenSTA runs
     std::vector<std::string> conditions = {"default"};
     for (double temperature : temperatures) conditions.push_back(name_at(temperature));
-    const StaLog nominal = run_sta(sta, library(reference_temperature), conditions, config.reference_slew,
-                                   config.reference_load, sta_dir + "/derate." + name_at(reference_temperature));
+    const StaLog nominal = run_sta(sta, library(derate_nominal), conditions, config.reference_slew,
+                                   config.reference_load, sta_dir + "/derate." + name_at(derate_nominal));
     std::map<double, StaLog> own;
     for (double temperature : temperatures)
       own[temperature] = run_sta(sta, library(temperature), {"default"}, config.reference_slew, config.reference_load,
                                  sta_dir + "/derate." + name_at(temperature));
-    const LibraryFactors factors = read_library_factors(library(reference_temperature));
+    const LibraryFactors factors = read_library_factors(library(derate_nominal));
 
     // Cells of the library against cells of derate.csv
     std::set<std::string> library_cells, derate_cells;
@@ -409,14 +404,14 @@ void run_derate_check(const config::Config& config, const std::string& build, co
       if (!derate_cells.count(cell)) failures.push_back(corner + ": cell " + cell + " has no row in " + csv_path);
     for (const std::string& cell : derate_cells)
       if (!library_cells.count(cell)) failures.push_back(corner + ": cell " + cell + " of " + csv_path + " is not in " +
-                                                         library(reference_temperature));
+                                                         library(derate_nominal));
 
     for (const CellFigure& key : order) {
       const auto& [cell, figure] = key;
       if (!library_cells.count(cell)) continue;
       const std::string label = corner + " " + cell + " " + figure;
       const auto&       at    = table[key];
-      const auto        base  = at.find(reference_temperature);
+      const auto        base  = at.find(derate_nominal);
       if (base == at.end()) {
         failures.push_back(label + ": no row at 25 C in " + csv_path);
         continue;
@@ -425,7 +420,7 @@ void run_derate_check(const config::Config& config, const std::string& build, co
 
       const auto cell_factors = factors.cells.find(cell);
       if (cell_factors == factors.cells.end() || !cell_factors->second.count(figure)) {
-        failures.push_back(label + ": no k_temp_" + figure + " in " + library(reference_temperature));
+        failures.push_back(label + ": no k_temp_" + figure + " in " + library(derate_nominal));
         continue;
       }
       const double k_temp = cell_factors->second.at(figure);

@@ -2,6 +2,7 @@
 //  report.cpp  Timed-path report of every library and family
 // ============================================================================
 #include "paths/report.hpp"
+#include "report/format.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -10,21 +11,8 @@
 
 namespace uftex::paths {
 
-namespace {
-
-std::string fixed(double value, int digits) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
-  return buffer;
-}
-
-std::string signed_fixed(double value, int digits) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%+.*f", digits, value);
-  return buffer;
-}
-
-}  // namespace
+using report::fixed;
+using report::signed_fixed;
 
 std::string paths_report(const std::vector<PathResult>& results, const std::string& run) {
   if (results.empty()) throw PathError("paths report: no path result");

@@ -7,6 +7,7 @@
 #include "ngspice/deck.hpp"
 #include "solver/netlist.hpp"
 #include "table/sweep.hpp"
+#include "report/format.hpp"
 
 #include <algorithm>
 #include <chrono>
@@ -22,6 +23,8 @@
 
 namespace uftex::solver {
 
+using report::fixed;
+
 namespace fs = std::filesystem;
 
 namespace {
@@ -29,12 +32,6 @@ namespace {
 std::string number(double value) {
   char buffer[32];
   std::snprintf(buffer, sizeof buffer, "%.9g", value);
-  return buffer;
-}
-
-std::string fixed(double value, int digits) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
   return buffer;
 }
 

@@ -63,16 +63,6 @@ std::vector<std::string> verilog_tokens(const std::string& text) {
   return tokens;
 }
 
-bool number(const std::string& text, double& value) {
-  std::size_t used = 0;
-  try {
-    value = std::stod(text, &used);
-  } catch (const std::exception&) {
-    return false;
-  }
-  return used == text.size() && std::isfinite(value);
-}
-
 }  // namespace
 
 // ----------------------------------------------------------------------------

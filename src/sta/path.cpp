@@ -14,15 +14,6 @@ double TimedPath::delay() const {
   return arcs.back().arrival;
 }
 
-namespace {
-
-std::vector<std::string> words(const std::string& line) {
-  std::vector<std::string> tokens;
-  std::istringstream       stream(line);
-  for (std::string token; stream >> token;) tokens.push_back(token);
-  return tokens;
-}
-
 bool number(const std::string& text, double& value) {
   if (text.empty()) return false;
   std::size_t used = 0;
@@ -33,6 +24,16 @@ bool number(const std::string& text, double& value) {
   }
   return used == text.size() && std::isfinite(value);
 }
+
+namespace {
+
+std::vector<std::string> words(const std::string& line) {
+  std::vector<std::string> tokens;
+  std::istringstream       stream(line);
+  for (std::string token; stream >> token;) tokens.push_back(token);
+  return tokens;
+}
+
 
 std::string edge_name(const std::string& mark) { return mark == "^" ? "rise" : "fall"; }
 

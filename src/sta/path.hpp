@@ -15,6 +15,9 @@ struct StaError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// Whole field read as a finite number
+bool number(const std::string& text, double& value);
+
 // One cell arc of the path, or the start port in the first row (instance and cell "-").
 // edge is the transition at to_pin; times in ns as OpenSTA prints them.
 struct PathArc {

@@ -86,6 +86,7 @@ The repository is laid out as the following table shows.
 | src/paths/ | Mapped-netlist reader, sensitising vectors, transistor-level path simulation and gate |
 | src/kit/ | Kit-cell netlist and LEF readers, shipped corners of the kit, histogram statistics |
 | src/config/ | TOML configuration with base files |
+| src/report/ | Number formats shared by the Markdown reports |
 | spice/ | Deck templates |
 | sta/ | Yosys and ABC scripts, OpenSTA Tcl of the timing and of the derate check |
 | cells/ | Project cell netlists and functional Verilog |
