@@ -9,7 +9,7 @@ CMAKE_DIR := build/cmake
 UFTEX     := $(CMAKE_DIR)/uftex
 SOURCES   := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
 
-.PHONY: all products devices tables liberty kit study gate inversion sta tool check release-check pending clean
+.PHONY: all products devices tables liberty kit study gate inversion sta figures tool check release-check pending clean
 .DELETE_ON_ERROR:
 
 all: $(BUILD)/jobs.mk
@@ -32,17 +32,24 @@ $(BUILD)/jobs.mk: $(CONFIG) $(UFTEX)
 	$(UFTEX) jobs --config $(CONFIG) --build $(BUILD) --tool $(UFTEX) > $@.tmp && mv $@.tmp $@
 	$(UFTEX) resolve --config $(CONFIG) --build $(BUILD) --out $(BUILD)/config.resolved.toml
 
-ifneq ($(filter all products devices tables liberty kit study gate inversion sta,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter all products devices tables liberty kit study gate inversion sta figures,$(or $(MAKECMDGOALS),all)),)
 include $(BUILD)/jobs.mk
 endif
 
+# CHECKS=flag (a regression diff run) leaves a failed value check flagged in the figures
+# instead of stopping on it
+CHECKS ?= stop
+ifeq ($(filter stop flag,$(CHECKS)),)
+$(error CHECKS must be stop or flag, not $(CHECKS))
+endif
+
 products: $(DEVICE_REPORTS) $(TABLE_REPORTS) $(LIBRARIES) $(VERILOG) $(DERATE_REPORTS) $(STUDY_REPORTS) \
-          $(GATE_REPORTS) $(INVERSION_REPORTS) $(STA_PATHS) $(PATH_REPORTS) $(KIT_LIBRARIES)
-	@cat $(BUILD)/devices/figures.*.csv $(BUILD)/char/*/*.figures.csv $(STUDY_FIGURES) > $(BUILD)/figures.csv
+          $(GATE_REPORTS) $(INVERSION_REPORTS) $(STA_PATHS) $(PATH_REPORTS) $(KIT_LIBRARIES) $(FIGURES) \
+          $(if $(filter stop,$(CHECKS)),$(DEVICE_CHECKS))
 	@cat $(BUILD)/char/*/*.timing $(BUILD)/gate/*/*.timing $(BUILD)/inversion/*/*.timing
 	$(if $(KIT_LIBRARIES),@cat $(BUILD)/kit/*/*.timing)
 
-devices: $(DEVICE_REPORTS)
+devices: $(DEVICE_REPORTS) $(if $(filter stop,$(CHECKS)),$(DEVICE_CHECKS))
 
 tables: $(TABLE_REPORTS)
 
@@ -57,6 +64,8 @@ study: $(STUDY_REPORTS)
 gate: $(GATE_REPORTS)
 
 inversion: $(INVERSION_REPORTS)
+
+figures: $(FIGURES)
 
 # ----------------------------------------------------------------------------
 #  Checks: unit tests, the CI sample with its cross-checks, sign-off

@@ -74,8 +74,8 @@ shows.
      - check_trend in src/device/fit.cpp with unit tests Fit.* and
        DeviceFit.*; the faults vth_slope_sign and tnom_only of
        signoff/uftex.toml; residual bounds in config/default.toml with their
-       measurements in doc/devices.rst. The baseline diff is not built yet
-       (pending row mission:baseline).
+       measurements in doc/devices.rst. Both faults also move the CI figures
+       against tests/cases/baseline/figures.csv (tests/faults/caught_twice.sh).
 
 2.2 DR2 Miller overshoot outside the table grid
 -----------------------------------------------
@@ -324,7 +324,9 @@ of every figure name, as the following table shows.
        figures are matched on the name without it. Each diff line prints the
        corners of both runs.
    * - Covered by
-     - not built yet: pending row mission:diff-corner-pairing
+     - unit tests CornerPairing.TtAgainstFfPairsTheFigureThatDiffersOnlyByCorner
+       and CornerPairing.SeveralCornersLeftNeedGivenPairs; the variant diffs
+       of reports/diff.md
 
 3.2 R2-2 Value checks that abort a diff
 ---------------------------------------
@@ -352,7 +354,10 @@ before it reports anything, as the following table shows.
        the run goes on, and the flag is printed with the moved figures. The
        check stays fatal in ``make`` and CI.
    * - Covered by
-     - not built yet: pending row mission:diff-flagged-checks
+     - unit test FlaggedChecks.ReportFlagsTheFigureAndTheCheckTargetStops,
+       Diff.FlaggedFigureIsPrintedEvenWhenItHoldsStill and the CHECKS cases
+       of tests/shell/test_stamps.sh; the tnom variant diff of
+       reports/diff.md
 
 3.3 R2-3 Load values in the figure name
 ---------------------------------------
@@ -382,7 +387,8 @@ not see the shift, as the following table shows.
        comparison loads per cell, held in the configuration, in both runs.
        The Liberty grid still follows max_capacitance.
    * - Covered by
-     - not built yet: pending row mission:diff-fixed-loads
+     - unit test ComparisonPoints.DelayAtAFixedLoadMovesWhenMaxCapacitanceChanges
+       and the [liberty.comparison] keys of config/default.toml
 
 4 Third review
 ==============
@@ -451,8 +457,8 @@ following table shows.
        DeviceFit.ResidualJustOverItsBoundFails (0.99 and 1.01 times the bound)
        and DeviceFit.ResidualCheckAtTheBound; the bounds of config/default.toml
        from make devices on config/default.toml and config/variants/
-       (doc/devices.rst, section 4). The diff's flagged figure is not built yet
-       (pending row mission:diff-flagged-checks).
+       (doc/devices.rst, section 4). In a diff run the failed residual is the
+       flagged figure device/DEVICE/METHOD/residual (doc/diff.rst).
 
 4.3 DR11 Ioff and the window base at the gmin level
 ---------------------------------------------------

@@ -12,6 +12,8 @@
 #include "ngspice/deck.hpp"
 #include "paths/report.hpp"
 #include "paths/simulate.hpp"
+#include "regress/collect.hpp"
+#include "regress/command.hpp"
 #include "solver/cell.hpp"
 #include "solver/gate.hpp"
 #include "solver/inversion.hpp"
@@ -35,6 +37,12 @@ namespace {
 
 const char* const usage =
     "usage: uftex COMMAND --config FILE --build DIR [options]\n"
+    "  diff        A B [--tolerances FILE] [--pair X=Y,...] [--out FILE] [--markdown FILE --title T]\n"
+    "              figures of two runs (figures.csv or a configuration that make runs); exit 0 quiet,\n"
+    "              1 moved, 2 failed. Without --config.\n"
+    "  spread      A B [--tolerances FILE]        measured spread of every figure kind of two figure files\n"
+    "  figures     --in FILE[,FILE...] --out FILE --run NAME [--comment TEXT]   one figure file from the\n"
+    "              step outputs, without --config\n"
     "  jobs        --tool FILE                    print the make rules of every job\n"
     "  resolve     --out FILE                     write the resolved configuration\n"
     "  stamp       --step S --out FILE            rewrite the stamp of a step if it changed\n"
@@ -56,6 +64,7 @@ const char* const usage =
     "  device      --device D --corner K --out FILE\n"
     "  device-report --corner K --in DIR --out DIR --run NAME\n"
     "  device-check --in FILE\n"
+    "  device-checks --in FILE --out FILE         stop on the failed value checks of a device report\n"
     "  tables      --device D --corner K [--temp T] --out DIR\n"
     "  table-check --device D --corner K --in DIR --out FILE\n"
     "  table-report --corner K --in FILE[,FILE...] --out FILE --run NAME\n"
@@ -165,8 +174,23 @@ int main(int argc, char** argv) {
     return 2;
   }
   const std::string command = argv[1];
+  if (command == "diff" || command == "spread") {
+    const std::vector<std::string> arguments(argv + 2, argv + argc);
+    return command == "diff" ? uftex::regress::diff_command(arguments) : uftex::regress::spread_command(arguments);
+  }
   try {
     const auto options = parse(argc, argv);
+    if (command == "figures") {
+      std::vector<std::string> inputs;
+      std::stringstream        list(need(options, "in"));
+      for (std::string input; std::getline(list, input, ',');)
+        if (!input.empty()) inputs.push_back(input);
+      const auto figures = uftex::regress::collect_figures(inputs, need(options, "run"));
+      std::vector<std::string> comments;
+      if (options.count("comment")) comments.push_back(options.at("comment"));
+      uftex::ngspice::write_text(need(options, "out"), uftex::regress::write_figures(figures, comments));
+      return 0;
+    }
     if (command == "kit-report") {
       std::vector<std::string> corners;
       std::stringstream        list(need(options, "corners"));
@@ -220,9 +244,12 @@ int main(int argc, char** argv) {
       uftex::device::write_device_csv(
           uftex::device::sweep_device(config, device, need(options, "corner"), build, paths.templates),
           need(options, "out"));
-    } else if (command == "device-report" || command == "device-check") {
+    } else if (command == "device-report" || command == "device-check" || command == "device-checks") {
       try {
-        if (command == "device-check") {
+        if (command == "device-checks") {
+          uftex::device::check_device_report(need(options, "in"));
+          uftex::ngspice::write_text(need(options, "out"), "value checks passed\n");
+        } else if (command == "device-check") {
           uftex::device::fit_device(config, uftex::device::read_device_csv(need(options, "in"), config.current_floor));
         } else {
           std::vector<std::vector<uftex::device::DevicePoint>> devices;

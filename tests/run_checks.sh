@@ -33,6 +33,16 @@ else
 fi
 
 # ----------------------------------------------------------------------------
+#  Baseline diff of the CI figures
+# ----------------------------------------------------------------------------
+echo "---- baseline diff: tests/cases/baseline/figures.csv against build/ci/figures.csv ----"
+if build/cmake/uftex diff tests/cases/baseline/figures.csv build/ci/figures.csv --out build/ci/baseline.diff; then
+  count "baseline diff" 1 0
+else
+  count "baseline diff" 0 1
+fi
+
+# ----------------------------------------------------------------------------
 #  Sign-off of every configuration directly under signoff/
 # ----------------------------------------------------------------------------
 for config in signoff/*.toml; do

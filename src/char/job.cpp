@@ -14,6 +14,7 @@
 #include "ngspice/deck.hpp"
 #include "ngspice/session.hpp"
 #include "table/sweep.hpp"
+#include "regress/collect.hpp"
 #include "regress/pending.hpp"
 
 #include <algorithm>
@@ -265,8 +266,8 @@ namespace {
 
 // Every cell of the bench at one condition; the summary goes to JOB.timing
 void characterise_bench(const config::Config& config, Bench& bench, const liberty::KitHeader& header,
-                        const std::string& corner, const Condition& condition, const std::vector<double>& areas,
-                        const std::map<std::string, double>& max_capacitance,
+                        const std::string& corner, const std::string& figure_corner, const Condition& condition,
+                        const std::vector<double>& areas, const std::map<std::string, double>& max_capacitance,
                         const std::string& max_capacitance_file, const std::string& job_name,
                         const std::string& output_dir, std::chrono::steady_clock::time_point started) {
   const double temperature = condition.temperature;
@@ -282,7 +283,6 @@ void characterise_bench(const config::Config& config, Bench& bench, const libert
     if (std::abs(std::log(slews[i] / 0.1)) < std::abs(std::log(slews[capacitance_slew] / 0.1))) capacitance_slew = i;
 
   const std::string library_corner = config::corner_name(corner, temperature, condition.supply);
-  const std::string mark           = extrapolated(temperature) ? "yes" : "no";
   fs::create_directories(output_dir);
   int    points              = 0;
   int    missed              = 0;
@@ -304,12 +304,25 @@ void characterise_bench(const config::Config& config, Bench& bench, const libert
     std::ostringstream specify;
     specify << "# related output rise fall (ns) at slew " << format_number(config.reference_slew) << ", load "
             << format_number(config.reference_load) << " of " << library_corner << "\n";
-    const std::string  prefix = "cell/" + ports.name + "/" + corner + "/" + format_number(condition.supply) +
-                               "V/T=" + temperature_label(temperature) + "/";
+    figures << regress::figures_header << "\n";
+    const std::string prefix = "cell/" + ports.name + "/" + format_number(condition.supply) + "V/T=" +
+                               temperature_label(temperature) + "/";
     auto figure = [&](const std::string& name, double value, const char* unit) {
-      figures << prefix << name << "," << format_number(value) << "," << unit << "," << format_number(temperature)
-              << "," << mark << "," << library_corner << "\n";
+      figures << regress::figure_line(regress::numeric_figure(prefix + name, figure_corner, value, unit, temperature,
+                                                              extrapolated(temperature), ""));
     };
+
+    // Comparison points of the diff, which must lie on this cell's grid
+    const std::vector<double>& comparison_loads = config.comparison_loads_of(ports.name);
+    for (double load : comparison_loads)
+      if (load < loads.front() || load > loads.back())
+        throw std::runtime_error("cell " + ports.name + ": comparison load " + format_number(load) +
+                                 " pF lies outside its grid, " + format_number(loads.front()) + " to " +
+                                 format_number(loads.back()) + " pF");
+    for (double slew : config.comparison_slews)
+      if (slew < slews.front() || slew > slews.back())
+        throw std::runtime_error("cell " + ports.name + ": comparison slew " + format_number(slew) +
+                                 " ns lies outside the grid");
 
     // Leakage per input state
     for (std::uint32_t v = 0; v < table.outputs.size(); ++v) {
@@ -447,14 +460,10 @@ void characterise_bench(const config::Config& config, Bench& bench, const libert
 
       const std::string arc_name = arc.related_pin + "->" + ports.output + "/";
       figure(arc_name + "interpolation_error_of_bound", worst, "1");
-      for (std::size_t i = 0; i < arc_slews.size(); ++i)
-        for (std::size_t j = 0; j < arc_loads.size(); ++j) {
-          const std::string at = "@s=" + format_number(arc_slews[i]) + ",c=" + format_number(arc_loads[j]);
-          figure(arc_name + "rise/delay" + at, timing.cell_rise.values[i][j], "ns");
-          figure(arc_name + "rise/slew" + at, timing.rise_transition.values[i][j], "ns");
-          figure(arc_name + "fall/delay" + at, timing.cell_fall.values[i][j], "ns");
-          figure(arc_name + "fall/slew" + at, timing.fall_transition.values[i][j], "ns");
-        }
+      for (const regress::Figure& compared :
+           regress::comparison_figures(timing, prefix + arc_name, figure_corner, temperature, extrapolated(temperature),
+                                       config.comparison_slews, comparison_loads))
+        figures << regress::figure_line(compared);
     }
 
     for (std::size_t k = 0; k < ports.inputs.size(); ++k) {
@@ -507,7 +516,7 @@ void run_characterise(const config::Config& config, const std::string& family_na
   const std::map<std::string, double> max_capacitance = read_max_capacitance(max_capacitance_file);
   Bench                         bench   = make_bench(config, family, corner, header, paths);
   const Condition               condition{temperature, config.supply_nominal};
-  characterise_bench(config, bench, header, corner, condition, family.areas, max_capacitance, max_capacitance_file,
+  characterise_bench(config, bench, header, corner, corner, condition, family.areas, max_capacitance, max_capacitance_file,
                      cell_name, output_dir, started);
 }
 
@@ -684,7 +693,7 @@ void run_kit_cell(const config::Config& config, const std::string& cell, const s
   std::cout << cell << " max_capacitance " << format_number(least / unit) << " after " << bench.simulations
             << " ngspice analyses\n";
 
-  characterise_bench(config, bench, header, job.corner.process, job.condition, {job.area},
+  characterise_bench(config, bench, header, job.corner.process, corner, job.condition, {job.area},
                      {{cell, std::stod(format_number(least / unit))}}, maxcap, cell, output_dir, started);
 }
 
@@ -733,6 +742,9 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
   const std::string        sta_constraints = "tests/cases/designs/adder4.sdc";
 
   rules << "# Written by uftex jobs from " << config_path << "\n";
+
+  // Step outputs that the figure file collects, and the targets that write them
+  std::vector<std::string> figure_inputs, figure_targets;
   const unsigned cores = std::max(1u, std::thread::hardware_concurrency());
   rules << "CONFIG_JOBS := " << (config.jobs > 0 ? static_cast<unsigned>(config.jobs) : cores) << "\n";
 
@@ -791,6 +803,8 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
         for (const std::string& cell : family.cells) {
           const std::string timing = dir + "/" + cell + ".timing";
           const std::string run    = build + "/runs/char_" + cell + "_" + name;
+          figure_inputs.push_back(dir + "/" + cell + ".figures.csv");
+          figure_targets.push_back(timing);
           rules << timing << ": " << maxcap << " $(JOB_INPUTS) " << kit_header << "\n\t@mkdir -p " << run << "\n\t"
                 << tool << " characterise " << flags << " --family " << family.name << " --cell " << cell
                 << " --corner " << corner << " --temp " << format_number(temperature) << " --maxcap " << maxcap
@@ -815,6 +829,8 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
   rules << derate_report << ": " << derate << " " << derate_sta << "\n\t" << tool << " derate-report " << flags
         << " --in " << derate << " --sta " << derate_sta << " --out $@\n\n";
   rules << "DERATE_REPORTS := " << derate_report << "\n";
+  figure_inputs.push_back(derate);
+  figure_targets.push_back(derate);
 
   // Mapping of the test design to each family of each qualified library, timed by OpenSTA
   std::vector<std::string> sta_paths;
@@ -872,7 +888,7 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
   rules << "PATH_REPORTS := " << paths_report << "\n";
 
   // Device sweeps, one job a device and corner, then one report a corner
-  std::vector<std::string> reports;
+  std::vector<std::string> reports, device_checks;
   for (const std::string& corner : config.corners) {
     std::string sweeps;
     for (const config::Device& device : config.devices) {
@@ -888,9 +904,19 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
           << " --corner " << corner << " --in " << build << "/devices/" << corner << " --out " << build << "/devices --run 'make on "
           << config_path << "'\n\tgnuplot " << build << "/devices/vth." << corner << ".gp\n\n";
     reports.push_back(report);
+    figure_inputs.push_back(build + "/devices/figures." + corner + ".csv");
+    figure_targets.push_back(report);
+
+    // The report flags a failed value check, and this target stops make on it
+    const std::string checks = build + "/devices/checks." + corner + ".ok";
+    rules << checks << ": " << report << "\n\t" << tool << " device-checks " << flags << " --in " << build
+          << "/devices/checks." << corner << ".txt --out $@\n\n";
+    device_checks.push_back(checks);
   }
   rules << "DEVICE_REPORTS :=";
   for (const std::string& report : reports) rules << " " << report;
+  rules << "\nDEVICE_CHECKS :=";
+  for (const std::string& checks : device_checks) rules << " " << checks;
   rules << "\n";
 
   // Device tables, one job a device, corner and table temperature, then the checks of each
@@ -946,6 +972,8 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
               << "/log 2>&1 || (tail -n 20 " << run << "/log; exit 1)\n\n";
         study_tables.push_back(csv);
         study_figures.push_back(build + "/study/" + corner + "/" + family.name + ".figures.csv");
+        figure_inputs.push_back(study_figures.back());
+        figure_targets.push_back(csv);
       }
     }
     std::string inputs;
@@ -984,6 +1012,8 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
             << " --corner " << corner << " --out $@ > " << run << "/log 2>&1 || (tail -n 40 " << run
             << "/log; exit 1)\n\n";
       results += (results.empty() ? "" : ",") + csv;
+      figure_inputs.push_back(csv);
+      figure_targets.push_back(csv);
     }
     const std::string report = build + "/gate/solver." + corner + ".md";
     std::string prerequisites = results;
@@ -1016,6 +1046,8 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
               << " --corner " << corner << " --out $@ > " << run << "/log 2>&1 || (tail -n 40 " << run
               << "/log; exit 1)\n\n";
         inversion_results.push_back(csv);
+        figure_inputs.push_back(csv);
+        figure_targets.push_back(csv);
       }
     }
   }
@@ -1064,6 +1096,8 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
             << " kit-cell " << flags << " --cell " << cell << " --corner " << corner << " --netlist " << run
             << " --out " << dir << " > " << run << "/log 2>&1 || (tail -n 20 " << run << "/log; exit 1)\n\n";
       timings += " " + timing;
+      figure_inputs.push_back(dir + "/" + cell + ".figures.csv");
+      figure_targets.push_back(timing);
     }
     const std::string library = build + "/kit/lib/" + kit_library_name(corner) + ".lib";
     rules << library << ":" << timings << " " << tool << " " << stamp["characterise"] << " " << kit_liberty
@@ -1077,7 +1111,17 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
 
   rules << "LIBRARIES :=";
   for (const std::string& library : libraries) rules << " " << library;
-  rules << "\n";
+  rules << "\n\n";
+
+  // One figure file of the run, which the regression diff reads
+  const std::string figures = build + "/figures.csv";
+  std::string       inputs;
+  for (const std::string& input : figure_inputs) inputs += (inputs.empty() ? "" : ",") + input;
+  rules << figures << ":";
+  for (const std::string& target : figure_targets) rules << " " << target;
+  rules << "\n\t" << tool << " figures --in " << inputs << " --out $@ --run \"make on " << config_path
+        << " at commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)\"\n\n";
+  rules << "FIGURES := " << figures << "\n";
   return rules.str();
 }
 

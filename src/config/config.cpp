@@ -5,6 +5,7 @@
 
 #include <toml++/toml.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -176,6 +177,21 @@ Config load(const std::string& path) {
   config.reference_slew = number(root, "liberty.reference.slew");
   config.reference_load = number(root, "liberty.reference.load");
   config.probe_libraries = flag(root, "liberty.probe_libraries");
+  config.comparison_slews = numbers(root, "liberty.comparison.slews");
+  config.comparison_loads = numbers(root, "liberty.comparison.loads");
+  if (const toml::node* cells = root.at_path("liberty.comparison.cells").node()) {
+    if (!cells->as_table()) throw ConfigError("config: liberty.comparison.cells is not a table");
+    for (const auto& [cell, node] : *cells->as_table())
+      config.comparison_cell_loads[std::string(cell.str())] =
+          numbers(root, "liberty.comparison.cells." + std::string(cell.str()));
+  }
+  auto positive = [](const std::vector<double>& values) {
+    return !values.empty() && std::all_of(values.begin(), values.end(), [](double v) { return v > 0; });
+  };
+  if (!positive(config.comparison_slews) || !positive(config.comparison_loads))
+    throw ConfigError("config: liberty.comparison needs positive slews and loads");
+  for (const auto& [cell, loads] : config.comparison_cell_loads)
+    if (!positive(loads)) throw ConfigError("config: liberty.comparison.cells." + cell + " needs positive loads");
   if (config.slew_points < 2 || config.load_points < 2 || config.slew_first <= 0 ||
       config.slew_last <= config.slew_first || config.load_first <= 0)
     throw ConfigError("config: liberty grid is degenerate");
@@ -272,6 +288,11 @@ bool Config::excluded(const std::string& cell, const std::string& library) const
   for (const std::string& entry : exclude)
     if (entry == cell || entry == cell + "/" + library) return true;
   return false;
+}
+
+const std::vector<double>& Config::comparison_loads_of(const std::string& cell) const {
+  const auto found = comparison_cell_loads.find(cell);
+  return found == comparison_cell_loads.end() ? comparison_loads : found->second;
 }
 
 std::string Config::options_line() const {

@@ -59,6 +59,12 @@ struct Config {
   double                   reference_slew = 0;
   double                   reference_load = 0;
   bool                     probe_libraries = false;   // libraries at the probe temperatures too
+
+  // Delay and slew figures of the diff are read off every arc's tables at these points, so that
+  // a change of max_capacitance does not rename them; a cell may name loads of its own
+  std::vector<double>                        comparison_slews;   // ns
+  std::vector<double>                        comparison_loads;   // pF
+  std::map<std::string, std::vector<double>> comparison_cell_loads;
   std::vector<Family>      families;
   std::vector<Device>      devices;
 
@@ -91,6 +97,7 @@ struct Config {
   const Family& family(const std::string& name) const;
   const Device& device(const std::string& name) const;
   bool          excluded(const std::string& cell, const std::string& library) const;
+  const std::vector<double>& comparison_loads_of(const std::string& cell) const;
   std::string   options_line() const;
   double        gmin() const;   // S, ngspice's 1e-12 when the options leave it out
 };

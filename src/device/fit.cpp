@@ -180,17 +180,22 @@ FermiFit fit_fermi(const std::vector<double>& celsius, const std::vector<double>
 // ----------------------------------------------------------------------------
 void check_trend(const FermiFit& fit, const LineFit& line, const std::string& device,
                  const std::string& method) {
-  const std::string where = device + " " + method + ": ";
+  check_slope_sign(fit, line, device, method);
+  check_neff(fit, device, method);
+}
 
-  // Sign of dVth/dT
+void check_slope_sign(const FermiFit& fit, const LineFit& line, const std::string& device, const std::string& method) {
+  const std::string where = device + " " + method + ": ";
   if (!(fit.slope_25c < 0))
     throw FitError(where + "Fermi-fit dVth/dT at 25 C is " + millivolts_per_kelvin(fit.slope_25c) +
                    ", |Vth| must fall with temperature");
   if (!(line.slope < 0))
     throw FitError(where + "straight-line dVth/dT is " + millivolts_per_kelvin(line.slope) +
                    ", |Vth| must fall with temperature");
+}
 
-  // Neff window
+void check_neff(const FermiFit& fit, const std::string& device, const std::string& method) {
+  const std::string where = device + " " + method + ": ";
   if (!(fit.neff_cm3 >= neff_lowest && fit.neff_cm3 <= neff_highest))
     throw FitError(where + "Neff " + scientific(fit.neff_cm3) +
                    " cm^-3 lies outside 1e15 to 1e20 cm^-3");

@@ -56,6 +56,10 @@ FermiFit fit_fermi(const std::vector<double>& celsius, const std::vector<double>
 void check_trend(const FermiFit& fit, const LineFit& line, const std::string& device,
                  const std::string& method);
 
+// The two halves of check_trend, which a diff run flags one by one
+void check_slope_sign(const FermiFit& fit, const LineFit& line, const std::string& device, const std::string& method);
+void check_neff(const FermiFit& fit, const std::string& device, const std::string& method);
+
 // The largest residual of the fit must not exceed the bound of the device and method
 // (V). Over it, or a bound that is not positive, throws FitError.
 void check_residual(const FermiFit& fit, double bound, const std::string& device, const std::string& method);

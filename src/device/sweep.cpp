@@ -7,15 +7,18 @@
 #include "ngspice/deck.hpp"
 #include "ngspice/runner.hpp"
 #include "ngspice/session.hpp"
+#include "regress/figures.hpp"
 
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <iomanip>
 #include <map>
 #include <sstream>
+#include <tuple>
 
 namespace uftex::device {
 
@@ -344,13 +347,18 @@ DeviceFits fit_device(const config::Config& config, const std::vector<DevicePoin
     if (bound == config.residual_bounds.end())
       throw FitError(fits.device + " " + fit.method + ": no residual bound in the configuration");
     fit.bound = bound->second;
-    try {
-      check_trend(fit.fermi, fit.line, fits.device, fit.method);
-      check_residual(fit.fermi, fit.bound, fits.device, fit.method);
-    } catch (const FitError& error) {
-      if (!failures) throw;
-      failures->push_back(error.what());
-    }
+    auto run_check = [&](const char* figure, const std::function<void()>& check) {
+      try {
+        check();
+      } catch (const FitError& error) {
+        if (!failures) throw;
+        failures->push_back(error.what());
+        fit.failed.insert(figure);
+      }
+    };
+    run_check("dvth_dt", [&] { check_slope_sign(fit.fermi, fit.line, fits.device, fit.method); });
+    run_check("neff", [&] { check_neff(fit.fermi, fits.device, fit.method); });
+    run_check("residual", [&] { check_residual(fit.fermi, fit.bound, fits.device, fit.method); });
     fits.methods.push_back(fit);
   }
 
@@ -377,19 +385,28 @@ void write_device_report(const config::Config& config, const std::string& corner
   };
 
   // Merged per-temperature table and figures
-  std::ostringstream figures, slopes, markdown;
+  std::ostringstream slopes, markdown;
+  std::vector<regress::Figure> figures;
   std::string        table = std::string(csv_header) + "\n";
-  figures << std::setprecision(9);
   for (const auto& points : devices) {
     for (const DevicePoint& p : points) {
       table += csv_row(p);
-      const std::string prefix = "device/" + p.device + "/" + corner + "/T=" + number(p.temperature) + "/";
-      const std::string tail   = "," + number(p.temperature) + "," + (p.extrapolated ? "yes" : "no") + "," + run + "\n";
-      for (int m = 0; m < 4; ++m) figures << prefix << method_names[m] << "," << method_value(p, m) << ",V" << tail;
-      figures << prefix << "ss," << p.swing << ",mV/dec" << tail;
-      figures << prefix << "ion," << p.ion << ",A" << tail;
-      figures << prefix << "ioff," << current_field(p.ioff, p.ioff_below_floor) << ",A" << tail;
-      figures << prefix << "ijunction," << current_field(p.ijunction, p.ijunction_below_floor) << ",A" << tail;
+      const std::string prefix = "device/" + p.device + "/T=" + number(p.temperature) + "/";
+      auto add = [&](const std::string& name, double value, const char* unit) {
+        figures.push_back(
+            regress::numeric_figure(prefix + name, corner, value, unit, p.temperature, p.extrapolated, run));
+      };
+      for (int m = 0; m < 4; ++m) add(method_names[m], method_value(p, m), "V");
+      add("ss", p.swing, "mV/dec");
+      add("ion", p.ion, "A");
+      for (const auto& [name, value, under] : {std::tuple{"ioff", p.ioff, p.ioff_below_floor},
+                                                std::tuple{"ijunction", p.ijunction, p.ijunction_below_floor}}) {
+        add(name, value, "A");
+        if (under) {
+          figures.back().value = below_floor;
+          figures.back().number.reset();
+        }
+      }
     }
   }
 
@@ -397,15 +414,28 @@ void write_device_report(const config::Config& config, const std::string& corner
             "dss_dt_mv_dec_k,dion_dt_pct_k\n"
          << std::setprecision(6);
   for (const DeviceFits& fit : fits) {
+    const std::string prefix = "device/" + fit.device + "/";
     for (const MethodFit& m : fit.methods) {
       slopes << fit.device << "," << corner << "," << m.method << "," << 1e3 * m.fermi.slope_25c << ","
              << 1e3 * m.line.slope << "," << m.fermi.neff_cm3 << "," << m.fermi.v0 << ","
              << 1e3 * m.fermi.max_residual << "," << 1e3 * m.bound << "," << fit.swing.slope << "," << fit.ion_slope
              << "\n";
-      const std::string prefix = "device/" + fit.device + "/" + corner + "/";
-      figures << prefix << m.method << "/dvth_dt," << 1e3 * m.fermi.slope_25c << ",mV/K,25,no," << run << "\n";
-      figures << prefix << m.method << "/residual," << 1e3 * m.fermi.max_residual << ",mV,25,no," << run << "\n";
+      const std::pair<const char*, regress::Figure> fitted[] = {
+          {"dvth_dt", regress::numeric_figure(prefix + m.method + "/dvth_dt", corner, 1e3 * m.fermi.slope_25c, "mV/K",
+                                              25.0, false, run)},
+          {"neff", regress::numeric_figure(prefix + m.method + "/neff", corner, m.fermi.neff_cm3, "cm^-3",
+                                           std::nullopt, false, run)},
+          {"residual", regress::numeric_figure(prefix + m.method + "/residual", corner, 1e3 * m.fermi.max_residual,
+                                               "mV", std::nullopt, false, run)}};
+      for (auto [check, figure] : fitted) {
+        figure.flagged = m.failed.count(check) > 0;
+        figures.push_back(figure);
+      }
     }
+    figures.push_back(
+        regress::numeric_figure(prefix + "ss/dss_dt", corner, fit.swing.slope, "mV/dec/K", std::nullopt, false, run));
+    figures.push_back(
+        regress::numeric_figure(prefix + "ion/dion_dt", corner, fit.ion_slope, "%/K", std::nullopt, false, run));
   }
 
   // Markdown report
@@ -454,7 +484,10 @@ void write_device_report(const config::Config& config, const std::string& corner
 
   write(corner + ".csv", table);
   write("slopes." + corner + ".csv", slopes.str());
-  write("figures." + corner + ".csv", figures.str());
+  write("figures." + corner + ".csv", regress::write_figures(figures));
+  std::string checks;
+  for (const std::string& failure : failures) checks += failure + "\n";
+  write("checks." + corner + ".txt", checks);
   write("devices." + corner + ".md", markdown.str());
 
   // Vth(T) per device and method, one panel a device
@@ -481,12 +514,15 @@ void write_device_report(const config::Config& config, const std::string& corner
   plot << "unset multiplot\n";
   write("vth." + corner + ".gp", plot.str());
 
-  // The outputs stay for diagnosis, and the step still fails
-  if (!failures.empty()) {
-    std::string message = failures.front();
-    for (std::size_t i = 1; i < failures.size(); ++i) message += "; " + failures[i];
-    throw FitError(message);
-  }
+}
+
+void check_device_report(const std::string& checks_path) {
+  std::ifstream file(checks_path);
+  if (!file) throw FitError(checks_path + ": cannot be read");
+  std::string message;
+  for (std::string line; std::getline(file, line);)
+    if (!line.empty()) message += (message.empty() ? "" : "; ") + line;
+  if (!message.empty()) throw FitError(message);
 }
 
 }  // namespace uftex::device

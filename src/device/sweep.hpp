@@ -7,6 +7,7 @@
 #include "device/extract.hpp"
 #include "device/fit.hpp"
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -75,6 +76,7 @@ struct MethodFit {
   FermiFit    fermi;
   LineFit     line;
   double      bound = 0;   // V, residual bound of the configuration
+  std::set<std::string> failed;   // figures whose value check failed: dvth_dt, neff, residual
 };
 
 struct DeviceFits {
@@ -90,9 +92,14 @@ struct DeviceFits {
 DeviceFits fit_device(const config::Config& config, const std::vector<DevicePoint>& points,
                       std::vector<std::string>* failures = nullptr);
 
-// Per-corner outputs: CORNER.csv, slopes.csv, figures and the Markdown report
+// Per-corner outputs: CORNER.csv, slopes.csv, figures, the Markdown report and checks.CORNER.txt,
+// which holds one line a failed value check. A failed check flags its figure and does not throw;
+// check_device_report then stops make on it.
 void write_device_report(const config::Config& config, const std::string& corner,
                          const std::vector<std::vector<DevicePoint>>& devices, const std::string& output_dir,
                          const std::string& run);
+
+// Throws FitError with every line of a checks.CORNER.txt, which a missing file does too
+void check_device_report(const std::string& checks_path);
 
 }  // namespace uftex::device

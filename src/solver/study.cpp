@@ -5,6 +5,7 @@
 
 #include "liberty/header.hpp"
 #include "ngspice/deck.hpp"
+#include "regress/figures.hpp"
 #include "solver/netlist.hpp"
 #include "table/sweep.hpp"
 #include "report/format.hpp"
@@ -192,16 +193,17 @@ std::vector<StudyRow> read_study_csv(const std::string& path) {
 }
 
 std::string study_figures(const std::vector<StudyRow>& rows, const std::string& run) {
-  std::ostringstream text;
+  std::vector<regress::Figure> figures;
   for (const StudyRow& row : rows) {
     if (row.state != slowest_state) continue;
-    const std::string prefix = "study/" + row.cell + "/" + row.corner + "/" + fixed(row.supply, 2) + "V/T=" +
-                               number(row.temperature) + "/" + row.arc + "/" + row.edge + "/";
-    const std::string tail = ",ns," + number(row.temperature) + "," + (row.extrapolated ? "yes" : "no") + "," + run;
-    text << prefix << "delay," << number(row.delay * 1e9) << tail << "\n";
-    text << prefix << "slew," << number(row.slew * 1e9) << tail << "\n";
+    const std::string prefix = "study/" + row.cell + "/" + fixed(row.supply, 2) + "V/T=" + number(row.temperature) +
+                               "/" + row.arc + "/" + row.edge + "/";
+    figures.push_back(regress::numeric_figure(prefix + "delay", row.corner, row.delay * 1e9, "ns", row.temperature,
+                                              row.extrapolated, run));
+    figures.push_back(regress::numeric_figure(prefix + "slew", row.corner, row.slew * 1e9, "ns", row.temperature,
+                                              row.extrapolated, run));
   }
-  return text.str();
+  return regress::write_figures(figures);
 }
 
 // ----------------------------------------------------------------------------

@@ -119,5 +119,28 @@ expect_rerun "supply.study with the study on" "study"
 replace_line "$base" '^seed *=' 'seed = 132'
 expect_rerun "tables.seed with the study on" "tables study gate"
 
+# ----------------------------------------------------------------------------
+#  Value checks: make stops on them, a diff run leaves them flagged
+# ----------------------------------------------------------------------------
+rm -f "$build"/devices/checks.*.ok
+if flow -n products 2>&1 | grep -q "uftex device-checks "; then
+  echo "ok: make runs the value checks of the device reports"
+else
+  echo "MISS: make does not run the value checks"
+  misses=$((misses + 1))
+fi
+if flow -n products CHECKS=flag 2>&1 | grep -q "uftex device-checks "; then
+  echo "MISS: a diff run (CHECKS=flag) stops on the value checks"
+  misses=$((misses + 1))
+else
+  echo "ok: a diff run (CHECKS=flag) leaves the value checks flagged"
+fi
+if flow -n products CHECKS=maybe > /dev/null 2>&1; then
+  echo "MISS: CHECKS=maybe is taken"
+  misses=$((misses + 1))
+else
+  echo "ok: CHECKS=maybe fails"
+fi
+
 echo "$misses missed"
 ((misses == 0))

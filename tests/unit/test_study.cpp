@@ -313,13 +313,13 @@ TEST(StudyFiles, MissingOrGarbledCsvFails) {
 TEST(StudyFiles, FiguresOfTheSlowestRowsOnly) {
   const auto        rows    = uftex::solver::read_study_csv(case_file("inv.csv"));
   const std::string figures = uftex::solver::study_figures(rows, "make on config/default.toml");
-  EXPECT_TRUE(holds(figures, "study/uftex__inv_svt/tt/1.95V/T=150/A->Y/fall/delay,0.0355,ns,150,yes,make on "
+  EXPECT_TRUE(holds(figures, "study/uftex__inv_svt/1.95V/T=150/A->Y/fall/delay,tt,0.0355,ns,150,yes,no,make on "
                              "config/default.toml\n"))
       << figures;
-  EXPECT_TRUE(holds(figures, "study/uftex__inv_svt/tt/0.90V/T=-40/A->Y/rise/slew,0.111,ns,-40,no,"));
+  EXPECT_TRUE(holds(figures, "study/uftex__inv_svt/0.90V/T=-40/A->Y/rise/slew,tt,0.111,ns,-40,no,no,"));
   int lines = 0;
   for (char c : figures) lines += c == '\n';
-  EXPECT_EQ(lines, 2 * 2 * 2 * 4);   // delay and slew of two edges at two supplies and four temperatures
+  EXPECT_EQ(lines, 1 + 2 * 2 * 2 * 4);   // header, then delay and slew of two edges at two supplies and four temperatures
 }
 
 // ----------------------------------------------------------------------------

@@ -80,8 +80,22 @@ TEST(DeviceFit, MirroredTrendFailsTheSignCheck) {
 
 TEST(DeviceFit, FailuresAreCollectedWhenAsked) {
   std::vector<std::string> failures;
-  fit_device(default_config(), read_device_csv(cases + "nfet_01v8_mirrored.csv", current_floor), &failures);
-  EXPECT_EQ(failures.size(), 4u);
+  const DeviceFits fits =
+      fit_device(default_config(), read_device_csv(cases + "nfet_01v8_mirrored.csv", current_floor), &failures);
+  std::size_t flagged = 0;
+  for (const MethodFit& method : fits.methods) {
+    EXPECT_TRUE(method.failed.count("dvth_dt")) << method.method;
+    flagged += method.failed.size();
+  }
+  EXPECT_EQ(failures.size(), flagged);
+  EXPECT_GE(failures.size(), 4u);
+}
+
+TEST(DeviceFit, CleanDeviceFlagsNothing) {
+  std::vector<std::string> failures;
+  const DeviceFits fits = fit_device(default_config(), read_device_csv(cases + "nfet_01v8.csv", current_floor), &failures);
+  EXPECT_TRUE(failures.empty());
+  for (const MethodFit& method : fits.methods) EXPECT_TRUE(method.failed.empty()) << method.method;
 }
 
 TEST(DeviceFit, MissingBoundFails) {
