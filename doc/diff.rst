@@ -1,0 +1,208 @@
+..
+   ===========================================================================
+    diff.rst  Regression diff of two runs, figure by figure
+   ===========================================================================
+
+=========================
+UFTEX regression diff
+=========================
+
+1 Figure file
+=============
+
+Every run writes one figure file, build/NAME/figures.csv, which ``uftex
+figures`` collects from the outputs of the steps. Its columns are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Content
+   * - name
+     - Path-like name without the corner, for example
+       ``cell/uftex__nand2_svt/1.8V/T=25/A->Y/fall/delay@s=0.1;c=0.005``
+   * - corner
+     - Process corner of the run (tt, ff, ss, sf, fs), or the shipped corner
+       of a kit cell (tt_025C_1v80)
+   * - value
+     - Number with ten significant digits, or the token below_floor for a
+       current under the extraction floor
+   * - unit
+     - Fixed per kind (V, mV/dec, A, mV/K, cm^-3, ns, pF, nW, 1/K)
+   * - temperature
+     - C, empty for a figure over the range (a fit, a root)
+   * - extrapolated
+     - yes outside -40 C to 125 C
+   * - flagged
+     - yes on a figure whose value check failed in a diff run (section 5)
+   * - run
+     - The make run that wrote the file, with its commit
+
+The figures of each step are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Names
+   * - Device sweeps
+     - device/DEVICE/T=T/{vth_cc, vth_sd, vth_cd, vth_le, ss, ion, ioff,
+       ijunction}
+   * - Device fits
+     - device/DEVICE/METHOD/{dvth_dt, neff, residual}, device/DEVICE/ss/dss_dt,
+       device/DEVICE/ion/dion_dt
+   * - Characterisation
+     - cell/CELL/SUPPLYV/T=T/ARC/{rise,fall}/{delay,slew}@s=S;c=C at the
+       comparison points, and leakage@WHEN, PIN/capacitance, max_capacitance,
+       ARC/interpolation_error_of_bound
+   * - Derate
+     - derate/CELL/{cell_rise, rise_transition, cell_fall,
+       fall_transition}/k_temp
+   * - Unseen-point gate
+     - gate/CELL/SUPPLYV/T=T/ARC/EDGE/SIDE/{solver,ngspice}/{delay,slew}@s=S;c=C
+   * - Inversion
+     - inversion/CELL/ARC/EDGE/ENGINE/{roots, root1 ..., difference@0.9V,
+       difference@1.95V}
+   * - Study
+     - study/CELL/SUPPLYV/T=T/ARC/EDGE/{delay,slew}
+
+A file that cannot be read, a short row, a value that is neither a number nor
+a token, a mark other than yes or no and a name that occurs twice at one corner
+all stop the reader with the file and line.
+
+2 Comparison points
+===================
+
+The load index of a Liberty table ends at the cell's max_capacitance, which
+every run measures, so a grid load is not a stable name (R2-3 of
+doc/design_review.rst). Delay and slew figures are therefore read off each
+arc's tables by bilinear interpolation at the comparison points of
+``[liberty.comparison]``, which are the same in every run. The default points
+are the slews 0.02, 0.1 and 0.5 ns and the loads 0.001, 0.005 and 0.02 pF. A
+cell may name loads of its own under ``[liberty.comparison.cells]``. A point
+outside the cell's grid stops the characterisation job, before any transient.
+
+3 Diff
+======
+
+``uftex diff A B`` takes two configurations or two figure files. A
+configuration is run by make into build/STEM with the value checks flagged
+(section 5), so a run that is up to date is served from its outputs and every
+ngspice run from the run's cache. Figures are matched on the name, and the
+corner of A is mapped to the corner of B by the pairing below. The exit
+statuses are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Status
+     - Meaning
+   * - 0
+     - Nothing moved, and no figure is added, removed or flagged
+   * - 1
+     - At least one figure moved beyond its tolerance, or is added, removed
+       or flagged
+   * - 2
+     - A run failed, or a figure file, the tolerances or the pairing could not
+       be used
+
+A corner that both runs hold pairs with itself. When one corner of each run is
+left, the two are paired (tt of the default with ff of the ff variant). More
+than one corner left on both sides stops the diff unless ``--pair X=Y`` names
+the pairs. The kit cells keep their shipped corner names, so they pair with
+themselves in a corner diff.
+
+Every line names the change (moved, added, removed, flagged), the figure, both
+corners, both values with the unit, and for a moved figure the change and the
+tolerance with its kind. A figure at an extrapolated temperature carries the
+word extrapolated on its line. ``--markdown FILE`` writes the section of
+reports/diff.md, with the count of each kind and its largest moves.
+
+4 Tolerances
+============
+
+A figure moves when \|B - A\| > max(relative \|A\|, absolute). The kinds are
+the patterns of config/kinds.toml, and the first that matches the name holds. A
+figure of no kind, or in another unit than its kind, stops the diff.
+
+Each tolerance is the spread of its kind between two runs of the CI sample
+that differ only in reltol (1e-3 in config/ci.toml and 1e-4 in
+config/variants/ci_reltol.toml), with a quarter added and rounded up to two
+significant digits. Figures under a tenth of the median \|A\| of their kind set
+the absolute part and the others the relative part, so that a delay near zero
+does not set the relative tolerance of every delay. config/write_tolerances.sh
+runs both samples, measures the spread with ``uftex spread`` and writes
+config/tolerances.toml, where each kind carries its measurement. No tolerance
+is under 1e-8 relative, ten times the resolution of the ten digits that a
+figure file holds.
+
+The device figures do not move with reltol, because the sweeps are DC
+analyses, so their tolerances sit at that floor and any other change of the
+models or options moves them. The CI sample runs no study, so the study kinds
+take the spread of the gate's figures, which the same solver and bench make.
+
+5 Flagged value checks
+======================
+
+The device report writes every figure and a list of the value checks that
+failed (the sign of dVth/dT, the Neff window of 1e15 to 1e20 cm^-3 and the
+residual bound), and marks the figure of each failed check as flagged
+(dvth_dt, neff or residual of that device and method). In ``make`` the target
+devices/checks.CORNER.ok then stops the run with every failed check. A diff run
+(``make CHECKS=flag``, which ``uftex diff`` passes) leaves that target out, so
+the run goes on and the diff prints each flagged figure with the moved ones
+(R2-2 of doc/design_review.rst).
+
+6 Baseline
+==========
+
+tests/cases/baseline/figures.csv holds the figures of the CI sample, written
+by tests/cases/baseline/generate.sh, which names its commit in the first line.
+``make check`` diffs every CI run against it with the tolerances of
+config/tolerances.toml and fails on any moved, added, removed or flagged
+figure. A change that is meant to move a figure writes the baseline again in
+the same commit.
+
+Every planted fault of signoff/uftex.toml must also move the baseline, as the
+following table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Own check
+     - Baseline diff
+   * - vth_slope_sign
+     - sign check of dVth/dT (value check failed)
+     - tests/faults/caught_twice.sh device: the device report of the copy,
+       then the diff
+   * - tnom_only
+     - sign check of dVth/dT
+     - tests/faults/caught_twice.sh device
+   * - lvt_tables
+     - unseen-point gate (5% or 2 ps)
+     - tests/faults/caught_twice.sh solver: the gate figures of the copy
+   * - tt_to_ff
+     - signoff arcs at tt_125C_1v80
+     - second entry tt_to_ff_baseline: tests/faults/baseline_diff.sh after the
+       125 C characterisation of the copy
+
+caught_twice.sh fails, and so lets signoff count the fault as caught, only
+when both the own check and the baseline diff catch it. The inversion step is
+not rerun in the copy of lvt_tables, so its figures there are those of the
+clean run.
+
+7 Variants
+==========
+
+config/variants/ holds one configuration for each variant of the default run
+(models, reltol, gmin, tnom, ff, ss, sf and fs) and the same variants of the CI
+sample (ci_models.toml and so on). reports/diff.md is written by
+tests/diff_report.sh, which diffs the CI sample against each CI-sample
+variant. Its results are in section 8.
+
+8 Results
+=========
+
+The results of tests/diff_report.sh are given in reports/diff.md.

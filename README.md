@@ -20,6 +20,8 @@ The two commands below do all of the set-up on a fresh machine of the project's 
 
 `make release-check` runs `make` and then `signoff run --release` on every configuration under signoff/release/, and writes the verdicts to reports/release-check.md.
 
+`uftex diff A B` compares two runs figure by figure (doc/diff.rst). A and B are configurations, which make runs into build/STEM with the value checks flagged, or figure files. It prints every figure that moved beyond its tolerance in config/tolerances.toml, or that is added, removed or flagged, with its name, both corners, both values, the change and the tolerance, and exits with 0 when nothing moved, 1 when something moved and 2 when a run or an input failed. For example `build/cmake/uftex diff config/ci.toml config/variants/ci_ff.toml`. `make check` diffs the CI sample's figures against tests/cases/baseline/figures.csv, which tests/cases/baseline/generate.sh writes, and fails on any change.
+
 A run's outputs are listed in the following table.
 
 | Path under the build folder | Content |
@@ -42,10 +44,11 @@ A run's outputs are listed in the following table.
 | verilog/CELL.v | Functional model with a specify block of the reference-condition delays |
 | kit/lib/uftex_hd__CORNER.lib | The six sky130_fd_sc_hd kit cells of [kit] cells characterised from the kit's own netlists at a shipped corner of [kit] corners, with the kit library's header and cell names; every value is from the project's own ngspice runs and the area is the kit LEF's macro size |
 | reports/kit.md, reports/kit/*.png | Kit-cell error against the kit's tables and against signoff's ngspice per corner and cell, with histograms (uftex kit-report on the signoff run of signoff/kit.toml, after make check and make release-check) |
-| char/CORNER/CELL.figures.csv | Every figure of a cell (name, value, unit, temperature, extrapolation mark, run) |
+| char/CORNER/CELL.figures.csv | Every figure of a cell, with the delay and slew of each arc at the comparison points of [liberty.comparison] |
 | char/CORNER/CELL.arcs | Worst centre interpolation error of each arc as a share of the arcs bound; an arc above 1 is left out of the library and must stand on signoff/pending |
 | char/CORNER/CELL.timing | Points, ngspice analyses, cache hits and times of one characterisation job (one cell at one corner and temperature) |
-| figures.csv | All figures of the run |
+| figures.csv | Every figure of the run (name, corner, value, unit, temperature, extrapolation mark, flag of a failed value check, run), which the regression diff reads |
+| devices/checks.CORNER.txt | The value checks of the device fits that failed; make stops on them, a diff run (CHECKS=flag) flags their figures |
 | config.resolved.toml | The configuration after its base files were applied |
 | stamps/STEP.stamp | Configuration keys that one step reads and the digest of the model files; rewritten only when they change, so that make reruns only that step |
 | cache/ | Raw ngspice vectors keyed by deck, command sequence, ngspice version and included files |
@@ -86,14 +89,15 @@ The repository is laid out as the following table shows.
 | src/paths/ | Mapped-netlist reader, sensitising vectors, transistor-level path simulation and gate |
 | src/kit/ | Kit-cell netlist and LEF readers, shipped corners of the kit, histogram statistics |
 | src/config/ | TOML configuration with base files |
+| src/regress/ | Figure files, tolerances, corner pairing, the regression diff and the pending list |
 | src/report/ | Number formats shared by the Markdown reports |
 | spice/ | Deck templates |
 | sta/ | Yosys and ABC scripts, OpenSTA Tcl of the timing and of the derate check |
 | cells/ | Project cell netlists and functional Verilog |
-| config/ | Embedded default, the CI sample and the variants of the corners and options (config/variants/) |
+| config/ | Embedded default, the CI sample, the variants of the corners and options of the default run and of the CI sample (config/variants/), the figure kinds and their tolerances with the generator that measures them |
 | signoff/ | signoff configurations of the CI sample (directly under signoff/) and of the release (signoff/release/), and the pending list |
 | tests/unit/, tests/crosscheck/, tests/cases/, tests/fixtures/ | Unit tests, second-simulation checks on the CI sample, own inputs, inputs taken from elsewhere |
-| doc/ | Device data (devices.rst), device tables (tables.rst), solver (solver.rst), inversion supply (inversion.rst), characterisation method and results (characterisation.rst), mapping, STA and timed paths (paths.rst), kit cells against the shipped tables (kit.rst), design review table (design_review.rst) |
+| doc/ | Device data (devices.rst), device tables (tables.rst), solver (solver.rst), inversion supply (inversion.rst), characterisation method and results (characterisation.rst), mapping, STA and timed paths (paths.rst), kit cells against the shipped tables (kit.rst), regression diff (diff.rst), design review table (design_review.rst) |
 | reports/ | Reports of the runs that the documents quote |
 | bench/ | Benchmarks of the budget of a step (devices, tables, liberty, kit) and of the solver against ngspice (solver) |
 | tests/faults/ | Planted-fault patches and the scripts that rebuild and check one device or one library |
