@@ -287,7 +287,7 @@ std::string bias_sources(const std::vector<PlaybackPoint>& points) {
 // ----------------------------------------------------------------------------
 std::vector<PlaybackResult> run_playback(const std::string& deck, const std::vector<PlaybackPoint>& points,
                                          double temperature, const std::string& label,
-                                         const std::string& cache_dir) {
+                                         const std::string& cache_dir, bool through_tnom) {
   // Table files and grid limits. The code model clamps a point outside its grid without a word.
   std::string digests;
   for (const std::string& path : table3d_files(deck)) {
@@ -311,7 +311,7 @@ std::vector<PlaybackResult> run_playback(const std::string& deck, const std::vec
 
   // The code model reads its whole file again at the start of every analysis, about 0.6 s for
   // a table of 544,000 points, so all points run in one DC sweep of the index
-  const std::vector<std::string> commands{"option temp=" + exact(temperature),
+  const std::vector<std::string> commands{(through_tnom ? "option tnom=" : "option temp=") + exact(temperature),
                                           "dc vindex 0 " + std::to_string(points.size() - 1) + " 1"};
   const std::vector<std::string> names{"v(bd)", "v(bg)", "v(bb)", "ed#branch", "vtout#branch"};
   ngspice::Runner                runner(keyed, label, cache_dir, fs::current_path().string());

@@ -52,9 +52,10 @@ constexpr double playback_bias_tolerance = 1e-9;   // V
 // All points in one DC sweep of the index, in one session. The table file named by the deck is
 // checked before ngspice sees it, and its digest joins the cache key. A missing or garbled
 // file and a point outside the table's grid throw TableError. A failed analysis, a missing
-// vector and a bias node off its point throw SimulationError.
+// vector and a bias node off its point throw SimulationError. The temperature is set as the
+// tables were swept: through temp, or through tnom alone in a tnom run.
 std::vector<PlaybackResult> run_playback(const std::string& deck, const std::vector<PlaybackPoint>& points,
                                          double temperature, const std::string& label,
-                                         const std::string& cache_dir);
+                                         const std::string& cache_dir, bool through_tnom = false);
 
 }  // namespace uftex::table

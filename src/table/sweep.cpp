@@ -507,7 +507,7 @@ CheckSummary run_table_checks(const config::Config& config, const config::Device
   std::vector<PlaybackPoint> voltages;
   for (const CheckPoint& point : points) voltages.push_back({point.vgs, point.vds, point.vbs});
   const auto played = run_playback(deck3d, voltages, first.temperature, "table_playback " + device.name,
-                                   build + "/cache");
+                                   build + "/cache", config.temperature_mode == "tnom");
   std::vector<double> transistor, table;
   for (const PlaybackResult& result : played) {
     transistor.push_back(result.transistor);
