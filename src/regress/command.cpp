@@ -131,8 +131,12 @@ int diff_command(const std::vector<std::string>& arguments) {
 
   std::size_t counts[4] = {0, 0, 0, 0};
   for (const DiffLine& line : result.lines) ++counts[static_cast<int>(line.change)];
-  std::cout << "uftex diff: " << result.compared << " figures in both runs, " << counts[0] << " moved, " << counts[1]
-            << " added, " << counts[2] << " removed, " << counts[3] << " flagged\n";
+  std::cout << "uftex diff: " << result.compared << " figures in both runs";
+  if (result.lines.empty())
+    std::cout << ", none beyond its tolerance, none added, removed or flagged\n";
+  else
+    std::cout << "; " << counts[0] << " moved, " << counts[1] << " added, " << counts[2] << " removed, " << counts[3]
+              << " flagged: the runs differ\n";
   return result.lines.empty() ? diff_quiet : diff_moved;
 }
 

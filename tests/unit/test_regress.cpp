@@ -400,8 +400,16 @@ TEST(DiffCommand, ExitStatusQuietMovedAndFailed) {
                                                         "measured = \"reltol\"\n");
   const std::string a = scratch.write("a.csv", write_figures({figure("cell/x/delay@1", "tt", 1.0)}));
   const std::string b = scratch.write("b.csv", write_figures({figure("cell/x/delay@1", "tt", 1.02)}));
+  testing::internal::CaptureStdout();
   EXPECT_EQ(diff_command({a, a, "--tolerances", kinds}), diff_quiet);
+  const std::string quiet = testing::internal::GetCapturedStdout();
+  testing::internal::CaptureStdout();
   EXPECT_EQ(diff_command({a, b, "--tolerances", kinds}), diff_moved);
+  const std::string moved = testing::internal::GetCapturedStdout();
+  // The planted faults look for "the runs differ", which a quiet diff never prints
+  EXPECT_FALSE(holds(quiet, "the runs differ")) << quiet;
+  EXPECT_TRUE(holds(moved, "the runs differ")) << moved;
+  EXPECT_TRUE(holds(moved, "moved cell/x/delay@1 [tt -> tt] 1 -> 1.02 ns")) << moved;
   EXPECT_EQ(diff_command({a, (scratch.path / "missing.csv").string(), "--tolerances", kinds}), diff_failed);
   EXPECT_EQ(diff_command({a, scratch.write("bad.csv", "garbage\n"), "--tolerances", kinds}), diff_failed);
   EXPECT_EQ(diff_command({a}), diff_failed);
