@@ -36,8 +36,8 @@ ifneq ($(filter all products devices tables liberty kit study gate inversion sta
 include $(BUILD)/jobs.mk
 endif
 
-# CHECKS=flag (a regression diff run) leaves a failed value check flagged in the figures
-# instead of stopping on it
+# CHECKS=flag (a regression diff run) leaves a failed value check or solver gate flagged in
+# the figures instead of stopping on it
 CHECKS ?= stop
 ifeq ($(filter stop flag,$(CHECKS)),)
 $(error CHECKS must be stop or flag, not $(CHECKS))
@@ -45,11 +45,11 @@ endif
 
 products: $(DEVICE_REPORTS) $(TABLE_REPORTS) $(LIBRARIES) $(VERILOG) $(DERATE_REPORTS) $(STUDY_REPORTS) \
           $(GATE_REPORTS) $(INVERSION_REPORTS) $(STA_PATHS) $(PATH_REPORTS) $(KIT_LIBRARIES) $(FIGURES) \
-          $(if $(filter stop,$(CHECKS)),$(DEVICE_CHECKS))
+          $(if $(filter stop,$(CHECKS)),$(CHECK_TARGETS))
 	@cat $(BUILD)/char/*/*.timing $(BUILD)/gate/*/*.timing $(BUILD)/inversion/*/*.timing
 	$(if $(KIT_LIBRARIES),@cat $(BUILD)/kit/*/*.timing)
 
-devices: $(DEVICE_REPORTS) $(if $(filter stop,$(CHECKS)),$(DEVICE_CHECKS))
+devices: $(DEVICE_REPORTS) $(if $(filter stop,$(CHECKS)),$(filter %/devices/%,$(CHECK_TARGETS)))
 
 tables: $(TABLE_REPORTS)
 

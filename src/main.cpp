@@ -64,7 +64,8 @@ const char* const usage =
     "  device      --device D --corner K --out FILE\n"
     "  device-report --corner K --in DIR --out DIR --run NAME\n"
     "  device-check --in FILE\n"
-    "  device-checks --in FILE --out FILE         stop on the failed value checks of a device report\n"
+    "  checks      --in FILE[,FILE...] --out FILE  stop on the failed checks that steps wrote (value\n"
+    "              checks, solver gates), without --config\n"
     "  tables      --device D --corner K [--temp T] --out DIR\n"
     "  table-check --device D --corner K --in DIR --out FILE\n"
     "  table-report --corner K --in FILE[,FILE...] --out FILE --run NAME\n"
@@ -93,6 +94,14 @@ const std::string& need(const std::map<std::string, std::string>& options, const
   auto found = options.find(key);
   if (found == options.end()) throw std::runtime_error("missing --" + key);
   return found->second;
+}
+
+// --checks flag (a diff run) lets a step go on past a failed check, which it writes down
+bool flag_misses(const std::map<std::string, std::string>& options) {
+  const auto found = options.find("checks");
+  if (found == options.end() || found->second == "stop") return false;
+  if (found->second != "flag") throw std::runtime_error("--checks must be stop or flag, not " + found->second);
+  return true;
 }
 
 double temperature_of(const std::string& text) {
@@ -180,6 +189,22 @@ int main(int argc, char** argv) {
   }
   try {
     const auto options = parse(argc, argv);
+    if (command == "checks") {
+      std::vector<std::string> failed;
+      std::stringstream        list(need(options, "in"));
+      for (std::string input; std::getline(list, input, ',');) {
+        const auto lines = uftex::regress::read_failed_checks(input);
+        failed.insert(failed.end(), lines.begin(), lines.end());
+      }
+      if (!failed.empty()) {
+        std::cerr << "uftex checks: check failed:";
+        for (const std::string& line : failed) std::cerr << "\n  " << line;
+        std::cerr << "\n";
+        return 1;
+      }
+      uftex::ngspice::write_text(need(options, "out"), "every check passed\n");
+      return 0;
+    }
     if (command == "figures") {
       std::vector<std::string> inputs;
       std::stringstream        list(need(options, "in"));
@@ -244,12 +269,9 @@ int main(int argc, char** argv) {
       uftex::device::write_device_csv(
           uftex::device::sweep_device(config, device, need(options, "corner"), build, paths.templates),
           need(options, "out"));
-    } else if (command == "device-report" || command == "device-check" || command == "device-checks") {
+    } else if (command == "device-report" || command == "device-check") {
       try {
-        if (command == "device-checks") {
-          uftex::device::check_device_report(need(options, "in"));
-          uftex::ngspice::write_text(need(options, "out"), "value checks passed\n");
-        } else if (command == "device-check") {
+        if (command == "device-check") {
           uftex::device::fit_device(config, uftex::device::read_device_csv(need(options, "in"), config.current_floor));
         } else {
           std::vector<std::vector<uftex::device::DevicePoint>> devices;
@@ -298,13 +320,16 @@ int main(int argc, char** argv) {
     } else if (command == "gate" || command == "gate-report") {
       try {
         if (command == "gate") {
-          uftex::solver::run_gate(config, need(options, "family"), need(options, "corner"), paths, need(options, "out"));
+          uftex::solver::run_gate(config, need(options, "family"), need(options, "corner"), paths, need(options, "out"),
+                                  flag_misses(options));
         } else {
           std::vector<std::string> inputs;
           std::stringstream        list(need(options, "in"));
           for (std::string input; std::getline(list, input, ',');) inputs.push_back(input);
+          const std::string checks = (std::filesystem::path(need(options, "csv")).parent_path() /
+                                      ("checks." + need(options, "corner") + ".txt")).string();
           uftex::solver::run_gate_report(config, need(options, "corner"), inputs, need(options, "csv"),
-                                         need(options, "out"), need(options, "run"));
+                                         need(options, "out"), need(options, "run"), checks, flag_misses(options));
         }
       } catch (const uftex::solver::GateError& error) {
         std::cerr << "uftex " << command << ": gate failed: " << error.what() << "\n";
@@ -319,8 +344,9 @@ int main(int argc, char** argv) {
           std::vector<std::string> inputs;
           std::stringstream        list(need(options, "in"));
           for (std::string input; std::getline(list, input, ',');) inputs.push_back(input);
-          for (const std::string& plot : uftex::solver::run_inversion_report(
-                   config, inputs, need(options, "inversion"), need(options, "reports"), need(options, "run")))
+          for (const std::string& plot :
+               uftex::solver::run_inversion_report(config, inputs, need(options, "inversion"), need(options, "reports"),
+                                                   need(options, "run"), flag_misses(options)))
             std::cout << plot << "\n";
         }
       } catch (const uftex::solver::InversionError& error) {

@@ -745,6 +745,14 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
 
   // Step outputs that the figure file collects, and the targets that write them
   std::vector<std::string> figure_inputs, figure_targets;
+
+  // Targets that stop make on the checks that a step wrote down, which a diff run (CHECKS=flag)
+  // leaves out so that it goes on past them
+  std::vector<std::string> check_targets;
+  auto check_target = [&](const std::string& target, const std::string& prerequisite, const std::string& checks) {
+    rules << target << ": " << prerequisite << "\n\t" << tool << " checks --in " << checks << " --out $@\n\n";
+    check_targets.push_back(target);
+  };
   const unsigned cores = std::max(1u, std::thread::hardware_concurrency());
   rules << "CONFIG_JOBS := " << (config.jobs > 0 ? static_cast<unsigned>(config.jobs) : cores) << "\n";
 
@@ -888,7 +896,7 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
   rules << "PATH_REPORTS := " << paths_report << "\n";
 
   // Device sweeps, one job a device and corner, then one report a corner
-  std::vector<std::string> reports, device_checks;
+  std::vector<std::string> reports;
   for (const std::string& corner : config.corners) {
     std::string sweeps;
     for (const config::Device& device : config.devices) {
@@ -908,15 +916,10 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
     figure_targets.push_back(report);
 
     // The report flags a failed value check, and this target stops make on it
-    const std::string checks = build + "/devices/checks." + corner + ".ok";
-    rules << checks << ": " << report << "\n\t" << tool << " device-checks " << flags << " --in " << build
-          << "/devices/checks." << corner << ".txt --out $@\n\n";
-    device_checks.push_back(checks);
+    check_target(build + "/devices/checks." + corner + ".ok", report, build + "/devices/checks." + corner + ".txt");
   }
   rules << "DEVICE_REPORTS :=";
   for (const std::string& report : reports) rules << " " << report;
-  rules << "\nDEVICE_CHECKS :=";
-  for (const std::string& checks : device_checks) rules << " " << checks;
   rules << "\n";
 
   // Device tables, one job a device, corner and table temperature, then the checks of each
@@ -1009,8 +1012,8 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
             << " spice/char_bench.sp spice/char_cell.sp";
       for (const std::string& cell : family.cells) rules << " " << config.cell_dir << "/" << cell << ".sp";
       rules << "\n\t@mkdir -p " << run << "\n\t" << tool << " gate " << flags << " --family " << family.name
-            << " --corner " << corner << " --out $@ > " << run << "/log 2>&1 || (tail -n 40 " << run
-            << "/log; exit 1)\n\n";
+            << " --corner " << corner << " --checks $(CHECKS) --out $@ > " << run << "/log 2>&1 || (tail -n 40 "
+            << run << "/log; exit 1)\n\n";
       results += (results.empty() ? "" : ",") + csv;
       figure_inputs.push_back(csv);
       figure_targets.push_back(csv);
@@ -1020,9 +1023,10 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
     std::replace(prerequisites.begin(), prerequisites.end(), ',', ' ');
     rules << report << ": " << prerequisites << " " << stamp["gate"] << " " << config.gate_points << "\n\t" << tool
           << " gate-report " << flags << " --corner " << corner << " --in " << results << " --csv " << build
-          << "/gate/" << corner << ".csv --out $@ --run \"make on " << config_path
+          << "/gate/" << corner << ".csv --checks $(CHECKS) --out $@ --run \"make on " << config_path
           << ", commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)\"\n\n";
     gate_reports.push_back(report);
+    check_target(build + "/gate/checks." + corner + ".ok", report, build + "/gate/checks." + corner + ".txt");
   }
   rules << "GATE_REPORTS :=";
   for (const std::string& report : gate_reports) rules << " " << report;
@@ -1057,7 +1061,8 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
   rules << inversion_report << ":";
   for (const std::string& csv : inversion_results) rules << " " << csv;
   rules << " " << stamp["inversion"] << "\n\t" << tool << " inversion-report " << flags << " --in " << inversion_inputs
-        << " --inversion " << build << "/inversion --reports " << build << "/reports --run \"make on " << config_path
+        << " --inversion " << build << "/inversion --reports " << build << "/reports --checks $(CHECKS) --run \"make on "
+        << config_path
         << ", commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)\"\n";
   {
     std::vector<std::string> cells;
@@ -1065,6 +1070,9 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
     for (const std::string& cell : cells) rules << "\tgnuplot " << build << "/inversion/inversion." << cell << ".gp\n";
   }
   rules << "\nINVERSION_REPORTS := " << inversion_report << "\n";
+  check_target(build + "/inversion/checks.ok", inversion_report, build + "/inversion/checks.txt");
+  figure_inputs.push_back(build + "/inversion/comparison.figures.csv");
+  figure_targets.push_back(inversion_report);
 
   // Verilog delays come from the first corner at 25 C, or at its first temperature without one
   const double nominal = std::count(config.qualified.begin(), config.qualified.end(), 25.0) ? 25.0 : config.qualified.front();
@@ -1122,6 +1130,9 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
   rules << "\n\t" << tool << " figures --in " << inputs << " --out $@ --run \"make on " << config_path
         << " at commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)\"\n\n";
   rules << "FIGURES := " << figures << "\n";
+  rules << "CHECK_TARGETS :=";
+  for (const std::string& target : check_targets) rules << " " << target;
+  rules << "\n";
   return rules.str();
 }
 

@@ -516,13 +516,4 @@ void write_device_report(const config::Config& config, const std::string& corner
 
 }
 
-void check_device_report(const std::string& checks_path) {
-  std::ifstream file(checks_path);
-  if (!file) throw FitError(checks_path + ": cannot be read");
-  std::string message;
-  for (std::string line; std::getline(file, line);)
-    if (!line.empty()) message += (message.empty() ? "" : "; ") + line;
-  if (!message.empty()) throw FitError(message);
-}
-
 }  // namespace uftex::device

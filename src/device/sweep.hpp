@@ -94,12 +94,9 @@ DeviceFits fit_device(const config::Config& config, const std::vector<DevicePoin
 
 // Per-corner outputs: CORNER.csv, slopes.csv, figures, the Markdown report and checks.CORNER.txt,
 // which holds one line a failed value check. A failed check flags its figure and does not throw;
-// check_device_report then stops make on it.
+// the checks target of make stops on the file.
 void write_device_report(const config::Config& config, const std::string& corner,
                          const std::vector<std::vector<DevicePoint>>& devices, const std::string& output_dir,
                          const std::string& run);
-
-// Throws FitError with every line of a checks.CORNER.txt, which a missing file does too
-void check_device_report(const std::string& checks_path);
 
 }  // namespace uftex::device

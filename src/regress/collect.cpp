@@ -107,8 +107,12 @@ std::vector<Figure> gate_figures(const std::vector<solver::GateRow>& rows, const
                                                      {"ngspice/delay", row.ngspice_delay},
                                                      {"solver/slew", row.solver_transition},
                                                      {"ngspice/slew", row.ngspice_transition}};
-    for (const auto& [name, value] : values)
+    for (const auto& [name, value] : values) {
       figures.push_back(numeric_figure(prefix + name + at, corner, value * 1e9, "ns", p.temperature, mark, ""));
+      const bool solver = std::string(name).rfind("solver/", 0) == 0;
+      const bool delay  = std::string(name).find("delay") != std::string::npos;
+      figures.back().flagged = solver && (delay ? row.delay_share() : row.transition_share()) > 1;
+    }
   }
   return figures;
 }

@@ -32,7 +32,8 @@ std::vector<Figure> derate_figures(const std::vector<liberty::DerateRow>& rows);
 // inversion/CELL/ARC/EDGE/ENGINE/roots, and root1, root2 ... in V
 std::vector<Figure> inversion_figures(const std::vector<solver::ArcInversion>& arcs);
 
-// gate/CELL/SUPPLYV/T=T/ARC/EDGE/SIDE/ENGINE/delay@s=S;c=C and slew@..., in ns
+// gate/CELL/SUPPLYV/T=T/ARC/EDGE/SIDE/ENGINE/delay@s=S;c=C and slew@..., in ns; a solver figure
+// outside 5% or 2 ps of ngspice is flagged
 std::vector<Figure> gate_figures(const std::vector<solver::GateRow>& rows, const std::string& corner);
 
 // ----------------------------------------------------------------------------

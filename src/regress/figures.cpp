@@ -162,4 +162,16 @@ std::string write_figures(std::vector<Figure> figures, const std::vector<std::st
   return text;
 }
 
+// ----------------------------------------------------------------------------
+//  Failed checks
+// ----------------------------------------------------------------------------
+std::vector<std::string> read_failed_checks(const std::string& path) {
+  std::ifstream file(path);
+  if (!file) throw FigureError(path + ": cannot be read");
+  std::vector<std::string> lines;
+  for (std::string line; std::getline(file, line);)
+    if (!line.empty()) lines.push_back(line);
+  return lines;
+}
+
 }  // namespace uftex::regress

@@ -56,4 +56,11 @@ std::vector<Figure> read_figures(const std::string& path);
 // Header, then the rows sorted by name and corner; the comment lines go first, each behind "# "
 std::string write_figures(std::vector<Figure> figures, const std::vector<std::string>& comments = {});
 
+// ----------------------------------------------------------------------------
+//  Failed checks
+// ----------------------------------------------------------------------------
+// The lines of a checks file that a step writes beside its figures, one failed check a line;
+// an empty file holds none, and a missing file throws
+std::vector<std::string> read_failed_checks(const std::string& path);
+
 }  // namespace uftex::regress

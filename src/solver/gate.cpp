@@ -347,7 +347,7 @@ std::string misses_message(const std::string& name, const std::vector<std::strin
 }  // namespace
 
 void run_gate(const config::Config& config, const std::string& family_name, const std::string& corner,
-              const characterise::JobPaths& paths, const std::string& output) {
+              const characterise::JobPaths& paths, const std::string& output, bool flag_misses) {
   const auto                started = std::chrono::steady_clock::now();
   const config::Family&     family  = config.family(family_name);
   const liberty::KitHeader  header  = liberty::read_corner_header(config.pdk_root, corner);
@@ -452,7 +452,11 @@ void run_gate(const config::Config& config, const std::string& family_name, cons
   const std::string timing_path = output.substr(0, output.rfind('.')) + ".timing";
   ngspice::write_text(timing_path, summary.str());
 
-  const std::vector<std::string> misses = gate_misses(rows);
+  std::vector<std::string> misses = gate_misses(rows);
+  if (flag_misses && !misses.empty()) {
+    std::cerr << misses_message(name, {}, misses, rows.size()) << "\n(flagged in a diff run)\n";
+    misses.clear();
+  }
   if (!failures.empty() || !misses.empty()) throw GateError(misses_message(name, failures, misses, rows.size()));
 }
 
@@ -460,7 +464,8 @@ void run_gate(const config::Config& config, const std::string& family_name, cons
 //  Corner result and report
 // ----------------------------------------------------------------------------
 void run_gate_report(const config::Config& config, const std::string& corner, const std::vector<std::string>& inputs,
-                     const std::string& csv, const std::string& report, const std::string& run) {
+                     const std::string& csv, const std::string& report, const std::string& run,
+                     const std::string& checks, bool flag_misses) {
   std::vector<GateRow> rows;
   std::string          sources;
   for (const std::string& input : inputs) {
@@ -486,7 +491,11 @@ void run_gate_report(const config::Config& config, const std::string& corner, co
   ngspice::write_text(report, write_gate_report(rows, corner, config.gate_subset, run, config.families));
 
   const std::vector<std::string> misses = gate_misses(rows);
-  if (!misses.empty()) throw GateError(misses_message("gate report " + corner, {}, misses, rows.size()));
+  std::string                    lines;
+  for (const std::string& miss : misses) lines += "unseen-point gate " + corner + ": " + miss + "\n";
+  ngspice::write_text(checks, lines);
+  if (!misses.empty() && !flag_misses)
+    throw GateError(misses_message("gate report " + corner, {}, misses, rows.size()));
 }
 
 std::string write_gate_report(const std::vector<GateRow>& rows, const std::string& corner, const std::string& subset,

@@ -101,14 +101,16 @@ std::vector<std::string> missing_points(const std::vector<UnseenPoint>& points, 
 // ----------------------------------------------------------------------------
 // Every selected point of the family's cells through the solver and the characterisation bench
 // (one model load). Writes every row that ran, then throws naming each point that could not run
-// or missed the gate.
+// or, unless flag_misses is set (a diff run), missed the gate.
 void run_gate(const config::Config& config, const std::string& family, const std::string& corner,
-              const characterise::JobPaths& paths, const std::string& output);
+              const characterise::JobPaths& paths, const std::string& output, bool flag_misses = false);
 
-// Joins the family results of a corner into one CSV and writes the report; throws on a point of
-// the list without a row, on a garbled result and on a miss
+// Joins the family results of a corner into one CSV, writes the report and CHECKS, one line a
+// miss; throws on a point of the list without a row, on a garbled result and, unless
+// flag_misses is set, on a miss
 void run_gate_report(const config::Config& config, const std::string& corner, const std::vector<std::string>& inputs,
-                     const std::string& csv, const std::string& report, const std::string& run);
+                     const std::string& csv, const std::string& report, const std::string& run,
+                     const std::string& checks, bool flag_misses = false);
 
 // Worst of each cell and arc, then of each family that holds a cell of the rows
 std::string write_gate_report(const std::vector<GateRow>& rows, const std::string& corner, const std::string& subset,

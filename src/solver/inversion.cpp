@@ -7,6 +7,7 @@
 #include "char/logic.hpp"
 #include "liberty/header.hpp"
 #include "ngspice/deck.hpp"
+#include "regress/figures.hpp"
 #include "solver/cell.hpp"
 
 #include <algorithm>
@@ -572,7 +573,7 @@ std::string write_inversion_report(const std::vector<ArcInversion>& arcs,
 
 std::vector<std::string> run_inversion_report(const config::Config& config, const std::vector<std::string>& inputs,
                                               const std::string& inversion_dir, const std::string& report_dir,
-                                              const std::string& run) {
+                                              const std::string& run, bool flag_misses) {
   if (inputs.empty()) throw InversionError("inversion report: no input");
   std::vector<ArcInversion> arcs;
   for (const std::string& input : inputs) {
@@ -623,9 +624,27 @@ std::vector<std::string> run_inversion_report(const config::Config& config, cons
     plots.push_back(path);
   }
 
-  std::vector<std::string> misses;
-  for (const ArcComparison& c : comparisons) misses.insert(misses.end(), c.misses.begin(), c.misses.end());
-  if (!misses.empty()) {
+  // Comparison figures and the misses
+  std::vector<regress::Figure> figures;
+  std::vector<std::string>     misses;
+  for (const ArcComparison& c : comparisons) {
+    misses.insert(misses.end(), c.misses.begin(), c.misses.end());
+    if (c.arc.empty()) continue;
+    const std::string prefix = "inversion/" + c.cell + "/" + c.arc + "/" + c.edge + "/";
+    figures.push_back(regress::numeric_figure(prefix + "worst_difference", c.corner, c.worst_difference * 1e9, "ns",
+                                              std::nullopt, false, run));
+    figures.back().flagged = !c.misses.empty();
+    for (std::size_t i = 0; i < c.root_errors.size(); ++i)
+      figures.push_back(regress::numeric_figure(prefix + "root_error" + std::to_string(i + 1), c.corner,
+                                                c.root_errors[i], "V", std::nullopt, false, run));
+  }
+  ngspice::write_text(inversion_dir + "/comparison.figures.csv", regress::write_figures(figures));
+  std::string lines;
+  for (const std::string& miss : misses) lines += "inversion gate: " + miss + "\n";
+  ngspice::write_text(inversion_dir + "/checks.txt", lines);
+  if (!misses.empty() && flag_misses) {
+    std::cerr << "inversion gates: " << misses.size() << " misses, flagged in a diff run:\n" << lines;
+  } else if (!misses.empty()) {
     std::string message = "inversion gates: " + std::to_string(misses.size()) + " misses:";
     for (const std::string& miss : misses) message += "\n  " + miss;
     throw InversionError(message);

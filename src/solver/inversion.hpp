@@ -125,12 +125,14 @@ std::vector<ArcComparison> compare_all(const std::vector<ArcInversion>& arcs, co
 void run_inversion(const config::Config& config, const std::string& family, const std::string& corner,
                    const std::string& engine, const characterise::JobPaths& paths, const std::string& output);
 
-// Joins the results of both engines into inversion_dir/inversion.csv, writes report_dir/inversion.md
-// and one gnuplot file a cell (inversion_dir/inversion.CELL.gp drawing report_dir/inversion.CELL.png),
-// then throws on any missed gate; returns the gnuplot files
+// Joins the results of both engines into inversion_dir/inversion.csv, writes report_dir/inversion.md,
+// one gnuplot file a cell (inversion_dir/inversion.CELL.gp drawing report_dir/inversion.CELL.png),
+// the figures of the comparison (inversion_dir/comparison.figures.csv, a missed arc flagged) and
+// inversion_dir/checks.txt with one line a miss. Then throws on any miss unless flag_misses is
+// set (a diff run); returns the gnuplot files.
 std::vector<std::string> run_inversion_report(const config::Config& config, const std::vector<std::string>& inputs,
                                               const std::string& inversion_dir, const std::string& report_dir,
-                                              const std::string& run);
+                                              const std::string& run, bool flag_misses = false);
 
 std::string write_inversion_report(const std::vector<ArcInversion>& arcs,
                                    const std::vector<ArcComparison>& comparisons,

@@ -122,18 +122,20 @@ expect_rerun "tables.seed with the study on" "tables study gate"
 # ----------------------------------------------------------------------------
 #  Value checks: make stops on them, a diff run leaves them flagged
 # ----------------------------------------------------------------------------
-rm -f "$build"/devices/checks.*.ok
-if flow -n products 2>&1 | grep -q "uftex device-checks "; then
-  echo "ok: make runs the value checks of the device reports"
-else
-  echo "MISS: make does not run the value checks"
+rm -f "$build"/devices/checks.*.ok "$build"/gate/checks.*.ok "$build"/inversion/checks.ok
+for file in devices/checks.tt.txt gate/checks.tt.txt inversion/checks.txt; do
+  if flow -n products 2>&1 | grep -q "uftex checks --in $build/$file "; then
+    echo "ok: make stops on $file"
+  else
+    echo "MISS: make does not stop on $file"
+    misses=$((misses + 1))
+  fi
+done
+if flow -n products CHECKS=flag 2>&1 | grep -q "uftex checks "; then
+  echo "MISS: a diff run (CHECKS=flag) stops on the checks"
   misses=$((misses + 1))
-fi
-if flow -n products CHECKS=flag 2>&1 | grep -q "uftex device-checks "; then
-  echo "MISS: a diff run (CHECKS=flag) stops on the value checks"
-  misses=$((misses + 1))
 else
-  echo "ok: a diff run (CHECKS=flag) leaves the value checks flagged"
+  echo "ok: a diff run (CHECKS=flag) leaves the checks flagged"
 fi
 if flow -n products CHECKS=maybe > /dev/null 2>&1; then
   echo "MISS: CHECKS=maybe is taken"

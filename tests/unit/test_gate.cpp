@@ -9,6 +9,7 @@
 #include <unistd.h>
 
 #include <cmath>
+#include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <map>
@@ -306,7 +307,8 @@ TEST(GateReport, CompleteResultPassesAndNamesEveryArc) {
   uftex::solver::write_gate_csv(scratch.path("lvt.csv"), {rows.begin() + 10, rows.end()}, "test");
 
   ASSERT_NO_THROW(uftex::solver::run_gate_report(config, "tt", {scratch.path("svt.csv"), scratch.path("lvt.csv")},
-                                                 scratch.path("tt.csv"), scratch.path("solver.md"), "test run"));
+                                                 scratch.path("tt.csv"), scratch.path("solver.md"), "test run",
+                                              scratch.path("checks.tt.txt")));
   EXPECT_EQ(uftex::solver::read_gate_csv(scratch.path("tt.csv")).size(), 20u);
   const std::string report = read(scratch.path("solver.md"));
   EXPECT_NE(report.find("test run"), std::string::npos);
@@ -321,18 +323,21 @@ TEST(GateReport, ShortOrForeignResultFails) {
   rows.pop_back();
   uftex::solver::write_gate_csv(scratch.path("short.csv"), rows, "test");
   EXPECT_THROW(uftex::solver::run_gate_report(config, "tt", {scratch.path("short.csv")}, scratch.path("tt.csv"),
-                                              scratch.path("solver.md"), "test run"),
+                                              scratch.path("solver.md"), "test run",
+                                              scratch.path("checks.tt.txt")),
                GateError);
 
   rows = ci_rows(0.01);
   rows.back().point.temperature = 57;
   uftex::solver::write_gate_csv(scratch.path("foreign.csv"), rows, "test");
   EXPECT_THROW(uftex::solver::run_gate_report(config, "tt", {scratch.path("foreign.csv")}, scratch.path("tt.csv"),
-                                              scratch.path("solver.md"), "test run"),
+                                              scratch.path("solver.md"), "test run",
+                                              scratch.path("checks.tt.txt")),
                GateError);
 
   EXPECT_THROW(uftex::solver::run_gate_report(config, "tt", {scratch.path("nofile.csv")}, scratch.path("tt.csv"),
-                                              scratch.path("solver.md"), "test run"),
+                                              scratch.path("solver.md"), "test run",
+                                              scratch.path("checks.tt.txt")),
                GateError);
 }
 
@@ -344,7 +349,8 @@ TEST(GateReport, MissFailsAndIsReported) {
   uftex::solver::write_gate_csv(scratch.path("missed.csv"), rows, "test");
   try {
     uftex::solver::run_gate_report(config, "tt", {scratch.path("missed.csv")}, scratch.path("tt.csv"),
-                                   scratch.path("solver.md"), "test run");
+                                   scratch.path("solver.md"), "test run",
+                                              scratch.path("checks.tt.txt"));
     FAIL() << "a miss passed";
   } catch (const GateError& error) {
     const std::string message = error.what();
@@ -353,6 +359,14 @@ TEST(GateReport, MissFailsAndIsReported) {
     EXPECT_NE(message.find("+5.01%"), std::string::npos) << message;
   }
   EXPECT_NE(read(scratch.path("solver.md")).find("The bound is missed at 1 of 20 side states"), std::string::npos);
+  EXPECT_NE(read(scratch.path("checks.tt.txt")).find(rows[4].point.cell), std::string::npos);
+
+  // A diff run writes the same miss down and goes on
+  std::remove(scratch.path("checks.tt.txt").c_str());
+  EXPECT_NO_THROW(uftex::solver::run_gate_report(config, "tt", {scratch.path("missed.csv")}, scratch.path("tt.csv"),
+                                                 scratch.path("solver.md"), "test run", scratch.path("checks.tt.txt"),
+                                                 true));
+  EXPECT_NE(read(scratch.path("checks.tt.txt")).find("+5.01%"), std::string::npos);
 }
 
 TEST(GateReport, ExtrapolatedTemperatureIsMarked) {

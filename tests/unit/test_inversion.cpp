@@ -3,6 +3,8 @@
 // ============================================================================
 #include "solver/inversion.hpp"
 
+#include "config/config.hpp"
+
 #include <gtest/gtest.h>
 
 #include <unistd.h>
@@ -10,6 +12,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -66,6 +69,13 @@ class Scratch {
   std::string file(const std::string& name, const std::string& text) const {
     std::ofstream(root_ / name) << text;
     return (root_ / name).string();
+  }
+  std::string path(const std::string& name) const { return (root_ / name).string(); }
+  std::string read(const std::string& name) const {
+    std::ifstream      in(root_ / name);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
   }
 
  private:
@@ -324,4 +334,23 @@ TEST(InversionReport, NamesTheMissAndEveryArc) {
   EXPECT_NE(text.find("- uftex__inv_svt (tt): no arc inverts; none in 0.90 V to 1.95 V on A->Y fall."),
             std::string::npos)
       << text;
+}
+
+// A miss stops the report; a diff run writes it down, flags the arc's figure and goes on
+TEST(InversionReport, MissStopsMakeAndIsFlaggedInADiffRun) {
+  Scratch           scratch;
+  const auto        config = uftex::config::load(UFTEX_SOURCE_DIR "/config/ci.toml");
+  const std::string input  = scratch.file(
+      "results.csv", uftex::solver::inversion_csv({linear_arc("solver", 1.2, 20 * ps), linear_arc("ngspice", 2.5, 20 * ps)}));
+  EXPECT_THROW(uftex::solver::run_inversion_report(config, {input}, scratch.path("inversion"), scratch.path("reports"),
+                                                   "test"),
+               InversionError);
+  EXPECT_NE(scratch.read("inversion/checks.txt").find("uftex__inv_svt"), std::string::npos);
+
+  EXPECT_NO_THROW(uftex::solver::run_inversion_report(config, {input}, scratch.path("inversion"),
+                                                      scratch.path("reports"), "test", true));
+  const std::string figures = scratch.read("inversion/comparison.figures.csv");
+  EXPECT_NE(figures.find("inversion/uftex__inv_svt/A->Y/fall/worst_difference,tt,"), std::string::npos) << figures;
+  EXPECT_NE(figures.find(",yes,test\n"), std::string::npos) << figures;
+  EXPECT_FALSE(scratch.read("inversion/checks.txt").empty());
 }

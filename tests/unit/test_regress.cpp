@@ -447,10 +447,10 @@ TEST(FlaggedChecks, ReportFlagsTheFigureAndTheCheckTargetStops) {
   }
   EXPECT_TRUE(slope_flagged);
   EXPECT_FALSE(vth_flagged);
-  EXPECT_THROW(device::check_device_report((scratch.path / "checks.tt.txt").string()), device::FitError);
-  EXPECT_THROW(device::check_device_report((scratch.path / "missing.txt").string()), device::FitError);
+  EXPECT_FALSE(read_failed_checks((scratch.path / "checks.tt.txt").string()).empty());
+  EXPECT_THROW(read_failed_checks((scratch.path / "missing.txt").string()), FigureError);
 
   const auto clean = device::read_device_csv(cases + "devices/nfet_01v8.csv", 1e-17);
   device::write_device_report(config, "tt", {clean}, scratch.path.string(), "test");
-  EXPECT_NO_THROW(device::check_device_report((scratch.path / "checks.tt.txt").string()));
+  EXPECT_TRUE(read_failed_checks((scratch.path / "checks.tt.txt").string()).empty());
 }
