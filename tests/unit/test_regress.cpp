@@ -454,3 +454,21 @@ TEST(FlaggedChecks, ReportFlagsTheFigureAndTheCheckTargetStops) {
   device::write_device_report(config, "tt", {clean}, scratch.path.string(), "test");
   EXPECT_TRUE(read_failed_checks((scratch.path / "checks.tt.txt").string()).empty());
 }
+
+// ----------------------------------------------------------------------------
+//  Report section
+// ----------------------------------------------------------------------------
+// The largest move of a kind leads its rows, whichever order the figures come in
+TEST(DiffReport, LargestMoveFirstInBothOrders) {
+  const std::vector<Figure> a = {figure("cell/x/delay@1", "tt", 1.0), figure("cell/y/delay@1", "tt", 1.0)};
+  const std::vector<Figure> small_first = {figure("cell/x/delay@1", "ff", 1.1), figure("cell/y/delay@1", "ff", 1.3)};
+  const std::vector<Figure> large_first = {figure("cell/x/delay@1", "ff", 1.3), figure("cell/y/delay@1", "ff", 1.1)};
+  for (const auto& [b, largest] : {std::pair{small_first, "cell/y/delay@1"}, std::pair{large_first, "cell/x/delay@1"}}) {
+    const std::string text = diff_markdown(diff_figures(a, b, delay_only), "ff", "run a", "run b", 1);
+    EXPECT_TRUE(holds(text, "| " + std::string(largest) + " | tt to ff |")) << text;
+    EXPECT_TRUE(holds(text, "| cell_delay | 2 | 0 | 0 | 0 |")) << text;
+    EXPECT_TRUE(holds(text, "paired as tt with ff")) << text;
+  }
+  const std::string quiet = diff_markdown(diff_figures(a, a, delay_only), "tt", "run a", "run a", 3);
+  EXPECT_TRUE(holds(quiet, "No figure moved beyond its tolerance")) << quiet;
+}
