@@ -142,17 +142,39 @@ analyses, so their tolerances sit at that floor and any other change of the
 models or options moves them. The CI sample runs no study, so the study kinds
 take the spread of the gate's figures, which the same solver and bench make.
 
-5 Flagged value checks
-======================
+5 Flagged checks
+================
 
-The device report writes every figure and a list of the value checks that
-failed (the sign of dVth/dT, the Neff window of 1e15 to 1e20 cm^-3 and the
-residual bound), and marks the figure of each failed check as flagged
-(dvth_dt, neff or residual of that device and method). In ``make`` the target
-devices/checks.CORNER.ok then stops the run with every failed check. A diff run
-(``make CHECKS=flag``, which ``uftex diff`` passes) leaves that target out, so
-the run goes on and the diff prints each flagged figure with the moved ones
-(R2-2 of doc/design_review.rst).
+Two kinds of check stop ``make`` but not a diff run. The device report checks
+the fits (the sign of dVth/dT, the Neff window of 1e15 to 1e20 cm^-3 and the
+residual bound), and the solver steps hold the solver to ngspice (the
+unseen-point gate of 5% or 2 ps and the three inversion gates). Each step
+writes every figure and a checks file with one line a failed check, and marks
+the figure of each failed check as flagged, as the following table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Checks file
+     - Flagged figure
+   * - Sign of dVth/dT, Neff window, residual bound
+     - devices/checks.CORNER.txt
+     - device/DEVICE/METHOD/{dvth_dt, neff, residual}
+   * - Unseen-point gate
+     - gate/checks.CORNER.txt
+     - gate/.../solver/{delay,slew}@... of the missed side state
+   * - Inversion gates
+     - inversion/checks.txt
+     - inversion/CELL/ARC/EDGE/worst_difference
+
+In ``make`` the target beside each checks file (devices/checks.CORNER.ok,
+gate/checks.CORNER.ok, inversion/checks.ok) runs ``uftex checks``, which stops
+the run with every failed check. A diff run (``make CHECKS=flag``, which
+``uftex diff`` passes) leaves those targets out, so the run goes on and the
+diff prints each flagged figure with the moved ones (R2-2 of
+doc/design_review.rst). Because the targets are separate, a build folder that a
+diff run has filled still stops a later ``make`` on the same checks.
 
 6 Baseline
 ==========

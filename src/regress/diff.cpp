@@ -274,7 +274,7 @@ std::string diff_text(const DiffResult& result) {
       text << ", change " << (std::isfinite(line.delta) ? number(line.delta, 4) : std::string("not a number"));
       text << ", tolerance " << number(line.allowed, 3) << " " << line.unit << " (" << line.kind << ")";
     }
-    if (line.change == Change::flagged) text << ", value check failed in run " << line.flagged_in;
+    if (line.change == Change::flagged) text << ", check failed in run " << line.flagged_in;
     if (line.extrapolated) text << ", extrapolated";
     text << "\n";
   }
@@ -320,7 +320,7 @@ std::string diff_markdown(const DiffResult& result, const std::string& title, co
       text << "| " << line->name << " | " << line->corner_a << " to " << line->corner_b << " | " << line->value_a
            << " " << line->unit << " | " << line->value_b << " " << line->unit << " | ";
       if (line->change == Change::flagged)
-        text << "value check failed in run " << line->flagged_in;
+        text << "check failed in run " << line->flagged_in;
       else
         text << (std::isfinite(line->delta) ? number(line->delta, 4) : std::string("not a number"));
       text << " | " << number(line->allowed, 3) << " | " << (line->extrapolated ? "extrapolated" : "") << " |\n";

@@ -274,7 +274,7 @@ TEST(Diff, FlaggedFigureIsPrintedEvenWhenItHoldsStill) {
   ASSERT_EQ(result.lines.size(), 1u);
   EXPECT_EQ(result.lines[0].change, Change::flagged);
   EXPECT_EQ(result.lines[0].flagged_in, "B");
-  EXPECT_TRUE(holds(diff_text(result), "value check failed in run B"));
+  EXPECT_TRUE(holds(diff_text(result), "check failed in run B"));
 }
 
 // ----------------------------------------------------------------------------
