@@ -40,7 +40,10 @@ double method_value(const DevicePoint& point, int method) {
 namespace {
 
 constexpr double linear_drain   = 0.05;    // V
-constexpr double gate_first     = -0.6;    // V, start of the Id-Vgs sweeps
+// Start the Id-Vgs sweeps at -1.8 V, because at -0.6 V the swing window of pfet_01v8 at ff
+// and fs begins above the flat part of its swing. The first current then lies under a tenth
+// of the current floor at every corner up to 150 C.
+constexpr double gate_first     = -1.8;    // V
 constexpr double gate_step      = 0.005;   // V
 constexpr double drain_step     = 0.010;   // V
 constexpr double cgg_first      = -0.5;    // V

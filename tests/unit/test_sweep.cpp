@@ -229,3 +229,60 @@ TEST(DeviceSwing, HighVoltageNfetMinus40CFlatUpToTheTop) {
     EXPECT_LT(weak.swing.edge_change, 0.02);
   }
 }
+
+// ----------------------------------------------------------------------------
+//  Swing window at the fast p corners
+// ----------------------------------------------------------------------------
+namespace {
+
+Sweep from_gate(const Sweep& sweep, double first) {
+  Sweep cut;
+  for (std::size_t i = 0; i < sweep.x.size(); ++i)
+    if (sweep.x[i] >= first - 1e-9) {
+      cut.x.push_back(sweep.x[i]);
+      cut.y.push_back(sweep.y[i]);
+    }
+  return cut;
+}
+
+}  // namespace
+
+// pfet_01v8 at ff and 150 C carries 5.5e-13 A at -0.6 V, and its swing falls from 126.2 mV/dec
+// there to 124.1 mV/dec at 2e-15 A. From -1.8 V the window starts at the floor and holds that
+// least value inside.
+TEST(DeviceSwing, PfetFf150CFromMinus1p8VLeastInside) {
+  const Subthreshold weak = settle(linear_case("linear_pfet_01v8_ff_150C.csv"), 150);
+  EXPECT_DOUBLE_EQ(weak.base, 3e-17);
+  EXPECT_EQ(weak.swing.edge, 0);
+  EXPECT_NEAR(weak.swing.swing, 124.1, 0.2);
+  EXPECT_NEAR(weak.swing.at, -0.9, 0.05);
+}
+
+TEST(DeviceSwing, PfetFf150CFromMinus0p6VStopsOnTheBase) {
+  const Sweep sweep = from_gate(linear_case("linear_pfet_01v8_ff_150C.csv"), -0.6);
+  ASSERT_NEAR(sweep.x.front(), -0.6, 1e-9);
+  try {
+    settle(sweep, 150);
+    FAIL() << "a least swing on a base that is not flat stood";
+  } catch (const ExtractError& error) {
+    EXPECT_NE(std::string(error.what()).find("lies on the base"), std::string::npos) << error.what();
+  }
+}
+
+// fs at 125 C is just past the edge rule from -0.6 V (2.2% over the base decade)
+TEST(DeviceSwing, PfetFs125CFromMinus1p8VLeastInside) {
+  const Subthreshold weak = settle(linear_case("linear_pfet_01v8_fs_125C.csv"), 125);
+  EXPECT_DOUBLE_EQ(weak.base, 3e-17);
+  EXPECT_EQ(weak.swing.edge, 0);
+  EXPECT_NEAR(weak.swing.swing, 114.2, 0.2);
+}
+
+TEST(DeviceSwing, PfetFs125CFromMinus0p6VStopsOnTheBase) {
+  const Sweep sweep = from_gate(linear_case("linear_pfet_01v8_fs_125C.csv"), -0.6);
+  try {
+    settle(sweep, 125);
+    FAIL() << "a least swing on a base that is not flat stood";
+  } catch (const ExtractError& error) {
+    EXPECT_NE(std::string(error.what()).find("lies on the base"), std::string::npos) << error.what();
+  }
+}
