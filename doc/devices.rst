@@ -29,11 +29,11 @@ The sweeps of each temperature are listed in the following table.
      - Step
    * - Id-Vgs linear
      - \|Vds\| = 50 mV
-     - \|Vgs\| -0.6 V to VDD
+     - \|Vgs\| -1.8 V to VDD
      - 5 mV
    * - Id-Vgs saturation
      - \|Vds\| = VDD
-     - \|Vgs\| -0.6 V to VDD
+     - \|Vgs\| -1.8 V to VDD
      - 5 mV
    * - Id-Vds
      - \|Vgs\| = 1/3, 1/2, 2/3, 5/6 and 1 of VDD
@@ -90,18 +90,19 @@ samples about 5 mV apart, so that a finer sweep gives the same value. A
 maximum on the first or last usable sample stops the step.
 
 SS is the least dVgs/dlog10(Id) on the linear sweep over a window of currents.
-The window starts at the larger of ten times the current at Vgs = -0.6 V and
-the current floor of section 3, and it ends at Id(Vth_cc) / 1000, which keeps
-it out of moderate inversion. Vth_cc needs n from SS, so the two are taken
-again until the top of the window moves by less than 0.1%. Each sample takes
-the largest local swing of itself and its two neighbours before the least is
-found, because one sample's convergence error at reltol 1e-3 pulls the
-stencil at two samples (a batch run of nfet_g5v0d10v5 at -40 C showed
-107.3 mV/dec there against 110.4 mV/dec on both sides). A least value on the
-first or last sample of the window stands only where the swing changes by less
-than 2% over the decade inside that edge, because the swing is flat there.
-Otherwise, and for a window that leaves the sweep, the step stops with the
-device and temperature.
+The window starts at the larger of ten times the current at the first gate
+bias (Vgs = -1.8 V) and the current floor of section 3, and it ends at
+Id(Vth_cc) / 1000, which keeps it out of moderate inversion. The start is the
+floor on every device, corner and temperature of the runs in section 7. Vth_cc
+needs n from SS, so the two are taken again until the top of the window moves
+by less than 0.1%. Each sample takes the largest local swing of itself and its
+two neighbours before the least is found, because one sample's convergence
+error at reltol 1e-3 pulls the stencil at two samples (a batch run of
+nfet_g5v0d10v5 at -40 C showed 107.3 mV/dec there against 110.4 mV/dec on both
+sides). A least value on the first or last sample of the window stands only
+where the swing changes by less than 2% over the decade inside that edge,
+because the swing is flat there. Otherwise, and for a window that leaves the
+sweep, the step stops with the device and temperature.
 
 The window was moved because the local swing of pfet_01v8 is not flat in weak
 inversion (at -40 C it is 68 mV/dec at 10 fA and 132 mV/dec at 1 nA). A window
@@ -133,7 +134,7 @@ from ``make devices`` on config/default.toml (the run of reports/devices.md).
    * - pfet_01v8
      - 1.447
      - 1.446
-     - 1.450
+     - 1.446
    * - pfet_01v8_hvt
      - 1.311
      - 1.310
@@ -207,9 +208,9 @@ variant is left out, because it fails the sign check by design.
 
 The residuals and the bounds set from them are given in the following table,
 in millivolts. Each column is ``make devices`` on config/default.toml (tt) or
-on the variant of that name. pfet_01v8 stops at ff and fs on the swing window
-(section 7), so its residuals there come from a build whose edge rule was
-switched off, which changes only Vth_cc through n.
+on the variant of that name, at commit bdffe55 of the corners branch. The ff
+run fails the Neff check (section 7), and its residuals are those of the
+slopes file that the failed step still writes.
 
 .. list-table::
    :header-rows: 1
@@ -305,14 +306,14 @@ switched off, which changes only Vth_cc through n.
      - 5.52
      - 8.0
    * - pfet_01v8 Vth_cc
-     - 4.84
-     - 4.81
-     - 4.86
-     - 5.08
-     - 4.85
-     - 4.84
-     - 4.84
-     - 4.89
+     - 4.76
+     - 4.58
+     - 4.83
+     - 5.06
+     - 4.61
+     - 4.76
+     - 4.76
+     - 4.82
      - 6.5
    * - pfet_01v8 Vth_sd
      - 4.49
@@ -457,11 +458,11 @@ reports/devices.md. The slopes at 25 C are given in the following table.
      - 0.306
      - -0.133
    * - pfet_01v8
-     - -2.144
+     - -2.146
      - -2.232
      - -2.237
      - -2.052
-     - 0.288
+     - 0.287
      - +0.098
    * - pfet_01v8_hvt
      - -1.932
@@ -573,18 +574,259 @@ not traced further. The order of the methods is not that of the thesis
 either, because Vth_cd is the highest of the four on nfet_01v8 and the lowest
 on nfet_01v8_lvt once VOFFCV is zero.
 
-7 Corners that stop the step
-============================
+7 Process corners
+=================
 
-The step stops at two corners on pfet_01v8, so those corner runs do not
-complete yet (pending row mission:corners). At ff and 150 C the current at
-Vgs = -0.6 V is already 5.5e-13 A, so the window spans only 5.5e-12 A to
-7.0e-10 A, and its least swing lies on the base, where the swing changes by
-3.2% over the decade. At fs and 125 C the same happens with 2.2%. With the
-edge rule switched off, the fs run also fails the Neff window on Vth_sd
-(8.7e14 cm^-3) and Vth_cd (7.0e14 cm^-3). A sweep that starts further below
-0 V would reach the flat part of the swing at these corners, and is not done
-yet.
+7.1 Swing window at ff and fs
+-----------------------------
+
+With the Id-Vgs sweeps starting at -0.6 V, the step stopped on pfet_01v8 at ff
+and 150 C, where the least swing lay on the window base and the swing changed
+by 3.2% over the decade inside it, and at fs and 125 C with 2.15%. The current
+at the first gate bias is the channel current, because the linear sweep is read
+at the source. In a batch run of the deck of section 1 at ff and 150 C, the
+source current at Vgs = -0.6 V is 5.5e-13 A, the model's GIDL and GISL
+currents there are below 1e-23 A, and the 4.3e-11 A of the drain junction
+flows in the drain and bulk only. The base therefore sat on the channel
+current itself. Below it the swing keeps falling, from 126 mV/dec at 5.5e-12 A
+to a flat 124.1 mV/dec near 2e-15 A (Vgs = -0.9 V), and it rises again towards
+the bottom of the sweep (125.8 mV/dec at 3e-17 A).
+
+The sweeps now start at -1.8 V. The window base then lies at the current floor
+of section 3 on every device, corner and temperature, and the least swing of
+pfet_01v8 lies inside the window at both corners. The least swing of each
+window start is given in the following table. It comes from ngspice 45 batch
+runs of the five devices at each corner with the options of
+config/default.toml, swept in 5 mV steps, with the window top taken at
+Id(Vth_sd) / 1000 as in the first pass of the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device, corner, T
+     - From -0.6 V (mV/dec)
+     - From -1.2 V (mV/dec)
+     - From -1.8 V (mV/dec)
+   * - pfet_01v8, ff, 125 C
+     - 117.65, on the base (1.7%)
+     - 116.73
+     - 116.73
+   * - pfet_01v8, ff, 150 C
+     - 126.12, on the base (3.2%)
+     - 124.10
+     - 124.10
+   * - pfet_01v8, fs, 125 C
+     - 115.43, on the base (2.1%)
+     - 114.23
+     - 114.23
+   * - pfet_01v8, fs, 150 C
+     - 123.88, on the base (4.0%)
+     - 121.44
+     - 121.44
+
+A start at -1.2 V reaches the same values, but leaves the base at up to
+9e-17 A at 150 C, above the floor. From -1.8 V the largest first current of a linear
+sweep is 9.3e-19 A (sf) over the eight device runs of sections 4 and 7.2, read
+from their cached vectors, so ten times it stays under the floor of 3e-17 A.
+The unit tests DeviceSwing.PfetFf150C* and DeviceSwing.PfetFs125C* keep both
+sweeps (tests/cases/devices) and check that the window stops from -0.6 V and
+holds the least value inside from -1.8 V.
+
+The change at tt was measured by ``make devices`` on config/default.toml at
+commit 2f2017f (sweeps from -0.6 V) and at commit bdffe55 (from -1.8 V). Of
+the figures of each temperature only SS, n and Vth_cc move, on pfet_01v8 from
+50 C up and on nfet_01v8_lvt from 75 C up. The largest change of every figure
+kind is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Largest change
+     - Where
+   * - Vth_cc
+     - -0.86 mV (-0.37 mV in the qualified range)
+     - pfet_01v8, 150 C (125 C)
+   * - Vth_sd, Vth_cd, Vth_le
+     - none
+     - every device and temperature
+   * - SS
+     - -0.81 mV/dec (-0.36 mV/dec in the qualified range)
+     - pfet_01v8, 150 C (125 C)
+   * - n
+     - -0.0097 (-0.0045 in the qualified range)
+     - pfet_01v8, 150 C (125 C)
+   * - Ion, Ioff, Ijunction, Cgg
+     - none
+     - every device and temperature
+   * - dVth/dT of Vth_cc
+     - -0.0018 mV/K (-2.1438 mV/K to -2.1456 mV/K)
+     - pfet_01v8
+   * - Neff of Vth_cc
+     - -1.0% (2.284e15 cm^-3 to 2.260e15 cm^-3)
+     - pfet_01v8
+   * - dSS/dT
+     - -0.0017 mV/dec/K (0.2884 to 0.2866)
+     - pfet_01v8
+   * - Largest residual of Vth_cc
+     - -0.07 mV (4.84 mV to 4.76 mV)
+     - pfet_01v8
+
+A figure given as unchanged agrees in all nine written digits. Every residual
+bound of section 4 comes out as before when its rule is applied to the new
+runs.
+
+7.2 Device runs at every corner
+-------------------------------
+
+Each corner was run by ``make -k -j 4 devices`` on config/default.toml and on
+config/variants/ff.toml, ss.toml, sf.toml and fs.toml at commit bdffe55, on four
+cores shared with other work. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wall time (s)
+     - Result
+   * - tt
+     - 18
+     - pass
+   * - ff
+     - 14
+     - The report stops on the Neff window of pfet_01v8 (Vth_sd
+       8.676e14 cm^-3, Vth_cd 7.000e14 cm^-3)
+   * - ss
+     - 15
+     - pass
+   * - sf
+     - 19
+     - pass
+   * - fs
+     - 16
+     - pass
+
+The Neff check that stops ff is on Vth_sd and Vth_cd, which do not depend on
+the swing window. They fall by 2.31 mV/K and 2.35 mV/K at 25 C, the steepest
+of any corner, and the form of section 4 turns a steeper fall into a lower
+Neff. The window of 1e15 to 1e20 cm^-3 is kept, so the ff run stands as a
+failed value check. The Neff of pfet_01v8 at every corner is given in the
+following table, in cm^-3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vth_cc
+     - Vth_sd
+     - Vth_cd
+     - Vth_le
+   * - tt
+     - 2.26e15
+     - 1.37e15
+     - 1.33e15
+     - 3.89e15
+   * - ff
+     - 1.53e15
+     - 8.68e14
+     - 7.00e14
+     - 4.62e15
+   * - ss
+     - 3.08e15
+     - 2.02e15
+     - 2.27e15
+     - 3.88e15
+   * - sf
+     - 2.05e15
+     - 1.23e15
+     - 1.34e15
+     - 1.92e15
+   * - fs
+     - 2.41e15
+     - 1.48e15
+     - 1.30e15
+     - 1.02e16
+
+Every other device has a Neff of at least 2.6e15 cm^-3 at every corner.
+
+7.3 CI sample at every corner
+-----------------------------
+
+The whole flow was run on the CI sample at each corner by
+``make -k -j 4 products`` on a configuration with ``base`` set to
+config/ci.toml and ``[models] corners`` set to the corner alone, at commit
+bdffe55. The kit cells stayed at their shipped tt_025C_1v80. At ff, ss and fs
+every other step passed, which covers the tables with their checks, the
+unseen-point gate (every side state within its bound), the Liberty libraries
+at -40 C, 25 C and 125 C, the derate with its OpenSTA check, the timed-path
+gate (largest error +6.37%, svt at ff and 125 C) and the kit library. At sf
+the steps that need the -40 C library did not run. The steps that stop are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wall time (s)
+     - Step that stops
+     - Message
+   * - ff
+     - 507
+     - Device report
+     - pfet_01v8 Neff on Vth_sd 8.866e14 cm^-3 and on Vth_cd 7.074e14 cm^-3,
+       outside 1e15 to 1e20 cm^-3 (three qualified temperatures)
+   * - ss
+     - 474
+     - Inversion report
+     - 6 misses of the D gate, on the B->Y rise arcs of uftex__nor2_svt and
+       uftex__nor2_lvt at 0.90 V to 1.00 V, the worst -316.11 ps against
+       77 ps
+   * - sf
+     - 482
+     - Inversion report
+     - 8 misses of the D gate, on the A->Y rise arcs of both NOR2 cells at
+       0.90 V (up to +152.76 ps) and on their B->Y rise arcs at 0.90 V to
+       1.00 V (up to -695.33 ps)
+   * - sf
+     - 
+     - Liberty at -40 C
+     - uftex__inv_lvt A->Y misses the arcs bound by 1.113 times after
+       refinement and has no row on signoff/pending
+   * - fs
+     - 488
+     - Inversion report
+     - 1 miss of the D gate, uftex__nand2_svt B->Y fall at 0.90 V,
+       -82.75 ps against 77 ps
+
+The D bound of the inversion gate (doc/inversion.rst, section 5.1) is a fixed
+77 ps, set by the NOR2 rise arcs of the tt sample at 0.90 V, where the error
+was 1.3% of a 5.8 ns delay at -40 C. At ss the same arcs take 16 ns at -40 C
+and 0.90 V, and at sf 40 ns to 44 ns. At ss the solver's delay at -40 C lies
+1.9% to 2.7% above that of ngspice from 0.90 V to 1.10 V, while the delay at
+125 C agrees within 0.05%. The fs miss lies on the NAND2 B->Y fall arc, whose
+stack node starts higher in the solver than in ngspice (doc/inversion.rst,
+section 5.2). The root count and root gates pass at every corner. The D bound
+is not widened, so these stay misses of the gate.
+
+With the sf arc on a scratch pending list given to
+``uftex liberty --pending``, the liberty step wrote uftex__sf_n40C_1v80
+without uftex__inv_lvt, and the rest of the sf flow ran (11 s). Two steps then stop on
+that library. The derate check finds no cell_rise, rise_transition, cell_fall
+or fall_transition of uftex__inv_lvt A->Y, and ABC cannot map the lvt family
+without an inverter ("The current library is not available"). The five other
+mappings of sf lie within 3.2% of ngspice.
+
+The sf libraries take the header of sky130_fd_sc_hd__tt_025C_1v80 and say so
+in their comment, for example in uftex__sf_025C_1v80.lib:
+
+.. code-block:: text
+
+   Units, thresholds, slew derate, voltage map, process and tree type are read from
+   sky130_fd_sc_hd__tt_025C_1v80 of the installed sky130_fd_sc_hd.
+   The kit ships no sf library, so that header stands in.
+
+Their nom_voltage, voltage_map and operating_conditions give the 1.8 V of the
+run, and nom_process is the 1.0 of that header.
 
 8 Checks
 ========
