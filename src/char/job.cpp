@@ -377,7 +377,7 @@ void characterise_bench(const config::Config& config, Bench& bench, const libert
           tables.push_back(state_tables);
         }
 
-        std::set<std::size_t> split_slews, split_loads;
+        std::set<std::size_t> split_slews, split_loads, missed_slews, missed_loads;
         centre_ratios.clear();
         for (std::size_t state = 0; state < arc.states.size(); ++state) {
           for (std::size_t i = 0; i + 1 < arc_slews.size(); ++i) {
@@ -397,15 +397,27 @@ void characterise_bench(const config::Config& config, Bench& bench, const libert
                              std::abs(liberty::bilinear(slope, slew, load) - edge->transition / time_unit) / slope_bound);
                 centre_ratios.push_back(ratio);
                 if (ratio > 0.5) split_slews.insert(i), split_loads.insert(j);
+                if (ratio > 1) missed_slews.insert(i), missed_loads.insert(j);
               }
             }
           }
         }
         const bool room = arc_slews.size() < 16 || arc_loads.size() < 16;
-        if (split_slews.empty() || round == 3 || !room) break;
+        if (!split_slews.empty() && round < 3 && room) {
+          arc_slews = split_axis(arc_slews, split_slews, 16);
+          arc_loads = split_axis(arc_loads, split_loads, 16);
+          continue;
+        }
 
-        arc_slews = split_axis(arc_slews, split_slews, 16);
-        arc_loads = split_axis(arc_loads, split_loads, 16);
+        // An arc that still misses after three rounds splits only its missing intervals, for up
+        // to three more rounds and 24 points an axis. The split of every interval over half the
+        // bound fills a 16-point axis before it reaches a narrow bend.
+        if (missed_slews.empty() || round >= 5) break;
+        const std::vector<double> rescue_slews = split_axis(arc_slews, missed_slews, 24);
+        const std::vector<double> rescue_loads = split_axis(arc_loads, missed_loads, 24);
+        if (rescue_slews == arc_slews && rescue_loads == arc_loads) break;
+        arc_slews = rescue_slews;
+        arc_loads = rescue_loads;
       }
       // An arc still over the bound is recorded in CELL.arcs and left out by the liberty step
       const double worst = worst_ratio(centre_ratios);
