@@ -363,6 +363,7 @@ int main(int argc, char** argv) {
           timed::PathRun run;
           run.library     = need(options, "library");
           run.family      = need(options, "family");
+          run.build       = build;
           run.netlist     = need(options, "netlist");
           run.path        = need(options, "path");
           run.constraints = need(options, "sdc");

@@ -699,6 +699,14 @@ void run_kit_cell(const config::Config& config, const std::string& cell, const s
 
 std::string kit_library_name(const std::string& corner) { return "uftex_hd__" + corner; }
 
+std::string kit_library_path(const std::string& build, const std::string& corner) {
+  return build + "/kit/lib/" + kit_library_name(corner) + ".lib";
+}
+
+std::string kit_run_dir(const std::string& build, const std::string& cell, const std::string& corner) {
+  return build + "/runs/kit_" + cell + "_" + corner;
+}
+
 void run_kit_library(const config::Config& config, const std::string& corner, const std::string& char_dir,
                      const std::string& pending_path, const std::string& output) {
   const kit::KitCorner     kit_corner = kit::shipped_corner(config.pdk_root, corner);
@@ -832,51 +840,61 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
   figure_inputs.push_back(derate);
   figure_targets.push_back(derate);
 
-  // Mapping of the test design to each family of each qualified library, timed by OpenSTA
-  std::vector<std::string> sta_paths;
-  for (const std::string& library : qualified_libraries) {
-    const std::string name = fs::path(library).stem().string();
-    for (const config::Family& family : config.families) {
-      const std::string dir  = build + "/sta/" + name + "/" + family.name;
-      const std::string path = dir + "/path.csv";
-      rules << path << ": " << library << " " << tool << " " << sta_design << " " << sta_constraints
-            << " sta/map.ys sta/map.abc sta/time.tcl\n\t@mkdir -p " << dir << "\n\t" << tool << " sta " << flags
-            << " --library " << library << " --family " << family.name << " --design " << sta_design << " --sdc "
-            << sta_constraints << " --out " << dir << " > " << dir << "/step.log 2>&1 || (tail -n 20 " << dir
-            << "/step.log; exit 1)\n\n";
-      sta_paths.push_back(path);
-    }
+  // Mapping of the test design to each family of each qualified library and to the kit cells of
+  // each kit library, timed by OpenSTA; then the longest sensitised path of each mapping in
+  // ngspice, the gate of each corner and the report. A kit gate is named after its kit corner
+  // (paths/tt_025C_1v80.csv), a project gate after its process (paths/tt.csv).
+  struct Mapping {
+    std::string library;
+    std::string family;
+    std::string gate;
+    std::string inputs;   // of the path simulation besides the path file
+  };
+  std::vector<Mapping> mappings;
+  for (const std::string& corner : config.corners)
+    for (const std::string& library : qualified_libraries)
+      if (fs::path(library).stem().string().rfind("uftex__" + corner + "_", 0) == 0)
+        for (const config::Family& family : config.families)
+          mappings.push_back({library, family.name, build + "/paths/" + corner + ".csv", "$(CELL_NETLISTS)"});
+  for (const std::string& corner : config.kit_corners)
+    mappings.push_back({kit_library_path(build, corner), config::kit_family, build + "/paths/" + corner + ".csv", ""});
+
+  std::vector<std::string>                        sta_paths, path_gates;
+  std::map<std::string, std::vector<std::string>> gate_results;
+  for (const Mapping& mapping : mappings) {
+    const std::string name = fs::path(mapping.library).stem().string();
+    const std::string dir  = build + "/sta/" + name + "/" + mapping.family;
+    const std::string path = dir + "/path.csv";
+    rules << path << ": " << mapping.library << " " << tool << " " << sta_design << " " << sta_constraints
+          << " sta/map.ys sta/map.abc sta/time.tcl\n\t@mkdir -p " << dir << "\n\t" << tool << " sta " << flags
+          << " --library " << mapping.library << " --family " << mapping.family << " --design " << sta_design
+          << " --sdc " << sta_constraints << " --out " << dir << " > " << dir << "/step.log 2>&1 || (tail -n 20 "
+          << dir << "/step.log; exit 1)\n\n";
+    sta_paths.push_back(path);
+
+    const std::string result = build + "/paths/" + name + "/" + mapping.family + ".csv";
+    const std::string log    = build + "/paths/" + name + "/" + mapping.family + ".log";
+    rules << result << ": " << path << " " << mapping.library << " " << tool << " " << sta_constraints
+          << " spice/path_bench.sp" << (mapping.inputs.empty() ? "" : " " + mapping.inputs) << "\n\t@mkdir -p "
+          << build << "/paths/" << name << "\n\t" << tool << " path-sim " << flags << " --library "
+          << mapping.library << " --family " << mapping.family << " --netlist " << dir << "/mapped.v --path "
+          << path << " --sdc " << sta_constraints << " --out $@ > " << log << " 2>&1 || (tail -n 20 " << log
+          << "; exit 1)\n\n";
+    if (!gate_results.count(mapping.gate)) path_gates.push_back(mapping.gate);
+    gate_results[mapping.gate].push_back(result);
   }
   rules << "STA_PATHS :=";
   for (const std::string& path : sta_paths) rules << " " << path;
   rules << "\n";
 
-  // Longest sensitised path of each mapping in ngspice, then the gate of each corner and the report
-  std::vector<std::string> path_gates;
-  for (const std::string& corner : config.corners) {
-    std::string results;
-    for (const std::string& library : qualified_libraries) {
-      const std::string name = fs::path(library).stem().string();
-      if (name.rfind("uftex__" + corner + "_", 0) != 0) continue;
-      for (const config::Family& family : config.families) {
-        const std::string dir    = build + "/sta/" + name + "/" + family.name;
-        const std::string result = build + "/paths/" + name + "/" + family.name + ".csv";
-        rules << result << ": " << dir << "/path.csv " << tool << " " << sta_constraints
-              << " spice/path_bench.sp $(CELL_NETLISTS)\n\t@mkdir -p " << build << "/paths/" << name << "\n\t"
-              << tool << " path-sim " << flags << " --library " << library << " --family " << family.name
-              << " --netlist " << dir << "/mapped.v --path " << dir << "/path.csv --sdc " << sta_constraints
-              << " --out $@ > " << build << "/paths/" << name << "/" << family.name << ".log 2>&1 || (tail -n 20 "
-              << build << "/paths/" << name << "/" << family.name << ".log; exit 1)\n\n";
-        results += (results.empty() ? "" : ",") + result;
-      }
+  for (const std::string& gate : path_gates) {
+    std::string results, prerequisites;
+    for (const std::string& result : gate_results.at(gate)) {
+      results += (results.empty() ? "" : ",") + result;
+      prerequisites += " " + result;
     }
-    if (results.empty()) continue;
-    const std::string gate = build + "/paths/" + corner + ".csv";
-    std::string       prerequisites = results;
-    std::replace(prerequisites.begin(), prerequisites.end(), ',', ' ');
-    rules << gate << ": " << prerequisites << "\n\t" << tool << " path-gate " << flags << " --in " << results
+    rules << gate << ":" << prerequisites << "\n\t" << tool << " path-gate " << flags << " --in " << results
           << " --out $@\n\n";
-    path_gates.push_back(gate);
   }
   const std::string paths_report = build + "/reports/paths.md";
   std::string       gates;
@@ -1090,7 +1108,7 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
     std::string       timings;
     for (const std::string& cell : config.kit_cells) {
       const std::string timing = dir + "/" + cell + ".timing";
-      const std::string run    = build + "/runs/kit_" + cell + "_" + corner;
+      const std::string run    = kit_run_dir(build, cell, corner);
       rules << timing << ": " << tool << " " << stamp["characterise"] << " " << kit_spice << " " << kit_lef << " "
             << kit_liberty << " spice/char_bench.sp spice/char_cell.sp\n\t@mkdir -p " << run << "\n\t" << tool
             << " kit-cell " << flags << " --cell " << cell << " --corner " << corner << " --netlist " << run
@@ -1099,7 +1117,7 @@ std::string job_rules(const config::Config& config, const std::string& config_pa
       figure_inputs.push_back(dir + "/" + cell + ".figures.csv");
       figure_targets.push_back(timing);
     }
-    const std::string library = build + "/kit/lib/" + kit_library_name(corner) + ".lib";
+    const std::string library = kit_library_path(build, corner);
     rules << library << ":" << timings << " " << tool << " " << stamp["characterise"] << " " << kit_liberty
           << " signoff/pending\n\t" << tool << " kit-liberty " << flags << " --corner " << corner << " --char "
           << dir << " --out $@\n\n";

@@ -106,6 +106,11 @@ void run_kit_cell(const config::Config& config, const std::string& cell, const s
 // Name of the kit-cell library of one corner, uftex_hd__tt_025C_1v80
 std::string kit_library_name(const std::string& corner);
 
+std::string kit_library_path(const std::string& build, const std::string& corner);
+
+// Run folder of one kit-cell job, which also holds the cell's netlist as CELL.sp
+std::string kit_run_dir(const std::string& build, const std::string& cell, const std::string& corner);
+
 // Library of the configured kit cells at one corner, with the header of the kit's own library of
 // that corner. Missed arcs and excluded cells are left out as in run_library.
 void run_kit_library(const config::Config& config, const std::string& corner, const std::string& char_dir,

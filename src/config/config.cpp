@@ -197,6 +197,7 @@ Config load(const std::string& path) {
     throw ConfigError("config: liberty grid is degenerate");
 
   for (const std::string& name : strings(root, "liberty.families")) {
+    if (name == kit_family) throw ConfigError("config: liberty.families may not name " + name + ", the kit cells' family");
     Family family;
     family.name  = name;
     family.nfet  = text(root, "families." + name + ".nfet");
@@ -276,6 +277,10 @@ const Family& Config::family(const std::string& name) const {
   for (const Family& family : families)
     if (family.name == name) return family;
   throw ConfigError("config: no family " + name);
+}
+
+const std::vector<std::string>& Config::family_cells(const std::string& name) const {
+  return name == kit_family ? kit_cells : family(name).cells;
 }
 
 const Device& Config::device(const std::string& name) const {

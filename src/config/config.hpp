@@ -23,6 +23,9 @@ struct Family {
   std::vector<double>      areas;
 };
 
+// Family name of the kit cells in mappings, path files and results; no project family may take it
+inline const std::string kit_family = "kit";
+
 struct Device {
   std::string name;      // nfet_01v8
   std::string model;     // sky130_fd_pr__nfet_01v8
@@ -95,6 +98,7 @@ struct Config {
   std::string cell_dir;
 
   const Family& family(const std::string& name) const;
+  const std::vector<std::string>& family_cells(const std::string& name) const;   // kit_cells for "kit"
   const Device& device(const std::string& name) const;
   bool          excluded(const std::string& cell, const std::string& library) const;
   const std::vector<double>& comparison_loads_of(const std::string& cell) const;

@@ -617,7 +617,6 @@ CellModel read_cell_model(const std::string& path, const std::string& cell) {
 
   CellModel model;
   model.name = cell;
-  std::set<std::string> inputs;
   std::string           function_text;
   int                   function_line = 0;
   bool                  in_module     = false;
@@ -645,7 +644,6 @@ CellModel read_cell_model(const std::string& path, const std::string& cell) {
           fail(at, "port list '" + rest + "' is not a list of single-bit ports");
         if (keyword == "input") {
           model.inputs.push_back(name);
-          inputs.insert(name);
         } else {
           if (!model.output.empty()) fail(at, "cell " + cell + " has more than one output");
           model.output = name;
@@ -667,8 +665,14 @@ CellModel read_cell_model(const std::string& path, const std::string& cell) {
   if (model.output.empty() || model.inputs.empty() || function_text.empty())
     throw PathError(path + ": cell " + cell + " needs inputs, one output and an assign of its function");
 
-  model.function = FunctionParser(function_text, inputs, path + ":" + std::to_string(function_line)).whole();
+  model.function = parse_function(function_text, model.inputs, path + ":" + std::to_string(function_line));
   return model;
+}
+
+std::shared_ptr<Expression> parse_function(const std::string& text, const std::vector<std::string>& inputs,
+                                           const std::string& where) {
+  const std::set<std::string> names(inputs.begin(), inputs.end());
+  return FunctionParser(text, names, where).whole();
 }
 
 // ----------------------------------------------------------------------------

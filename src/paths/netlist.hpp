@@ -60,8 +60,18 @@ struct CellModel {
   int evaluate(const std::map<std::string, int>& levels) const;
 };
 
+// Function over `inputs` in ~ ! & | ^, 1'b0, 1'b1 and parentheses; anything else throws with `where`
+std::shared_ptr<Expression> parse_function(const std::string& text, const std::vector<std::string>& inputs,
+                                           const std::string& where);
+
 // Reads the assign statement of cells/CELL.v, in ~ ! & | ^ and parentheses
 CellModel read_cell_model(const std::string& path, const std::string& cell);
+
+// Pins and output function of each of `cells` in a written Liberty file. A missing or repeated
+// cell, a pin that is neither input nor output, a bus, a second output, an output without a
+// function, a function outside the operators of parse_function and a garbled file throw with
+// the file and line.
+std::map<std::string, CellModel> read_liberty_models(const std::string& path, const std::vector<std::string>& cells);
 
 // ----------------------------------------------------------------------------
 //  Evaluation

@@ -23,7 +23,14 @@ std::string paths_report(const std::vector<PathResult>& results, const std::stri
       << "0.1 ns, output load 0.005 pF) and listed its paths longest first. The longest path that an input vector "
       << "sensitises was simulated in ngspice with every instance replaced by its transistor netlist, the side "
       << "inputs held at that vector and the start input driven by the constraint file's ramp. The gate holds "
-      << "|STA - ngspice| / ngspice within " << fixed(100 * path_bound, 0) << "% on every family and library.\n\n";
+      << "|STA - ngspice| / ngspice within " << fixed(100 * path_bound, 0) << "% on every family and library.";
+  for (const PathResult& result : results)
+    if (result.family == config::kit_family) {
+      out << " Family " << config::kit_family << " holds the sky130_fd_sc_hd cells of a kit-cell library, simulated "
+          << "on the kit's own netlists at the process, temperature and supply of the library's kit corner.";
+      break;
+    }
+  out << "\n\n";
 
   std::map<std::string, std::size_t> worst;
   for (std::size_t i = 0; i < results.size(); ++i) {

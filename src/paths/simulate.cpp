@@ -4,8 +4,10 @@
 #include "paths/simulate.hpp"
 
 #include "char/bench.hpp"
+#include "char/job.hpp"
 #include "char/logic.hpp"
 #include "char/measure.hpp"
+#include "kit/corner.hpp"
 #include "liberty/header.hpp"
 #include "ngspice/deck.hpp"
 #include "ngspice/runner.hpp"
@@ -117,6 +119,13 @@ std::vector<PathResult> read_results(const std::string& file) {
 // ----------------------------------------------------------------------------
 //  Library conditions
 // ----------------------------------------------------------------------------
+namespace {
+
+const std::string project_prefix = "uftex__";
+const std::string kit_prefix     = "uftex_hd__";
+
+}  // namespace
+
 LibraryConditions read_library_conditions(const std::string& file) {
   std::ifstream input(file, std::ios::binary);
   if (!input) throw PathError(file + ": cannot read the library");
@@ -167,18 +176,44 @@ LibraryConditions read_library_conditions(const std::string& file) {
   if (std::isnan(conditions.temperature)) throw PathError(file + ": no nom_temperature before the first cell");
   if (std::isnan(conditions.voltage)) throw PathError(file + ": no nom_voltage before the first cell");
 
-  const std::string prefix = "uftex__";
+  conditions.kit           = conditions.name.rfind(kit_prefix, 0) == 0;
+  const std::string prefix = conditions.kit ? kit_prefix : project_prefix;
   const std::size_t mark   = conditions.name.find('_', prefix.size());
   if (conditions.name.rfind(prefix, 0) != 0 || mark == std::string::npos)
-    throw PathError(file + ": library " + conditions.name + " is not named uftex__CORNER");
+    throw PathError(file + ": library " + conditions.name + " is not named uftex__CORNER or uftex_hd__CORNER");
   conditions.process = conditions.name.substr(prefix.size(), mark - prefix.size());
-  const std::string expected =
-      prefix + config::corner_name(conditions.process, conditions.temperature, conditions.voltage);
+  conditions.corner  = config::corner_name(conditions.process, conditions.temperature, conditions.voltage);
+  const std::string expected = prefix + conditions.corner;
   if (expected != conditions.name)
     throw PathError(file + ": library " + conditions.name + " holds nom_temperature " +
                     format_number(conditions.temperature) + " and nom_voltage " + format_number(conditions.voltage) +
                     ", which name " + expected);
   return conditions;
+}
+
+void check_library(const config::Config& config, const LibraryConditions& library, const std::string& family) {
+  const bool kit_family = family == config::kit_family;
+  if (library.kit != kit_family)
+    throw PathError("library " + library.name + " is " + (library.kit ? "a kit" : "a project") +
+                    " library, so family " + family + " cannot be mapped to it");
+  if (kit_family) {
+    if (std::find(config.kit_corners.begin(), config.kit_corners.end(), library.corner) == config.kit_corners.end())
+      throw PathError("library " + library.name + ": corner " + library.corner + " is not a kit corner of " +
+                      config.source_path);
+    try {
+      kit::shipped_corner(config.pdk_root, library.corner);
+    } catch (const std::exception& error) {
+      throw PathError("library " + library.name + ": " + error.what());
+    }
+    return;
+  }
+  config.family(family);
+  if (std::find(config.corners.begin(), config.corners.end(), library.process) == config.corners.end())
+    throw PathError("library " + library.name + ": corner " + library.process + " is not a corner of " +
+                    config.source_path);
+  if (std::abs(library.voltage - config.supply_nominal) > 1e-9)
+    throw PathError("library " + library.name + ": nom_voltage " + format_number(library.voltage) +
+                    " is not the supply " + format_number(config.supply_nominal) + " of " + config.source_path);
 }
 
 // ----------------------------------------------------------------------------
@@ -200,8 +235,9 @@ bool is_supply(const std::string& port) {
 }  // namespace
 
 PathDeck path_deck(const config::Config& config, const Logic& logic, const TimedPath& path,
-                   const LibraryConditions& library, const std::string& family, double load,
-                   std::uint64_t vector, const std::string& templates) {
+                   const LibraryConditions& library, const std::string& family,
+                   const std::map<std::string, std::string>& netlists, double load, std::uint64_t vector,
+                   const std::string& templates) {
   const Netlist& netlist = logic.netlist();
 
   // Nodes; ngspice folds case, so names that differ only in case get a suffix
@@ -221,8 +257,9 @@ PathDeck path_deck(const config::Config& config, const Logic& logic, const Timed
   std::map<std::string, characterise::CellPorts> cells;
   for (const Instance& instance : netlist.instances) {
     if (cells.count(instance.cell)) continue;
-    const characterise::CellPorts ports =
-        characterise::read_cell_ports(config.cell_dir + "/" + instance.cell + ".sp", instance.cell);
+    const auto netlist_file = netlists.find(instance.cell);
+    if (netlist_file == netlists.end()) throw PathError("cell " + instance.cell + ": no netlist is given");
+    const characterise::CellPorts ports = characterise::read_cell_ports(netlist_file->second, instance.cell);
     const CellModel& model = logic.models().at(instance.cell);
     std::vector<std::string> spice_inputs = ports.inputs, model_inputs = model.inputs;
     std::sort(spice_inputs.begin(), spice_inputs.end());
@@ -246,7 +283,7 @@ PathDeck path_deck(const config::Config& config, const Logic& logic, const Timed
 
   // Inputs and loads
   PathDeck deck;
-  const std::string supply = format_number(config.supply_nominal);
+  const std::string supply = format_number(library.voltage);
   std::string       sources;
   for (std::size_t k = 0; k < netlist.inputs.size(); ++k) {
     const std::string& name = node(netlist.inputs[k]);
@@ -315,11 +352,7 @@ struct Transient {
 PathResult simulate_path(const config::Config& config, const PathRun& run) {
   // Library and family
   const LibraryConditions library = read_library_conditions(run.library);
-  if (std::find(config.corners.begin(), config.corners.end(), library.process) == config.corners.end())
-    throw PathError(run.library + ": corner " + library.process + " is not a corner of " + config.source_path);
-  if (std::abs(library.voltage - config.supply_nominal) > 1e-9)
-    throw PathError(run.library + ": nom_voltage " + format_number(library.voltage) + " is not the supply " +
-                    format_number(config.supply_nominal) + " of " + config.source_path);
+  check_library(config, library, run.family);
 
   // Path file of this library and family
   const PathFile file = read_paths(run.path);
@@ -330,18 +363,31 @@ PathResult simulate_path(const config::Config& config, const PathRun& run) {
   // Thresholds and cells
   const liberty::KitHeader        header     = liberty::read_kit_header(run.library);
   const characterise::Thresholds  thresholds = characterise::thresholds_of(header);
-  const config::Family&           family     = config.family(run.family);
+  const std::vector<std::string>& family     = config.family_cells(run.family);
 
-  // Netlist, path and vector
-  const Netlist netlist = read_netlist(run.netlist);
-  std::map<std::string, CellModel> models;
+  // Netlist and the cells it uses. A project cell brings its netlist and Verilog model from
+  // cells/, a kit cell its netlist from its kit-cell job and its function from the library.
+  const Netlist                      netlist = read_netlist(run.netlist);
+  std::vector<std::string>           used;
+  std::map<std::string, std::string> netlists;
   for (const Instance& instance : netlist.instances) {
-    if (std::find(family.cells.begin(), family.cells.end(), instance.cell) == family.cells.end())
+    if (std::find(family.begin(), family.end(), instance.cell) == family.end())
       throw PathError(run.netlist + ":" + std::to_string(instance.line) + ": " + instance.cell + " of " +
-                      instance.name + " is not a cell of family " + family.name);
-    if (!models.count(instance.cell))
-      models.emplace(instance.cell, read_cell_model(config.cell_dir + "/" + instance.cell + ".v", instance.cell));
+                      instance.name + " is not a cell of family " + run.family);
+    if (netlists.count(instance.cell)) continue;
+    used.push_back(instance.cell);
+    netlists[instance.cell] =
+        library.kit ? characterise::kit_run_dir(run.build, instance.cell, library.corner) + "/" + instance.cell + ".sp"
+                    : config.cell_dir + "/" + instance.cell + ".sp";
   }
+  std::map<std::string, CellModel> models;
+  if (library.kit) {
+    models = read_liberty_models(run.library, used);
+  } else {
+    for (const std::string& cell : used) models.emplace(cell, read_cell_model(config.cell_dir + "/" + cell + ".v", cell));
+  }
+
+  // Path and vector
   const Logic     logic(netlist, models);
   const std::vector<TimedPath>& paths = file.paths;
   for (const TimedPath& listed : paths) check_path(listed, logic);
@@ -360,11 +406,12 @@ PathResult simulate_path(const config::Config& config, const PathRun& run) {
   const bool        start_rises = sensitised.start_rises;
   const bool        end_rises   = path.rows.back().rises;
   const double      ramp        = characterise::ramp_time(slew, thresholds, start_rises);
-  const double      supply      = config.supply_nominal;
+  const double      supply      = library.voltage;
 
-  const PathDeck deck = path_deck(config, logic, path, library, family.name, load, sensitised.vector, run.templates);
+  const PathDeck deck =
+      path_deck(config, logic, path, library, run.family, netlists, load, sensitised.vector, run.templates);
   if (!run.deck_copy.empty()) ngspice::write_text(run.deck_copy, deck.text);
-  ngspice::Runner runner(deck.text, "path " + family.name + " " + library.name, run.cache_dir,
+  ngspice::Runner runner(deck.text, "path " + run.family + " " + library.name, run.cache_dir,
                          fs::current_path().string());
 
   // The step resolves the fastest edge on the path
@@ -438,7 +485,7 @@ PathResult simulate_path(const config::Config& config, const PathRun& run) {
               << " times; the last crossing is taken\n";
 
   PathResult result;
-  result.family      = family.name;
+  result.family      = run.family;
   result.library     = library.name;
   result.path        = path.name();
   result.cells       = path.cells();
@@ -455,7 +502,7 @@ PathResult simulate_path(const config::Config& config, const PathRun& run) {
     if (!halved) throw PathError("path " + path.name() + ": the end output did not settle with half the step");
     result.halved_delay = halved->delay;
   }
-  std::cerr << "uftex path-sim: " << family.name << " " << library.name << ": " << runner.simulations
+  std::cerr << "uftex path-sim: " << run.family << " " << library.name << ": " << runner.simulations
             << " ngspice transients, " << runner.cache_hits << " cache hits, "
             << format_number(runner.simulation_seconds) << " s in ngspice, " << sensitised.vectors_tried
             << " vectors tried\n";

@@ -6,6 +6,7 @@
 #include "config/config.hpp"
 #include "paths/path.hpp"
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -44,14 +45,22 @@ std::vector<PathResult> read_results(const std::string& file);
 //  Library conditions
 // ----------------------------------------------------------------------------
 struct LibraryConditions {
-  std::string name;          // uftex__tt_025C_1v80
+  std::string name;          // uftex__tt_025C_1v80 or uftex_hd__tt_025C_1v80
+  std::string corner;        // tt_025C_1v80
   std::string process;       // tt
   double      temperature = 0;
   double      voltage     = 0;
+  bool        kit         = false;   // a library of the kit cells, uftex_hd__CORNER
 };
 
-// Library name, nom_temperature and nom_voltage, read before the first cell group
+// Library name, nom_temperature and nom_voltage, read before the first cell group. The name
+// must be uftex__CORNER or uftex_hd__CORNER with the corner that the two values give.
 LibraryConditions read_library_conditions(const std::string& file);
+
+// The library must be one that the configuration builds for the family: a project library at a
+// process of [models] corners and the nominal supply for a project family, or a kit library at
+// one of [kit] corners for the kit family. Anything else throws.
+void check_library(const config::Config& config, const LibraryConditions& library, const std::string& family);
 
 // ----------------------------------------------------------------------------
 //  Run
@@ -59,6 +68,7 @@ LibraryConditions read_library_conditions(const std::string& file);
 struct PathRun {
   std::string library;
   std::string family;
+  std::string build;                // run folder; the kit cells' netlists are under its runs/
   std::string netlist;
   std::string path;
   std::string constraints;
@@ -76,11 +86,13 @@ struct PathDeck {
   std::vector<std::string> path_nodes;     // node of every path row, "0" or "vpwr" for a constant
 };
 
-// Every instance as its cell subcircuit, every input held by a source, the start input's source
-// a placeholder pwl that each run sets, and every output loaded
+// Every instance as its cell subcircuit from `netlists` (cell -> SPICE file), every input held
+// by a source at the library's supply, the start input's source a placeholder pwl that each run
+// sets, and every output loaded
 PathDeck path_deck(const config::Config& config, const Logic& logic, const TimedPath& path,
-                   const LibraryConditions& library, const std::string& family, double load,
-                   std::uint64_t vector, const std::string& templates);
+                   const LibraryConditions& library, const std::string& family,
+                   const std::map<std::string, std::string>& netlists, double load, std::uint64_t vector,
+                   const std::string& templates);
 
 // Simulates the path and returns its result; the bound is not applied here
 PathResult simulate_path(const config::Config& config, const PathRun& run);

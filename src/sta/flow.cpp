@@ -112,11 +112,11 @@ StaResult run_sta(const config::Config& config, const StaRequest& request) {
                    std::to_string(condition.load) + " pF differ from the reference " +
                    std::to_string(config.reference_slew) + " ns and " + std::to_string(config.reference_load) + " pF");
 
-  // Mapping to the family's cells only
-  const config::Family& family = config.family(request.family);
+  // Mapping to the family's cells only; a kit library holds no other family
+  const std::vector<std::string>& cells = config.family_cells(request.family);
   std::string dont_use;
   for (const config::Family& other : config.families)
-    if (other.name != family.name)
+    if (other.name != request.family && request.family != config::kit_family)
       for (const std::string& cell : other.cells) dont_use += (dont_use.empty() ? "-dont_use " : " -dont_use ") + cell;
   const std::string script = ngspice::render(
       ngspice::read_text(request.scripts + "/map.ys"),
@@ -133,7 +133,7 @@ StaResult run_sta(const config::Config& config, const StaRequest& request) {
   check_log(out + "/map.log", label, {abc_buffer_notice});
 
   StaResult result;
-  result.cells = check_netlist(ngspice::read_text(out + "/mapped.v"), family.cells, top, library);
+  result.cells = check_netlist(ngspice::read_text(out + "/mapped.v"), cells, top, library);
 
   // Timing, SDF out
   const std::string sdf = out + "/" + top + ".sdf";
@@ -142,7 +142,7 @@ StaResult run_sta(const config::Config& config, const StaRequest& request) {
   ngspice::write_text(out + "/sta_write.tcl", sta_settings(request, top, "write"));
   run_step({"sta", "-no_init", "-no_splash", "-exit", "sta_write.tcl"}, out, out + "/sta.log", label);
   check_log(out + "/sta.log", label);
-  result.family  = family.name;
+  result.family  = request.family;
   result.library = library;
   result.paths   = parse_report(ngspice::read_text(out + "/sta.log"), out + "/sta.log");
   check_complete(result.paths, group_path_count, endpoint_path_count);
@@ -161,7 +161,7 @@ StaResult run_sta(const config::Config& config, const StaRequest& request) {
   std::vector<paths::TimedPath> rows;
   for (const TimedPath& path : result.paths) rows.push_back(file_path(path));
   try {
-    ngspice::write_text(out + "/path.csv", paths::write_paths(family.name, library, rows));
+    ngspice::write_text(out + "/path.csv", paths::write_paths(request.family, library, rows));
   } catch (const paths::PathError& error) {
     throw StaError(label + ": " + error.what());
   }

@@ -116,6 +116,15 @@ TEST(Config, StudyRunsOnTheDefaultAndNotOnTheSample) {
 TEST(Config, UnknownFamilyThrows) {
   const Config config = load(project_file("default.toml"));
   EXPECT_THROW(config.family("hvt"), ConfigError);
+  EXPECT_THROW(config.family_cells("hvt"), ConfigError);
+}
+
+TEST(Config, KitFamilyHoldsTheKitCells) {
+  const Config config = load(project_file("ci.toml"));
+  EXPECT_EQ(config.family_cells("kit"), config.kit_cells);
+  EXPECT_EQ(config.family_cells("svt"), config.family("svt").cells);
+  EXPECT_THROW(config.family("kit"), ConfigError);
+  expect_mentions(failure(case_file("kit_family.toml")), {"liberty.families", "kit"});
 }
 
 // ----------------------------------------------------------------------------

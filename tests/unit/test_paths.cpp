@@ -184,6 +184,79 @@ TEST(PathNetlist, CellFunctionsComeFromTheVerilogModels) {
                   {"uftex__bad_model.v:9", "C is not an input"});
 }
 
+TEST(PathNetlist, KitCellFunctionsComeFromTheLibrary) {
+  const std::vector<std::string> cells{"sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand3_1",
+                                       "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__mux2i_1"};
+  const auto models = uftex::paths::read_liberty_models(case_file("uftex_hd__tt_025C_1v80_cells.lib"), cells);
+  ASSERT_EQ(models.size(), 4u);
+  const CellModel& a21oi = models.at("sky130_fd_sc_hd__a21oi_1");
+  const CellModel& mux2i = models.at("sky130_fd_sc_hd__mux2i_1");
+  EXPECT_EQ(a21oi.inputs, (std::vector<std::string>{"A1", "A2", "B1"}));
+  EXPECT_EQ(a21oi.output, "Y");
+  EXPECT_EQ(mux2i.inputs, (std::vector<std::string>{"A0", "A1", "S"}));
+  EXPECT_EQ(models.at("sky130_fd_sc_hd__nand3_1").inputs, (std::vector<std::string>{"A", "B", "C"}));
+
+  // Y = !((A1 & A2) | B1) and Y = S ? !A1 : !A0, every input vector
+  for (int v = 0; v < 8; ++v) {
+    const int a = v & 1, b = (v >> 1) & 1, c = v >> 2;
+    EXPECT_EQ(a21oi.evaluate({{"A1", a}, {"A2", b}, {"B1", c}}), 1 - ((a & b) | c)) << v;
+    EXPECT_EQ(mux2i.evaluate({{"A0", a}, {"A1", b}, {"S", c}}), 1 - (c ? b : a)) << v;
+    EXPECT_EQ(models.at("sky130_fd_sc_hd__nand3_1").evaluate({{"A", a}, {"B", b}, {"C", c}}), 1 - (a & b & c)) << v;
+  }
+  EXPECT_EQ(models.at("sky130_fd_sc_hd__inv_2").evaluate({{"A", 0}}), 1);
+  EXPECT_EQ(models.at("sky130_fd_sc_hd__inv_2").evaluate({{"A", 1}}), 0);
+}
+
+TEST(PathNetlist, GarbledOrIncompleteLibraryFails) {
+  Scratch scratch;
+  const std::string head = "library (\"uftex_hd__tt_025C_1v80\") {\n  nom_voltage : 1.8;\n";
+  const std::string a21oi =
+      "  cell (\"sky130_fd_sc_hd__a21oi_1\") {\n"
+      "    pin (\"A1\") { direction : \"input\"; }\n"
+      "    pin (\"A2\") { direction : \"input\"; }\n"
+      "    pin (\"B1\") { direction : \"input\"; }\n"
+      "    pin (\"Y\") { direction : \"output\"; function : \"(!A2&!B1) | (!A1&!B1)\"; }\n"
+      "  }\n";
+  const std::string good = head + a21oi + "}\n";
+  const std::vector<std::string> cell{"sky130_fd_sc_hd__a21oi_1"};
+  EXPECT_NO_THROW(uftex::paths::read_liberty_models(scratch.file("good.lib", good), cell));
+
+  const auto edit = [&](const std::string& from, const std::string& to) {
+    std::string text = good;
+    const std::size_t at = text.find(from);
+    if (at == std::string::npos) ADD_FAILURE() << from;
+    return text.replace(at, from.size(), to);
+  };
+  const std::map<std::string, std::pair<std::string, std::string>> cases{
+      {"missing cell", {head + "}\n", "holds no cell sky130_fd_sc_hd__a21oi_1"}},
+      {"cell twice", {head + a21oi + a21oi + "}\n", ":9: cell sky130_fd_sc_hd__a21oi_1 is given twice"}},
+      {"no function", {edit(" function : \"(!A2&!B1) | (!A1&!B1)\";", ""), ":7: output Y"}},
+      {"unknown input", {edit("(!A2&!B1)", "(!A3&!B1)"), "A3 is not an input"}},
+      {"plus operator", {edit("(!A2&!B1) | (!A1&!B1)", "(!A2&!B1) + (!A1&!B1)"), "text after the end"}},
+      {"inout pin", {edit("pin (\"B1\") { direction : \"input\"", "pin (\"B1\") { direction : \"inout\""),
+                     ":6: pin B1 of sky130_fd_sc_hd__a21oi_1 is inout"}},
+      {"no direction", {edit("pin (\"A2\") { direction : \"input\"; }", "pin (\"A2\") { }"), ":5: pin A2"}},
+      {"second output",
+       {edit("pin (\"B1\") { direction : \"input\"; }", "pin (\"B1\") { direction : \"output\"; function : \"A1\"; }"),
+        "second output, Y"}},
+      {"bus", {edit("pin (\"A1\") {", "bus (\"A1\") {"), ":4: cell sky130_fd_sc_hd__a21oi_1 has a bus"}},
+      {"unclosed group", {head + a21oi, ":1: group library is never closed"}},
+      {"unclosed comment", {edit("nom_voltage", "/* nom_voltage"), ":2: comment is never closed"}},
+      {"no semicolon", {edit("nom_voltage : 1.8;", "nom_voltage : 1.8"), ":3: expected ';'"}},
+      {"unclosed string", {edit("\"input\"; }\n    pin (\"A2\")", "\"input; }\n    pin (\"A2\")"),
+                           ":4: string is never closed"}},
+      {"two libraries", {good + good, "only one library"}},
+      {"not a library", {"cell (\"x\") {\n}\n", ":1: the file does not begin with a library group"}},
+      {"empty", {"", "expected an attribute or group, found end of file"}}};
+  for (const auto& [name, entry] : cases) {
+    const std::string path = scratch.file("case.lib", entry.first);
+    const std::string message = failure([&] { uftex::paths::read_liberty_models(path, cell); });
+    EXPECT_NE(message.find(entry.second), std::string::npos) << name << ": " << message;
+    EXPECT_NE(message.find("case.lib"), std::string::npos) << name << ": " << message;
+  }
+  expect_mentions(failure([&] { uftex::paths::read_liberty_models("/nonexistent/x.lib", cell); }), {"cannot read"});
+}
+
 // ----------------------------------------------------------------------------
 //  Path file and vector search
 // ----------------------------------------------------------------------------
@@ -344,6 +417,78 @@ TEST(PathConstraints, LibraryConditionsMatchTheName) {
                   {"uftex__tt_125C_1v80"});
 }
 
+TEST(PathConstraints, KitLibraryConditionsMatchTheName) {
+  Scratch scratch;
+  const auto header = [](const std::string& name, const std::string& temperature, const std::string& voltage) {
+    return "library (\"" + name + "\") {\n    nom_temperature : " + temperature + ";\n    nom_voltage : " + voltage +
+           ";\n    cell (\"sky130_fd_sc_hd__inv_2\") {\n    }\n}\n";
+  };
+  const auto conditions =
+      uftex::paths::read_library_conditions(scratch.file("ss.lib", header("uftex_hd__ss_n40C_1v60", "-40", "1.6")));
+  EXPECT_TRUE(conditions.kit);
+  EXPECT_EQ(conditions.name, "uftex_hd__ss_n40C_1v60");
+  EXPECT_EQ(conditions.corner, "ss_n40C_1v60");
+  EXPECT_EQ(conditions.process, "ss");
+  EXPECT_DOUBLE_EQ(conditions.temperature, -40);
+  EXPECT_DOUBLE_EQ(conditions.voltage, 1.6);
+  EXPECT_FALSE(uftex::paths::read_library_conditions(case_file("uftex__tt_025C_1v80_header.lib")).kit);
+
+  expect_mentions(failure([&] {
+                    uftex::paths::read_library_conditions(
+                        scratch.file("voltage.lib", header("uftex_hd__ss_n40C_1v60", "-40", "1.8")));
+                  }),
+                  {"uftex_hd__ss_n40C_1v80"});
+  expect_mentions(failure([&] {
+                    uftex::paths::read_library_conditions(
+                        scratch.file("name.lib", header("nokit__tt_025C_1v80", "25", "1.8")));
+                  }),
+                  {"nokit__tt_025C_1v80", "is not named"});
+}
+
+TEST(PathConstraints, LibraryMustSuitTheFamilyAndTheRun) {
+  const auto ci      = uftex::config::load(source("config/ci.toml"));
+  const auto default_run = uftex::config::load(source("config/default.toml"));
+  const auto conditions = [](const std::string& name, const std::string& process, double temperature, double voltage,
+                             bool kit) {
+    uftex::paths::LibraryConditions library;
+    library.name        = name;
+    library.corner      = uftex::config::corner_name(process, temperature, voltage);
+    library.process     = process;
+    library.temperature = temperature;
+    library.voltage     = voltage;
+    library.kit         = kit;
+    return library;
+  };
+  const auto kit_tt     = conditions("uftex_hd__tt_025C_1v80", "tt", 25, 1.8, true);
+  const auto kit_ss     = conditions("uftex_hd__ss_n40C_1v60", "ss", -40, 1.6, true);
+  const auto project_tt = conditions("uftex__tt_025C_1v80", "tt", 25, 1.8, false);
+
+  EXPECT_NO_THROW(uftex::paths::check_library(ci, kit_tt, "kit"));
+  EXPECT_NO_THROW(uftex::paths::check_library(ci, project_tt, "svt"));
+  EXPECT_NO_THROW(uftex::paths::check_library(default_run, kit_ss, "kit"));
+  expect_mentions(failure([&] { uftex::paths::check_library(ci, kit_tt, "svt"); }), {"a kit library", "svt"});
+  expect_mentions(failure([&] { uftex::paths::check_library(ci, project_tt, "kit"); }), {"a project library", "kit"});
+  expect_mentions(failure([&] { uftex::paths::check_library(ci, kit_ss, "kit"); }),
+                  {"ss_n40C_1v60 is not a kit corner", "ci.toml"});
+  expect_mentions(failure([&] {
+                    uftex::paths::check_library(ci, conditions("uftex__tt_025C_1v60", "tt", 25, 1.6, false), "svt");
+                  }),
+                  {"nom_voltage 1.6"});
+  expect_mentions(failure([&] {
+                    uftex::paths::check_library(ci, conditions("uftex__ff_025C_1v80", "ff", 25, 1.8, false), "lvt");
+                  }),
+                  {"corner ff is not a corner"});
+
+  // A kit corner of the configuration whose Liberty file the kit does not hold
+  auto unshipped = ci;
+  unshipped.kit_corners.push_back("tt_050C_1v80");
+  expect_mentions(failure([&] {
+                    uftex::paths::check_library(unshipped, conditions("uftex_hd__tt_050C_1v80", "tt", 50, 1.8, true),
+                                                "kit");
+                  }),
+                  {"uftex_hd__tt_050C_1v80", "tt_050C_1v80"});
+}
+
 // ----------------------------------------------------------------------------
 //  Path error and the worst result
 // ----------------------------------------------------------------------------
@@ -404,7 +549,11 @@ TEST(PathDeck, EveryInstanceInputAndLoadIsPresent) {
   const Logic logic(netlist, svt_models());
   const auto paths = uftex::paths::read_paths(case_file("sensitise_true.csv")).paths;
   const auto library = uftex::paths::read_library_conditions(case_file("uftex__tt_025C_1v80_header.lib"));
-  const auto deck = uftex::paths::path_deck(config, logic, paths[0], library, "svt", 5e-15, 0b110, source("spice"));
+  std::map<std::string, std::string> netlists;
+  for (const char* cell : {"uftex__inv_svt", "uftex__nand2_svt", "uftex__nor2_svt"})
+    netlists[cell] = source(std::string("cells/") + cell + ".sp");
+  const auto deck =
+      uftex::paths::path_deck(config, logic, paths[0], library, "svt", netlists, 5e-15, 0b110, source("spice"));
 
   EXPECT_EQ(deck.text.rfind("* UFTEX timed path a rise -> y rise: svt cells, uftex__tt_025C_1v80\n", 0), 0u);
   expect_mentions(deck.text, {"\n.lib \"", "\" tt\n", "\nVvpwr vpwr 0 1.8\n",
@@ -418,4 +567,60 @@ TEST(PathDeck, EveryInstanceInputAndLoadIsPresent) {
   EXPECT_EQ(deck.start_source, "@vn_a");
   EXPECT_EQ(deck.end_node, "n_y");
   EXPECT_EQ(deck.path_nodes, (std::vector<std::string>{"n_a", "n_n1", "n_y"}));
+}
+
+TEST(PathDeck, KitCellsRunAtTheKitCornerSupply) {
+  Scratch           scratch;
+  const auto        config = uftex::config::load(source("config/ci.toml"));
+  const std::string mapped = scratch.file("kit.v",
+                                          "module kit(a, b, y);\n"
+                                          "  input a;\n"
+                                          "  input b;\n"
+                                          "  output y;\n"
+                                          "  wire n;\n"
+                                          "  sky130_fd_sc_hd__nand3_1 u1 (.A(a), .B(b), .C(1'b1), .Y(n));\n"
+                                          "  sky130_fd_sc_hd__inv_2 u2 (.A(n), .Y(y));\n"
+                                          "endmodule\n");
+  const std::string path_file = scratch.file(
+      "path.csv",
+      "# family=kit library=uftex_hd__ss_n40C_1v60\n"
+      "order,instance,cell,from_pin,to_pin,from_net,to_net,edge,arc_delay_ns,arrival_ns,slew_ns\n"
+      "0,-,-,-,-,-,a,rise,0,0,0.1\n"
+      "1,u1,sky130_fd_sc_hd__nand3_1,A,Y,a,n,fall,0.05,0.05,0.04\n"
+      "2,u2,sky130_fd_sc_hd__inv_2,A,Y,n,y,rise,0.03,0.08,0.03\n");
+  std::map<std::string, std::string> netlists{
+      {"sky130_fd_sc_hd__nand3_1",
+       scratch.file("nand3.sp", ".subckt sky130_fd_sc_hd__nand3_1 A B C VGND VNB VPB VPWR Y\n.ends\n")},
+      {"sky130_fd_sc_hd__inv_2", scratch.file("inv.sp", ".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n")}};
+
+  const auto netlist = uftex::paths::read_netlist(mapped);
+  const Logic logic(netlist, uftex::paths::read_liberty_models(case_file("uftex_hd__tt_025C_1v80_cells.lib"),
+                                                                {"sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__inv_2"}));
+  const auto paths = uftex::paths::read_paths(path_file).paths;
+  uftex::paths::check_path(paths[0], logic);
+  const auto found = uftex::paths::find_vector(logic, paths[0]);
+  EXPECT_EQ(found.vector, 0b10u);
+
+  uftex::paths::LibraryConditions library;
+  library.name        = "uftex_hd__ss_n40C_1v60";
+  library.corner      = "ss_n40C_1v60";
+  library.process     = "ss";
+  library.temperature = -40;
+  library.voltage     = 1.6;
+  library.kit         = true;
+  const auto deck =
+      uftex::paths::path_deck(config, logic, paths[0], library, "kit", netlists, 5e-15, found.vector, source("spice"));
+  EXPECT_EQ(deck.text.rfind("* UFTEX timed path a rise -> y rise: kit cells, uftex_hd__ss_n40C_1v60\n", 0), 0u);
+  expect_mentions(deck.text, {"\" ss\n", "\nVvpwr vpwr 0 1.6\n", "\nVn_a n_a 0 pwl(0 0 1 0)\n", "\nVn_b n_b 0 1.6\n",
+                              "\nXu1 n_a n_b vpwr 0 0 vpwr vpwr n_n sky130_fd_sc_hd__nand3_1\n",
+                              "\nXu2 n_n 0 0 vpwr vpwr n_y sky130_fd_sc_hd__inv_2\n", "nand3.sp\"\n",
+                              "\nC_y_load n_y 0 5e-15\n"});
+  EXPECT_EQ(deck.text.find("1.8"), std::string::npos);
+
+  netlists.erase("sky130_fd_sc_hd__inv_2");
+  expect_mentions(failure([&] {
+                    uftex::paths::path_deck(config, logic, paths[0], library, "kit", netlists, 5e-15, found.vector,
+                                            source("spice"));
+                  }),
+                  {"sky130_fd_sc_hd__inv_2", "no netlist"});
 }

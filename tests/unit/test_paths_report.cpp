@@ -48,3 +48,17 @@ TEST(PathsReport, JustPastTheBoundIsMarkedFail) {
   EXPECT_NE(outside.find("| +10.00 | fail |"), std::string::npos) << outside;
   EXPECT_THROW(paths_report({}, "run"), PathError);
 }
+
+TEST(PathsReport, KitCornersAreOneFamilyBesideTheProjectFamilies) {
+  const PathResult project = result("svt", "uftex__tt_025C_1v80", 0.66, 0.65);
+  const PathResult typical = result("kit", "uftex_hd__tt_025C_1v80", 0.81, 0.79);
+  const PathResult slow    = result("kit", "uftex_hd__ss_n40C_1v60", 1.52, 1.60);
+  for (const auto& results : {std::vector<PathResult>{project, typical, slow}, std::vector<PathResult>{slow, typical, project}}) {
+    const std::string text = paths_report(results, "test run");
+    EXPECT_NE(text.find("| kit | uftex_hd__ss_n40C_1v60 | b[0] fall -> s[3] rise | 1.52000 | 1.60000 | -5.00 | pass |"),
+              std::string::npos)
+        << text;
+    EXPECT_NE(text.find("Family kit holds the sky130_fd_sc_hd cells"), std::string::npos) << text;
+  }
+  EXPECT_EQ(paths_report({project}, "run").find("Family kit"), std::string::npos);
+}

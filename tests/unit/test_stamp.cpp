@@ -490,3 +490,60 @@ TEST(JobRules, KitCellsOneJobACellAndCorner) {
   EXPECT_FALSE(holds(rules, "kit-cell"));
   EXPECT_TRUE(holds(rules, "KIT_LIBRARIES :=\n"));
 }
+
+// Each family of each qualified library and the kit cells of each kit corner are mapped, timed
+// and simulated; a kit gate is named after its kit corner and feeds the same report
+TEST(JobRules, TimedPathsOfEveryMappingAndKitCorner) {
+  Scratch     scratch;
+  Config      config = load(scratch.sample().string());
+  std::string rules  = uftex::characterise::job_rules(config, scratch.sample().string(), "out", "tool");
+  const auto  rule_of = [&](const std::string& target) {
+    const std::size_t at = rules.find("\n" + target + ":");
+    if (at == std::string::npos) return std::string();
+    return rules.substr(at + 1, rules.find("\n\n", at + 1) - at - 1);
+  };
+
+  const std::string kit_sta = rule_of("out/sta/uftex_hd__tt_025C_1v80/kit/path.csv");
+  for (const char* part : {" out/kit/lib/uftex_hd__tt_025C_1v80.lib ", " sta/map.abc ", "\ttool sta ",
+                           " --library out/kit/lib/uftex_hd__tt_025C_1v80.lib --family kit ",
+                           " --out out/sta/uftex_hd__tt_025C_1v80/kit "})
+    EXPECT_TRUE(holds(kit_sta, part)) << part << " not in\n" << kit_sta;
+
+  const std::string kit_sim = rule_of("out/paths/uftex_hd__tt_025C_1v80/kit.csv");
+  for (const char* part : {" out/sta/uftex_hd__tt_025C_1v80/kit/path.csv ", " out/kit/lib/uftex_hd__tt_025C_1v80.lib ",
+                           " spice/path_bench.sp", "\ttool path-sim ", " --family kit ",
+                           " --netlist out/sta/uftex_hd__tt_025C_1v80/kit/mapped.v "})
+    EXPECT_TRUE(holds(kit_sim, part)) << part << " not in\n" << kit_sim;
+  EXPECT_FALSE(holds(kit_sim, "$(CELL_NETLISTS)")) << kit_sim;
+  EXPECT_TRUE(holds(rule_of("out/paths/uftex__tt_125C_1v80/lvt.csv"), " $(CELL_NETLISTS)"));
+
+  EXPECT_EQ(rule_of("out/paths/tt_025C_1v80.csv"),
+            "out/paths/tt_025C_1v80.csv: out/paths/uftex_hd__tt_025C_1v80/kit.csv\n\ttool path-gate --config " +
+                scratch.sample().string() + " --build out --in out/paths/uftex_hd__tt_025C_1v80/kit.csv --out $@");
+  const std::string project_gate = rule_of("out/paths/tt.csv");
+  for (const char* temperature : {"n40C", "025C", "125C"})
+    for (const char* family : {"svt", "lvt"})
+      EXPECT_TRUE(holds(project_gate, std::string(" out/paths/uftex__tt_") + temperature + "_1v80/" + family + ".csv"))
+          << temperature << " " << family << "\n" << project_gate;
+  EXPECT_FALSE(holds(project_gate, "kit")) << project_gate;
+  EXPECT_TRUE(holds(rules, "out/reports/paths.md: out/paths/tt.csv out/paths/tt_025C_1v80.csv\n"));
+  EXPECT_TRUE(holds(rules, " --in out/paths/tt.csv,out/paths/tt_025C_1v80.csv --out $@ "));
+  EXPECT_TRUE(holds(rules.substr(rules.find("STA_PATHS :=")), " out/sta/uftex_hd__tt_025C_1v80/kit/path.csv\n"));
+
+  // Six kit corners give six kit mappings and gates; no kit corner gives none
+  config.kit_corners = uftex::kit::kit_corners();
+  rules              = uftex::characterise::job_rules(config, scratch.sample().string(), "out", "tool");
+  int simulations = 0, gates = 0;
+  for (std::size_t at = rules.find("\ttool path-sim "); at != std::string::npos; at = rules.find("\ttool path-sim ", at + 1))
+    ++simulations;
+  for (std::size_t at = rules.find("\ttool path-gate "); at != std::string::npos; at = rules.find("\ttool path-gate ", at + 1))
+    ++gates;
+  EXPECT_EQ(simulations, 12);   // two families at three temperatures, the kit cells at six corners
+  EXPECT_EQ(gates, 7);
+  EXPECT_FALSE(rule_of("out/paths/ss_n40C_1v60.csv").empty());
+
+  config.kit_corners.clear();
+  rules = uftex::characterise::job_rules(config, scratch.sample().string(), "out", "tool");
+  EXPECT_FALSE(holds(rules, "--family kit"));
+  EXPECT_TRUE(holds(rules, "out/reports/paths.md: out/paths/tt.csv\n"));
+}
