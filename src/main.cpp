@@ -337,6 +337,8 @@ int main(int argc, char** argv) {
         for (const auto& [cell, count] : result.cells) std::cout << " " << count << " " << cell;
         std::cout << "; " << result.paths.size() << " paths, the first " << longest.start << " to " << longest.end
                   << " through " << longest.arcs.size() - 1 << " arcs, " << longest.delay() << " ns\n";
+        for (const std::string& cell : result.kept_out)
+          std::cout << "uftex sta: " << cell << " is kept out of the mapping: an input has no timing arc\n";
       } catch (const uftex::sta::StaError& error) {
         std::cerr << "uftex sta: step failed: " << error.what() << "\n";
         return 1;

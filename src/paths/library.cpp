@@ -3,6 +3,7 @@
 // ============================================================================
 #include "paths/netlist.hpp"
 
+#include <algorithm>
 #include <cctype>
 #include <fstream>
 #include <set>
@@ -186,12 +187,8 @@ const Statement* attribute(const Statement& group, const std::string& name, cons
   return found;
 }
 
-}  // namespace
-
-// ----------------------------------------------------------------------------
-//  Cell models
-// ----------------------------------------------------------------------------
-std::map<std::string, CellModel> read_liberty_models(const std::string& path, const std::vector<std::string>& cells) {
+// One library group and nothing after it
+Statement read_library(const std::string& path) {
   std::ifstream file(path, std::ios::binary);
   if (!file) throw PathError(path + ": cannot read the library");
   std::ostringstream text;
@@ -203,53 +200,112 @@ std::map<std::string, CellModel> read_liberty_models(const std::string& path, co
     lexer.fail(library.line, "the file does not begin with a library group");
   const LibertyToken end = lexer.next();
   if (end.kind != LibertyToken::End) lexer.fail(end.line, "only one library is read, found " + describe(end));
+  return library;
+}
 
+// ----------------------------------------------------------------------------
+//  Pins of one cell
+// ----------------------------------------------------------------------------
+struct CellPins {
+  std::string              name;
+  std::vector<std::string> inputs;   // file order
+  const Statement*         output = nullptr;
+};
+
+CellPins pins_of(const Statement& cell, const std::string& path) {
+  const auto fail = [&](int line, const std::string& message) {
+    throw PathError(path + ":" + std::to_string(line) + ": " + message);
+  };
+  if (cell.arguments.size() != 1) fail(cell.line, "cell group without one name");
+  CellPins pins;
+  pins.name = cell.arguments[0];
+  for (const Statement& pin : cell.children) {
+    if (pin.group && (pin.name == "bus" || pin.name == "bundle"))
+      fail(pin.line, "cell " + pins.name + " has a " + pin.name + ", which is not read");
+    if (!pin.group || pin.name != "pin") continue;
+    if (pin.arguments.size() != 1) fail(pin.line, "pin group of " + pins.name + " without one name");
+    const std::string& name      = pin.arguments[0];
+    const Statement*   direction = attribute(pin, "direction", path);
+    if (!direction) fail(pin.line, "pin " + name + " of " + pins.name + " has no direction");
+    if (direction->value == "input") {
+      if (attribute(pin, "function", path)) fail(pin.line, "input " + name + " of " + pins.name + " has a function");
+      pins.inputs.push_back(name);
+    } else if (direction->value == "output") {
+      if (pins.output) fail(pin.line, "cell " + pins.name + " has a second output, " + name);
+      pins.output = &pin;
+    } else {
+      fail(direction->line, "pin " + name + " of " + pins.name + " is " + direction->value + ", neither input nor output");
+    }
+  }
+  if (pins.inputs.empty() || !pins.output) fail(cell.line, "cell " + pins.name + " needs inputs and one output");
+  const std::set<std::string> distinct(pins.inputs.begin(), pins.inputs.end());
+  if (distinct.size() != pins.inputs.size() || distinct.count(pins.output->arguments[0]))
+    fail(cell.line, "cell " + pins.name + " names a pin twice");
+  return pins;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+//  Cell models
+// ----------------------------------------------------------------------------
+std::map<std::string, CellModel> read_liberty_models(const std::string& path, const std::vector<std::string>& cells) {
+  const Statement                  library = read_library(path);
   std::map<std::string, CellModel> models;
   for (const std::string& cell : cells) {
     const Statement* group = nullptr;
     for (const Statement& child : library.children) {
       if (!child.group || child.name != "cell" || child.arguments.size() != 1 || child.arguments[0] != cell) continue;
-      if (group) lexer.fail(child.line, "cell " + cell + " is given twice");
+      if (group)
+        throw PathError(path + ":" + std::to_string(child.line) + ": cell " + cell + " is given twice");
       group = &child;
     }
     if (!group) throw PathError(path + ": library " + library.arguments[0] + " holds no cell " + cell);
 
-    CellModel   model;
-    std::string function;
-    int         function_line = 0;
-    model.name = cell;
-    for (const Statement& pin : group->children) {
-      if (pin.group && (pin.name == "bus" || pin.name == "bundle"))
-        lexer.fail(pin.line, "cell " + cell + " has a " + pin.name + ", which is not read");
-      if (!pin.group || pin.name != "pin") continue;
-      if (pin.arguments.size() != 1) lexer.fail(pin.line, "pin group of " + cell + " without one name");
-      const std::string& name      = pin.arguments[0];
-      const Statement*   direction = attribute(pin, "direction", path);
-      if (!direction) lexer.fail(pin.line, "pin " + name + " of " + cell + " has no direction");
-      if (direction->value == "input") {
-        if (attribute(pin, "function", path)) lexer.fail(pin.line, "input " + name + " of " + cell + " has a function");
-        model.inputs.push_back(name);
-      } else if (direction->value == "output") {
-        if (!model.output.empty()) lexer.fail(pin.line, "cell " + cell + " has a second output, " + name);
-        const Statement* found = attribute(pin, "function", path);
-        if (!found) lexer.fail(pin.line, "output " + name + " of " + cell + " has no function");
-        model.output  = name;
-        function      = found->value;
-        function_line = found->line;
-      } else {
-        lexer.fail(direction->line, "pin " + name + " of " + cell + " is " + direction->value +
-                                        ", neither input nor output");
-      }
-    }
-    if (model.inputs.empty() || model.output.empty())
-      lexer.fail(group->line, "cell " + cell + " needs inputs and one output");
-    const std::set<std::string> distinct(model.inputs.begin(), model.inputs.end());
-    if (distinct.size() != model.inputs.size() || distinct.count(model.output))
-      lexer.fail(group->line, "cell " + cell + " names a pin twice");
-    model.function = parse_function(function, model.inputs, path + ":" + std::to_string(function_line));
+    const CellPins   pins     = pins_of(*group, path);
+    const Statement* function = attribute(*pins.output, "function", path);
+    if (!function)
+      throw PathError(path + ":" + std::to_string(pins.output->line) + ": output " + pins.output->arguments[0] +
+                      " of " + cell + " has no function");
+    CellModel model;
+    model.name     = cell;
+    model.inputs   = pins.inputs;
+    model.output   = pins.output->arguments[0];
+    model.function = parse_function(function->value, model.inputs, path + ":" + std::to_string(function->line));
     models.emplace(cell, model);
   }
   return models;
+}
+
+// ----------------------------------------------------------------------------
+//  Untimed cells
+// ----------------------------------------------------------------------------
+std::vector<std::string> untimed_cells(const std::string& path) {
+  const Statement          library = read_library(path);
+  std::vector<std::string> untimed;
+  for (const Statement& cell : library.children) {
+    if (!cell.group || cell.name != "cell") continue;
+    const CellPins pins = pins_of(cell, path);
+
+    // related_pin may list several pins, separated by blanks
+    std::set<std::string> timed;
+    for (const Statement& timing : pins.output->children) {
+      if (!timing.group || timing.name != "timing") continue;
+      const Statement* related = attribute(timing, "related_pin", path);
+      if (!related)
+        throw PathError(path + ":" + std::to_string(timing.line) + ": timing group of " + pins.name +
+                        " without related_pin");
+      std::istringstream names(related->value);
+      for (std::string name; names >> name;) {
+        if (std::find(pins.inputs.begin(), pins.inputs.end(), name) == pins.inputs.end())
+          throw PathError(path + ":" + std::to_string(related->line) + ": related_pin " + name + " is not an input of " +
+                          pins.name);
+        timed.insert(name);
+      }
+    }
+    if (timed.size() < pins.inputs.size()) untimed.push_back(pins.name);
+  }
+  return untimed;
 }
 
 }  // namespace uftex::paths

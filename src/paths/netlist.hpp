@@ -73,6 +73,11 @@ CellModel read_cell_model(const std::string& path, const std::string& cell);
 // the file and line.
 std::map<std::string, CellModel> read_liberty_models(const std::string& path, const std::vector<std::string>& cells);
 
+// Cells of a written Liberty file with an input that no timing group of the output names in its
+// related_pin, in file order. A timing group without related_pin or naming a pin that is not an
+// input throws, as do the faults that read_liberty_models refuses.
+std::vector<std::string> untimed_cells(const std::string& path);
+
 // ----------------------------------------------------------------------------
 //  Evaluation
 // ----------------------------------------------------------------------------

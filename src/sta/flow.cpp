@@ -4,6 +4,7 @@
 #include "sta/flow.hpp"
 
 #include "ngspice/deck.hpp"
+#include "paths/netlist.hpp"
 #include "sta/checks.hpp"
 #include "sta/sdf.hpp"
 
@@ -11,6 +12,7 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstring>
@@ -113,18 +115,34 @@ StaResult run_sta(const config::Config& config, const StaRequest& request) {
                    std::to_string(config.reference_slew) + " ns and " + std::to_string(config.reference_load) + " pF");
 
   // Mapping to the family's cells only; a kit library holds no other family
-  const std::vector<std::string>& cells = config.family_cells(request.family);
-  std::string dont_use;
+  StaResult                       result;
+  const std::vector<std::string>& family_cells = config.family_cells(request.family);
+  std::vector<std::string>        dont_use;
   for (const config::Family& other : config.families)
     if (other.name != request.family && request.family != config::kit_family)
-      for (const std::string& cell : other.cells) dont_use += (dont_use.empty() ? "-dont_use " : " -dont_use ") + cell;
+      dont_use.insert(dont_use.end(), other.cells.begin(), other.cells.end());
+
+  // A cell whose library group lost an arc (a miss on signoff/pending) is kept out as well. STA
+  // would not time a path through the missing arc, and ABC asserts on it ("Delay > 0" in
+  // Abc_SclProduceGenlibStr) and stops.
+  try {
+    result.kept_out = paths::untimed_cells(request.library);
+  } catch (const paths::PathError& error) {
+    throw StaError(label + ": " + error.what());
+  }
+  std::vector<std::string> cells;
+  for (const std::string& cell : family_cells)
+    if (std::find(result.kept_out.begin(), result.kept_out.end(), cell) == result.kept_out.end()) cells.push_back(cell);
+  dont_use.insert(dont_use.end(), result.kept_out.begin(), result.kept_out.end());
+  std::string dont_use_flags;
+  for (const std::string& cell : dont_use) dont_use_flags += (dont_use_flags.empty() ? "-dont_use " : " -dont_use ") + cell;
   const std::string script = ngspice::render(
       ngspice::read_text(request.scripts + "/map.ys"),
       {{"design", fs::absolute(request.design).string()},
        {"top", top},
        {"library", fs::absolute(request.library).string()},
        {"abc_script", fs::absolute(request.scripts).string() + "/map.abc"},
-       {"dont_use", dont_use},
+       {"dont_use", dont_use_flags},
        {"mapped", "mapped.v"}},
       "map.ys");
   ngspice::write_text(out + "/map.ys", script);
@@ -132,7 +150,6 @@ StaResult run_sta(const config::Config& config, const StaRequest& request) {
   run_step({"yosys", "-s", "map.ys"}, out, out + "/map.log", label);
   check_log(out + "/map.log", label, {abc_buffer_notice});
 
-  StaResult result;
   result.cells = check_netlist(ngspice::read_text(out + "/mapped.v"), cells, top, library);
 
   // Timing, SDF out

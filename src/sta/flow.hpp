@@ -25,6 +25,7 @@ struct StaResult {
   std::string                family;
   std::string                library;
   std::map<std::string, int> cells;
+  std::vector<std::string>   kept_out;   // library cells with an input that no arc times
   std::vector<TimedPath>     paths;   // report order, worst slack first
   double                     sdf_step = 0;
 };

@@ -257,6 +257,45 @@ TEST(PathNetlist, GarbledOrIncompleteLibraryFails) {
   expect_mentions(failure([&] { uftex::paths::read_liberty_models("/nonexistent/x.lib", cell); }), {"cannot read"});
 }
 
+TEST(PathNetlist, CellsWithAnUntimedInputAreFound) {
+  // The fixture keeps the timing of inv_2 only
+  EXPECT_EQ(uftex::paths::untimed_cells(case_file("uftex_hd__tt_025C_1v80_cells.lib")),
+            (std::vector<std::string>{"sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__mux2i_1"}));
+
+  // mux2i_1 without its S arc, as the liberty step leaves a missed arc out; A0 and A1 share a
+  // related_pin list
+  Scratch scratch;
+  const auto library = [](const std::string& timing) {
+    return "library (\"uftex_hd__ss_n40C_1v60\") {\n"
+           "  cell (\"sky130_fd_sc_hd__inv_2\") {\n"
+           "    pin (\"A\") { direction : \"input\"; }\n"
+           "    pin (\"Y\") { direction : \"output\"; function : \"(!A)\"; timing () { related_pin : \"A\"; } }\n"
+           "  }\n"
+           "  cell (\"sky130_fd_sc_hd__mux2i_1\") {\n"
+           "    pin (\"A0\") { direction : \"input\"; }\n"
+           "    pin (\"A1\") { direction : \"input\"; }\n"
+           "    pin (\"S\") { direction : \"input\"; }\n"
+           "    pin (\"Y\") { direction : \"output\"; function : \"(!A0&!S) | (!A1&S)\";\n" +
+           timing + "    }\n  }\n}\n";
+  };
+  const std::string all  = "      timing () { related_pin : \"A0 A1\"; }\n      timing () { related_pin : \"S\"; }\n";
+  const std::string no_s = "      timing () { related_pin : \"A0 A1\"; }\n";
+  EXPECT_TRUE(uftex::paths::untimed_cells(scratch.file("all.lib", library(all))).empty());
+  EXPECT_EQ(uftex::paths::untimed_cells(scratch.file("no_s.lib", library(no_s))),
+            (std::vector<std::string>{"sky130_fd_sc_hd__mux2i_1"}));
+  expect_mentions(failure([&] {
+                    uftex::paths::untimed_cells(scratch.file("related.lib", library("      timing () { }\n")));
+                  }),
+                  {"related.lib:11:", "without related_pin"});
+  expect_mentions(failure([&] {
+                    uftex::paths::untimed_cells(
+                        scratch.file("other.lib", library("      timing () { related_pin : \"B\"; }\n")));
+                  }),
+                  {"other.lib:11:", "related_pin B is not an input"});
+  expect_mentions(failure([&] { uftex::paths::untimed_cells(scratch.file("cut.lib", library(all).substr(0, 200))); }),
+                  {"cut.lib:"});
+}
+
 // ----------------------------------------------------------------------------
 //  Path file and vector search
 // ----------------------------------------------------------------------------
