@@ -119,7 +119,105 @@ slews where the kit's delay is a few picoseconds or negative (for example
 point says little about the model and the median and 90th percentile are the
 figures to read.
 
-3 Budget
+3 Mapping and timed paths
+=========================
+
+Every kit-cell library that a run writes is used for a mapping in the same
+way as the project libraries (doc/paths.rst), with its six cells as the family
+``kit``. Yosys maps tests/cases/designs/adder4.v with sta/map.abc, whose
+classic ``map`` command is needed here as well because the six cells hold no
+buffer. A cell with an input that no arc times is kept out of the mapping
+with ``-dont_use``, and the step log names it. STA would not time a path
+through the missing arc, and ABC stops on such a cell with a failed
+assertion. This holds sky130_fd_sc_hd__mux2i_1 out at ss_n40C_1v60, where
+its S->Y arc is left out of the library. OpenSTA times the mapped netlist
+with adder4.sdc, writes SDF and reads it back, with the checks of the project
+libraries.
+
+The longest sensitised path is simulated in ngspice on the kit's own
+netlists, as the kit-cell jobs write them (build/NAME/runs/kit_CELL_CORNER/),
+with the process section, temperature and supply of the library's kit corner.
+The input vector is found with the cell functions of the library's
+``function`` attributes, which the flow derived from ngspice operating
+points. The STA path delay must agree with the simulated one within 10%.
+The gate of each kit corner (build/NAME/paths/CORNER.csv) fails the run when
+missed, and reports/paths.md lists family ``kit`` beside the project families.
+
+The mapping of the CI sample (``make products CONFIG=config/ci.toml`` at
+commit 7df0dbb) holds 49 cells: 24 inv_2, 15 nor2_4, 5 a21oi_1 and 5
+nand3_1. ABC picks no mux2i_1 and no clkinv_8. OpenSTA lists 115 paths, and
+the longest, a[0] to cout through 10 arcs, is sensitised. The results of
+that run and of the six kit corners of the default run (``make kit
+build/default/paths/CORNER.csv`` for each kit corner on config/default.toml
+at commit 7df0dbb, reports/kit_paths.md) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cells
+     - Simulated path
+     - Arcs
+     - STA (ns)
+     - ngspice (ns)
+     - Error
+   * - tt_025C_1v80
+     - 49
+     - a[0] rise to cout rise
+     - 10
+     - 0.80690
+     - 0.78910
+     - +2.26%
+   * - tt_100C_1v80
+     - 50
+     - a[0] rise to s[3] fall
+     - 9
+     - 0.84768
+     - 0.81553
+     - +3.94%
+   * - ss_n40C_1v60
+     - 49
+     - a[0] rise to cout rise
+     - 10
+     - 1.41440
+     - 1.39165
+     - +1.63%
+   * - ss_100C_1v60
+     - 50
+     - a[0] rise to s[3] fall
+     - 9
+     - 1.32187
+     - 1.27772
+     - +3.46%
+   * - ff_n40C_1v95
+     - 49
+     - a[0] rise to cout rise
+     - 10
+     - 0.59218
+     - 0.58163
+     - +1.81%
+   * - ff_100C_1v95
+     - 48
+     - a[0] fall to s[3] fall
+     - 10
+     - 0.55991
+     - 0.53567
+     - +4.53%
+
+The CI sample gave the same tt_025C_1v80 row. On every corner the simulated
+path is the longest listed path, and STA is slower than ngspice by 1.6% to
+4.5%. The mapping moves with the corner's delays (50 cells at 100 C, with 8
+a21oi_1 and 4 nand3_1, and 48 at ff_100C_1v95), so the path differs between
+corners. Halving the time step of the tt_025C_1v80 run (``uftex path-sim
+--step-check yes`` on the CI sample at commit 9976616) moved the delay by
+0.00065%.
+
+The step adds one mapping, two OpenSTA runs and one ngspice transient a kit
+corner. On the CI sample, timed alone on one core at commit 9976616, the
+mapping and STA took 0.4 s and the path simulation 15.5 s wall, of which
+about 7 s is the model load.
+
+4 Budget
 ========
 
 ``bench/step.sh kit`` times ``make kit`` of the default run, the six cells at

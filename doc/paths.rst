@@ -20,7 +20,10 @@ libraries hold no buffer cell, so sta/map.abc uses the classic ``map`` command,
 which needs none. The mapped netlist is written with ``-noexpr`` and must hold
 only cells of that family. A generic gate, a cell of another family, an
 ``assign`` with an operator or a second module stops the step with the design
-and library named.
+and library named. A cell with an input that no arc times, because its
+missed arc was left out of the library, is kept out of the mapping. Each
+kit-cell library is mapped as well, to its six cells as the family ``kit``,
+and its results are given in doc/kit.rst, section 3.
 
 2 Timing and SDF
 ================
