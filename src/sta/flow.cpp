@@ -4,6 +4,7 @@
 #include "sta/flow.hpp"
 
 #include "ngspice/deck.hpp"
+#include "paths/netlist.hpp"
 #include "sta/checks.hpp"
 #include "sta/sdf.hpp"
 
@@ -11,6 +12,7 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstring>
@@ -112,19 +114,35 @@ StaResult run_sta(const config::Config& config, const StaRequest& request) {
                    std::to_string(condition.load) + " pF differ from the reference " +
                    std::to_string(config.reference_slew) + " ns and " + std::to_string(config.reference_load) + " pF");
 
-  // Mapping to the family's cells only
-  const config::Family& family = config.family(request.family);
-  std::string dont_use;
+  // Mapping to the family's cells only; a kit library holds no other family
+  StaResult                       result;
+  const std::vector<std::string>& family_cells = config.family_cells(request.family);
+  std::vector<std::string>        dont_use;
   for (const config::Family& other : config.families)
-    if (other.name != family.name)
-      for (const std::string& cell : other.cells) dont_use += (dont_use.empty() ? "-dont_use " : " -dont_use ") + cell;
+    if (other.name != request.family && request.family != config::kit_family)
+      dont_use.insert(dont_use.end(), other.cells.begin(), other.cells.end());
+
+  // A cell whose library group lost an arc (a miss on signoff/pending) is kept out as well. STA
+  // would not time a path through the missing arc, and ABC asserts on it ("Delay > 0" in
+  // Abc_SclProduceGenlibStr) and stops.
+  try {
+    result.kept_out = paths::untimed_cells(request.library);
+  } catch (const paths::PathError& error) {
+    throw StaError(label + ": " + error.what());
+  }
+  std::vector<std::string> cells;
+  for (const std::string& cell : family_cells)
+    if (std::find(result.kept_out.begin(), result.kept_out.end(), cell) == result.kept_out.end()) cells.push_back(cell);
+  dont_use.insert(dont_use.end(), result.kept_out.begin(), result.kept_out.end());
+  std::string dont_use_flags;
+  for (const std::string& cell : dont_use) dont_use_flags += (dont_use_flags.empty() ? "-dont_use " : " -dont_use ") + cell;
   const std::string script = ngspice::render(
       ngspice::read_text(request.scripts + "/map.ys"),
       {{"design", fs::absolute(request.design).string()},
        {"top", top},
        {"library", fs::absolute(request.library).string()},
        {"abc_script", fs::absolute(request.scripts).string() + "/map.abc"},
-       {"dont_use", dont_use},
+       {"dont_use", dont_use_flags},
        {"mapped", "mapped.v"}},
       "map.ys");
   ngspice::write_text(out + "/map.ys", script);
@@ -132,8 +150,7 @@ StaResult run_sta(const config::Config& config, const StaRequest& request) {
   run_step({"yosys", "-s", "map.ys"}, out, out + "/map.log", label);
   check_log(out + "/map.log", label, {abc_buffer_notice});
 
-  StaResult result;
-  result.cells = check_netlist(ngspice::read_text(out + "/mapped.v"), family.cells, top, library);
+  result.cells = check_netlist(ngspice::read_text(out + "/mapped.v"), cells, top, library);
 
   // Timing, SDF out
   const std::string sdf = out + "/" + top + ".sdf";
@@ -142,7 +159,7 @@ StaResult run_sta(const config::Config& config, const StaRequest& request) {
   ngspice::write_text(out + "/sta_write.tcl", sta_settings(request, top, "write"));
   run_step({"sta", "-no_init", "-no_splash", "-exit", "sta_write.tcl"}, out, out + "/sta.log", label);
   check_log(out + "/sta.log", label);
-  result.family  = family.name;
+  result.family  = request.family;
   result.library = library;
   result.paths   = parse_report(ngspice::read_text(out + "/sta.log"), out + "/sta.log");
   check_complete(result.paths, group_path_count, endpoint_path_count);
@@ -161,7 +178,7 @@ StaResult run_sta(const config::Config& config, const StaRequest& request) {
   std::vector<paths::TimedPath> rows;
   for (const TimedPath& path : result.paths) rows.push_back(file_path(path));
   try {
-    ngspice::write_text(out + "/path.csv", paths::write_paths(family.name, library, rows));
+    ngspice::write_text(out + "/path.csv", paths::write_paths(request.family, library, rows));
   } catch (const paths::PathError& error) {
     throw StaError(label + ": " + error.what());
   }
