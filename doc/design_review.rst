@@ -425,10 +425,12 @@ the following table shows.
        Extract.SwingEdgeRuleJustPastAndInsideTwoPercent,
        Extract.SwingIgnoresOneSampleStep and
        DeviceSwing.Pfet25CLeastOnTheFlatBase and
-       DeviceSwing.HighVoltageNfetMinus40CFlatUpToTheTop on kit sweeps; make
+       DeviceSwing.HighVoltageNfetMinus40CFlatUpToTheTop and
+       DeviceSwing.PfetFf150CFromMinus1p8VLeastInside on kit sweeps; make
        devices on config/default.toml passes every qualified point
-       (doc/devices.rst, section 2). The rule stops pfet_01v8 at ff (150 C) and
-       fs (125 C), which the pending row mission:corners names.
+       (doc/devices.rst, section 2). The sweeps start at -1.8 V, so that the
+       window of pfet_01v8 at ff (150 C) and fs (125 C) starts at the current
+       floor and its least swing lies inside it (doc/devices.rst, section 7).
 
 4.2 DR10 Residual bound measured on tt only
 -------------------------------------------

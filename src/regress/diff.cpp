@@ -30,6 +30,19 @@ std::string join(const std::set<std::string>& items) {
   return text;
 }
 
+// Size of a change for the order of the report; a token change comes first
+double magnitude(const DiffLine& line) {
+  return std::isfinite(line.delta) ? std::abs(line.delta) : std::numeric_limits<double>::infinity();
+}
+
+std::string relative_text(const DiffLine& line) {
+  const double a = std::stod(line.value_a);
+  if (a == 0) return "";
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%+.3g%%", 100 * line.delta / std::abs(a));
+  return buffer;
+}
+
 std::set<std::string> corners_of(const std::vector<Figure>& figures) {
   std::set<std::string> corners;
   for (const Figure& figure : figures) corners.insert(figure.corner);
@@ -308,22 +321,24 @@ std::string diff_markdown(const DiffResult& result, const std::string& title, co
     std::stable_sort(moved.begin(), moved.end(), [](const DiffLine* x, const DiffLine* y) {
       if (x->kind != y->kind) return x->kind < y->kind;
       if ((x->change == Change::flagged) != (y->change == Change::flagged)) return x->change == Change::flagged;
-      return x->over() > y->over();
+      return magnitude(*x) > magnitude(*y);
     });
-    text << "\nThe flagged figures and the largest moves of each kind, against their tolerance, are listed in the "
-            "following table (at most "
-         << largest << " moves a kind).\n\n";
-    text << "| Figure | Corners | A | B | Change | Tolerance | Mark |\n|---|---|---|---|---|---|---|\n";
+    text << "\nThe flagged figures and the largest moves of each kind (at most " << largest
+         << " a kind, by the size of the change) are listed in the following table.\n\n";
+    text << "| Figure | Corners | A | B | Change | Relative | Tolerance | Mark |\n|---|---|---|---|---|---|---|---|\n";
     std::map<std::string, std::size_t> shown;
     for (const DiffLine* line : moved) {
       if (line->change == Change::moved && shown[line->kind]++ >= largest) continue;
+      const std::string unit = line->unit == "1" ? "" : " " + line->unit;
       text << "| " << line->name << " | " << line->corner_a << " to " << line->corner_b << " | " << line->value_a
-           << " " << line->unit << " | " << line->value_b << " " << line->unit << " | ";
+           << unit << " | " << line->value_b << unit << " | ";
       if (line->change == Change::flagged)
-        text << "check failed in run " << line->flagged_in;
+        text << "check failed in run " << line->flagged_in << " | ";
+      else if (!std::isfinite(line->delta))
+        text << "not a number | | ";
       else
-        text << (std::isfinite(line->delta) ? number(line->delta, 4) : std::string("not a number"));
-      text << " | " << number(line->allowed, 3) << " | " << (line->extrapolated ? "extrapolated" : "") << " |\n";
+        text << number(line->delta, 4) << " | " << relative_text(*line) << " | ";
+      text << number(line->allowed, 3) << " | " << (line->extrapolated ? "extrapolated" : "") << " |\n";
     }
   }
   text << "\n";
