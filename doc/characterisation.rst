@@ -81,7 +81,13 @@ grid is measured, the centre of every grid cell is simulated and compared with
 bilinear interpolation of the four timing tables of each side state. An
 interval whose centre is off by more than half the arcs bound (2.5% or 1 ps,
 whichever is larger) is split at its geometric middle, for at most three
-rounds and 16 points an axis. Each arc therefore has its own grid.
+rounds and 16 points an axis. An arc whose worst centre still misses the arcs
+bound after that splits only the intervals whose centre misses it, for up to
+three more rounds and 24 points an axis, because the split of every interval
+over half the bound fills a 16-point axis before it reaches a narrow bend
+(uftex__inv_lvt A->Y at sf and -40 C went from 1.11 to 0.73 of the bound, make
+on the CI sample at sf, commit 245411d). An arc that passes within three rounds
+keeps its grid. Each arc therefore has its own grid.
 
 An arc whose worst centre error still exceeds the arcs bound (5% or 2 ps)
 after the last round is left out of the written library. The characterise step

@@ -227,4 +227,113 @@ variant. Its results are in section 8.
 8 Results
 =========
 
-The results of tests/diff_report.sh are given in reports/diff.md.
+reports/diff.md holds the diff of the CI sample (config/ci.toml) against each
+CI-sample variant, written by tests/diff_report.sh at commit 245411d. Its
+counts are given in the following table, where a figure flagged in the variant
+is counted with its kind's moves as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Moved
+     - Added
+     - Removed
+     - Flagged
+     - Exit
+   * - reltol (1e-4)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - gmin (1e-10)
+     - 605
+     - 0
+     - 0
+     - 2
+     - 1
+   * - models (ngspice/sky130.lib.spice)
+     - 2202
+     - 0
+     - 3
+     - 0
+     - 1
+   * - tnom
+     - 2246
+     - 1293
+     - 0
+     - 41
+     - 1
+   * - ff
+     - 1710
+     - 0
+     - 6
+     - 2
+     - 1
+   * - ss
+     - 1713
+     - 3
+     - 0
+     - 2
+     - 1
+   * - sf
+     - 1707
+     - 0
+     - 6
+     - 4
+     - 1
+   * - fs
+     - 1711
+     - 3
+     - 0
+     - 1
+     - 1
+
+The reltol variant is quiet by construction, because its spread sets the
+tolerances. Every other variant moves most figures of its kinds. The added and
+removed figures are inversion roots: the tnom variant has no temperature
+effect, so D is exactly zero at many scan supplies and each counts as a root,
+and at ff, sf and with the other model library uftex__nand2_lvt no longer
+inverts in 0.90 V to 1.95 V.
+
+The flagged figures are the checks that stop ``make`` on the variant, as the
+following table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Flagged check
+   * - ff
+     - Neff of pfet_01v8 below 1e15 cm^-3: Vth_sd 8.87e14, Vth_cd 7.07e14
+   * - ss
+     - Inversion D gate (77 ps) on the NOR2 B->Y rise arcs: -316 ps at 0.90 V
+   * - sf
+     - Inversion D gate on the NOR2 rise arcs: -695 ps (B->Y) and +153 ps (A->Y)
+   * - fs
+     - Inversion D gate on uftex__nand2_svt B->Y fall: -82.7 ps
+   * - gmin
+     - Inversion D gate on the NOR2 B->Y rise arcs: -154 ps
+   * - tnom
+     - The sign of dVth/dT, the Neff window and one residual bound on every
+       device, because the model cards carry their own tnom
+
+The D gate is absolute and was set on tt, where the NOR2 B->Y rise delay at
+-40 C and 0.90 V is about 5.8 ns. At ss and sf that delay is about 16 ns and
+40 ns, and the solver's error there is 1.9% to 2.7% of it. Those corners
+therefore stop ``make`` until the solver holds the gate there, which the pending
+row mission:corners records. The sf libraries take the tt header of the kit
+and say so in their header comment ("The kit ships no sf library, so that
+header stands in"). Before the refinement of the missing intervals (section 2
+of doc/characterisation.rst gives the rule), uftex__inv_lvt A->Y missed the arcs
+bound at sf and -40 C by 1.11 times; it now holds 0.73 of it.
+
+A diff of two figure files of the CI sample takes 0.03 s to 0.05 s and 10 MB
+(three runs of ``uftex diff tests/cases/baseline/figures.csv
+build/ci/figures.csv`` on eight shared cores). A diff of two configurations
+whose runs are up to date takes 0.32 s, most of it make's own checks.
+
+Only the CI-sample variants were diffed. The variants of the full default run
+(config/variants/ff.toml and so on) run with ``make`` and ``uftex diff`` as
+well, but were not run here.
