@@ -39,8 +39,8 @@ A run's outputs are listed in the following table.
 | lib/derate.csv, reports/derate.md | Measured ratio value(T) / value(25 C) of each cell and table kind at the reference condition, the fitted linear derate and its residual, with the extrapolation mark |
 | char/CORNER/CELL.reference | Delay and transition of every arc at the reference condition, the input of the derate |
 | lib/derate_sta.csv, sta/derate.CORNER.log | OpenSTA's value of each fitted arc from the 25 C library under the operating_conditions of every other qualified temperature and from that temperature's own library, with the difference; the OpenSTA log of the check |
-| sta/LIBRARY/FAMILY/ | adder4 mapped by Yosys to one family (mapped.v), OpenSTA's paths longest first (path.csv), the SDF and its read-back, and the logs of both tools |
-| paths/LIBRARY/FAMILY.csv, paths/CORNER.csv, reports/paths.md | Longest sensitised path of each mapping simulated at transistor level in ngspice against its STA delay, and the timed-path gate (10%) of each corner |
+| sta/LIBRARY/FAMILY/ | adder4 mapped by Yosys to one family (mapped.v), OpenSTA's paths longest first (path.csv), the SDF and its read-back, and the logs of both tools; the kit cells of a kit library are the family kit |
+| paths/LIBRARY/FAMILY.csv, paths/CORNER.csv, reports/paths.md | Longest sensitised path of each mapping simulated at transistor level in ngspice against its STA delay, and the timed-path gate (10%) of each process corner and of each kit corner |
 | verilog/CELL.v | Functional model with a specify block of the reference-condition delays |
 | kit/lib/uftex_hd__CORNER.lib | The six sky130_fd_sc_hd kit cells of [kit] cells characterised from the kit's own netlists at a shipped corner of [kit] corners, with the kit library's header and cell names; every value is from the project's own ngspice runs and the area is the kit LEF's macro size |
 | reports/kit.md, reports/kit/*.png | Kit-cell error against the kit's tables and against signoff's ngspice per corner and cell, with histograms (uftex kit-report on the signoff run of signoff/kit.toml, after make check and make release-check) |
