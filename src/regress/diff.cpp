@@ -9,7 +9,6 @@
 #include <array>
 #include <cmath>
 #include <cstdio>
-#include <fstream>
 #include <limits>
 #include <set>
 #include <sstream>
@@ -124,13 +123,7 @@ std::vector<Tolerance> parse_tolerances(const std::string& text, const std::stri
   return tolerances;
 }
 
-std::vector<Tolerance> read_tolerances(const std::string& path) {
-  std::ifstream file(path, std::ios::binary);
-  if (!file) throw FigureError(path + ": cannot be read");
-  std::ostringstream text;
-  text << file.rdbuf();
-  return parse_tolerances(text.str(), path);
-}
+std::vector<Tolerance> read_tolerances(const std::string& path) { return parse_tolerances(read_source(path), path); }
 
 const Tolerance& tolerance_for(const std::vector<Tolerance>& tolerances, const Figure& figure) {
   for (const Tolerance& tolerance : tolerances)

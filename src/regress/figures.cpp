@@ -140,13 +140,15 @@ std::vector<Figure> parse_figures(const std::string& text, const std::string& so
   return figures;
 }
 
-std::vector<Figure> read_figures(const std::string& path) {
+std::string read_source(const std::string& path) {
   std::ifstream file(path, std::ios::binary);
   if (!file) throw FigureError(path + ": cannot be read");
   std::ostringstream text;
   text << file.rdbuf();
-  return parse_figures(text.str(), path);
+  return text.str();
 }
+
+std::vector<Figure> read_figures(const std::string& path) { return parse_figures(read_source(path), path); }
 
 std::string write_figures(std::vector<Figure> figures, const std::vector<std::string>& comments) {
   std::sort(figures.begin(), figures.end(), [](const Figure& a, const Figure& b) {

@@ -51,6 +51,10 @@ Figure numeric_figure(const std::string& name, const std::string& corner, double
 // temperature that is not a number, a mark other than yes or no, and a name and corner that occur
 // twice all throw with the source and line.
 std::vector<Figure> parse_figures(const std::string& text, const std::string& source);
+
+// Whole file; one that cannot be read throws FigureError
+std::string read_source(const std::string& path);
+
 std::vector<Figure> read_figures(const std::string& path);
 
 // Header, then the rows sorted by name and corner; the comment lines go first, each behind "# "
