@@ -596,3 +596,29 @@ the following table shows.
      - The unit tests of src/paths (vector finder, choice of the longest
        sensitised path) and src/sta (several paths in one report, report
        limits), and the timed-path gate of the CI sample.
+
+5.3 DR15 A kit library with an untimed input
+--------------------------------------------
+
+The mapping of a kit library with a left-out arc stops in ABC, as the
+following table shows.
+
+.. list-table::
+   :widths: 18 82
+
+   * - Identifier
+     - DR15
+   * - Failing case
+     - The kit library at ss_n40C_1v60 leaves out sky130_fd_sc_hd__mux2i_1
+       S->Y, whose centres miss the arcs bound (pending row
+       arc:sky130_fd_sc_hd__mux2i_1:S->Y:ss_n40C_1v60). The cell keeps its
+       function and its other arcs, and ABC's map command asserts on a gate
+       with an input that no arc times, so the mapping of that corner stops.
+   * - Severity
+     - Medium
+   * - Fix
+     - A cell with an input that no timing arc covers is kept out of the
+       mapping, and the step log names it. The library itself is unchanged.
+   * - Covered by
+     - Unit test PathNetlist.CellsWithAnUntimedInputAreFound and the kit
+       mapping of the six kit corners (doc/kit.rst, section 3).
