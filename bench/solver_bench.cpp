@@ -27,12 +27,13 @@ using Clock = std::chrono::steady_clock;
 
 const char* const usage =
     "usage: uftex_solver_bench --build DIR [--temp T] [--slew NS] [--load PF] [--supply V] [--corner K]\n"
-    "                          [--family F]\n";
+    "                          [--family F] [--engines both|solver]\n";
 
 struct Options {
   std::string build;
   std::string corner;
   std::string family;
+  bool        ngspice     = true;     // false times the solver alone, as under callgrind
   double      temperature = 31;
   double      slew        = 0.037;    // ns
   double      load        = 0.0021;   // pF
@@ -60,6 +61,10 @@ Options parse(int argc, char** argv) {
     if (key == "--build") options.build = value;
     else if (key == "--corner") options.corner = value;
     else if (key == "--family") options.family = value;
+    else if (key == "--engines") {
+      if (value != "both" && value != "solver") throw std::runtime_error("--engines " + value + " is not both or solver");
+      options.ngspice = value == "both";
+    }
     else if (key == "--temp") options.temperature = number("temp", value);
     else if (key == "--slew") options.slew = number("slew", value);
     else if (key == "--load") options.load = number("load", value);
@@ -81,7 +86,11 @@ struct Total {
   double ngspice = 0;   // s
 };
 
-void print_total(const char* label, const Total& total) {
+void print_total(const char* label, const Total& total, bool ngspice) {
+  if (!ngspice) {
+    std::printf("%-24s %4d edges  solver %8.3f ms/edge\n", label, total.edges, 1e3 * total.solver / total.edges);
+    return;
+  }
   std::printf("%-24s %4d edges  solver %8.3f ms/edge  ngspice %8.3f ms/edge  ratio %6.1f\n", label, total.edges,
               1e3 * total.solver / total.edges, 1e3 * total.ngspice / total.edges, total.ngspice / total.solver);
 }
@@ -161,16 +170,18 @@ Total run_family(const uftex::config::Config& config, const uftex::config::Famil
 
   // ngspice, after the model load at the first analysis, which is left out of the time
   const characterise::Condition condition{options.temperature, options.supply};
-  bench.operating_point(0, 0, condition);
-  for (Case& one : cases) {
-    double scale = std::max({one.solved[0].delay, one.solved[1].delay, 1e-12}) +
-                   1.5 * std::max(one.solved[0].transition, one.solved[1].transition);
-    const double analyses_before = bench.simulation_seconds;
-    const int    runs_before     = bench.simulations;
-    one.reference = bench.transient(one.cell, one.arc.input_index, one.state.side_state, point.slew, point.load,
-                                    condition, scale);
-    one.ngspice_time = (bench.simulation_seconds - analyses_before) / 2;
-    one.runs         = bench.simulations - runs_before;
+  if (options.ngspice) {
+    bench.operating_point(0, 0, condition);
+    for (Case& one : cases) {
+      double scale = std::max({one.solved[0].delay, one.solved[1].delay, 1e-12}) +
+                     1.5 * std::max(one.solved[0].transition, one.solved[1].transition);
+      const double analyses_before = bench.simulation_seconds;
+      const int    runs_before     = bench.simulations;
+      one.reference = bench.transient(one.cell, one.arc.input_index, one.state.side_state, point.slew, point.load,
+                                      condition, scale);
+      one.ngspice_time = (bench.simulation_seconds - analyses_before) / 2;
+      one.runs         = bench.simulations - runs_before;
+    }
   }
   if (bench.cache_hits != 0)
     throw std::runtime_error("family " + family.name + ": " + std::to_string(bench.cache_hits) +
@@ -184,18 +195,24 @@ Total run_family(const uftex::config::Config& config, const uftex::config::Famil
       if (one.cell != c) continue;
       for (int e = 0; e < 2; ++e) {
         const characterise::EdgeResult& reference = e == 0 ? one.reference.first : one.reference.second;
-        std::printf("%-18s %s->%s %-6s %-4s  solver %7.3f ms %4d steps %5d iterations  ngspice %7.3f ms %d runs"
-                    "  delay %8.3f / %8.3f ps\n",
-                    family.cells[c].c_str(), one.arc.related_pin.c_str(), netlists[c].output.c_str(),
-                    one.side.c_str(), e == 0 ? "rise" : "fall", 1e3 * one.solver_time[e], one.solved[e].steps,
-                    one.solved[e].iterations, 1e3 * one.ngspice_time, one.runs, one.solved[e].delay * 1e12,
-                    reference.delay * 1e12);
+        if (!options.ngspice)
+          std::printf("%-18s %s->%s %-6s %-4s  solver %7.3f ms %4d steps %5d iterations  delay %8.3f ps\n",
+                      family.cells[c].c_str(), one.arc.related_pin.c_str(), netlists[c].output.c_str(),
+                      one.side.c_str(), e == 0 ? "rise" : "fall", 1e3 * one.solver_time[e], one.solved[e].steps,
+                      one.solved[e].iterations, one.solved[e].delay * 1e12);
+        else
+          std::printf("%-18s %s->%s %-6s %-4s  solver %7.3f ms %4d steps %5d iterations  ngspice %7.3f ms %d runs"
+                      "  delay %8.3f / %8.3f ps\n",
+                      family.cells[c].c_str(), one.arc.related_pin.c_str(), netlists[c].output.c_str(),
+                      one.side.c_str(), e == 0 ? "rise" : "fall", 1e3 * one.solver_time[e], one.solved[e].steps,
+                      one.solved[e].iterations, 1e3 * one.ngspice_time, one.runs, one.solved[e].delay * 1e12,
+                      reference.delay * 1e12);
         ++cell_total.edges;
         cell_total.solver += one.solver_time[e];
         cell_total.ngspice += one.ngspice_time;
       }
     }
-    print_total(family.cells[c].c_str(), cell_total);
+    print_total(family.cells[c].c_str(), cell_total, options.ngspice);
     family_total.edges += cell_total.edges;
     family_total.solver += cell_total.solver;
     family_total.ngspice += cell_total.ngspice;
@@ -231,7 +248,7 @@ int main(int argc, char** argv) {
       total.ngspice += part.ngspice;
     }
     if (total.edges == 0) throw std::runtime_error("no family " + options.family);
-    print_total("all", total);
+    print_total("all", total, options.ngspice);
     fs::remove_all(cache);
   } catch (const std::exception& error) {
     if (!cache.empty()) fs::remove_all(cache);
