@@ -191,15 +191,19 @@ struct Rate {
 
 using AxisIndex = TableSet::AxisIndex;
 
-// The interval is the last one whose lower end is at or below x, from a binary search or, with an
-// index, from the bucket of x and a walk to the neighbouring interval
-Interval locate(const std::vector<double>& axis, double x, const char* name, const DeviceTable& table,
-                const AxisIndex* index = nullptr) {
+[[noreturn]] __attribute__((noinline, cold)) void refuse(const std::vector<double>& axis, double x, const char* name,
+                                                        const DeviceTable& table) {
   if (axis.size() < 2)
     throw TableError("table " + describe(table) + ": " + name + " axis has fewer than 2 points");
-  if (!(x >= axis.front() && x <= axis.back()))
-    throw TableError("table " + describe(table) + ": " + name + " = " + number(x) + " V is outside the grid [" +
-                     number(axis.front()) + ", " + number(axis.back()) + "]");
+  throw TableError("table " + describe(table) + ": " + name + " = " + number(x) + " V is outside the grid [" +
+                   number(axis.front()) + ", " + number(axis.back()) + "]");
+}
+
+// The interval is the last one whose lower end is at or below x, from a binary search or, with an
+// index, from the bucket of x and a walk to the neighbouring interval
+inline Interval locate(const std::vector<double>& axis, double x, const char* name, const DeviceTable& table,
+                       const AxisIndex* index = nullptr) {
+  if (axis.size() < 2 || !(x >= axis.front() && x <= axis.back())) refuse(axis, x, name, table);
 
   // a point on the last grid value stays in the last interval
   std::size_t lower;
@@ -360,44 +364,89 @@ Lookup forward(const DeviceTable& table, Quantity quantity, double vgs, double v
 // ----------------------------------------------------------------------------
 using Node = TableSet::Node;
 
-// One Vgs line of Id, as blend() gives it for two ends without slopes. The log step comes from
-// the node, where it was taken as log(b / a) once. Adding 0.0 turns a slope of -0 into +0, as
-// the sum of zero terms in blend() does.
-Lookup gate_line(const Node& low, const Node& high, const Interval& gate) {
+// The functions below give the results of blend() and linear_blend() on the same operands with
+// the arithmetic written out. Terms that those multiply by a zero rate or add as a zero slope are
+// left out, which can change only the sign of a zero.
+
+// a^(1-u) b^u of two slopes of one sign, else their linear blend, as blend() takes it where both
+// currents are zero
+inline double slope_blend(double from, double to, double u) {
+  return from > 0 && to > 0 ? std::pow(from, 1 - u) * std::pow(to, u) : (1 - u) * from + u * to;
+}
+
+// One Vgs line of Id. The log step comes from the node, where it was taken as log(b / a) once.
+inline void gate_line(const Node& low, const Node& high, const Interval& gate, double& value, double& slope) {
   const double a = low.value[id], b = high.value[id];
-  if (!(a > 0 && b > 0)) {
-    Lookup from, to;
-    from.value = a;
-    to.value   = b;
-    return blend(from, to, gate.weight, {gate.slope, 0, 0}, true);
+  const double u = gate.weight;
+  if (a > 0 && b > 0) {
+    const double ratio = low.gate_ratio;
+    value = u == 0 ? a : u == 1 ? b : a * std::exp(u * ratio);
+    slope = value * (ratio * gate.slope);
+  } else if (a == 0 && b == 0) {
+    value = 0;
+    slope = 0;
+  } else {
+    value = (1 - u) * a + u * b;
+    slope = (b - a) * gate.slope;
   }
-  const double u     = gate.weight;
-  const double ratio = low.gate_ratio;
-  const double value = u == 0 ? a : u == 1 ? b : a * std::exp(u * ratio);
-  Lookup       out;
-  out.value = value;
-  out.d_vgs = value * (ratio * gate.slope + 0.0);
+}
+
+// Log blend of Id between two points with all three slopes, either across the Vbs planes with
+// the weight's slope along Vbs or between temperatures
+template <bool across_planes>
+inline Lookup current_blend(const Lookup& a, const Lookup& b, double u, double body_slope = 0) {
+  Lookup out;
+  if (a.value > 0 && b.value > 0) {
+    const double ratio = std::log(b.value / a.value);
+    const double value = u == 0 ? a.value : u == 1 ? b.value : a.value * std::exp(u * ratio);
+    out.value = value;
+    out.d_vgs = value * ((1 - u) * a.d_vgs / a.value + u * b.d_vgs / b.value);
+    out.d_vds = value * ((1 - u) * a.d_vds / a.value + u * b.d_vds / b.value);
+    out.d_vbs = across_planes ? value * (ratio * body_slope)
+                              : value * ((1 - u) * a.d_vbs / a.value + u * b.d_vbs / b.value);
+    return out;
+  }
+  if (a.value == 0 && b.value == 0) {
+    out.d_vgs = slope_blend(a.d_vgs, b.d_vgs, u);
+    out.d_vds = slope_blend(a.d_vds, b.d_vds, u);
+    out.d_vbs = slope_blend(a.d_vbs, b.d_vbs, u);
+    return out;
+  }
+  out.value = (1 - u) * a.value + u * b.value;
+  out.d_vgs = (1 - u) * a.d_vgs + u * b.d_vgs;
+  out.d_vds = (1 - u) * a.d_vds + u * b.d_vds;
+  out.d_vbs = across_planes ? (b.value - a.value) * body_slope : (1 - u) * a.d_vbs + u * b.d_vbs;
   return out;
 }
 
-// Every quantity of one table, each equal to forward() of that quantity
-void forward_all(const Node* nodes, std::size_t gates, std::size_t drains, const Place& at, Lookups& out) {
+// Every quantity of one table, the charges side by side in the order of Quantity
+constexpr int charges = quantity_count - 1;
+
+struct Forward {
+  Lookup current;
+  double value[charges], gate[charges], drain[charges], body[charges];   // charge and its slopes
+};
+
+inline void forward_all(const Node* nodes, std::size_t gates, std::size_t drains, const Place& at, Forward& out) {
   const std::size_t plane_step = gates * drains;
   const Node*       corner     = nodes + (at.body.lower * gates + at.gate.lower) * drains + at.drain.lower;
+  const double      u = at.gate.weight, v = at.drain.weight, w = at.body.weight;
 
+  // Id: log along Vgs, linear along Vds, log between the Vbs planes
   Lookup planes[2];
   for (std::size_t p = 0; p < 2; ++p) {
     const Node* line = corner + p * plane_step;
-    const Lookup low  = gate_line(line[0], line[drains], at.gate);
-    const Lookup high = gate_line(line[1], line[drains + 1], at.gate);
-    planes[p] = linear_blend(low, high, at.drain.weight, {0, at.drain.slope, 0});
+    double low, low_slope, high, high_slope;
+    gate_line(line[0], line[drains], at.gate, low, low_slope);
+    gate_line(line[1], line[drains + 1], at.gate, high, high_slope);
+    planes[p].value = (1 - v) * low + v * high;
+    planes[p].d_vgs = (1 - v) * low_slope + v * high_slope;
+    planes[p].d_vds = (high - low) * at.drain.slope;
   }
-  out[id] = blend(planes[0], planes[1], at.body.weight, {0, 0, at.body.slope}, true);
+  out.current = current_blend<true>(planes[0], planes[1], w, at.body.slope);
 
-  // the charges side by side, each in the arithmetic of trilinear()
-  constexpr int charges = quantity_count - 1;
-  const double  u = at.gate.weight, v = at.drain.weight, w = at.body.weight;
-  double        value[2][charges], slope_gate[2][charges], slope_drain[2][charges];
+  // charges, each in the arithmetic of trilinear()
+  double value[2][charges], slope_gate[2][charges], slope_drain[2][charges];
   for (std::size_t p = 0; p < 2; ++p) {
     const Node*   c     = corner + p * plane_step;
     const double* c0    = &c[0].value[qg];
@@ -415,11 +464,20 @@ void forward_all(const Node* nodes, std::size_t gates, std::size_t drains, const
     }
   }
   for (int q = 0; q < charges; ++q) {
-    Lookup& charge = out[qg + q];
-    charge.value = (1 - w) * value[0][q] + w * value[1][q];
-    charge.d_vgs = (1 - w) * slope_gate[0][q] + w * slope_gate[1][q];
-    charge.d_vds = (1 - w) * slope_drain[0][q] + w * slope_drain[1][q];
-    charge.d_vbs = (value[1][q] - value[0][q]) * at.body.slope;
+    out.value[q] = (1 - w) * value[0][q] + w * value[1][q];
+    out.gate[q]  = (1 - w) * slope_gate[0][q] + w * slope_gate[1][q];
+    out.drain[q] = (1 - w) * slope_drain[0][q] + w * slope_drain[1][q];
+    out.body[q]  = (value[1][q] - value[0][q]) * at.body.slope;
+  }
+}
+
+// Linear blend of the charges between two temperatures
+inline void charge_blend(const Forward& a, const Forward& b, double u, Forward& out) {
+  for (int q = 0; q < charges; ++q) {
+    out.value[q] = (1 - u) * a.value[q] + u * b.value[q];
+    out.gate[q]  = (1 - u) * a.gate[q] + u * b.gate[q];
+    out.drain[q] = (1 - u) * a.drain[q] + u * b.drain[q];
+    out.body[q]  = (1 - u) * a.body[q] + u * b.body[q];
   }
 }
 
@@ -609,16 +667,24 @@ Lookups lookup_all_nodes(const DeviceTable& low, const Node* low_nodes, const No
   const bool  reversed = vds < 0;
   const Place at = reversed ? place(low, vgs - vds, -vds, vbs - vds, axes) : place(low, vgs, vds, vbs, axes);
   const std::size_t gates = low.grid.vgs.size(), drains = low.grid.vds.size();
-  Lookups           first, second, out;
+
+  Forward first;
   forward_all(low_nodes, gates, drains, at, first);
-  if (high_nodes) forward_all(high_nodes, gates, drains, at, second);
-  for (int q = 0; q < quantity_count; ++q) {
-    const Quantity quantity = static_cast<Quantity>(q);
-    const Quantity read     = reversed ? mirrored(quantity) : quantity;
-    Lookup         value    = first[read];
-    if (high_nodes) value = read == id ? blend(value, second[read], weight, {}, true)
-                                       : linear_blend(value, second[read], weight, {});
-    out[q] = reversed ? unmirror(value, quantity) : value;
+  if (high_nodes) {
+    Forward second;
+    forward_all(high_nodes, gates, drains, at, second);
+    first.current = current_blend<false>(first.current, second.current, weight);
+    charge_blend(first, second, weight, first);
+  }
+
+  // a reversed device reads the exchanged drain and source charges and returns the caller's slopes
+  Lookups out;
+  out[id] = reversed ? unmirror(first.current, id) : first.current;
+  for (int q = 0; q < charges; ++q) {
+    const Quantity quantity = static_cast<Quantity>(qg + q);
+    const int      read     = (reversed ? mirrored(quantity) : quantity) - qg;
+    const Lookup   value{first.value[read], first.gate[read], first.drain[read], first.body[read]};
+    out[quantity] = reversed ? unmirror(value, quantity) : value;
   }
   return out;
 }

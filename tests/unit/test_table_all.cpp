@@ -6,6 +6,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstring>
 #include <random>
 #include <vector>
 
@@ -122,12 +123,14 @@ DeviceTable uneven(double temperature, double scale) {
   return table;
 }
 
+// Bit by bit, so that the sign of a zero slope counts too
 void expect_identical(const Lookups& held, const Lookups& reference) {
   for (int q = 0; q < uftex::table::quantity_count; ++q) {
-    EXPECT_EQ(held[q].value, reference[q].value) << uftex::table::quantity_names[q];
-    EXPECT_EQ(held[q].d_vgs, reference[q].d_vgs) << uftex::table::quantity_names[q];
-    EXPECT_EQ(held[q].d_vds, reference[q].d_vds) << uftex::table::quantity_names[q];
-    EXPECT_EQ(held[q].d_vbs, reference[q].d_vbs) << uftex::table::quantity_names[q];
+    const double found[] = {held[q].value, held[q].d_vgs, held[q].d_vds, held[q].d_vbs};
+    const double wanted[] = {reference[q].value, reference[q].d_vgs, reference[q].d_vds, reference[q].d_vbs};
+    for (int k = 0; k < 4; ++k)
+      EXPECT_EQ(std::memcmp(&found[k], &wanted[k], sizeof(double)), 0)
+          << uftex::table::quantity_names[q] << " part " << k << ": " << found[k] << " against " << wanted[k];
   }
 }
 
