@@ -99,7 +99,12 @@ void Circuit::add_element(const std::string& name, std::shared_ptr<const Element
   for (int node : nodes)
     if (node < 0 || node >= static_cast<int>(nodes_.size()))
       throw SolverError("circuit: element " + name + " names a node that does not exist");
-  elements_.push_back({name, std::move(element), nodes});
+  Placed placed{name, std::move(element), nodes, {}, {}, 0};
+  for (std::size_t k = 0; k < nodes.size(); ++k) {
+    placed.unknown[k] = nodes_[nodes[k]].unknown;
+    if (placed.unknown[k] >= 0) placed.solved[placed.solved_count++] = static_cast<int>(k);
+  }
+  elements_.push_back(std::move(placed));
 }
 
 int Circuit::find(const std::string& name) const {
@@ -146,13 +151,11 @@ void Circuit::assemble(const Eigen::VectorXd& voltage, double time, System& syst
   system.current_slope.setZero(n, n);
 
   TerminalValues terminal{};
-  int            unknown[max_terminals];
   for (const Placed& placed : elements_) {
     const std::size_t count = placed.nodes.size();
     for (std::size_t k = 0; k < count; ++k) {
-      const Node& node = nodes_[placed.nodes[k]];
-      unknown[k]  = node.unknown;
-      terminal[k] = node.unknown >= 0 ? voltage[node.unknown] : node.drive.at(time);
+      const int unknown = placed.unknown[k];
+      terminal[k] = unknown >= 0 ? voltage[unknown] : nodes_[placed.nodes[k]].drive.at(time);
     }
 
     Response response;
@@ -162,14 +165,15 @@ void Circuit::assemble(const Eigen::VectorXd& voltage, double time, System& syst
       throw EvaluationError(placed.name + ": " + error.what());
     }
 
-    for (std::size_t k = 0; k < count; ++k) {
-      const int row = unknown[k];
-      if (row < 0) continue;
+    // driven terminals have no row or column
+    for (int r = 0; r < placed.solved_count; ++r) {
+      const int k   = placed.solved[r];
+      const int row = placed.unknown[k];
       system.charge[row] += response.charge[k];
       system.current[row] += response.current[k];
-      for (std::size_t j = 0; j < count; ++j) {
-        const int column = unknown[j];
-        if (column < 0) continue;
+      for (int c = 0; c < placed.solved_count; ++c) {
+        const int j      = placed.solved[c];
+        const int column = placed.unknown[j];
         system.charge_slope(row, column) += response.charge_slope[k][j];
         system.current_slope(row, column) += response.current_slope[k][j];
       }

@@ -122,6 +122,9 @@ class Circuit {
     std::string                    name;
     std::shared_ptr<const Element> element;
     std::vector<int>               nodes;
+    std::array<int, max_terminals> unknown;     // of each terminal, -1 where driven
+    std::array<int, max_terminals> solved{};    // terminals with an unknown, in order
+    int                            solved_count = 0;
   };
 
   int add(const std::string& name, int unknown, const Drive& drive);
