@@ -3,6 +3,8 @@
 // ============================================================================
 #include "solver/circuit.hpp"
 
+#include "solver/small_lu.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <sstream>
@@ -32,9 +34,23 @@ double largest(const Eigen::MatrixBase<Values>& values) {
 struct Workspace {
   explicit Workspace(int n) : residual(n), delta(n), carry(n), jacobian(n, n), lu(n) {}
 
+  // delta = -J^-1 residual, on the small LU where the size allows
+  void solve() {
+    const int n = static_cast<int>(residual.size());
+    if (n > SmallLu::max_size) {
+      lu.compute(jacobian);
+      delta = lu.solve(-residual);
+      return;
+    }
+    small.compute(jacobian.data(), n);
+    delta = -residual;
+    small.solve(delta.data(), delta.data());
+  }
+
   Eigen::VectorXd                      residual, delta, carry;
   Eigen::MatrixXd                      jacobian;
   Eigen::PartialPivLU<Eigen::MatrixXd> lu;
+  SmallLu                              small;
 };
 
 }  // namespace
@@ -256,8 +272,7 @@ Attempt newton_step(const Circuit& circuit, const Eigen::VectorXd& guess, double
     }
     work.residual = system.charge - previous.charge + step * (a * system.current + (1 - a) * previous.current);
     work.jacobian = system.charge_slope + a * step * system.current_slope;
-    work.lu.compute(work.jacobian);
-    work.delta = work.lu.solve(-work.residual);
+    work.solve();
     ++iterations;
     if (!work.delta.allFinite()) {
       attempt.failure = "singular Jacobian";
