@@ -89,11 +89,14 @@ DeviceTables load_tables(const config::Config& config, const std::string& tables
     }
   }
 
+  // Between two tables every grid node is blended once, so each lookup reads one table
   DeviceTables tables;
   for (const std::string& device : devices) {
+    const std::string folder = tables_dir + "/" + device + "/" + corner;
+    std::vector<table::DeviceTable> read;
+    for (double at : used) read.push_back(table::read_table(table::table_path(folder, at), device, corner, at));
     table::TableSet set;
-    for (double at : used)
-      set.add(table::read_table(table::table_path(tables_dir + "/" + device + "/" + corner, at), device, corner, at));
+    set.add(read.size() == 1 ? std::move(read[0]) : table::blend_tables(read[0], read[1], temperature));
     tables.emplace(device, std::move(set));
   }
   return tables;

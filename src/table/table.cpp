@@ -717,6 +717,29 @@ Lookups lookup_all(const DeviceTable& low, const DeviceTable& high, double vgs, 
                               (temperature - low.temperature) / (high.temperature - low.temperature));
 }
 
+DeviceTable blend_tables(const DeviceTable& low, const DeviceTable& high, double temperature) {
+  check_pair(low, high, temperature);
+  const double weight = (temperature - low.temperature) / (high.temperature - low.temperature);
+
+  DeviceTable table;
+  table.device      = low.device;
+  table.corner      = low.corner;
+  table.temperature = temperature;
+  table.cache_key   = ngspice::sha256_hex(low.cache_key + " " + high.cache_key + " " + number(temperature));
+  table.grid        = low.grid;
+  for (int q = 0; q < quantity_count; ++q) {
+    const std::vector<double>& a = low.values[q];
+    const std::vector<double>& b = high.values[q];
+    std::vector<double>&       blended = table.values[q];
+    blended.resize(a.size());
+    for (std::size_t n = 0; n < a.size(); ++n) {
+      const Lookup at_low{a[n]}, at_high{b[n]};
+      blended[n] = blend(at_low, at_high, weight, {}, q == id).value;
+    }
+  }
+  return table;
+}
+
 // ----------------------------------------------------------------------------
 //  TableSet
 // ----------------------------------------------------------------------------

@@ -65,6 +65,12 @@ Lookup lookup(const DeviceTable& table, Quantity quantity, double vgs, double vd
 Lookup lookup(const DeviceTable& low, const DeviceTable& high, Quantity quantity, double vgs, double vds,
               double vbs, double temperature);
 
+// One table at `temperature` from two tables of one grid at low < high, each grid node blended
+// as the pair lookup blends its values (Id in log form where both ends are positive, the charges
+// linearly). Its lookup differs from the pair lookup only where the pair lookup's linear Vds
+// step and its log blend between temperatures do not commute.
+DeviceTable blend_tables(const DeviceTable& low, const DeviceTable& high, double temperature);
+
 // Every quantity at one point, indexed by Quantity, equal to one lookup of each
 using Lookups = std::array<Lookup, quantity_count>;
 Lookups lookup_all(const DeviceTable& table, double vgs, double vds, double vbs);

@@ -7,11 +7,13 @@
 #include "config/config.hpp"
 #include "liberty/header.hpp"
 #include "solver/cell.hpp"
+#include "table/sweep.hpp"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
 #include <cstdio>
+#include <random>
 #include <string>
 #include <vector>
 
@@ -60,6 +62,66 @@ void report(const std::string& what, double solver_value, double reference_value
 }
 
 }  // namespace
+
+// ----------------------------------------------------------------------------
+//  Tables blended at the nodes
+// ----------------------------------------------------------------------------
+// The solver blends the two tables at every grid node once. Where |Id| is above 1 uA, the band
+// that the table checks gate, its Id must stay within 1e-5 of the pair lookup, and its charges
+// within 1e-12 of the largest charge of the tables, at random points in both Vds directions.
+// The worst Id from 1 nA to 1 uA is reported.
+TEST(SolverCrosscheck, BlendedTablesFollowThePairLookup) {
+  REQUIRE_ONCE(SolverSample, load_sample, sample);
+  const std::string build = build_dir();
+  for (const std::string device : {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"}) {
+    const std::string      folder = build + "/tables/" + device + "/tt";
+    uftex::table::TableSet pair;
+    pair.add(uftex::table::read_table(uftex::table::table_path(folder, 25), device, "tt", 25));
+    pair.add(uftex::table::read_table(uftex::table::table_path(folder, 37.5), device, "tt", 37.5));
+    const uftex::table::TableSet& blended = sample->tables.at(device);
+    const uftex::table::Grid&     grid    = pair.tables().front().grid;
+
+    double largest_charge = 0;
+    for (const uftex::table::DeviceTable& table : pair.tables())
+      for (int q = uftex::table::qg; q < uftex::table::quantity_count; ++q)
+        for (double charge : table.values[q]) largest_charge = std::max(largest_charge, std::abs(charge));
+
+    std::mt19937                           random(31);
+    std::uniform_real_distribution<double> gate(grid.vgs.front(), grid.vgs.back());
+    std::uniform_real_distribution<double> drain(-grid.vds.back(), grid.vds.back());
+    std::uniform_real_distribution<double> body(grid.vbs.front(), grid.vbs.back());
+    double worst_current = 0, worst_small = 0, worst_charge = 0;
+    int    compared = 0, gated = 0;
+    for (int n = 0; n < 20000; ++n) {
+      const double vgs = gate(random), vds = drain(random), vbs = body(random);
+      uftex::table::Lookups reference;
+      try {
+        reference = pair.at_all(vgs, vds, vbs, temperature);
+      } catch (const uftex::table::TableError&) {
+        EXPECT_THROW(blended.at_all(vgs, vds, vbs, temperature), uftex::table::TableError);
+        continue;
+      }
+      const uftex::table::Lookups found   = blended.at_all(vgs, vds, vbs, temperature);
+      const double                current = std::abs(reference[uftex::table::id].value);
+      const double error = std::abs(found[uftex::table::id].value / reference[uftex::table::id].value - 1);
+      if (current > 1e-6) {
+        worst_current = std::max(worst_current, error);
+        ++gated;
+      } else if (current > 1e-9) {
+        worst_small = std::max(worst_small, error);
+      }
+      for (int q = uftex::table::qg; q < uftex::table::quantity_count; ++q)
+        worst_charge = std::max(worst_charge, std::abs(found[q].value - reference[q].value) / largest_charge);
+      ++compared;
+    }
+    std::printf("[ crosscheck ] %s at %g C, %d points: Id within %.3g of the pair lookup above 1 uA (%d points) and "
+                "%.3g from 1 nA to 1 uA, charges within %.3g of the largest charge\n",
+                device.c_str(), temperature, compared, worst_current, gated, worst_small, worst_charge);
+    EXPECT_GT(gated, 1000) << device;
+    EXPECT_LE(worst_current, 1e-5) << device;
+    EXPECT_LE(worst_charge, 1e-12) << device;
+  }
+}
 
 // ----------------------------------------------------------------------------
 //  Grid coverage at the highest supply (design review DR2)

@@ -202,3 +202,94 @@ TEST(TableLookupAll, SetOfOneEqualsTheTableToTheLastBit) {
   }
   EXPECT_GT(compared, 2000);
 }
+
+// ----------------------------------------------------------------------------
+//  Tables blended at the nodes
+// ----------------------------------------------------------------------------
+TEST(TableBlend, NodesEqualThePairLookup) {
+  const DeviceTable low = uneven(25, 1), high = uneven(37.5, 1.3);
+  const DeviceTable blended = uftex::table::blend_tables(low, high, 31);
+  EXPECT_EQ(blended.temperature, 31);
+  EXPECT_EQ(blended.grid.vgs, low.grid.vgs);
+
+  int compared = 0;
+  for (std::size_t k = 0; k < low.grid.vbs.size(); k += 3)
+    for (std::size_t i = 0; i < low.grid.vgs.size(); i += 7)
+      for (std::size_t j = 0; j < low.grid.vds.size(); j += 5) {
+        const double vgs = low.grid.vgs[i], vds = low.grid.vds[j], vbs = low.grid.vbs[k];
+        const Lookups pair = uftex::table::lookup_all(low, high, vgs, vds, vbs, 31);
+        for (int q = 0; q < uftex::table::quantity_count; ++q)
+          EXPECT_EQ(blended.at(static_cast<Quantity>(q), k, i, j), pair[q].value)
+              << uftex::table::quantity_names[q] << " at " << vgs << ", " << vds << ", " << vbs;
+        ++compared;
+      }
+  EXPECT_GT(compared, 100);
+}
+
+// Scaling every node by one factor commutes with each interpolation step, so the blended
+// table and the pair differ by rounding only. The current is made positive off the Vds = 0
+// line, because a cell with nodes of both signs mixes a log and a linear blend.
+TEST(TableBlend, UniformTemperatureScalingMatchesThePairOffTheGrid) {
+  DeviceTable low = uneven(25, 1), high = uneven(37.5, 1.3);
+  for (DeviceTable* table : {&low, &high})
+    for (double& current : table->values[uftex::table::id]) current = std::abs(current);
+  TableSet blended;
+  blended.add(uftex::table::blend_tables(low, high, 31));
+
+  int compared = 0;
+  for (const auto& p : probe_points(low)) {
+    Lookups pair;
+    try {
+      pair = uftex::table::lookup_all(low, high, p[0], p[1], p[2], 31);
+    } catch (const TableError&) {
+      EXPECT_THROW(blended.at_all(p[0], p[1], p[2], 31), TableError);
+      continue;
+    }
+    const Lookups one = blended.at_all(p[0], p[1], p[2], 31);
+    for (int q = 0; q < uftex::table::quantity_count; ++q) {
+      const double scale = std::abs(pair[q].value) + std::abs(pair[q].d_vgs) + std::abs(pair[q].d_vds) +
+                           std::abs(pair[q].d_vbs);
+      EXPECT_NEAR(one[q].value, pair[q].value, 1e-12 * scale) << uftex::table::quantity_names[q];
+      EXPECT_NEAR(one[q].d_vgs, pair[q].d_vgs, 1e-12 * scale) << uftex::table::quantity_names[q];
+      EXPECT_NEAR(one[q].d_vds, pair[q].d_vds, 1e-12 * scale) << uftex::table::quantity_names[q];
+      EXPECT_NEAR(one[q].d_vbs, pair[q].d_vbs, 1e-12 * scale) << uftex::table::quantity_names[q];
+    }
+    ++compared;
+  }
+  EXPECT_GT(compared, 2000);
+}
+
+TEST(TableBlend, EachEndGivesItsOwnTable) {
+  const DeviceTable low = uneven(25, 1), high = uneven(37.5, 1.3);
+  EXPECT_EQ(uftex::table::blend_tables(low, high, 25).values, low.values);
+  EXPECT_EQ(uftex::table::blend_tables(low, high, 37.5).values, high.values);
+}
+
+// Log blend where both currents are positive, linear where either is zero or negative
+TEST(TableBlend, CurrentOfMixedSignIsLinear) {
+  DeviceTable low = uneven(25, 1), high = uneven(37.5, 1.3);
+  const std::size_t node = 3 * low.grid.vds.size() + 5;
+  low.values[uftex::table::id][node]  = 2e-6;
+  high.values[uftex::table::id][node] = -1e-6;
+  const DeviceTable blended = uftex::table::blend_tables(low, high, 31);
+  EXPECT_DOUBLE_EQ(blended.values[uftex::table::id][node], (1 - 0.48) * 2e-6 + 0.48 * -1e-6);
+
+  low.values[uftex::table::id][node]  = 2e-6;
+  high.values[uftex::table::id][node] = 8e-6;
+  EXPECT_DOUBLE_EQ(uftex::table::blend_tables(low, high, 31).values[uftex::table::id][node],
+                   2e-6 * std::pow(4.0, 0.48));
+}
+
+TEST(TableBlend, TemperatureOutsideThePairOrAnotherGridFails) {
+  const DeviceTable low = uneven(25, 1), high = uneven(37.5, 1.3);
+  EXPECT_THROW(uftex::table::blend_tables(low, high, 24.9), TableError);
+  EXPECT_THROW(uftex::table::blend_tables(low, high, 37.6), TableError);
+  EXPECT_THROW(uftex::table::blend_tables(high, low, 31), TableError);
+
+  DeviceTable other = high;
+  other.grid.vds.back() += 0.1;
+  EXPECT_THROW(uftex::table::blend_tables(low, other, 31), TableError);
+  other        = high;
+  other.device = "pfet_01v8";
+  EXPECT_THROW(uftex::table::blend_tables(low, other, 31), TableError);
+}
