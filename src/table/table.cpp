@@ -199,31 +199,36 @@ using AxisIndex = TableSet::AxisIndex;
                    number(axis.front()) + ", " + number(axis.back()) + "]");
 }
 
-// The interval is the last one whose lower end is at or below x, from a binary search or, with an
-// index, from the bucket of x and a walk to the neighbouring interval
-inline Interval locate(const std::vector<double>& axis, double x, const char* name, const DeviceTable& table,
-                       const AxisIndex* index = nullptr) {
+// The interval is the last one whose lower end is at or below x, from a binary search
+Interval locate(const std::vector<double>& axis, double x, const char* name, const DeviceTable& table) {
   if (axis.size() < 2 || !(x >= axis.front() && x <= axis.back())) refuse(axis, x, name, table);
 
   // a point on the last grid value stays in the last interval
-  std::size_t lower;
-  if (index) {
-    const double      at     = (x - index->origin) * index->scale;
-    const std::size_t bucket = std::min<std::size_t>(at > 0 ? static_cast<std::size_t>(at) : 0, index->lower.size() - 1);
-    lower = index->lower[bucket];
-    while (lower + 2 < axis.size() && axis[lower + 1] <= x) ++lower;
-    while (lower > 0 && axis[lower] > x) --lower;
-  } else {
-    const auto above = std::upper_bound(axis.begin(), axis.end(), x);
-    lower = std::min<std::size_t>(std::distance(axis.begin(), above) - 1, axis.size() - 2);
-  }
-  const double step = axis[lower + 1] - axis[lower];
+  const auto        above = std::upper_bound(axis.begin(), axis.end(), x);
+  const std::size_t lower = std::min<std::size_t>(std::distance(axis.begin(), above) - 1, axis.size() - 2);
+  const double      step  = axis[lower + 1] - axis[lower];
 
   Interval interval;
   interval.lower  = lower;
   interval.weight = (x - axis[lower]) / step;
   interval.slope  = 1 / step;
   return interval;
+}
+
+// The same interval from the bucket of x and a walk to the neighbouring interval, with the
+// slope that the index holds
+inline Interval locate(const std::vector<double>& axis, double x, const char* name, const DeviceTable& table,
+                       const AxisIndex& index) {
+  const double*     grid = axis.data();
+  const std::size_t last = axis.size() - 1;
+  if (!(x >= grid[0] && x <= grid[last])) refuse(axis, x, name, table);
+
+  const double at     = (x - index.origin) * index.scale;
+  std::size_t  lower  = index.lower[std::min<std::size_t>(at > 0 ? static_cast<std::size_t>(at) : 0,
+                                                          index.lower.size() - 1)];
+  while (lower + 1 < last && grid[lower + 1] <= x) ++lower;
+  while (lower > 0 && grid[lower] > x) --lower;
+  return {lower, (x - grid[lower]) / (grid[lower + 1] - grid[lower]), index.slope[lower]};
 }
 
 // a at weight 0, b at weight 1, carrying the gradients of both ends and of the weight
@@ -272,10 +277,14 @@ struct Place {
   Interval gate, drain, body;
 };
 
-Place place(const DeviceTable& table, double vgs, double vds, double vbs, const AxisIndex* axes = nullptr) {
-  return {locate(table.grid.vgs, vgs, "Vgs", table, axes ? &axes[0] : nullptr),
-          locate(table.grid.vds, vds, "Vds", table, axes ? &axes[1] : nullptr),
-          locate(table.grid.vbs, vbs, "Vbs", table, axes ? &axes[2] : nullptr)};
+Place place(const DeviceTable& table, double vgs, double vds, double vbs) {
+  return {locate(table.grid.vgs, vgs, "Vgs", table), locate(table.grid.vds, vds, "Vds", table),
+          locate(table.grid.vbs, vbs, "Vbs", table)};
+}
+
+inline Place place(const DeviceTable& table, double vgs, double vds, double vbs, const AxisIndex* axes) {
+  return {locate(table.grid.vgs, vgs, "Vgs", table, axes[0]), locate(table.grid.vds, vds, "Vds", table, axes[1]),
+          locate(table.grid.vbs, vbs, "Vbs", table, axes[2])};
 }
 
 // Four buckets per grid interval on average
@@ -290,6 +299,7 @@ AxisIndex index_axis(const std::vector<double>& axis) {
     index.lower[k]   = std::min<std::size_t>(std::max<std::ptrdiff_t>(std::distance(axis.begin(), above) - 1, 0),
                                              axis.size() - 2);
   }
+  for (std::size_t k = 0; k + 1 < axis.size(); ++k) index.slope.push_back(1 / (axis[k + 1] - axis[k]));
   return index;
 }
 
@@ -678,15 +688,13 @@ Lookups lookup_all_nodes(const DeviceTable& low, const Node* low_nodes, const No
   }
 
   // a reversed device reads the exchanged drain and source charges and returns the caller's slopes
-  Lookups out;
-  out[id] = reversed ? unmirror(first.current, id) : first.current;
-  for (int q = 0; q < charges; ++q) {
-    const Quantity quantity = static_cast<Quantity>(qg + q);
-    const int      read     = (reversed ? mirrored(quantity) : quantity) - qg;
-    const Lookup   value{first.value[read], first.gate[read], first.drain[read], first.body[read]};
-    out[quantity] = reversed ? unmirror(value, quantity) : value;
-  }
-  return out;
+  const auto charge = [&](Quantity quantity) {
+    const int    read = (reversed ? mirrored(quantity) : quantity) - qg;
+    const Lookup value{first.value[read], first.gate[read], first.drain[read], first.body[read]};
+    return reversed ? unmirror(value, quantity) : value;
+  };
+  static_assert(id == 0 && qg == 1 && qd == 2 && qs == 3 && qb == 4, "Lookups in the order of Quantity");
+  return {reversed ? unmirror(first.current, id) : first.current, charge(qg), charge(qd), charge(qs), charge(qb)};
 }
 
 Lookups lookup_all_unchecked(const DeviceTable& low, const DeviceTable* high, double vgs, double vds, double vbs,

@@ -97,6 +97,7 @@ class TableSet {
     double                   origin = 0;
     double                   scale  = 0;   // buckets per volt
     std::vector<std::size_t> lower;
+    std::vector<double>      slope;        // 1 / width of each interval
   };
 
  private:
