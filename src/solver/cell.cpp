@@ -35,30 +35,37 @@ void TableTransistor::evaluate(const TerminalValues& voltage, Response& response
   const double vds = sign_ * (voltage[drain] - voltage[source]);
   const double vbs = sign_ * (voltage[bulk] - voltage[source]);
 
-  const table::Lookups      all       = tables_->at_all(vgs, vds, vbs, temperature_);
-  constexpr table::Quantity charges[] = {table::qd, table::qg, table::qs, table::qb};   // terminal order
-  for (int q = 0; q < 5; ++q) {
-    const table::Lookup& found = all[q == 0 ? table::id : charges[q - 1]];
+  const table::Lookups all   = tables_->at_all(vgs, vds, vbs, temperature_);
+  const double         scale = sign_ * multiplier_;
 
-    const double   value = sign_ * multiplier_ * found.value;
-    TerminalValues slope{};
+  // value and slopes by terminal voltage, in terminal order
+  const auto terminal_slopes = [this](const table::Lookup& found, TerminalValues& slope) {
     slope[drain]  = multiplier_ * found.d_vds;
     slope[gate]   = multiplier_ * found.d_vgs;
-    slope[bulk]   = multiplier_ * found.d_vbs;
     slope[source] = -multiplier_ * (found.d_vgs + found.d_vds + found.d_vbs);
+    slope[bulk]   = multiplier_ * found.d_vbs;
+  };
 
-    if (q == 0) {
-      response.current[drain]  = value;
-      response.current[source] = -value;
-      for (int k = 0; k < 4; ++k) {
-        response.current_slope[drain][k]  = slope[k];
-        response.current_slope[source][k] = -slope[k];
-      }
-    } else {
-      const int terminal = q - 1;
-      response.charge[terminal]       = value;
-      response.charge_slope[terminal] = slope;
-    }
+  const table::Lookup& current = all[table::id];
+  const double         value   = scale * current.value;
+  TerminalValues       slope;
+  terminal_slopes(current, slope);
+  response.current[drain]  = value;
+  response.current[gate]   = 0;
+  response.current[source] = -value;
+  response.current[bulk]   = 0;
+  for (int k = 0; k < 4; ++k) {
+    response.current_slope[drain][k]  = slope[k];
+    response.current_slope[gate][k]   = 0;
+    response.current_slope[source][k] = -slope[k];
+    response.current_slope[bulk][k]   = 0;
+  }
+
+  constexpr table::Quantity charges[] = {table::qd, table::qg, table::qs, table::qb};   // terminal order
+  for (int terminal = 0; terminal < 4; ++terminal) {
+    const table::Lookup& charge = all[charges[terminal]];
+    response.charge[terminal] = scale * charge.value;
+    terminal_slopes(charge, response.charge_slope[terminal]);
   }
 }
 

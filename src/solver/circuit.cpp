@@ -32,7 +32,7 @@ double largest(const Eigen::MatrixBase<Values>& values) {
 
 // Vectors and the factorisation of one Newton iteration, kept over a run to avoid allocations
 struct Workspace {
-  explicit Workspace(int n) : residual(n), delta(n), carry(n), jacobian(n, n), lu(n) {}
+  explicit Workspace(int n) : residual(n), delta(n), jacobian(n, n), lu(n) {}
 
   // delta = -J^-1 residual, on the small LU where the size allows
   void solve() {
@@ -47,7 +47,7 @@ struct Workspace {
     small.solve(delta.data(), delta.data());
   }
 
-  Eigen::VectorXd                      residual, delta, carry;
+  Eigen::VectorXd                      residual, delta;
   Eigen::MatrixXd                      jacobian;
   Eigen::PartialPivLU<Eigen::MatrixXd> lu;
   SmallLu                              small;
@@ -59,6 +59,7 @@ struct Workspace {
 //  Linear elements
 // ----------------------------------------------------------------------------
 void Capacitor::evaluate(const TerminalValues& voltage, Response& response) const {
+  response = {};
   const double charge = capacitance_ * (voltage[0] - voltage[1]);
   response.charge[0] = charge;
   response.charge[1] = -charge;
@@ -69,6 +70,7 @@ void Capacitor::evaluate(const TerminalValues& voltage, Response& response) cons
 }
 
 void Conductance::evaluate(const TerminalValues& voltage, Response& response) const {
+  response = {};
   const double current = conductance_ * (voltage[0] - voltage[1]);
   response.current[0] = current;
   response.current[1] = -current;
@@ -79,6 +81,7 @@ void Conductance::evaluate(const TerminalValues& voltage, Response& response) co
 }
 
 void CurrentSource::evaluate(const TerminalValues&, Response& response) const {
+  response = {};
   response.current[0] = current_;
   response.current[1] = -current_;
 }
@@ -167,6 +170,7 @@ void Circuit::assemble(const Eigen::VectorXd& voltage, double time, System& syst
   system.current_slope.setZero(n, n);
 
   TerminalValues terminal{};
+  Response       response;
   for (const Placed& placed : elements_) {
     const std::size_t count = placed.nodes.size();
     for (std::size_t k = 0; k < count; ++k) {
@@ -174,7 +178,6 @@ void Circuit::assemble(const Eigen::VectorXd& voltage, double time, System& syst
       terminal[k] = unknown >= 0 ? voltage[unknown] : nodes_[placed.nodes[k]].drive.at(time);
     }
 
-    Response response;
     try {
       placed.element->evaluate(terminal, response);
     } catch (const std::exception& error) {
@@ -254,11 +257,15 @@ struct Attempt {
 // 1 for backward Euler. An iteration converges when its residual is within the charge tolerance
 // and the update it gives is within the voltage tolerance. The update is applied, and `system`
 // carries the charges and currents moved along it to first order, which saves an evaluation a
-// step at an error of C dv^2 (below 1e-27 C here).
-Attempt newton_step(const Circuit& circuit, const Eigen::VectorXd& guess, double time, double step, bool euler,
-                    const Circuit::System& previous, Circuit::System& system, Workspace& work, int& iterations) {
+// step at an error of C dv^2 (below 1e-27 C here). The loops keep the order of operations of the
+// Eigen expressions that they replace, whose per-call overhead outweighs a system of two nodes.
+void newton_step(const Circuit& circuit, const Eigen::VectorXd& guess, double time, double step, bool euler,
+                 const Circuit::System& previous, Circuit::System& system, Workspace& work, int& iterations,
+                 Attempt& attempt) {
+  const int    n = circuit.unknowns();
   const double a = euler ? 1.0 : 0.5;
-  Attempt      attempt;
+  attempt.converged = false;
+  attempt.failure.clear();
   attempt.voltage = guess;
   Eigen::VectorXd& voltage = attempt.voltage;
   double           update  = std::numeric_limits<double>::infinity();
@@ -268,31 +275,45 @@ Attempt newton_step(const Circuit& circuit, const Eigen::VectorXd& guess, double
       circuit.assemble(voltage, time, system);
     } catch (const EvaluationError& error) {
       attempt.failure = error.what();
-      return attempt;
+      return;
     }
-    work.residual = system.charge - previous.charge + step * (a * system.current + (1 - a) * previous.current);
-    work.jacobian = system.charge_slope + a * step * system.current_slope;
+    double residual = 0;
+    for (int i = 0; i < n; ++i) {
+      work.residual[i] = system.charge[i] - previous.charge[i] +
+                         step * (a * system.current[i] + (1 - a) * previous.current[i]);
+      residual = std::max(residual, std::abs(work.residual[i]));
+    }
+    const double scale = a * step;
+    for (int k = 0; k < n * n; ++k)
+      work.jacobian.data()[k] = system.charge_slope.data()[k] + scale * system.current_slope.data()[k];
     work.solve();
     ++iterations;
     if (!work.delta.allFinite()) {
       attempt.failure = "singular Jacobian";
-      return attempt;
+      return;
     }
-    voltage += work.delta;
-    update = largest(work.delta);
+    update = 0;
+    for (int i = 0; i < n; ++i) {
+      voltage[i] += work.delta[i];
+      update = std::max(update, std::abs(work.delta[i]));
+    }
 
-    if (update < voltage_tolerance && largest(work.residual) < charge_tolerance) {
-      work.carry.noalias() = system.charge_slope * work.delta;
-      system.charge += work.carry;
-      work.carry.noalias() = system.current_slope * work.delta;
-      system.current += work.carry;
+    if (update < voltage_tolerance && residual < charge_tolerance) {
+      for (int i = 0; i < n; ++i) {
+        double charge = 0, current = 0;
+        for (int j = 0; j < n; ++j) {
+          charge += system.charge_slope(i, j) * work.delta[j];
+          current += system.current_slope(i, j) * work.delta[j];
+        }
+        system.charge[i] += charge;
+        system.current[i] += current;
+      }
       attempt.converged = true;
-      return attempt;
+      return;
     }
   }
   attempt.failure = "no convergence in " + std::to_string(newton_limit) + " Newton iterations (last update " +
                     number(update) + " V)";
-  return attempt;
 }
 
 void record(Trace& trace, double time, const Eigen::VectorXd& voltage) {
@@ -328,6 +349,7 @@ Trace run_transient(const Circuit& circuit, const Eigen::VectorXd& initial, cons
   Eigen::VectorXd voltage = initial, before = initial, guess = initial;
   double          last_step = 0;
   Workspace       work(n);
+  Attempt         attempt;
 
   while (trace.steps < step_limit && time < limits.end) {
     // bounds of this step
@@ -346,11 +368,10 @@ Trace run_transient(const Circuit& circuit, const Eigen::VectorXd& initial, cons
 
     // Newton, halving on failure and shortening a step that moves a node too far
     const double planned = bound;
-    Attempt      attempt;
     for (int halvings = 0;;) {
       guess = voltage;
       if (!euler && last_step > 0) guess += (voltage - before) * (bound / last_step);
-      attempt = newton_step(circuit, guess, time + bound, bound, euler, previous, system, work, trace.iterations);
+      newton_step(circuit, guess, time + bound, bound, euler, previous, system, work, trace.iterations, attempt);
       if (!attempt.converged) {
         if (++halvings > halving_limit)
           throw SolverError("step of " + number(planned) + " s at " + number(time) + " s did not converge after " +

@@ -33,6 +33,7 @@ struct Response {
   TerminalSlopes charge_slope{};
 };
 
+// evaluate() sets every value of the response, so that one response can serve every element
 class Element {
  public:
   virtual ~Element() = default;

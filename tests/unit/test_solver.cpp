@@ -164,3 +164,26 @@ TEST(SolverIntegration, DcOfADivider) {
   const Eigen::VectorXd state = uftex::solver::solve_dc_from_rails(circuit, 0, 0, 1.8);
   EXPECT_NEAR(state[0], 1.35, 1e-9);
 }
+
+// ----------------------------------------------------------------------------
+//  Element responses
+// ----------------------------------------------------------------------------
+// The assembly reuses one response for every element, so each element overwrites all of it
+TEST(SolverElements, EveryValueOfTheResponseIsSet) {
+  const Capacitor     capacitor(capacitance);
+  const Conductance   resistor(conductance);
+  const CurrentSource source(1e-6);
+  for (const uftex::solver::Element* element :
+       std::initializer_list<const uftex::solver::Element*>{&capacitor, &resistor, &source}) {
+    uftex::solver::Response response;
+    for (auto* row : {&response.current, &response.charge}) row->fill(std::nan(""));
+    for (auto* rows : {&response.current_slope, &response.charge_slope})
+      for (auto& row : *rows) row.fill(std::nan(""));
+    element->evaluate({0.7, 0.2, 0, 0}, response);
+    for (int k = 0; k < uftex::solver::max_terminals; ++k) {
+      EXPECT_TRUE(std::isfinite(response.current[k]) && std::isfinite(response.charge[k]));
+      for (int j = 0; j < uftex::solver::max_terminals; ++j)
+        EXPECT_TRUE(std::isfinite(response.current_slope[k][j]) && std::isfinite(response.charge_slope[k][j]));
+    }
+  }
+}

@@ -116,6 +116,25 @@ TEST(SolverTransistor, CurrentAndChargesFollowTerminals) {
   }
 }
 
+// The assembly reuses one response for every element, so the transistor overwrites all of it,
+// with zero current into the gate and the bulk
+TEST(SolverTransistor, EveryValueOfTheResponseIsSet) {
+  const TableSet n = set_of("nfet_01v8");
+  Response       response;
+  for (auto* row : {&response.current, &response.charge}) row->fill(std::nan(""));
+  for (auto* rows : {&response.current_slope, &response.charge_slope})
+    for (auto& row : *rows) row.fill(std::nan(""));
+  TableTransistor(n, false, 1, 25).evaluate({1.03, 0.87, 0.05, -0.21}, response);
+  for (int k = 0; k < 4; ++k) {
+    EXPECT_TRUE(std::isfinite(response.current[k]) && std::isfinite(response.charge[k]));
+    for (int j = 0; j < 4; ++j)
+      EXPECT_TRUE(std::isfinite(response.current_slope[k][j]) && std::isfinite(response.charge_slope[k][j]));
+  }
+  EXPECT_EQ(response.current[1], 0);
+  EXPECT_EQ(response.current[3], 0);
+  for (int j = 0; j < 4; ++j) EXPECT_EQ(response.current_slope[1][j], 0);
+}
+
 // ----------------------------------------------------------------------------
 //  Grid edge
 // ----------------------------------------------------------------------------
