@@ -11,7 +11,8 @@
 #
 # bench/step.sh solver [OPTIONS] times every solver edge at one point at 31 C against the
 # ngspice bench on the tables of BUILD (build/ci unless set), which make tables
-# CONFIG=config/ci.toml BUILD=build/ci writes. OPTIONS go to uftex_solver_bench.
+# CONFIG=config/ci.toml BUILD=build/ci writes. OPTIONS go to uftex_solver_bench, and
+# --engines solver leaves ngspice out, for a callgrind count of the solver edges.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 step=${1:?usage: bench/step.sh devices|tables|liberty|kit [RUNS] | solver [OPTIONS]}
