@@ -169,13 +169,20 @@ void Circuit::assemble(const Eigen::VectorXd& voltage, double time, System& syst
   system.charge_slope.setZero(n, n);
   system.current_slope.setZero(n, n);
 
+  // Raw storage, because the build keeps Eigen's index checks, which cost more than the sums
+  const double* state         = voltage.data();
+  double*       charge        = system.charge.data();
+  double*       current       = system.current.data();
+  double*       charge_slope  = system.charge_slope.data();
+  double*       current_slope = system.current_slope.data();
+
   TerminalValues terminal{};
   Response       response;
   for (const Placed& placed : elements_) {
     const std::size_t count = placed.nodes.size();
     for (std::size_t k = 0; k < count; ++k) {
       const int unknown = placed.unknown[k];
-      terminal[k] = unknown >= 0 ? voltage[unknown] : nodes_[placed.nodes[k]].drive.at(time);
+      terminal[k] = unknown >= 0 ? state[unknown] : nodes_[placed.nodes[k]].drive.at(time);
     }
 
     try {
@@ -188,13 +195,13 @@ void Circuit::assemble(const Eigen::VectorXd& voltage, double time, System& syst
     for (int r = 0; r < placed.solved_count; ++r) {
       const int k   = placed.solved[r];
       const int row = placed.unknown[k];
-      system.charge[row] += response.charge[k];
-      system.current[row] += response.current[k];
+      charge[row] += response.charge[k];
+      current[row] += response.current[k];
       for (int c = 0; c < placed.solved_count; ++c) {
-        const int j      = placed.solved[c];
-        const int column = placed.unknown[j];
-        system.charge_slope(row, column) += response.charge_slope[k][j];
-        system.current_slope(row, column) += response.current_slope[k][j];
+        const int j     = placed.solved[c];
+        const int entry = row + n * placed.unknown[j];
+        charge_slope[entry] += response.charge_slope[k][j];
+        current_slope[entry] += response.current_slope[k][j];
       }
     }
   }
@@ -277,15 +284,22 @@ void newton_step(const Circuit& circuit, const Eigen::VectorXd& guess, double ti
       attempt.failure = error.what();
       return;
     }
-    double residual = 0;
+    const double* charge        = system.charge.data();
+    const double* current       = system.current.data();
+    const double* charge_slope  = system.charge_slope.data();
+    const double* current_slope = system.current_slope.data();
+    double*       residual      = work.residual.data();
+    double*       jacobian      = work.jacobian.data();
+    double*       delta         = work.delta.data();
+
+    double largest_residual = 0;
     for (int i = 0; i < n; ++i) {
-      work.residual[i] = system.charge[i] - previous.charge[i] +
-                         step * (a * system.current[i] + (1 - a) * previous.current[i]);
-      residual = std::max(residual, std::abs(work.residual[i]));
+      residual[i] = charge[i] - previous.charge.data()[i] +
+                    step * (a * current[i] + (1 - a) * previous.current.data()[i]);
+      largest_residual = std::max(largest_residual, std::abs(residual[i]));
     }
     const double scale = a * step;
-    for (int k = 0; k < n * n; ++k)
-      work.jacobian.data()[k] = system.charge_slope.data()[k] + scale * system.current_slope.data()[k];
+    for (int k = 0; k < n * n; ++k) jacobian[k] = charge_slope[k] + scale * current_slope[k];
     work.solve();
     ++iterations;
     if (!work.delta.allFinite()) {
@@ -294,19 +308,19 @@ void newton_step(const Circuit& circuit, const Eigen::VectorXd& guess, double ti
     }
     update = 0;
     for (int i = 0; i < n; ++i) {
-      voltage[i] += work.delta[i];
-      update = std::max(update, std::abs(work.delta[i]));
+      voltage.data()[i] += delta[i];
+      update = std::max(update, std::abs(delta[i]));
     }
 
-    if (update < voltage_tolerance && residual < charge_tolerance) {
+    if (update < voltage_tolerance && largest_residual < charge_tolerance) {
       for (int i = 0; i < n; ++i) {
-        double charge = 0, current = 0;
+        double charge_step = 0, current_step = 0;
         for (int j = 0; j < n; ++j) {
-          charge += system.charge_slope(i, j) * work.delta[j];
-          current += system.current_slope(i, j) * work.delta[j];
+          charge_step += charge_slope[i + n * j] * delta[j];
+          current_step += current_slope[i + n * j] * delta[j];
         }
-        system.charge[i] += charge;
-        system.current[i] += current;
+        system.charge.data()[i] += charge_step;
+        system.current.data()[i] += current_step;
       }
       attempt.converged = true;
       return;
