@@ -70,11 +70,18 @@ step of size h from the state v_prev solves
 
 where Q is the charge and I the current from each node into the elements,
 with a = 1/2 for a trapezoidal step and a = 1 for the backward Euler step
-that follows t = 0 and the end of the ramp. Newton iteration solves F on an
-Eigen dense LU of dQ/dv + a h dI/dv, whose entries are the exact partial
-derivatives of the interpolated tables (the Lookup slopes along Vgs, Vds and
-Vbs, mapped to the four terminal voltages). The first guess of each step is
-the linear extrapolation of the last two states.
+that follows t = 0 and the end of the ramp. Newton iteration solves F on a
+dense LU with partial pivoting of dQ/dv + a h dI/dv, whose entries are the
+exact partial derivatives of the interpolated tables (the Lookup slopes along
+Vgs, Vds and Vbs, mapped to the four terminal voltages). The first guess of
+each step is the linear extrapolation of the last two states.
+
+Up to eight unknowns the LU is the solver's own (src/solver/small_lu.cpp),
+because Eigen's per-call overhead outweighs the factorisation of a system of
+one or two nodes. It follows the arithmetic of Eigen's PartialPivLU at those
+sizes, so its solutions equal Eigen's to the last bit, which the unit test
+``SmallLu.EqualsEigenToTheLastBitAtEverySize`` checks on 200 random systems of
+each size. Larger circuits and the DC solution use Eigen's PartialPivLU.
 
 The constants of the iteration are given in the following table.
 
@@ -134,11 +141,47 @@ state and point in the message, and never give a value:
 * a DC solution that does not converge from either rail or has a singular
   Jacobian (a node without a DC path).
 
-The table pair is chosen once a run: the tables at the two table temperatures
-that bracket the run's temperature, or the one table at that temperature. Id
-is blended between them in log form and the charges linearly, as the TableSet
-of the device tables does it. One lookup of a transistor locates the grid cell
-once for its current and four charges and for both tables.
+The tables are chosen once a run. At a table temperature the solver reads
+that table. Between two table temperatures it blends the two tables at every
+grid node once, Id in log form where both values are positive and linearly
+otherwise, and the charges linearly, so each lookup reads one table. One
+lookup of a transistor locates the grid cell once for its current and four
+charges.
+
+The table checks measure the lookup of the TableSet, which interpolates each
+table first and then blends the two results. The two orders agree to rounding
+wherever the log blend between temperatures commutes with the linear step
+along Vds, which fails only in grid cells whose currents change sign or shape
+between the two temperatures. The cross-check
+``SolverCrosscheck.BlendedTablesFollowThePairLookup`` compares the blended
+table with the TableSet pair at 20000 random points of each device at 31 C on
+the CI tables, in both Vds directions, and bounds the Id error above 1 uA to
+1e-5 and the charge error to 1e-12 of the largest charge. Its run at commit
+627c6a4 gave the largest errors in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Id above 1 uA
+     - Id from 1 nA to 1 uA
+     - Charges, share of the largest charge
+   * - nfet_01v8
+     - 1.9e-7
+     - 5.6e-5
+     - 3.8e-16
+   * - nfet_01v8_lvt
+     - 1.7e-7
+     - 1.3e-3
+     - 3.1e-16
+   * - pfet_01v8
+     - 4.3e-7
+     - 6.0e-4
+     - 4.3e-16
+
+The errors above 1e-5 below 1 uA all lie at a forward-biased body (Vbs from
+0.46 V to 0.57 V) with \|Vds\| below 0.15 V, where Id is a few nA and of
+either sign.
 
 When a table is added to its TableSet, a copy is made that holds the five
 quantities of each grid node together, with the log step ln(Id'/Id) to the
@@ -146,8 +189,9 @@ next Vgs point where both currents are positive. A lookup then reads eight
 nodes of each table, and the only logarithms that it takes are those of the
 blends between Vbs planes and between temperatures. Each axis carries a
 bucket index (four buckets per grid interval on average) that gives the
-interval of a voltage without a binary search. The result equals the lookup
-of the DeviceTable pair to the last bit, which the unit tests
+interval of a voltage without a binary search, and the reciprocal width of
+each interval. The result equals the lookup of the DeviceTable pair to the
+last bit, the sign of a zero included, which the unit tests
 ``TableLookupAll.SetEqualsThePairToTheLastBit`` and
 ``TableLookupAll.SetOfOneEqualsTheTableToTheLastBit`` check over 3000 random
 points, every grid value and its neighbours one unit in the last place away,
@@ -260,7 +304,11 @@ The results below come from the tables of ``make tables`` on config/ci.toml
 ngspice reference is the characterisation bench with every edge from the DC
 state of its own initial vector (commit edca1b0), one model load for the
 whole run. The lookup of commit 8ff9cc6 returns the same bits, and the
-cross-check of 5.1 gives the same figures with it.
+cross-check of 5.1 gives the same figures with it. The solver of commit
+627c6a4, which blends the two tables at the grid nodes (section 2), gives the
+figures of 5.1 again. It moves no delay or transition at 31 C by more than
+3.1e-6 of its value in the sweep of 5.3, which is below the last digit of the
+errors in 5.2, and 5.2 was not run again.
 
 5.1 Step halving
 ----------------
@@ -376,61 +424,119 @@ holds.
        retry is counted.
 
 Each engine runs every edge of a family as a block, as it does in
-characterisation. The run of commit 8ff9cc6 (``bench/step.sh solver``, load
-average 4.2 on 8 shared cores) measured the following times.
+characterisation. The solver of commit 627c6a4 and the unchanged solver of
+commit 08149bb (its library linked to the same benchmark program) were run in
+turn, seven times each, with ``taskset -c 0,1 bench/step.sh solver`` on 8
+shared cores at load averages from 2.4 to 4.9. Every edge takes the same steps
+and Newton iterations in both, about 120 steps and 260 iterations. The times
+of all 20 edges are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver
+     - Solver, ms an edge (min, median, max)
+     - ngspice, ms an edge (min, median, max)
+     - Ratio (min, median, max)
+   * - Commit 08149bb
+     - 0.675, 0.821, 1.114
+     - 23.5, 34.0, 37.9
+     - 29.0, 34.0, 54.2
+   * - Commit 627c6a4
+     - 0.344, 0.422, 0.482
+     - 19.4, 30.8, 41.2
+     - 56.5, 65.2, 97.6
+
+The ratio of all 20 edges meets the 50 that the architecture sets in every run
+of commit 627c6a4. The ratio of each cell in the same seven runs is given in
+the following table. uftex__nand2_lvt misses 50 in most runs, because a NAND2
+transient takes ngspice about as long as an inverter's while the solver
+evaluates four transistors in place of two. The other NAND2 and both
+inverters miss it in one run of the seven.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Edges
-     - Solver
-     - ngspice
-     - Ratio
+     - Ratio (min, median, max)
+     - Runs below 50
    * - uftex__inv_svt
      - 2
-     - 0.93 ms
-     - 19.6 ms
-     - 21.1
+     - 45.9, 75.4, 115.4
+     - 1 of 7
    * - uftex__nand2_svt
      - 4
-     - 1.73 ms
-     - 24.7 ms
-     - 14.3
+     - 35.1, 66.4, 84.9
+     - 1 of 7
    * - uftex__nor2_svt
      - 4
-     - 1.72 ms
-     - 40.2 ms
-     - 23.5
+     - 53.5, 93.5, 131.4
+     - 0 of 7
    * - uftex__inv_lvt
      - 2
-     - 0.57 ms
-     - 26.8 ms
-     - 46.7
+     - 48.8, 62.2, 107.4
+     - 1 of 7
    * - uftex__nand2_lvt
      - 4
-     - 0.97 ms
-     - 25.0 ms
-     - 25.9
+     - 39.1, 46.3, 89.2
+     - 5 of 7
    * - uftex__nor2_lvt
      - 4
-     - 1.03 ms
-     - 35.7 ms
-     - 34.8
-   * - All
-     - 20
-     - 1.24 ms
-     - 29.8 ms
-     - 24.1
+     - 55.3, 71.1, 115.6
+     - 0 of 7
 
-The ratio of 24.1 misses the 50 that the architecture sets. An edge takes
-about 120 steps and 260 Newton iterations, each of which evaluates every
-transistor once. In a callgrind count of the 20 solver edges of the point
-(commit 13aa915), the table lookup held 71% of the instructions, the DC
-state 6% and the LU factorisation and solution about 10%. A single run on
-the shared machine is not a stable figure: three other runs of the same code
-gave ratios of 19.5, 26.9 and 27.6, and the solver time of one family moved
-by a factor of about 1.8 between runs.
+A single run on the shared machine is not a stable figure, because the
+ngspice time of one run moves by a factor of up to 2 between runs. The
+instruction counts of callgrind repeat exactly. The count of the 20 solver
+edges of the point (``valgrind --tool=callgrind
+--toggle-collect='*CellSolver::edge*' build/cmake/uftex_solver_bench --build
+build/ci --engines solver``) is split in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Commit 08149bb
+     - Commit 627c6a4
+   * - Table lookup, in the transient and the DC state
+     - 54.1 M
+     - 20.1 M
+   * - Transistor and assembly around the lookup
+     - 12.0 M
+     - 8.3 M
+   * - DC state outside its assembly
+     - 1.1 M
+     - 1.1 M
+   * - Newton steps with their LU, step rule, measurement and the rest
+     - 9.7 M
+     - 4.4 M
+   * - All
+     - 77.0 M
+     - 33.9 M
+
+The lookup reads one node-blended table in place of two tables (section 2),
+and its blends are written out without their zero terms, at the same bits.
+The LU of up to eight unknowns is the solver's own, at the same bits as
+Eigen's. The assembly skips the driven terminals and shares one response among
+the elements, and the Newton step runs in plain loops on the raw storage of
+its vectors, without allocations or Eigen's index checks. The step rule, the
+Newton tolerances and the DC method are unchanged.
+
+The solver's figures were compared with those of commit 08149bb by the sweep
+``build/cmake/uftex_solver_sweep --build build/ci`` (bench/solver_sweep.cpp,
+built against the library of each commit), which prints every digit of every
+arc, side state and edge of the six cells at 4 supplies, 3 slews and 3 loads
+at each of six temperatures, 4320 side states in all. At the table
+temperatures (-40, 25, 37.5 and 125 C) every line is the same. At 28.3 C and
+31 C, between the tables, the largest change of a delay is 3.1e-6 of its value
+(8.4e-7 for delays above 1 ps) and 0.37 fs, that of a transition 6.8e-8 and
+0.41 fs, and that of a DC node voltage 53 nV. On the CI sample, ``make gate
+inversion`` gives the same gate report (the solver's figures in gate/tt.csv
+move by at most 1.0e-8 of their value) and the same inversion figures, and
+the regression diff of a full ``make products`` at commit 6a3d38f, whose
+solver gives the same sweep, against tests/cases/baseline/figures.csv finds
+none of the 2262 figures moved.
 
 6 Unseen-point gate
 ===================
