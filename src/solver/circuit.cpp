@@ -3,6 +3,8 @@
 // ============================================================================
 #include "solver/circuit.hpp"
 
+#include "solver/small_lu.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <sstream>
@@ -30,11 +32,25 @@ double largest(const Eigen::MatrixBase<Values>& values) {
 
 // Vectors and the factorisation of one Newton iteration, kept over a run to avoid allocations
 struct Workspace {
-  explicit Workspace(int n) : residual(n), delta(n), carry(n), jacobian(n, n), lu(n) {}
+  explicit Workspace(int n) : residual(n), delta(n), jacobian(n, n), lu(n) {}
 
-  Eigen::VectorXd                      residual, delta, carry;
+  // delta = -J^-1 residual, on the small LU where the size allows
+  void solve() {
+    const int n = static_cast<int>(residual.size());
+    if (n > SmallLu::max_size) {
+      lu.compute(jacobian);
+      delta = lu.solve(-residual);
+      return;
+    }
+    small.compute(jacobian.data(), n);
+    delta = -residual;
+    small.solve(delta.data(), delta.data());
+  }
+
+  Eigen::VectorXd                      residual, delta;
   Eigen::MatrixXd                      jacobian;
   Eigen::PartialPivLU<Eigen::MatrixXd> lu;
+  SmallLu                              small;
 };
 
 }  // namespace
@@ -43,6 +59,7 @@ struct Workspace {
 //  Linear elements
 // ----------------------------------------------------------------------------
 void Capacitor::evaluate(const TerminalValues& voltage, Response& response) const {
+  response = {};
   const double charge = capacitance_ * (voltage[0] - voltage[1]);
   response.charge[0] = charge;
   response.charge[1] = -charge;
@@ -53,6 +70,7 @@ void Capacitor::evaluate(const TerminalValues& voltage, Response& response) cons
 }
 
 void Conductance::evaluate(const TerminalValues& voltage, Response& response) const {
+  response = {};
   const double current = conductance_ * (voltage[0] - voltage[1]);
   response.current[0] = current;
   response.current[1] = -current;
@@ -63,6 +81,7 @@ void Conductance::evaluate(const TerminalValues& voltage, Response& response) co
 }
 
 void CurrentSource::evaluate(const TerminalValues&, Response& response) const {
+  response = {};
   response.current[0] = current_;
   response.current[1] = -current_;
 }
@@ -99,7 +118,12 @@ void Circuit::add_element(const std::string& name, std::shared_ptr<const Element
   for (int node : nodes)
     if (node < 0 || node >= static_cast<int>(nodes_.size()))
       throw SolverError("circuit: element " + name + " names a node that does not exist");
-  elements_.push_back({name, std::move(element), nodes});
+  Placed placed{name, std::move(element), nodes, {}, {}, 0};
+  for (std::size_t k = 0; k < nodes.size(); ++k) {
+    placed.unknown[k] = nodes_[nodes[k]].unknown;
+    if (placed.unknown[k] >= 0) placed.solved[placed.solved_count++] = static_cast<int>(k);
+  }
+  elements_.push_back(std::move(placed));
 }
 
 int Circuit::find(const std::string& name) const {
@@ -145,33 +169,39 @@ void Circuit::assemble(const Eigen::VectorXd& voltage, double time, System& syst
   system.charge_slope.setZero(n, n);
   system.current_slope.setZero(n, n);
 
+  // Raw storage, because the build keeps Eigen's index checks, which cost more than the sums
+  const double* state         = voltage.data();
+  double*       charge        = system.charge.data();
+  double*       current       = system.current.data();
+  double*       charge_slope  = system.charge_slope.data();
+  double*       current_slope = system.current_slope.data();
+
   TerminalValues terminal{};
-  int            unknown[max_terminals];
+  Response       response;
   for (const Placed& placed : elements_) {
     const std::size_t count = placed.nodes.size();
     for (std::size_t k = 0; k < count; ++k) {
-      const Node& node = nodes_[placed.nodes[k]];
-      unknown[k]  = node.unknown;
-      terminal[k] = node.unknown >= 0 ? voltage[node.unknown] : node.drive.at(time);
+      const int unknown = placed.unknown[k];
+      terminal[k] = unknown >= 0 ? state[unknown] : nodes_[placed.nodes[k]].drive.at(time);
     }
 
-    Response response;
     try {
       placed.element->evaluate(terminal, response);
     } catch (const std::exception& error) {
       throw EvaluationError(placed.name + ": " + error.what());
     }
 
-    for (std::size_t k = 0; k < count; ++k) {
-      const int row = unknown[k];
-      if (row < 0) continue;
-      system.charge[row] += response.charge[k];
-      system.current[row] += response.current[k];
-      for (std::size_t j = 0; j < count; ++j) {
-        const int column = unknown[j];
-        if (column < 0) continue;
-        system.charge_slope(row, column) += response.charge_slope[k][j];
-        system.current_slope(row, column) += response.current_slope[k][j];
+    // driven terminals have no row or column
+    for (int r = 0; r < placed.solved_count; ++r) {
+      const int k   = placed.solved[r];
+      const int row = placed.unknown[k];
+      charge[row] += response.charge[k];
+      current[row] += response.current[k];
+      for (int c = 0; c < placed.solved_count; ++c) {
+        const int j     = placed.solved[c];
+        const int entry = row + n * placed.unknown[j];
+        charge_slope[entry] += response.charge_slope[k][j];
+        current_slope[entry] += response.current_slope[k][j];
       }
     }
   }
@@ -234,11 +264,15 @@ struct Attempt {
 // 1 for backward Euler. An iteration converges when its residual is within the charge tolerance
 // and the update it gives is within the voltage tolerance. The update is applied, and `system`
 // carries the charges and currents moved along it to first order, which saves an evaluation a
-// step at an error of C dv^2 (below 1e-27 C here).
-Attempt newton_step(const Circuit& circuit, const Eigen::VectorXd& guess, double time, double step, bool euler,
-                    const Circuit::System& previous, Circuit::System& system, Workspace& work, int& iterations) {
+// step at an error of C dv^2 (below 1e-27 C here). The loops keep the order of operations of the
+// Eigen expressions that they replace, whose per-call overhead outweighs a system of two nodes.
+void newton_step(const Circuit& circuit, const Eigen::VectorXd& guess, double time, double step, bool euler,
+                 const Circuit::System& previous, Circuit::System& system, Workspace& work, int& iterations,
+                 Attempt& attempt) {
+  const int    n = circuit.unknowns();
   const double a = euler ? 1.0 : 0.5;
-  Attempt      attempt;
+  attempt.converged = false;
+  attempt.failure.clear();
   attempt.voltage = guess;
   Eigen::VectorXd& voltage = attempt.voltage;
   double           update  = std::numeric_limits<double>::infinity();
@@ -248,32 +282,52 @@ Attempt newton_step(const Circuit& circuit, const Eigen::VectorXd& guess, double
       circuit.assemble(voltage, time, system);
     } catch (const EvaluationError& error) {
       attempt.failure = error.what();
-      return attempt;
+      return;
     }
-    work.residual = system.charge - previous.charge + step * (a * system.current + (1 - a) * previous.current);
-    work.jacobian = system.charge_slope + a * step * system.current_slope;
-    work.lu.compute(work.jacobian);
-    work.delta = work.lu.solve(-work.residual);
+    const double* charge        = system.charge.data();
+    const double* current       = system.current.data();
+    const double* charge_slope  = system.charge_slope.data();
+    const double* current_slope = system.current_slope.data();
+    double*       residual      = work.residual.data();
+    double*       jacobian      = work.jacobian.data();
+    double*       delta         = work.delta.data();
+
+    double largest_residual = 0;
+    for (int i = 0; i < n; ++i) {
+      residual[i] = charge[i] - previous.charge.data()[i] +
+                    step * (a * current[i] + (1 - a) * previous.current.data()[i]);
+      largest_residual = std::max(largest_residual, std::abs(residual[i]));
+    }
+    const double scale = a * step;
+    for (int k = 0; k < n * n; ++k) jacobian[k] = charge_slope[k] + scale * current_slope[k];
+    work.solve();
     ++iterations;
     if (!work.delta.allFinite()) {
       attempt.failure = "singular Jacobian";
-      return attempt;
+      return;
     }
-    voltage += work.delta;
-    update = largest(work.delta);
+    update = 0;
+    for (int i = 0; i < n; ++i) {
+      voltage.data()[i] += delta[i];
+      update = std::max(update, std::abs(delta[i]));
+    }
 
-    if (update < voltage_tolerance && largest(work.residual) < charge_tolerance) {
-      work.carry.noalias() = system.charge_slope * work.delta;
-      system.charge += work.carry;
-      work.carry.noalias() = system.current_slope * work.delta;
-      system.current += work.carry;
+    if (update < voltage_tolerance && largest_residual < charge_tolerance) {
+      for (int i = 0; i < n; ++i) {
+        double charge_step = 0, current_step = 0;
+        for (int j = 0; j < n; ++j) {
+          charge_step += charge_slope[i + n * j] * delta[j];
+          current_step += current_slope[i + n * j] * delta[j];
+        }
+        system.charge.data()[i] += charge_step;
+        system.current.data()[i] += current_step;
+      }
       attempt.converged = true;
-      return attempt;
+      return;
     }
   }
   attempt.failure = "no convergence in " + std::to_string(newton_limit) + " Newton iterations (last update " +
                     number(update) + " V)";
-  return attempt;
 }
 
 void record(Trace& trace, double time, const Eigen::VectorXd& voltage) {
@@ -309,6 +363,7 @@ Trace run_transient(const Circuit& circuit, const Eigen::VectorXd& initial, cons
   Eigen::VectorXd voltage = initial, before = initial, guess = initial;
   double          last_step = 0;
   Workspace       work(n);
+  Attempt         attempt;
 
   while (trace.steps < step_limit && time < limits.end) {
     // bounds of this step
@@ -327,11 +382,10 @@ Trace run_transient(const Circuit& circuit, const Eigen::VectorXd& initial, cons
 
     // Newton, halving on failure and shortening a step that moves a node too far
     const double planned = bound;
-    Attempt      attempt;
     for (int halvings = 0;;) {
       guess = voltage;
       if (!euler && last_step > 0) guess += (voltage - before) * (bound / last_step);
-      attempt = newton_step(circuit, guess, time + bound, bound, euler, previous, system, work, trace.iterations);
+      newton_step(circuit, guess, time + bound, bound, euler, previous, system, work, trace.iterations, attempt);
       if (!attempt.converged) {
         if (++halvings > halving_limit)
           throw SolverError("step of " + number(planned) + " s at " + number(time) + " s did not converge after " +

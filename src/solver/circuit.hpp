@@ -33,6 +33,7 @@ struct Response {
   TerminalSlopes charge_slope{};
 };
 
+// evaluate() sets every value of the response, so that one response can serve every element
 class Element {
  public:
   virtual ~Element() = default;
@@ -122,6 +123,9 @@ class Circuit {
     std::string                    name;
     std::shared_ptr<const Element> element;
     std::vector<int>               nodes;
+    std::array<int, max_terminals> unknown;     // of each terminal, -1 where driven
+    std::array<int, max_terminals> solved{};    // terminals with an unknown, in order
+    int                            solved_count = 0;
   };
 
   int add(const std::string& name, int unknown, const Drive& drive);
