@@ -228,7 +228,7 @@ variant. Its results are in section 8.
 =========
 
 reports/diff.md holds the diff of the CI sample (config/ci.toml) against each
-CI-sample variant, written by tests/diff_report.sh at commit 245411d. Its
+CI-sample variant, written by tests/diff_report.sh at commit 1bdb117. Its
 counts are given in the following table, where a figure flagged in the variant
 is counted with its kind's moves as well.
 

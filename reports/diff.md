@@ -1,6 +1,6 @@
 # Regression diff of the CI sample against each variant
 
-Written by tests/diff_report.sh at commit 7c652e4. Each section is `uftex diff config/ci.toml
+Written by tests/diff_report.sh at commit 1bdb117. Each section is `uftex diff config/ci.toml
 config/variants/ci_VARIANT.toml` with the tolerances of config/tolerances.toml. Every moved,
 added, removed and flagged figure of a variant is in build/diff/VARIANT.txt; the sections below
 give their count per kind and the three largest moves of each kind against its tolerance.
@@ -96,10 +96,10 @@ The flagged figures and the largest moves of each kind (at most 3 a kind, by the
 | device/pfet_01v8_hvt/T=150/vth_sd | tt to ff | 0.63012246 V | 0.542697935 V | -0.08742 | -13.9% | 6.3e-09 | extrapolated |
 | device/pfet_01v8_hvt/T=125/vth_cd | tt to ff | 0.55414273 V | 0.467526214 V | -0.08662 | -15.6% | 5.54e-09 |  |
 | gate/uftex__nand2_svt/1.8V/T=31/A->Y/fall/B/ngspice/delay@s=1.1;c=0.0269 | tt to ff | 0.456160877 ns | 0.373550797 ns | -0.08261 | -18.1% | 4.2e-05 |  |
-| gate/uftex__nand2_svt/1.8V/T=31/A->Y/fall/B/solver/delay@s=1.1;c=0.0269 | tt to ff | 0.455860288 ns | 0.373250687 ns | -0.08261 | -18.1% | 4.19e-05 |  |
+| gate/uftex__nand2_svt/1.8V/T=31/A->Y/fall/B/solver/delay@s=1.1;c=0.0269 | tt to ff | 0.455860287 ns | 0.373250685 ns | -0.08261 | -18.1% | 4.19e-05 |  |
 | gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/ngspice/delay@s=0.0256;c=0.0589 | tt to ff | 0.71014857 ns | 0.62836262 ns | -0.08179 | -11.5% | 6.53e-05 |  |
 | gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/ngspice/slew@s=0.0256;c=0.0589 | tt to ff | 0.993290317 ns | 0.884259202 ns | -0.109 | -11% | 5.17e-05 |  |
-| gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/solver/slew@s=0.0256;c=0.0589 | tt to ff | 0.993489544 ns | 0.884581308 ns | -0.1089 | -11% | 5.17e-05 |  |
+| gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/solver/slew@s=0.0256;c=0.0589 | tt to ff | 0.993489547 ns | 0.884581311 ns | -0.1089 | -11% | 5.17e-05 |  |
 | gate/uftex__nand2_lvt/1.8V/T=31/A->Y/fall/B/ngspice/slew@s=0.0137;c=0.0556 | tt to ff | 0.338871684 ns | 0.282202112 ns | -0.05667 | -16.7% | 1.76e-05 |  |
 | inversion/uftex__nor2_svt/B->Y/rise/solver/difference@0.9V | tt to ff | -5.972389169 ns | -2.233149951 ns | 3.739 | +62.6% | 0.00149 |  |
 | inversion/uftex__nor2_lvt/B->Y/rise/solver/difference@0.9V | tt to ff | -5.866998791 ns | -2.193993274 ns | 3.673 | +62.6% | 0.00147 |  |
@@ -206,11 +206,11 @@ The flagged figures and the largest moves of each kind (at most 3 a kind, by the
 | device/nfet_g5v0d10v5/T=125/vth_cd | tt to fs | 0.355340754 V | 0.48863081 V | 0.1333 | +37.5% | 3.55e-09 |  |
 | device/nfet_g5v0d10v5/T=25/vth_cd | tt to fs | 0.458382531 V | 0.590441763 V | 0.1321 | +28.8% | 4.58e-09 |  |
 | gate/uftex__nor2_lvt/1.8V/T=31/B->Y/rise/!A/ngspice/delay@s=1.1;c=0.0165 | tt to fs | 0.531515109 ns | 0.427464611 ns | -0.1041 | -19.6% | 4.89e-05 |  |
-| gate/uftex__nor2_lvt/1.8V/T=31/B->Y/rise/!A/solver/delay@s=1.1;c=0.0165 | tt to fs | 0.531357561 ns | 0.42730789 ns | -0.104 | -19.6% | 4.89e-05 |  |
-| gate/uftex__nand2_svt/1.8V/T=31/A->Y/fall/B/solver/delay@s=1.1;c=0.0269 | tt to fs | 0.455860288 ns | 0.551898091 ns | 0.09604 | +21.1% | 4.19e-05 |  |
+| gate/uftex__nor2_lvt/1.8V/T=31/B->Y/rise/!A/solver/delay@s=1.1;c=0.0165 | tt to fs | 0.531357564 ns | 0.427307892 ns | -0.104 | -19.6% | 4.89e-05 |  |
+| gate/uftex__nand2_svt/1.8V/T=31/A->Y/fall/B/solver/delay@s=1.1;c=0.0269 | tt to fs | 0.455860287 ns | 0.55189809 ns | 0.09604 | +21.1% | 4.19e-05 |  |
 | gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/ngspice/slew@s=0.0256;c=0.0589 | tt to fs | 0.993290317 ns | 0.87422632 ns | -0.1191 | -12% | 5.17e-05 |  |
-| gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/solver/slew@s=0.0256;c=0.0589 | tt to fs | 0.993489544 ns | 0.874600523 ns | -0.1189 | -12% | 5.17e-05 |  |
-| gate/uftex__nand2_lvt/1.8V/T=31/A->Y/fall/B/solver/slew@s=0.0137;c=0.0556 | tt to fs | 0.33890796 ns | 0.379956613 ns | 0.04105 | +12.1% | 1.76e-05 |  |
+| gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/solver/slew@s=0.0256;c=0.0589 | tt to fs | 0.993489547 ns | 0.874600525 ns | -0.1189 | -12% | 5.17e-05 |  |
+| gate/uftex__nand2_lvt/1.8V/T=31/A->Y/fall/B/solver/slew@s=0.0137;c=0.0556 | tt to fs | 0.338907963 ns | 0.379956615 ns | 0.04105 | +12.1% | 1.76e-05 |  |
 | inversion/uftex__nor2_svt/B->Y/rise/solver/difference@0.9V | tt to fs | -5.972389169 ns | -1.277740945 ns | 4.695 | +78.6% | 0.00149 |  |
 | inversion/uftex__nor2_svt/B->Y/rise/ngspice/difference@0.9V | tt to fs | -5.89600681 ns | -1.271938831 ns | 4.624 | +78.4% | 0.00147 |  |
 | inversion/uftex__nor2_lvt/B->Y/rise/solver/difference@0.9V | tt to fs | -5.866998791 ns | -1.25385325 ns | 4.613 | +78.6% | 0.00147 |  |
@@ -313,10 +313,10 @@ The flagged figures and the largest moves of each kind (at most 3 a kind, by the
 | device/pfet_01v8/T=125/vth_cc | tt to tt | 0.526534162 V | 0.526541009 V | 6.847e-06 | +0.0013% | 5.27e-09 |  |
 | device/pfet_01v8/T=25/vth_cc | tt to tt | 0.739391533 V | 0.739398114 V | 6.581e-06 | +0.00089% | 7.39e-09 |  |
 | device/pfet_01v8_hvt/T=25/vth_cc | tt to tt | 0.863518346 V | 0.86352339 V | 5.044e-06 | +0.000584% | 8.64e-09 |  |
-| gate/uftex__nand2_svt/1.8V/T=31/B->Y/fall/A/ngspice/delay@s=0.168;c=0.00306 | tt to tt | 0.0795379553 ns | 0.0788824235 ns | -0.0006555 | -0.824% | 7.32e-06 |  |
-| gate/uftex__nand2_svt/1.8V/T=31/B->Y/fall/A/solver/delay@s=0.168;c=0.00306 | tt to tt | 0.0804756936 ns | 0.0811258403 ns | 0.0006501 | +0.808% | 7.4e-06 |  |
-| gate/uftex__nand2_lvt/1.8V/T=31/B->Y/fall/A/solver/delay@s=0.313;c=0.00632 | tt to tt | 0.0880286906 ns | 0.0885779548 ns | 0.0005493 | +0.624% | 8.1e-06 |  |
-| gate/uftex__nand2_lvt/1.8V/T=31/B->Y/fall/A/solver/slew@s=0.313;c=0.00632 | tt to tt | 0.0856208407 ns | 0.0852102217 ns | -0.0004106 | -0.48% | 4.45e-06 |  |
+| gate/uftex__nand2_svt/1.8V/T=31/B->Y/fall/A/ngspice/delay@s=0.168;c=0.00306 | tt to tt | 0.0795379553 ns | 0.0788824236 ns | -0.0006555 | -0.824% | 7.32e-06 |  |
+| gate/uftex__nand2_svt/1.8V/T=31/B->Y/fall/A/solver/delay@s=0.168;c=0.00306 | tt to tt | 0.0804756937 ns | 0.0811258403 ns | 0.0006501 | +0.808% | 7.4e-06 |  |
+| gate/uftex__nand2_lvt/1.8V/T=31/B->Y/fall/A/solver/delay@s=0.313;c=0.00632 | tt to tt | 0.0880286903 ns | 0.0885779545 ns | 0.0005493 | +0.624% | 8.1e-06 |  |
+| gate/uftex__nand2_lvt/1.8V/T=31/B->Y/fall/A/solver/slew@s=0.313;c=0.00632 | tt to tt | 0.0856208414 ns | 0.0852102225 ns | -0.0004106 | -0.48% | 4.45e-06 |  |
 | gate/uftex__nand2_lvt/1.8V/T=31/B->Y/fall/A/ngspice/slew@s=0.313;c=0.00632 | tt to tt | 0.0857969737 ns | 0.0861901245 ns | 0.0003932 | +0.458% | 4.46e-06 |  |
 | gate/uftex__nand2_svt/1.8V/T=31/B->Y/fall/A/ngspice/slew@s=0.168;c=0.00306 | tt to tt | 0.0500252074 ns | 0.0504112376 ns | 0.000386 | +0.772% | 2.6e-06 |  |
 | inversion/uftex__nor2_svt/B->Y/rise/ngspice/difference@0.9V | tt to tt | -5.89600681 ns | -5.823947536 ns | 0.07206 | +1.22% | 0.00147 |  |
@@ -423,9 +423,9 @@ The flagged figures and the largest moves of each kind (at most 3 a kind, by the
 | device/pfet_01v8/T=125/vth_le | tt to tt | 0.569863339 V | 0.611532112 V | 0.04167 | +7.31% | 5.7e-09 |  |
 | device/nfet_01v8_lvt/T=150/vth_cd | tt to tt | 0.3961535 V | 0.363874842 V | -0.03228 | -8.15% | 3.96e-09 | extrapolated |
 | gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/ngspice/delay@s=0.0256;c=0.0589 | tt to tt | 0.71014857 ns | 0.645164947 ns | -0.06498 | -9.15% | 6.53e-05 |  |
-| gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/solver/delay@s=0.0256;c=0.0589 | tt to tt | 0.709837802 ns | 0.645016674 ns | -0.06482 | -9.13% | 6.53e-05 |  |
+| gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/solver/delay@s=0.0256;c=0.0589 | tt to tt | 0.709837803 ns | 0.645016675 ns | -0.06482 | -9.13% | 6.53e-05 |  |
 | gate/uftex__nand2_svt/1.8V/T=31/A->Y/fall/B/ngspice/delay@s=1.1;c=0.0269 | tt to tt | 0.456160877 ns | 0.398739889 ns | -0.05742 | -12.6% | 4.2e-05 |  |
-| gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/solver/slew@s=0.0256;c=0.0589 | tt to tt | 0.993489544 ns | 0.89403643 ns | -0.09945 | -10% | 5.17e-05 |  |
+| gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/solver/slew@s=0.0256;c=0.0589 | tt to tt | 0.993489547 ns | 0.894036433 ns | -0.09945 | -10% | 5.17e-05 |  |
 | gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/ngspice/slew@s=0.0256;c=0.0589 | tt to tt | 0.993290317 ns | 0.893932316 ns | -0.09936 | -10% | 5.17e-05 |  |
 | gate/uftex__nand2_lvt/1.8V/T=31/A->Y/fall/B/ngspice/slew@s=0.0137;c=0.0556 | tt to tt | 0.338871684 ns | 0.298068628 ns | -0.0408 | -12% | 1.76e-05 |  |
 | inversion/uftex__nand2_svt/B->Y/fall/solver/difference@0.9V | tt to tt | -0.2688288874 ns | -0.2028390474 ns | 0.06599 | +24.5% | 6.72e-05 |  |
@@ -538,9 +538,9 @@ The flagged figures and the largest moves of each kind (at most 3 a kind, by the
 | device/nfet_g5v0d10v5/T=125/vth_cd | tt to sf | 0.355340754 V | 0.218984913 V | -0.1364 | -38.4% | 3.55e-09 |  |
 | device/nfet_g5v0d10v5/T=25/vth_cd | tt to sf | 0.458382531 V | 0.325779994 V | -0.1326 | -28.9% | 4.58e-09 |  |
 | gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/ngspice/delay@s=0.0256;c=0.0589 | tt to sf | 0.71014857 ns | 0.841812876 ns | 0.1317 | +18.5% | 6.53e-05 |  |
-| gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/solver/delay@s=0.0256;c=0.0589 | tt to sf | 0.709837802 ns | 0.841367074 ns | 0.1315 | +18.5% | 6.53e-05 |  |
-| gate/uftex__nor2_lvt/1.8V/T=31/B->Y/rise/!A/solver/delay@s=1.1;c=0.0165 | tt to sf | 0.531357561 ns | 0.647061215 ns | 0.1157 | +21.8% | 4.89e-05 |  |
-| gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/solver/slew@s=0.0256;c=0.0589 | tt to sf | 0.993489544 ns | 1.16242171 ns | 0.1689 | +17% | 5.17e-05 |  |
+| gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/solver/delay@s=0.0256;c=0.0589 | tt to sf | 0.709837803 ns | 0.841367076 ns | 0.1315 | +18.5% | 6.53e-05 |  |
+| gate/uftex__nor2_lvt/1.8V/T=31/B->Y/rise/!A/solver/delay@s=1.1;c=0.0165 | tt to sf | 0.531357564 ns | 0.647061219 ns | 0.1157 | +21.8% | 4.89e-05 |  |
+| gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/solver/slew@s=0.0256;c=0.0589 | tt to sf | 0.993489547 ns | 1.16242171 ns | 0.1689 | +17% | 5.17e-05 |  |
 | gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/ngspice/slew@s=0.0256;c=0.0589 | tt to sf | 0.993290317 ns | 1.16213022 ns | 0.1688 | +17% | 5.17e-05 |  |
 | gate/uftex__nand2_lvt/1.8V/T=31/A->Y/fall/B/ngspice/slew@s=0.0137;c=0.0556 | tt to sf | 0.338871684 ns | 0.306267978 ns | -0.0326 | -9.62% | 1.76e-05 |  |
 | inversion/uftex__nor2_svt/B->Y/rise/solver/difference@0.9V | tt to sf | -5.972389169 ns | -44.42913605 ns | -38.46 | -644% | 0.00149 |  |
@@ -652,11 +652,11 @@ The flagged figures and the largest moves of each kind (at most 3 a kind, by the
 | device/pfet_01v8_hvt/T=150/vth_sd | tt to ss | 0.63012246 V | 0.710620451 V | 0.0805 | +12.8% | 6.3e-09 | extrapolated |
 | device/pfet_01v8_hvt/T=125/vth_cd | tt to ss | 0.55414273 V | 0.634200304 V | 0.08006 | +14.4% | 5.54e-09 |  |
 | gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/ngspice/delay@s=0.0256;c=0.0589 | tt to ss | 0.71014857 ns | 0.839699843 ns | 0.1296 | +18.2% | 6.53e-05 |  |
-| gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/solver/delay@s=0.0256;c=0.0589 | tt to ss | 0.709837802 ns | 0.839295327 ns | 0.1295 | +18.2% | 6.53e-05 |  |
+| gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/solver/delay@s=0.0256;c=0.0589 | tt to ss | 0.709837803 ns | 0.839295328 ns | 0.1295 | +18.2% | 6.53e-05 |  |
 | gate/uftex__nand2_lvt/1.8V/T=31/A->Y/rise/B/solver/delay@s=1.1;c=0.0269 | tt to ss | 0.522526039 ns | 0.601853931 ns | 0.07933 | +15.2% | 4.81e-05 |  |
-| gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/solver/slew@s=0.0256;c=0.0589 | tt to ss | 0.993489544 ns | 1.1571848 ns | 0.1637 | +16.5% | 5.17e-05 |  |
+| gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/solver/slew@s=0.0256;c=0.0589 | tt to ss | 0.993489547 ns | 1.1571848 ns | 0.1637 | +16.5% | 5.17e-05 |  |
 | gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/ngspice/slew@s=0.0256;c=0.0589 | tt to ss | 0.993290317 ns | 1.15684742 ns | 0.1636 | +16.5% | 5.17e-05 |  |
-| gate/uftex__nand2_lvt/1.8V/T=31/A->Y/fall/B/solver/slew@s=0.0137;c=0.0556 | tt to ss | 0.33890796 ns | 0.413199307 ns | 0.07429 | +21.9% | 1.76e-05 |  |
+| gate/uftex__nand2_lvt/1.8V/T=31/A->Y/fall/B/solver/slew@s=0.0137;c=0.0556 | tt to ss | 0.338907963 ns | 0.413199309 ns | 0.07429 | +21.9% | 1.76e-05 |  |
 | inversion/uftex__nor2_svt/B->Y/rise/solver/difference@0.9V | tt to ss | -5.972389169 ns | -15.99479476 ns | -10.02 | -168% | 0.00149 |  |
 | inversion/uftex__nor2_lvt/B->Y/rise/solver/difference@0.9V | tt to ss | -5.866998791 ns | -15.69253103 ns | -9.826 | -167% | 0.00147 |  |
 | inversion/uftex__nor2_svt/B->Y/rise/ngspice/difference@0.9V | tt to ss | -5.89600681 ns | -15.6796969 ns | -9.784 | -166% | 0.00147 |  |
@@ -804,10 +804,10 @@ The flagged figures and the largest moves of each kind (at most 3 a kind, by the
 | device/nfet_01v8_lvt/T=125/vth_sd | tt to tt | 0.64327961 V | 1.35115083 V | 0.7079 | +110% | 6.43e-09 |  |
 | device/nfet_01v8_lvt/T=25/vth_sd | tt to tt | 0.68444982 V | 1.35115083 V | 0.6667 | +97.4% | 6.84e-09 |  |
 | gate/uftex__nor2_lvt/1.8V/T=31/B->Y/rise/!A/ngspice/delay@s=1.1;c=0.0165 | tt to tt | 0.531515109 ns | 0.536921119 ns | 0.005406 | +1.02% | 4.89e-05 |  |
-| gate/uftex__nor2_lvt/1.8V/T=31/B->Y/rise/!A/solver/delay@s=1.1;c=0.0165 | tt to tt | 0.531357561 ns | 0.536591785 ns | 0.005234 | +0.985% | 4.89e-05 |  |
+| gate/uftex__nor2_lvt/1.8V/T=31/B->Y/rise/!A/solver/delay@s=1.1;c=0.0165 | tt to tt | 0.531357564 ns | 0.536591785 ns | 0.005234 | +0.985% | 4.89e-05 |  |
 | gate/uftex__nand2_lvt/1.8V/T=31/A->Y/rise/B/ngspice/delay@s=1.1;c=0.0269 | tt to tt | 0.522615528 ns | 0.527225776 ns | 0.00461 | +0.882% | 4.81e-05 |  |
 | gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/ngspice/slew@s=0.0256;c=0.0589 | tt to tt | 0.993290317 ns | 0.99711696 ns | 0.003827 | +0.385% | 5.17e-05 |  |
-| gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/solver/slew@s=0.0256;c=0.0589 | tt to tt | 0.993489544 ns | 0.997216941 ns | 0.003727 | +0.375% | 5.17e-05 |  |
+| gate/uftex__nor2_svt/1.8V/T=31/A->Y/rise/!B/solver/slew@s=0.0256;c=0.0589 | tt to tt | 0.993489547 ns | 0.997216941 ns | 0.003727 | +0.375% | 5.17e-05 |  |
 | gate/uftex__nand2_lvt/1.8V/T=31/A->Y/fall/B/ngspice/slew@s=0.0137;c=0.0556 | tt to tt | 0.338871684 ns | 0.335940544 ns | -0.002931 | -0.865% | 1.76e-05 |  |
 | inversion/uftex__nor2_svt/B->Y/rise/solver/difference@0.9V | tt to tt | -5.972389169 ns | 0 ns | 5.972 | +100% | 0.00149 |  |
 | inversion/uftex__nor2_svt/B->Y/rise/ngspice/difference@0.9V | tt to tt | -5.89600681 ns | 0 ns | 5.896 | +100% | 0.00147 |  |
