@@ -2,22 +2,23 @@
 # ============================================================================
 #  write_tolerances.sh  config/tolerances.toml from the measured reltol spread
 # ============================================================================
-# Runs the CI sample at reltol 1e-3 (config/ci.toml) and 1e-4 (config/variants/ci_reltol.toml),
+# Runs the default run at reltol 1e-3 (config/default.toml) and 1e-4 (config/variants/reltol.toml),
 # measures the spread of every kind of config/kinds.toml with uftex spread, and writes each
 # tolerance a quarter above its spread, rounded up to two significant digits, with a relative
-# floor of 1e-8 for the ten significant digits of a figure file. The study is off in the CI
-# sample, so its kinds take the spread of the gate's figures.
+# floor of 1e-8 for the ten significant digits of a figure file. The default run is used rather
+# than the CI sample, whose one kit corner and few gate points under-read the spread of a full
+# run by up to 8.5 times. Both runs take about half an hour on eight cores.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 tool=build/cmake/uftex
 jobs=$(nproc)
 
 make --no-print-directory tool
-make --no-print-directory -j "$jobs" products CONFIG=config/ci.toml BUILD=build/ci
-make --no-print-directory -j "$jobs" products CONFIG=config/variants/ci_reltol.toml BUILD=build/ci_reltol
+make --no-print-directory -j "$jobs" products CONFIG=config/default.toml BUILD=build/default
+make --no-print-directory -j "$jobs" products CONFIG=config/variants/reltol.toml BUILD=build/reltol
 commit=$(git rev-parse --short HEAD 2>/dev/null || echo none)
-"$tool" spread build/ci/figures.csv build/ci_reltol/figures.csv --tolerances config/kinds.toml \
-  > build/ci_reltol/spread.csv
+"$tool" spread build/default/figures.csv build/reltol/figures.csv --tolerances config/kinds.toml \
+  > build/reltol/spread.csv
 
 awk -F, -v commit="$commit" '
   function up(x,    e, m) {
@@ -39,7 +40,7 @@ awk -F, -v commit="$commit" '
   }
   FNR == 4 {
     print "# Written by config/write_tolerances.sh from config/kinds.toml and the spread between make on"
-    print "# config/ci.toml (reltol 1e-3) and on config/variants/ci_reltol.toml (reltol 1e-4) at commit"
+    print "# config/default.toml (reltol 1e-3) and on config/variants/reltol.toml (reltol 1e-4) at commit"
     print "# " commit ". A figure moves when |B - A| > max(relative |A|, absolute). Each tolerance is its"
     print "# spread with a quarter added, rounded up to two significant digits. Figures under a tenth of"
     print "# the median |A| of their kind set the absolute part, the others the relative part. A"
@@ -50,14 +51,14 @@ awk -F, -v commit="$commit" '
   skip && /^#/ { next }
   { skip = 0 }
   /^name / { name = $0; gsub(/.*= *"|".*/, "", name); source = name
-             if (name == "study_delay") source = "gate_delay"
-             if (name == "study_slew") source = "gate_slew" }
+             if (count[name] == 0 && name == "study_delay") source = "gate_delay"
+             if (count[name] == 0 && name == "study_slew") source = "gate_slew" }
   /^unit / { unit = $0; gsub(/.*= *"|".*/, "", unit) }
   /^relative / { r = up(1.25 * relative[source]); if (r + 0 < 1e-8) r = "1e-08"; printf "relative = %s\n", r; next }
   /^absolute / { printf "absolute = %s\n", up(1.25 * absolute[source]); next }
   /^measured / {
-    text = "reltol 1e-4 against 1e-3 on the CI sample at commit " commit ", " count[source] " figures"
-    if (source != name) text = text " of " source ", because the CI sample runs no study"
+    text = "reltol 1e-4 against 1e-3 on the default run at commit " commit ", " count[source] " figures"
+    if (source != name) text = text " of " source ", because the run holds no " name " figure"
     text = text ": largest relative change " sprintf("%.3g", relative[source])
     if (relative_at[source] != "") text = text " (" relative_at[source] ")"
     text = text "; largest change of a figure under " sprintf("%.3g", floor_of[source]) " " unit ": "
@@ -67,5 +68,5 @@ awk -F, -v commit="$commit" '
     printf "measured = \"%s\"\n", text; next
   }
   { print }
-' build/ci_reltol/spread.csv config/kinds.toml > config/tolerances.toml
-echo "write_tolerances: config/tolerances.toml written from build/ci_reltol/spread.csv"
+' build/reltol/spread.csv config/kinds.toml > config/tolerances.toml
+echo "write_tolerances: config/tolerances.toml written from build/reltol/spread.csv"

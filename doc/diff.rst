@@ -126,21 +126,24 @@ A figure moves when \|B - A\| > max(relative \|A\|, absolute). The kinds are
 the patterns of config/kinds.toml, and the first that matches the name holds. A
 figure of no kind, or in another unit than its kind, stops the diff.
 
-Each tolerance is the spread of its kind between two runs of the CI sample
-that differ only in reltol (1e-3 in config/ci.toml and 1e-4 in
-config/variants/ci_reltol.toml), with a quarter added and rounded up to two
-significant digits. Figures under a tenth of the median \|A\| of their kind set
+Each tolerance is the spread of its kind between two default runs that differ
+only in reltol (1e-3 in config/default.toml and 1e-4 in
+config/variants/reltol.toml), with a quarter added and rounded up to two
+significant digits. The CI sample was measured first, but its one kit corner
+and few gate points under-read the spread of a full run: a diff of the two full
+runs then moved 40 figures, by up to 8.5 times those tolerances (cell slews of
+sky130_fd_sc_hd__mux2i_1 at ss_n40C_1v60, at commit 33ba55b). Figures under a tenth of the median \|A\| of their kind set
 the absolute part and the others the relative part, so that a delay near zero
 does not set the relative tolerance of every delay. config/write_tolerances.sh
-runs both samples, measures the spread with ``uftex spread`` and writes
+runs both, measures the spread with ``uftex spread`` and writes
 config/tolerances.toml, where each kind carries its measurement. No tolerance
 is under 1e-8 relative, ten times the resolution of the ten digits that a
 figure file holds.
 
 The device figures do not move with reltol, because the sweeps are DC
-analyses, so their tolerances sit at that floor and any other change of the
-models or options moves them. The CI sample runs no study, so the study kinds
-take the spread of the gate's figures, which the same solver and bench make.
+analyses, and nor do the study figures, which the solver computes from the DC
+tables. Their tolerances sit at that floor, and any other change of the models
+or options moves them.
 
 5 Flagged checks
 ================
@@ -228,7 +231,8 @@ variant. Its results are in section 8.
 =========
 
 reports/diff.md holds the diff of the CI sample (config/ci.toml) against each
-CI-sample variant, written by tests/diff_report.sh at commit 1bdb117. Its
+CI-sample variant, written by tests/diff_report.sh at commit 33ba55b with the tolerances of
+the default run. Its
 counts are given in the following table, where a figure flagged in the variant
 is counted with its kind's moves as well.
 
@@ -242,56 +246,58 @@ is counted with its kind's moves as well.
      - Flagged
      - Exit
    * - reltol (1e-4)
+     - 1
      - 0
      - 0
      - 0
-     - 0
-     - 0
+     - 1
    * - gmin (1e-10)
-     - 605
+     - 505
      - 0
      - 0
      - 2
      - 1
    * - models (ngspice/sky130.lib.spice)
-     - 2202
+     - 2194
      - 0
      - 3
      - 0
      - 1
    * - tnom
-     - 2246
+     - 1847
      - 1293
      - 0
      - 41
      - 1
    * - ff
-     - 1710
+     - 1700
      - 0
      - 6
      - 2
      - 1
    * - ss
-     - 1713
+     - 1707
      - 3
      - 0
      - 2
      - 1
    * - sf
-     - 1707
+     - 1694
      - 0
      - 6
      - 4
      - 1
    * - fs
-     - 1711
+     - 1689
      - 3
      - 0
      - 1
      - 1
 
-The reltol variant is quiet by construction, because its spread sets the
-tolerances. Every other variant moves most figures of its kinds. The added and
+The reltol variant of the CI sample moves one figure: Neff of pfet_01v8_hvt
+from Vth_cc, by 2.6e8 cm^-3 against the 2e8 that the default run's spread
+sets, so neither sample's spread holds the other's in every kind. Every other
+variant moves most figures of its kinds. The added and
 removed figures are inversion roots: the tnom variant has no temperature
 effect, so D is exactly zero at many scan supplies and each counts as a root,
 and at ff, sf and with the other model library uftex__nand2_lvt no longer
