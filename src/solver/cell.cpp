@@ -61,6 +61,21 @@ void TableTransistor::evaluate(const TerminalValues& voltage, Response& response
     response.current_slope[bulk][k]   = 0;
   }
 
+  // Drain and source junctions to the bulk, gmin included, which hold a stack node that only
+  // leakage sets
+  for (int terminal : {drain, source}) {
+    const table::JunctionLookup junction =
+        tables_->junction(sign_ * (voltage[terminal] - voltage[bulk]), temperature_);
+    const double current = scale * junction.value;
+    const double slope   = multiplier_ * junction.slope;
+    response.current[terminal] += current;
+    response.current[bulk] -= current;
+    response.current_slope[terminal][terminal] += slope;
+    response.current_slope[terminal][bulk] -= slope;
+    response.current_slope[bulk][terminal] -= slope;
+    response.current_slope[bulk][bulk] += slope;
+  }
+
   constexpr table::Quantity charges[] = {table::qd, table::qg, table::qs, table::qb};   // terminal order
   for (int terminal = 0; terminal < 4; ++terminal) {
     const table::Lookup& charge = all[charges[terminal]];

@@ -21,8 +21,9 @@ namespace uftex::solver {
 // ----------------------------------------------------------------------------
 //  Devices
 // ----------------------------------------------------------------------------
-// Id and the four terminal charges of one transistor from its device's tables. A p-channel table
-// holds the mirror of the device, so voltages go in and values come out negated.
+// Id, the drain and source junction currents and the four terminal charges of one transistor
+// from its device's tables. A p-channel table holds the mirror of the device, so voltages go in
+// and values come out negated.
 class TableTransistor : public Element {
  public:
   TableTransistor(const table::TableSet& tables, bool p_channel, int multiplier, double temperature);

@@ -25,7 +25,7 @@ struct InversionError : std::runtime_error {
 constexpr int    bisection_steps  = 12;
 constexpr double steep_slope      = 10e-12;    // s/V, least |dD/dV| of a root that the voltage bound judges
 constexpr double difference_bound = 77e-12;    // s, solver D against ngspice D at every study supply
-constexpr double root_bound       = 0.026;     // V, solver root against the ngspice root
+constexpr double root_bound       = 0.005;     // V, solver root against the ngspice root
 
 // ----------------------------------------------------------------------------
 //  Root search

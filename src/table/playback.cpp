@@ -184,6 +184,15 @@ void write_table3d(const DeviceTable& table, const std::string& path) {
   for (double value : current)
     if (!std::isfinite(value)) throw TableError(where + ": a current value is not finite");
 
+  // The code model stands in for the drain terminal, so it carries the drain junction as well
+  std::vector<double> terminal(count);
+  for (std::size_t b = 0; b < grid.vbs.size(); ++b)
+    for (std::size_t g = 0; g < grid.vgs.size(); ++g)
+      for (std::size_t d = 0; d < grid.vds.size(); ++d) {
+        const std::size_t n = (b * grid.vgs.size() + g) * grid.vds.size() + d;
+        terminal[n]         = current[n] + junction_current(table, grid.vds[d] - grid.vbs[b]).value;
+      }
+
   auto row = [](const double* first, std::size_t size) {
     std::string line;
     for (std::size_t i = 0; i < size; ++i) line += (i ? " " : "") + exact(first[i]);
@@ -207,7 +216,7 @@ void write_table3d(const DeviceTable& table, const std::string& path) {
   for (std::size_t b = 0; b < grid.vbs.size(); ++b) {
     text << "* vbs " << exact(grid.vbs[b]) << "\n";
     for (std::size_t g = 0; g < grid.vgs.size(); ++g)
-      text << row(current.data() + b * plane + g * grid.vds.size(), grid.vds.size());
+      text << row(terminal.data() + b * plane + g * grid.vds.size(), grid.vds.size());
   }
 
   ngspice::write_text(path, text.str());

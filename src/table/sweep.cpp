@@ -47,6 +47,7 @@ std::vector<double> series(double first, double last, double step) {
 
 constexpr double fine_gate_first = -0.3;   // V, 20 mV steps from here up
 constexpr double fine_drain_last = 0.2;    // V, 5 mV steps up to here
+constexpr double junction_step   = 0.005;  // V, the lattice of Vds - Vbs on the grid
 constexpr double ac_amplitude    = 0.01;   // V
 constexpr double ac_frequency    = 1e8;    // Hz
 constexpr int    cgg_points_per_table = 10;
@@ -313,6 +314,45 @@ void run_tables(const config::Config& config, const config::Device& device, cons
       }
     }
 
+    // Junction current with drain, gate and source at 0 and the bulk swept, where the drain
+    // terminal carries the drain junction alone. It spans Vds - Vbs of the whole grid, and the
+    // channel current is the drain terminal current less it.
+    const double first_junction = grid.vds.front() - grid.vbs.back();
+    const double last_junction  = grid.vds.back() - grid.vbs.front();
+    const auto   junction_points =
+        static_cast<std::size_t>(std::lround((last_junction - first_junction) / junction_step)) + 1;
+    {
+      const std::vector<std::string> commands{
+          setting, "save vdrain#branch", "alter @vgate[dc] = 0", "alter @vdrain[dc] = 0",
+          "dc vbulk " + number(-sign * last_junction) + " " + number(-sign * first_junction) + " " +
+              number(sign * junction_step)};
+      const auto vectors = runner.run(commands, {"vdrain#branch", "v-sweep"});
+      keys += ngspice::cache_key(runner.deck(), commands, ngspice::Session::instance().version(), "");
+      const std::vector<double>& current = vectors.at("vdrain#branch");
+      const std::vector<double>& bulk    = vectors.at("v-sweep");
+      if (current.size() != junction_points || bulk.size() != junction_points)
+        throw SimulationError("table " + device.name + ": the junction sweep holds " + std::to_string(current.size()) +
+                              " points, expected " + std::to_string(junction_points));
+      table.junction.voltage.assign(junction_points, NAN);
+      table.junction.current.assign(junction_points, NAN);
+      for (std::size_t n = 0; n < junction_points; ++n) {
+        const double      voltage = -sign * bulk[n];
+        const std::size_t m = static_cast<std::size_t>(std::lround((voltage - first_junction) / junction_step));
+        const double      on_lattice = std::round((first_junction + m * junction_step) * 1e6) / 1e6;
+        if (m >= junction_points || std::abs(voltage - on_lattice) > 1e-9)
+          throw SimulationError("table " + device.name + ": junction sweep value " + number(bulk[n]) + " off the grid");
+        table.junction.voltage[m] = on_lattice;
+        table.junction.current[m] = -sign * current[n];
+      }
+    }
+    const auto junction_at = [&](double vds, double vbs) {
+      const auto m = static_cast<std::size_t>(std::lround((vds - vbs - first_junction) / junction_step));
+      if (m >= junction_points || std::abs(table.junction.voltage[m] - (vds - vbs)) > 1e-9)
+        throw SimulationError("table " + device.name + ": Vds - Vbs = " + number(vds - vbs) +
+                              " V is off the junction sweep");
+      return table.junction.current[m];
+    };
+
     // Both junctions are drawn alike, so the finely sampled drain junction serves the source
     // too; the source samples must agree with it
     const ChargeIntegral drain(drain_junction, "drain junction");
@@ -336,11 +376,14 @@ void run_tables(const config::Config& config, const config::Device& device, cons
           table.at(Quantity::qs, k, i, j) += -overlap_source + junction_source;
           table.at(Quantity::qd, k, i, j) += -overlap_drain + junction_drain;
           table.at(Quantity::qb, k, i, j) += -overlap_bulk - junction_drain - junction_source;
+          if (j > 0) table.at(id, k, i, j) -= junction_at(vds, vbs);
         }
 
     for (const auto& values : table.values)
       for (double value : values)
         if (!std::isfinite(value)) throw SimulationError("table " + device.name + ": a grid point was not swept");
+    for (double value : table.junction.current)
+      if (!std::isfinite(value)) throw SimulationError("table " + device.name + ": a junction point was not swept");
     table.cache_key = ngspice::sha256_hex(keys);
     write_table(table, table_path(output_dir, temperature));
     std::cout << "table " << device.name << " " << corner << " T=" << number(temperature)
@@ -436,7 +479,10 @@ CheckSummary run_table_checks(const config::Config& config, const config::Device
   summary.corner = corner;
   summary.points = static_cast<int>(points.size());
   std::vector<double> interpolated;
-  for (const CheckPoint& p : points) interpolated.push_back(set.at(id, p.vgs, p.vds, p.vbs, p.temperature).value);
+  // the model's drain terminal current is the channel current and the drain junction
+  for (const CheckPoint& p : points)
+    interpolated.push_back(set.at(id, p.vgs, p.vds, p.vbs, p.temperature).value +
+                           set.junction(p.vds - p.vbs, p.temperature).value);
   const BandError above = worst_in_band(direct.at("id"), interpolated, check_current_floor, INFINITY);
   summary.gated_points  = above.points;
   if (above.points > 0) {

@@ -29,7 +29,7 @@ namespace {
 //  Helpers
 // ----------------------------------------------------------------------------
 constexpr char          magic[8]       = {'U', 'F', 'T', 'X', 'T', 'A', 'B', 'L'};
-constexpr std::uint32_t format_version = 1;
+constexpr std::uint32_t format_version = 2;
 constexpr std::size_t   digest_length  = 64;
 
 std::string number(double value) {
@@ -76,6 +76,25 @@ void validate(const DeviceTable& table, const std::string& where) {
                        " values, the grid has " + std::to_string(expected));
     for (double value : values)
       if (!std::isfinite(value)) throw TableError(where + ": " + quantity_names[q] + " holds a non-finite value");
+  }
+
+  // junction curve on an evenly spaced voltage axis
+  const Junction& junction = table.junction;
+  if (junction.voltage.size() < 2)
+    throw TableError(where + ": junction curve has " + std::to_string(junction.voltage.size()) +
+                     " points, at least 2 are needed");
+  if (junction.current.size() != junction.voltage.size())
+    throw TableError(where + ": junction curve holds " + std::to_string(junction.current.size()) +
+                     " currents for " + std::to_string(junction.voltage.size()) + " voltages");
+  const double first = junction.voltage.front(), last = junction.voltage.back();
+  if (!std::isfinite(first) || !std::isfinite(last) || !(last > first))
+    throw TableError(where + ": junction voltages are not rising");
+  const double step = (last - first) / static_cast<double>(junction.voltage.size() - 1);
+  for (std::size_t n = 0; n < junction.voltage.size(); ++n) {
+    const double expected = first + static_cast<double>(n) * step;
+    if (!(std::abs(junction.voltage[n] - expected) <= 1e-9 * std::max(1.0, std::abs(expected))))
+      throw TableError(where + ": junction voltages are not evenly spaced at " + number(junction.voltage[n]));
+    if (!std::isfinite(junction.current[n])) throw TableError(where + ": junction curve holds a non-finite current");
   }
 }
 
@@ -501,7 +520,8 @@ Quantity mirrored(Quantity quantity) {
 void check_pair(const DeviceTable& low, const DeviceTable& high, double temperature) {
   if (low.device != high.device || low.corner != high.corner)
     throw TableError("table: cannot blend " + describe(low) + " with " + describe(high));
-  if (!(low.grid.vgs == high.grid.vgs && low.grid.vds == high.grid.vds && low.grid.vbs == high.grid.vbs))
+  if (!(low.grid.vgs == high.grid.vgs && low.grid.vds == high.grid.vds && low.grid.vbs == high.grid.vbs &&
+        low.junction.voltage == high.junction.voltage))
     throw TableError("table: " + describe(low) + " and " + describe(high) + " have different grids");
   if (!(low.temperature < high.temperature))
     throw TableError("table: " + describe(low) + " must be below " + describe(high));
@@ -566,6 +586,8 @@ void write_table(const DeviceTable& table, const std::string& path) {
   put_array(data, table.grid.vds);
   put_array(data, table.grid.vbs);
   for (const std::vector<double>& values : table.values) put_array(data, values);
+  put_array(data, table.junction.voltage);
+  put_array(data, table.junction.current);
   data += ngspice::sha256_hex(data);
 
   // write and rename
@@ -623,6 +645,8 @@ DeviceTable read_table(const std::string& path, const std::string& device, const
   table.grid.vds    = reader.array();
   table.grid.vbs    = reader.array();
   for (std::vector<double>& values : table.values) values = reader.array();
+  table.junction.voltage = reader.array();
+  table.junction.current = reader.array();
 
   // checksum
   const std::size_t body = reader.position();
@@ -666,6 +690,38 @@ Lookup lookup(const DeviceTable& low, const DeviceTable& high, Quantity quantity
   const Lookup a = forward(low, quantity, vgs, vds, vbs);
   const Lookup b = forward(high, quantity, vgs, vds, vbs);
   return blend(a, b, weight, {}, quantity == id);
+}
+
+// ----------------------------------------------------------------------------
+//  Junction
+// ----------------------------------------------------------------------------
+JunctionLookup junction_current(const DeviceTable& table, double voltage) {
+  const std::vector<double>& axis    = table.junction.voltage;
+  const std::vector<double>& current = table.junction.current;
+  const std::size_t          last    = axis.size() - 1;
+  if (axis.size() < 2 || current.size() != axis.size() || !(voltage >= axis.front() && voltage <= axis[last]))
+    refuse(axis, voltage, "junction voltage", table);
+
+  // the axis is evenly spaced, so the interval comes from its position, corrected by one for rounding
+  const double position = (voltage - axis[0]) / (axis[last] - axis[0]) * static_cast<double>(last);
+  std::size_t  lower    = std::min<std::size_t>(static_cast<std::size_t>(position), last - 1);
+  if (lower > 0 && axis[lower] > voltage) --lower;
+  if (lower + 1 < last && axis[lower + 1] <= voltage) ++lower;
+
+  const double width = axis[lower + 1] - axis[lower];
+  const double u     = (voltage - axis[lower]) / width;
+  JunctionLookup out;
+  out.value = (1 - u) * current[lower] + u * current[lower + 1];
+  out.slope = (current[lower + 1] - current[lower]) / width;
+  return out;
+}
+
+JunctionLookup junction_current(const DeviceTable& low, const DeviceTable& high, double voltage, double temperature) {
+  check_pair(low, high, temperature);
+  const double   u = (temperature - low.temperature) / (high.temperature - low.temperature);
+  const JunctionLookup a = junction_current(low, voltage), b = junction_current(high, voltage);
+  const Lookup   blended = blend({a.value, 0, a.slope, 0}, {b.value, 0, b.slope, 0}, u, {}, true);
+  return {blended.value, blended.d_vds};
 }
 
 // The grid is located once for every quantity and both tables
@@ -745,6 +801,12 @@ DeviceTable blend_tables(const DeviceTable& low, const DeviceTable& high, double
       blended[n] = blend(at_low, at_high, weight, {}, q == id).value;
     }
   }
+  table.junction.voltage = low.junction.voltage;
+  table.junction.current.resize(low.junction.current.size());
+  for (std::size_t n = 0; n < low.junction.current.size(); ++n) {
+    const Lookup at_low{low.junction.current[n]}, at_high{high.junction.current[n]};
+    table.junction.current[n] = blend(at_low, at_high, weight, {}, true).value;
+  }
   return table;
 }
 
@@ -758,7 +820,8 @@ void TableSet::add(DeviceTable table) {
     const DeviceTable& first = tables_.front();
     if (table.device != first.device || table.corner != first.corner)
       throw TableError("table set of " + first.device + " " + first.corner + ": cannot take " + describe(table));
-    if (!(table.grid.vgs == first.grid.vgs && table.grid.vds == first.grid.vds && table.grid.vbs == first.grid.vbs))
+    if (!(table.grid.vgs == first.grid.vgs && table.grid.vds == first.grid.vds && table.grid.vbs == first.grid.vbs &&
+          table.junction.voltage == first.junction.voltage))
       throw TableError("table set of " + first.device + " " + first.corner + ": " + describe(table) +
                        " has another grid");
     for (const DeviceTable& held : tables_)
@@ -804,6 +867,25 @@ Lookups TableSet::at_all(double vgs, double vds, double vbs, double temperature)
   const DeviceTable& high  = tables_[upper];
   return lookup_all_nodes(low, nodes_[upper - 1].data(), nodes_[upper].data(), axes_.data(), vgs, vds, vbs,
                           (temperature - low.temperature) / (high.temperature - low.temperature));
+}
+
+JunctionLookup TableSet::junction(double voltage, double temperature) const {
+  if (tables_.empty()) throw TableError("table set: no tables");
+  if (tables_.size() == 1 && temperature == tables_.front().temperature)
+    return junction_current(tables_.front(), voltage);
+
+  const DeviceTable& first = tables_.front();
+  const DeviceTable& last  = tables_.back();
+  if (!(temperature >= first.temperature && temperature <= last.temperature))
+    throw TableError("table set of " + first.device + " " + first.corner + ": " + number(temperature) +
+                     " C is outside the tables from " + number(first.temperature) + " to " +
+                     number(last.temperature) + " C");
+
+  // a point on an inner table temperature takes the pair above it
+  const auto above = std::upper_bound(tables_.begin(), tables_.end(), temperature,
+                                      [](double t, const DeviceTable& held) { return t < held.temperature; });
+  const std::size_t upper = std::min<std::size_t>(std::distance(tables_.begin(), above), tables_.size() - 1);
+  return junction_current(tables_[upper - 1], tables_[upper], voltage, temperature);
 }
 
 Lookup TableSet::at(Quantity quantity, double vgs, double vds, double vbs, double temperature) const {

@@ -25,8 +25,17 @@ enum Quantity { id = 0, qg = 1, qd = 2, qs = 3, qb = 4 };
 constexpr int quantity_count = 5;
 extern const char* const quantity_names[quantity_count];
 
+// Current of the drain junction against its reverse voltage Vdb, gmin included, from the
+// terminal into the bulk. The source junction is drawn alike and reads the same curve at Vsb.
+struct Junction {
+  std::vector<double> voltage;   // V, evenly spaced and rising
+  std::vector<double> current;   // A
+};
+
 // One device at one corner and temperature, in the device's own polarity (a p-channel
-// device is stored as its mirror, with every voltage, current and charge negated)
+// device is stored as its mirror, with every voltage, current and charge negated). Id is the
+// channel current from drain to source; the drain terminal current of the model is Id plus the
+// junction current at Vds - Vbs.
 struct DeviceTable {
   std::string device;        // nfet_01v8
   std::string corner;        // tt
@@ -34,6 +43,7 @@ struct DeviceTable {
   std::string cache_key;     // digest of the cache keys of the sweeps behind it
   Grid        grid;
   std::array<std::vector<double>, quantity_count> values;
+  Junction    junction;
 
   std::size_t index(std::size_t vbs, std::size_t vgs, std::size_t vds) const;
   double      at(Quantity quantity, std::size_t vbs, std::size_t vgs, std::size_t vds) const;
@@ -71,6 +81,15 @@ Lookup lookup(const DeviceTable& low, const DeviceTable& high, Quantity quantity
 // step and its log blend between temperatures do not commute.
 DeviceTable blend_tables(const DeviceTable& low, const DeviceTable& high, double temperature);
 
+// Junction current at a reverse voltage, linear between the samples; a voltage outside them
+// throws. Between two tables it is blended as Id is, in log form where both ends are positive.
+struct JunctionLookup {
+  double value = 0;   // A
+  double slope = 0;   // A/V
+};
+JunctionLookup junction_current(const DeviceTable& table, double voltage);
+JunctionLookup junction_current(const DeviceTable& low, const DeviceTable& high, double voltage, double temperature);
+
 // Every quantity at one point, indexed by Quantity, equal to one lookup of each
 using Lookups = std::array<Lookup, quantity_count>;
 Lookups lookup_all(const DeviceTable& table, double vgs, double vds, double vbs);
@@ -85,6 +104,7 @@ class TableSet {
   void   add(DeviceTable table);
   Lookup  at(Quantity quantity, double vgs, double vds, double vbs, double temperature) const;
   Lookups at_all(double vgs, double vds, double vbs, double temperature) const;
+  JunctionLookup junction(double voltage, double temperature) const;
   const std::vector<DeviceTable>& tables() const { return tables_; }
 
   struct Node {

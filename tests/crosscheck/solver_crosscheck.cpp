@@ -233,3 +233,87 @@ TEST(SolverCrosscheck, StepHalvingNand2Lvt) {
 TEST(SolverCrosscheck, StepHalvingNor2Lvt) {
   expect_halving_holds("uftex__nor2_lvt", {1.5 * ns, 0.0005 * pf, 0.90, temperature});
 }
+
+// ----------------------------------------------------------------------------
+//  Stack nodes against the ngspice operating point
+// ----------------------------------------------------------------------------
+// With A high and B low the NAND2 stack node is held by leakage alone, as the NOR2 node is with A
+// low and B high. Each must start every edge where the ngspice operating point puts it, at both
+// inversion temperatures and between two tables.
+namespace {
+
+constexpr double stack_node_bound = 0.005;   // V
+
+struct StackNode {
+  const char* cell;
+  const char* tag;
+  bool        nand;   // A high and B low, else A low and B high
+};
+
+constexpr StackNode stack_nodes[] = {{"uftex__nand2_svt", "nand2_svt", true},
+                                     {"uftex__nand2_lvt", "nand2_lvt", true},
+                                     {"uftex__nor2_svt", "nor2_svt", false},
+                                     {"uftex__nor2_lvt", "nor2_lvt", false}};
+
+constexpr double stack_temperatures[] = {-40, temperature, 125};
+
+std::string temperature_tag(double celsius) {
+  return celsius < 0 ? "m" + spice_number(-celsius) : spice_number(celsius);
+}
+
+// One model load for every cell and temperature; each node is printed as CELL_T
+std::map<std::string, double> ngspice_stack_nodes(const uftex::config::Config& config) {
+  const std::string build = build_dir();
+  std::string       deck  = "* UFTEX cross-check: stack nodes held by leakage\n.lib \"" + config.models_file +
+                     "\" tt\n" + config.options_line() + "\nVpwr vpwr 0 1.8\nVhigh high 0 1.8\nVlow low 0 0\n";
+  std::vector<std::string> names;
+  for (const StackNode& node : stack_nodes) {
+    deck += ".include \"" + config.cell_dir + "/" + node.cell + ".sp\"\n";
+    deck += std::string("X") + node.tag + (node.nand ? " high low" : " low high") + " 0 0 vpwr vpwr y_" + node.tag +
+            " " + node.cell + "\n";
+  }
+  deck += ".control\n";
+  for (double celsius : stack_temperatures) {
+    deck += "option temp=" + spice_number(celsius) + "\nop\n";
+    for (const StackNode& node : stack_nodes) {
+      const std::string name = std::string(node.tag) + "_" + temperature_tag(celsius);
+      deck += "let " + name + " = v(x" + node.tag + ".mid)\nprint " + name + "\n";
+      names.push_back(name);
+    }
+    deck += "destroy all\n";
+  }
+  deck += ".endc\n.end\n";
+
+  const std::string deck_path = build + "/crosscheck_stack_nodes.sp";
+  const std::string log_path  = build + "/crosscheck_stack_nodes.log";
+  std::ofstream(deck_path) << deck;
+  run_ngspice(deck_path, log_path);
+  return read_measurements(log_path, names);
+}
+
+}  // namespace
+
+TEST(SolverCrosscheck, StackNodesStartAtTheNgspiceOperatingPoint) {
+  REQUIRE_ONCE(SolverSample, load_sample, sample);
+  const std::map<std::string, double> reference = ngspice_stack_nodes(sample->config);
+
+  for (double celsius : stack_temperatures) {
+    const solver::DeviceTables tables = solver::load_tables(
+        sample->config, build_dir() + "/tables", "tt", {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"}, celsius);
+    for (const StackNode& node : stack_nodes) {
+      const solver::CellSolver cell(solver::read_cell(sample->config.cell_dir + "/" + node.cell + ".sp", node.cell,
+                                                      sample->config.devices),
+                                    tables, solver::thresholds_of(sample->header));
+
+      // B is input 1; the edge starts from the DC state of its first level
+      const solver::Point      point{0.1 * ns, 0.005 * pf, 1.8, celsius};
+      const solver::EdgeResult result = cell.edge(1, node.nand ? 1u : 0u, node.nand, point);
+      ASSERT_EQ(result.initial.count("mid"), 1u) << node.cell;
+      const double solved = result.initial.at("mid");
+      const double spice  = reference.at(std::string(node.tag) + "_" + temperature_tag(celsius));
+      std::printf("[ crosscheck ] %s stack node at 1.8 V and %g C: solver %.4f V, ngspice %.4f V, difference %+.2f mV\n",
+                  node.cell, celsius, solved, spice, 1e3 * (solved - spice));
+      EXPECT_LE(std::abs(solved - spice), stack_node_bound) << node.cell << " at " << celsius << " C";
+    }
+  }
+}

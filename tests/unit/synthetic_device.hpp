@@ -11,7 +11,21 @@
 
 namespace uftex::testing {
 
-// Fills every quantity of a table whose grid is set. Each is smooth and nonlinear, and the
+// Junction curve over Vds - Vbs of the whole grid: a made-up diode with gmin across it, in
+// `points` even steps, scaled by `scale`
+inline void add_junction(table::DeviceTable& table, double scale = 1, std::size_t points = 41) {
+  const double first = table.grid.vds.front() - table.grid.vbs.back();
+  const double last  = table.grid.vds.back() - table.grid.vbs.front();
+  table.junction.voltage.clear();
+  table.junction.current.clear();
+  for (std::size_t n = 0; n < points; ++n) {
+    const double voltage = first + (last - first) * static_cast<double>(n) / static_cast<double>(points - 1);
+    table.junction.voltage.push_back(voltage);
+    table.junction.current.push_back(scale * (1e-14 * (1 - std::exp(-voltage / 0.1)) + 1e-12 * voltage));
+  }
+}
+
+// Fills every quantity of a table whose grid is set, and its junction curve. Each is smooth and nonlinear, and the
 // current is zero on the Vds = 0 line.
 inline void fill_synthetic(table::DeviceTable& table) {
   const std::size_t size = table.grid.vgs.size() * table.grid.vds.size() * table.grid.vbs.size();
@@ -31,6 +45,7 @@ inline void fill_synthetic(table::DeviceTable& table) {
         table.at(table::qb, k, i, j) = qb;
         table.at(table::qs, k, i, j) = -(qg + qd + qb);
       }
+  add_junction(table);
 }
 
 // Unit devices of the svt cells

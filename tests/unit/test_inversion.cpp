@@ -268,6 +268,22 @@ TEST(InversionGates, RootBoundJustInsideAndJustOutside) {
   EXPECT_EQ(early.misses.size(), 1u);
 }
 
+// The bound of the project: 5 mV, judged in both senses
+TEST(InversionGates, DefaultRootBoundJustInsideAndJustOutside) {
+  Bounds bounds;
+  bounds.difference = 1;
+  EXPECT_DOUBLE_EQ(bounds.root, 0.005);
+  const ArcInversion ngspice = linear_arc("ngspice", 1.20, 50 * ps);
+
+  EXPECT_TRUE(compare_arc(linear_arc("solver", 1.2048, 50 * ps), ngspice, study_supplies(), bounds).misses.empty());
+  EXPECT_TRUE(compare_arc(linear_arc("solver", 1.1952, 50 * ps), ngspice, study_supplies(), bounds).misses.empty());
+
+  const ArcComparison late = compare_arc(linear_arc("solver", 1.2052, 50 * ps), ngspice, study_supplies(), bounds);
+  ASSERT_EQ(late.misses.size(), 1u);
+  EXPECT_NE(late.misses[0].find("mV against the bound of 5.0 mV"), std::string::npos) << late.misses[0];
+  EXPECT_EQ(compare_arc(linear_arc("solver", 1.1948, 50 * ps), ngspice, study_supplies(), bounds).misses.size(), 1u);
+}
+
 TEST(InversionGates, ShallowRootIsListedNotJudged) {
   Bounds bounds;
   bounds.difference = 1;

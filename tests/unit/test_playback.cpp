@@ -34,6 +34,7 @@ DeviceTable tiny_table() {
   table.grid.vgs    = {0.45, 1.8};
   table.grid.vbs    = {-0.9, 0};
   table.values[id]  = {1.5e-9, 2.25e-8, 3e-6, 4.125e-5, 5e-9, 6.5e-8, 7.75e-6, 8e-5};
+  table.junction    = {{0, 0.9, 1.8}, {0, 0, 0}};
   return table;
 }
 

@@ -99,11 +99,15 @@ TEST(SolverTransistor, CurrentAndChargesFollowTerminals) {
   Response       one, two, p;
   TableTransistor(n, false, 1, 25).evaluate({1.03, 0.87, 0.05, -0.21}, one);
   TableTransistor(n, false, 2, 25).evaluate({1.03, 0.87, 0.05, -0.21}, two);
-  const auto found = n.at(uftex::table::id, 0.82, 0.98, -0.26, 25);
-  EXPECT_DOUBLE_EQ(one.current[0], found.value);
-  EXPECT_DOUBLE_EQ(one.current[2], -found.value);
+  // the channel from drain to source, and each junction from its terminal into the bulk
+  const auto found  = n.at(uftex::table::id, 0.82, 0.98, -0.26, 25);
+  const auto drain  = n.junction(1.03 + 0.21, 25);
+  const auto source = n.junction(0.05 + 0.21, 25);
+  EXPECT_GT(drain.value, source.value);
+  EXPECT_DOUBLE_EQ(one.current[0], found.value + drain.value);
+  EXPECT_DOUBLE_EQ(one.current[2], -found.value + source.value);
   EXPECT_EQ(one.current[1], 0);
-  EXPECT_EQ(one.current[3], 0);
+  EXPECT_DOUBLE_EQ(one.current[3], -drain.value - source.value);
   EXPECT_DOUBLE_EQ(one.charge[1], n.at(uftex::table::qg, 0.82, 0.98, -0.26, 25).value);
   EXPECT_DOUBLE_EQ(two.current[0], 2 * one.current[0]);
   EXPECT_DOUBLE_EQ(two.charge[3], 2 * one.charge[3]);
@@ -117,7 +121,7 @@ TEST(SolverTransistor, CurrentAndChargesFollowTerminals) {
 }
 
 // The assembly reuses one response for every element, so the transistor overwrites all of it,
-// with zero current into the gate and the bulk
+// with zero current into the gate and the reverse junction currents out of the bulk
 TEST(SolverTransistor, EveryValueOfTheResponseIsSet) {
   const TableSet n = set_of("nfet_01v8");
   Response       response;
@@ -131,7 +135,7 @@ TEST(SolverTransistor, EveryValueOfTheResponseIsSet) {
       EXPECT_TRUE(std::isfinite(response.current_slope[k][j]) && std::isfinite(response.charge_slope[k][j]));
   }
   EXPECT_EQ(response.current[1], 0);
-  EXPECT_EQ(response.current[3], 0);
+  EXPECT_LT(response.current[3], 0);
   for (int j = 0; j < 4; ++j) EXPECT_EQ(response.current_slope[1][j], 0);
 }
 

@@ -3,6 +3,8 @@
 // ============================================================================
 #include "table/table.hpp"
 
+#include "synthetic_device.hpp"
+
 #include "ngspice/sha256.hpp"
 
 #include <gtest/gtest.h>
@@ -73,6 +75,7 @@ DeviceTable sample(double temperature = 25) {
         table.at(Quantity::qs, k, i, j) = -0.3 * gate + 2 * j * j + 5 * k * i;
         table.at(Quantity::qb, k, i, j) = -0.3 * gate - i - 7 * j * k;
       }
+  uftex::testing::add_junction(table, 1 + (temperature - 25) / 100);
   return table;
 }
 
@@ -167,9 +170,9 @@ void put_array(std::string& data, const std::vector<double>& values) {
   for (double value : values) put_double(data, value);
 }
 
-std::string encode(const DeviceTable& table) {
+std::string encode(const DeviceTable& table, bool with_junction = true) {
   std::string data = "UFTXTABL";
-  data += std::string("\x01\x00\x00\x00", 4);   // format version 1
+  data += with_junction ? std::string("\x02\x00\x00\x00", 4) : std::string("\x01\x00\x00\x00", 4);
   put_text(data, table.device);
   put_text(data, table.corner);
   put_double(data, table.temperature);
@@ -178,6 +181,10 @@ std::string encode(const DeviceTable& table) {
   put_array(data, table.grid.vds);
   put_array(data, table.grid.vbs);
   for (const auto& values : table.values) put_array(data, values);
+  if (with_junction) {
+    put_array(data, table.junction.voltage);
+    put_array(data, table.junction.current);
+  }
   return data + uftex::ngspice::sha256_hex(data);
 }
 
@@ -630,9 +637,18 @@ TEST(TableFile, MalformedContentThrows) {
   infinite.values[Quantity::qb][4] = std::numeric_limits<double>::infinity();
   DeviceTable missing = warmer(37.5);
   missing.values[Quantity::id][7] = NAN;
+  DeviceTable no_junction = warmer(37.5);
+  no_junction.junction = {};
+  DeviceTable uneven_junction = warmer(37.5);
+  uneven_junction.junction.voltage[3] += 1e-4;
+  DeviceTable short_junction = warmer(37.5);
+  short_junction.junction.current.pop_back();
+  DeviceTable garbled_junction = warmer(37.5);
+  garbled_junction.junction.current[5] = NAN;
 
   int n = 0;
-  for (const DeviceTable* table : {&rising, &falling, &sizes, &infinite, &missing}) {
+  for (const DeviceTable* table : {&rising, &falling, &sizes, &infinite, &missing, &no_junction, &uneven_junction,
+                                   &short_junction, &garbled_junction}) {
     const std::string path = scratch("malformed_" + std::to_string(n++) + ".table");
     spill(path, encode(*table));
     expect_refused(path);
@@ -644,4 +660,80 @@ TEST(TableFile, MalformedContentThrows) {
   const std::string sound = scratch("sound.table");
   spill(sound, encode(warmer(37.5)));
   EXPECT_NO_THROW(read_table(sound, "nfet_01v8", "tt", 37.5));
+
+  // a table of the first format, without its junction curve, is refused by its version
+  const std::string old = scratch("version_1.table");
+  spill(old, encode(warmer(37.5), false));
+  expect_refused(old);
+}
+
+// ----------------------------------------------------------------------------
+//  Junction current
+// ----------------------------------------------------------------------------
+namespace {
+
+// Four samples whose currents all differ, and a warmer copy that differs at every sample
+DeviceTable junction_table(double temperature, double scale) {
+  DeviceTable table = sample(temperature);
+  table.junction    = {{-1.0, 0.0, 1.0, 2.0}, {-4e-12 * scale, 1e-13 * scale, 1e-12 * scale, 3e-12 * scale}};
+  return table;
+}
+
+}  // namespace
+
+TEST(JunctionLookup, LinearBetweenSamplesInEveryInterval) {
+  const DeviceTable table = junction_table(25, 1);
+  const auto at = [&](double voltage) { return uftex::table::junction_current(table, voltage); };
+
+  // on the samples, in the first and the last interval, and at both ends
+  EXPECT_DOUBLE_EQ(at(0.0).value, 1e-13);
+  EXPECT_NEAR(at(-0.75).value, 0.75 * -4e-12 + 0.25 * 1e-13, 1e-25);
+  EXPECT_NEAR(at(-0.75).slope, (1e-13 + 4e-12) / 1.0, 1e-25);
+  EXPECT_NEAR(at(1.3).value, 0.7 * 1e-12 + 0.3 * 3e-12, 1e-25);
+  EXPECT_NEAR(at(1.3).slope, 2e-12, 1e-25);
+  EXPECT_DOUBLE_EQ(at(2.0).value, 3e-12);
+  EXPECT_DOUBLE_EQ(at(-1.0).value, -4e-12);
+}
+
+TEST(JunctionLookup, OutsideTheSamplesThrows) {
+  const DeviceTable table = junction_table(25, 1);
+  EXPECT_THROW(uftex::table::junction_current(table, 2.0 + 1e-9), TableError);
+  EXPECT_THROW(uftex::table::junction_current(table, -1.0 - 1e-9), TableError);
+  EXPECT_THROW(uftex::table::junction_current(table, NAN), TableError);
+}
+
+// Off the samples in voltage, between the temperatures, and in the last voltage interval: the
+// log blend of two positive currents and the linear blend where one end is negative
+TEST(JunctionLookup, TemperatureBlendOffTheGridInBothAxes) {
+  const DeviceTable low = junction_table(25, 1), high = junction_table(37.5, 3);
+  const double      u   = (31 - 25) / 12.5;
+
+  const double a = 0.7 * 1e-12 + 0.3 * 3e-12, b = 3 * a;
+  const auto   last = uftex::table::junction_current(low, high, 1.3, 31);
+  EXPECT_NEAR(last.value, std::pow(a, 1 - u) * std::pow(b, u), 1e-24);
+  EXPECT_NEAR(last.slope, last.value * ((1 - u) * 2e-12 / a + u * 6e-12 / b), 1e-24);
+
+  const double c = 0.75 * -4e-12 + 0.25 * 1e-13;
+  EXPECT_NEAR(uftex::table::junction_current(low, high, -0.75, 31).value, (1 - u) * c + u * 3 * c, 1e-24);
+
+  TableSet set;
+  set.add(high);
+  set.add(low);
+  EXPECT_DOUBLE_EQ(set.junction(1.3, 31).value, last.value);
+  EXPECT_DOUBLE_EQ(set.junction(1.3, 25).value, uftex::table::junction_current(low, 1.3).value);
+  EXPECT_THROW(set.junction(1.3, 38), TableError);
+  EXPECT_THROW(set.junction(1.3, 24.9), TableError);
+}
+
+// The node blend of the solver blends each junction sample as the pair lookup blends it
+TEST(JunctionLookup, NodeBlendEqualsThePairOnTheSamples) {
+  const DeviceTable low = junction_table(25, 1), high = junction_table(37.5, 3);
+  const DeviceTable blended = uftex::table::blend_tables(low, high, 31);
+  for (double voltage : {-1.0, 0.0, 1.0, 2.0})
+    EXPECT_DOUBLE_EQ(uftex::table::junction_current(blended, voltage).value,
+                     uftex::table::junction_current(low, high, voltage, 31).value);
+
+  DeviceTable other = high;
+  other.junction.voltage = {-1.0, 0.0, 1.0, 2.5};
+  EXPECT_THROW(uftex::table::blend_tables(low, other, 31), TableError);
 }

@@ -3,6 +3,8 @@
 // ============================================================================
 #include "table/table.hpp"
 
+#include "synthetic_device.hpp"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -40,6 +42,7 @@ DeviceTable sample(double temperature, double scale) {
         table.at(uftex::table::qs, k, i, j) = -scale * 1e-15 * (0.5 * vgs + 0.1 * vds - 0.3 * vbs);
         table.at(uftex::table::qb, k, i, j) = scale * 1e-15 * (0.2 * vbs * vbs - 0.1 * vgs);
       }
+  uftex::testing::add_junction(table, scale);
   return table;
 }
 
@@ -120,6 +123,7 @@ DeviceTable uneven(double temperature, double scale) {
         table.at(uftex::table::qs, k, i, j) = -scale * 1e-15 * (0.5 * vgs + 0.1 * vds - 0.3 * vbs);
         table.at(uftex::table::qb, k, i, j) = scale * 1e-15 * (0.2 * vbs * vbs - 0.1 * vgs);
       }
+  uftex::testing::add_junction(table, scale);
   return table;
 }
 
