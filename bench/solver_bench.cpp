@@ -202,11 +202,11 @@ Total run_family(const uftex::config::Config& config, const uftex::config::Famil
                       one.solved[e].iterations, one.solved[e].delay * 1e12);
         else
           std::printf("%-18s %s->%s %-6s %-4s  solver %7.3f ms %4d steps %5d iterations  ngspice %7.3f ms %d runs"
-                      "  delay %8.3f / %8.3f ps\n",
+                      "  delay %8.3f / %8.3f ps  transition %8.3f / %8.3f ps\n",
                       family.cells[c].c_str(), one.arc.related_pin.c_str(), netlists[c].output.c_str(),
                       one.side.c_str(), e == 0 ? "rise" : "fall", 1e3 * one.solver_time[e], one.solved[e].steps,
                       one.solved[e].iterations, 1e3 * one.ngspice_time, one.runs, one.solved[e].delay * 1e12,
-                      reference.delay * 1e12);
+                      reference.delay * 1e12, one.solved[e].transition * 1e12, reference.transition * 1e12);
         ++cell_total.edges;
         cell_total.solver += one.solver_time[e];
         cell_total.ngspice += one.ngspice_time;

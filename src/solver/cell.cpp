@@ -26,8 +26,14 @@ std::string number(double value) {
 // ----------------------------------------------------------------------------
 //  Table transistor
 // ----------------------------------------------------------------------------
-TableTransistor::TableTransistor(const table::TableSet& tables, bool p_channel, int multiplier, double temperature)
-    : tables_(&tables), sign_(p_channel ? -1.0 : 1.0), multiplier_(multiplier), temperature_(temperature) {}
+TableTransistor::TableTransistor(const table::TableSet& tables, bool p_channel, int multiplier, double temperature,
+                                 bool drain_junction, bool source_junction)
+    : tables_(&tables),
+      sign_(p_channel ? -1.0 : 1.0),
+      multiplier_(multiplier),
+      temperature_(temperature),
+      drain_junction_(drain_junction),
+      source_junction_(source_junction) {}
 
 // X(v) = sign T(sign v) has the slopes T'(sign v) in either polarity
 void TableTransistor::evaluate(const TerminalValues& voltage, Response& response) const {
@@ -64,10 +70,10 @@ void TableTransistor::evaluate(const TerminalValues& voltage, Response& response
   // Drain and source junctions to the bulk, gmin included, which hold a stack node that only
   // leakage sets
   for (int terminal : {drain, source}) {
-    const table::JunctionLookup junction =
-        tables_->junction(sign_ * (voltage[terminal] - voltage[bulk]), temperature_);
-    const double current = scale * junction.value;
-    const double slope   = multiplier_ * junction.slope;
+    if (!(terminal == drain ? drain_junction_ : source_junction_)) continue;
+    const table::JunctionLookup junction = tables_->junction(sign_ * (voltage[terminal] - voltage[bulk]), temperature_);
+    const double                current  = scale * junction.value;
+    const double                slope    = multiplier_ * junction.slope;
     response.current[terminal] += current;
     response.current[bulk] -= current;
     response.current_slope[terminal][terminal] += slope;
@@ -198,9 +204,14 @@ Circuit CellSolver::build(int input, std::uint32_t vector, const Drive& ramp, co
   for (const Transistor& transistor : netlist_.transistors) {
     std::vector<int> terminals;
     for (const std::string& name : transistor.nodes) terminals.push_back(node_of(name));
+
+    // a junction between a rail and the bulk moves no unknown node
+    const auto driven = [&](int terminal) { return circuit.unknown_of(terminals[terminal]) < 0; };
+    const bool bulk_driven = driven(3);
     circuit.add_element(transistor.name,
                         std::make_shared<TableTransistor>(tables_->at(transistor.device), transistor.p_channel,
-                                                          transistor.multiplier, point.temperature),
+                                                          transistor.multiplier, point.temperature,
+                                                          !(driven(0) && bulk_driven), !(driven(2) && bulk_driven)),
                         terminals);
   }
   circuit.add_element("load", std::make_shared<Capacitor>(point.load), {node_of(netlist_.output), node_of("VGND")});

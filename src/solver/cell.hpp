@@ -23,10 +23,12 @@ namespace uftex::solver {
 // ----------------------------------------------------------------------------
 // Id, the drain and source junction currents and the four terminal charges of one transistor
 // from its device's tables. A p-channel table holds the mirror of the device, so voltages go in
-// and values come out negated.
+// and values come out negated. A junction between two driven nodes moves no unknown, so the
+// circuit builder may leave it out.
 class TableTransistor : public Element {
  public:
-  TableTransistor(const table::TableSet& tables, bool p_channel, int multiplier, double temperature);
+  TableTransistor(const table::TableSet& tables, bool p_channel, int multiplier, double temperature,
+                  bool drain_junction = true, bool source_junction = true);
   int  terminals() const override { return 4; }
   void evaluate(const TerminalValues& voltage, Response& response) const override;
 
@@ -35,6 +37,8 @@ class TableTransistor : public Element {
   double                 sign_;
   double                 multiplier_;
   double                 temperature_;
+  bool                   drain_junction_;
+  bool                   source_junction_;
 };
 
 using DeviceTables = std::map<std::string, table::TableSet>;

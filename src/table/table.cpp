@@ -695,25 +695,35 @@ Lookup lookup(const DeviceTable& low, const DeviceTable& high, Quantity quantity
 // ----------------------------------------------------------------------------
 //  Junction
 // ----------------------------------------------------------------------------
-JunctionLookup junction_current(const DeviceTable& table, double voltage) {
+namespace {
+
+// Linear between the samples of an evenly spaced axis, located by the position of the voltage
+// in units of the step (`scale` steps a volt). The interpolant's own slope is that of its interval.
+double junction_scale(const DeviceTable& table) {
+  const std::vector<double>& axis = table.junction.voltage;
+  return static_cast<double>(axis.size() - 1) / (axis.back() - axis.front());
+}
+
+inline JunctionLookup junction_on(const DeviceTable& table, double scale, double voltage) {
   const std::vector<double>& axis    = table.junction.voltage;
-  const std::vector<double>& current = table.junction.current;
+  const double*              current = table.junction.current.data();
   const std::size_t          last    = axis.size() - 1;
-  if (axis.size() < 2 || current.size() != axis.size() || !(voltage >= axis.front() && voltage <= axis[last]))
-    refuse(axis, voltage, "junction voltage", table);
+  const double               first   = axis.front();
+  if (!(voltage >= first && voltage <= axis[last])) refuse(axis, voltage, "junction voltage", table);
 
-  // the axis is evenly spaced, so the interval comes from its position, corrected by one for rounding
-  const double position = (voltage - axis[0]) / (axis[last] - axis[0]) * static_cast<double>(last);
-  std::size_t  lower    = std::min<std::size_t>(static_cast<std::size_t>(position), last - 1);
-  if (lower > 0 && axis[lower] > voltage) --lower;
-  if (lower + 1 < last && axis[lower + 1] <= voltage) ++lower;
+  const double      position = (voltage - first) * scale;
+  const std::size_t lower    = std::min(static_cast<std::size_t>(static_cast<std::int64_t>(position)), last - 1);
+  const double      step     = current[lower + 1] - current[lower];
+  return {current[lower] + (position - static_cast<double>(lower)) * step, step * scale};
+}
 
-  const double width = axis[lower + 1] - axis[lower];
-  const double u     = (voltage - axis[lower]) / width;
-  JunctionLookup out;
-  out.value = (1 - u) * current[lower] + u * current[lower + 1];
-  out.slope = (current[lower + 1] - current[lower]) / width;
-  return out;
+}  // namespace
+
+JunctionLookup junction_current(const DeviceTable& table, double voltage) {
+  const std::vector<double>& axis = table.junction.voltage;
+  if (axis.size() < 2 || table.junction.current.size() != axis.size())
+    throw TableError("table " + describe(table) + ": no junction curve");
+  return junction_on(table, junction_scale(table), voltage);
 }
 
 JunctionLookup junction_current(const DeviceTable& low, const DeviceTable& high, double voltage, double temperature) {
@@ -844,6 +854,10 @@ void TableSet::add(DeviceTable table) {
   const auto place = std::upper_bound(tables_.begin(), tables_.end(), table.temperature,
                                       [](double t, const DeviceTable& held) { return t < held.temperature; });
   nodes_.insert(nodes_.begin() + (place - tables_.begin()), std::move(nodes));
+  junction_scale_ = junction_scale(table);
+  junction_first_ = table.junction.voltage.front();
+  junction_last_  = table.junction.voltage.back();
+  junction_lower_ = table.junction.voltage.size() - 2;
   if (tables_.empty()) axes_ = {index_axis(table.grid.vgs), index_axis(table.grid.vds), index_axis(table.grid.vbs)};
   tables_.insert(place, std::move(table));
 }
@@ -869,10 +883,10 @@ Lookups TableSet::at_all(double vgs, double vds, double vbs, double temperature)
                           (temperature - low.temperature) / (high.temperature - low.temperature));
 }
 
-JunctionLookup TableSet::junction(double voltage, double temperature) const {
+JunctionLookup TableSet::junction_of_set(double voltage, double temperature) const {
   if (tables_.empty()) throw TableError("table set: no tables");
   if (tables_.size() == 1 && temperature == tables_.front().temperature)
-    return junction_current(tables_.front(), voltage);
+    return junction_on(tables_.front(), junction_scale_, voltage);
 
   const DeviceTable& first = tables_.front();
   const DeviceTable& last  = tables_.back();

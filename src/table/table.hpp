@@ -3,7 +3,9 @@
 // ============================================================================
 #pragma once
 
+#include <algorithm>
 #include <array>
+#include <cstdint>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -121,9 +123,30 @@ class TableSet {
   };
 
  private:
+  JunctionLookup junction_of_set(double voltage, double temperature) const;
+
   std::vector<DeviceTable>       tables_;   // sorted by temperature
   std::vector<std::vector<Node>> nodes_;    // one per table, in the same order
+  double      junction_scale_ = 0;   // intervals per volt of the junction axis
+  double      junction_first_ = 0;   // V, ends of the junction axis
+  double      junction_last_  = 0;
+  std::size_t junction_lower_ = 0;   // lower end of the last interval
   std::array<AxisIndex, 3>       axes_;     // Vgs, Vds, Vbs
 };
+
+// A set of one table at its own temperature, as the solver holds it, is read here with the
+// arithmetic of junction_current(); anything else takes the checked path
+inline JunctionLookup TableSet::junction(double voltage, double temperature) const {
+  if (tables_.size() == 1 && temperature == tables_.front().temperature && voltage >= junction_first_ &&
+      voltage <= junction_last_) {
+    const double*     current  = tables_.front().junction.current.data();
+    const double      position = (voltage - junction_first_) * junction_scale_;
+    const std::size_t lower =
+        std::min(static_cast<std::size_t>(static_cast<std::int64_t>(position)), junction_lower_);
+    const double step = current[lower + 1] - current[lower];
+    return {current[lower] + (position - static_cast<double>(lower)) * step, step * junction_scale_};
+  }
+  return junction_of_set(voltage, temperature);
+}
 
 }  // namespace uftex::table

@@ -737,3 +737,21 @@ TEST(JunctionLookup, NodeBlendEqualsThePairOnTheSamples) {
   other.junction.voltage = {-1.0, 0.0, 1.0, 2.5};
   EXPECT_THROW(uftex::table::blend_tables(low, other, 31), TableError);
 }
+
+// The solver reads a junction from a set of one table, whose lookup keeps the scale of the axis
+TEST(JunctionLookup, SetOfOneEqualsTheTableToTheLastBit) {
+  DeviceTable table = sample(25);
+  uftex::testing::add_junction(table, 1.7, 321);
+  TableSet set;
+  set.add(table);
+  const double first = table.junction.voltage.front(), last = table.junction.voltage.back();
+  for (int n = 0; n <= 4000; ++n) {
+    const double voltage = first + (last - first) * n / 4000;
+    const auto   plain   = uftex::table::junction_current(table, voltage);
+    ASSERT_EQ(set.junction(voltage, 25).value, plain.value) << voltage;
+    ASSERT_EQ(set.junction(voltage, 25).slope, plain.slope) << voltage;
+  }
+  EXPECT_THROW(set.junction(last + 1e-9, 25), TableError);
+  EXPECT_THROW(set.junction(first - 1e-9, 25), TableError);
+  EXPECT_THROW(set.junction(0, 26), TableError);
+}
