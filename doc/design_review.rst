@@ -622,3 +622,23 @@ following table shows.
    * - Covered by
      - Unit test PathNetlist.CellsWithAnUntimedInputAreFound and the kit
        mapping of the six kit corners (doc/kit.rst, section 3).
+
+5.4 DR16 Stack node without junction currents
+---------------------------------------------
+
+A stack node held by leakage started away from ngspice, as the following
+table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 25 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - NAND2 stack node at 1.639 V against 1.419 V in ngspice (1.8 V,
+       31 C), B->Y fall root 25 mV off
+     - Medium
+     - Junction currents with gmin at drain and source
+     - SolverCrosscheck.StackNodesStartAtTheNgspiceOperatingPoint, root gate

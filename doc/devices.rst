@@ -755,13 +755,15 @@ Every other device has a Neff of at least 2.6e15 cm^-3 at every corner.
 The whole flow was run on the CI sample at each corner by
 ``make -k -j 4 products`` on a configuration with ``base`` set to
 config/ci.toml and ``[models] corners`` set to the corner alone, at commit
-bdffe55. The kit cells stayed at their shipped tt_025C_1v80. At ff, ss and fs
-every other step passed, which covers the tables with their checks, the
-unseen-point gate (every side state within its bound), the Liberty libraries
-at -40 C, 25 C and 125 C, the derate with its OpenSTA check, the timed-path
-gate (largest error +6.37%, svt at ff and 125 C) and the kit library. At sf
-the steps that need the -40 C library did not run. The steps that stop are
-given in the following table.
+bdffe55, which gave the wall times below. The configurations are kept as
+config/variants/ci_CORNER.toml, and they were run again at commit 4e8900c with
+``CHECKS=flag``, which gave the steps that stop in the table. The kit cells
+stayed at their shipped tt_025C_1v80. At every corner every other step
+passed, which covers the tables with their checks, the unseen-point gate
+(every side state within its bound), the Liberty libraries at -40 C, 25 C and
+125 C, the derate with its OpenSTA check, the timed-path gate (largest error
++6.37%, svt at ff and 125 C, commit bdffe55) and the kit library. The steps
+that stop are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -777,40 +779,29 @@ given in the following table.
        outside 1e15 to 1e20 cm^-3 (three qualified temperatures)
    * - ss
      - 474
-     - Inversion report
-     - 6 misses of the D gate, on the B->Y rise arcs of uftex__nor2_svt and
-       uftex__nor2_lvt at 0.90 V to 1.00 V, the worst -316.11 ps against
-       77 ps
+     - None
+     - 
    * - sf
      - 482
      - Inversion report
-     - 8 misses of the D gate, on the A->Y rise arcs of both NOR2 cells at
-       0.90 V (up to +152.76 ps) and on their B->Y rise arcs at 0.90 V to
-       1.00 V (up to -695.33 ps)
-   * - sf
-     - 
-     - Liberty at -40 C
-     - uftex__inv_lvt A->Y misses the arcs bound by 1.113 times after
-       refinement and has no row on signoff/pending
+     - 4 misses of the D gate, on the A->Y and B->Y rise arcs of both NOR2
+       cells at 0.90 V, from +148.63 ps to +168.23 ps against 77 ps
    * - fs
      - 488
-     - Inversion report
-     - 1 miss of the D gate, uftex__nand2_svt B->Y fall at 0.90 V,
-       -82.75 ps against 77 ps
+     - None
+     - 
 
 The D bound of the inversion gate (doc/inversion.rst, section 5.1) is a fixed
-77 ps, set by the NOR2 rise arcs of the tt sample at 0.90 V, where the error
-was 1.3% of a 5.8 ns delay at -40 C. At ss the same arcs take 16 ns at -40 C
-and 0.90 V, and at sf 40 ns to 44 ns. At ss the solver's delay at -40 C lies
-1.9% to 2.7% above that of ngspice from 0.90 V to 1.10 V, while the delay at
-125 C agrees within 0.05%. The fs miss lies on the NAND2 B->Y fall arc, whose
-stack node starts higher in the solver than in ngspice (doc/inversion.rst,
-section 5.2). The root count and root gates pass at every corner. The D bound
-is not widened, so these stay misses of the gate.
+77 ps. At sf the NOR2 rise arcs take 39 ns to 44 ns at -40 C and 0.90 V, and
+the solver's D there lies 0.38% of it above that of ngspice. The
+root count and root gates pass at every corner. The D bound is not widened,
+so these stay misses of the gate.
 
-With the sf arc on a scratch pending list given to
-``uftex liberty --pending``, the liberty step wrote uftex__sf_n40C_1v80
-without uftex__inv_lvt, and the rest of the sf flow ran (11 s). Two steps then stop on
+At commit bdffe55, before the refinement of the missing intervals,
+uftex__inv_lvt A->Y missed the arcs bound at sf and -40 C by 1.113 times. With
+that arc on a scratch pending list given to ``uftex liberty --pending``, the
+liberty step wrote uftex__sf_n40C_1v80 without uftex__inv_lvt, and the rest of
+the sf flow ran (11 s). Two steps then stop on
 that library. The derate check finds no cell_rise, rise_transition, cell_fall
 or fall_transition of uftex__inv_lvt A->Y, and ABC cannot map the lvt family
 without an inverter ("The current library is not available"). The five other

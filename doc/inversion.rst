@@ -83,16 +83,16 @@ the step, and so CI, when it is missed. They are given in the following table.
    * - Root
      - Where ngspice finds a root with \|dD/dV\| of at least 10 ps/V, the
        solver's root, paired in supply order, lies within the bound.
-     - 26 mV
+     - 5 mV
 
 A root with a shallower slope is listed in the report with its slope and is
-not judged, because neither engine resolves its position. The CI sample has
-none.
+not judged, because neither engine resolves its position. Neither the CI
+sample nor the default run has one.
 
 5 Measurements
 ==============
 
-The measurements below come from ``make`` on config/ci.toml at commit 48c7989
+The measurements below come from ``make`` on config/ci.toml at commit 4e8900c
 (tables at -40, 25, 37.5 and 125 C, tt corner). The run of section 6 on
 config/default.toml gives the same figures. The roots and the worst D error of
 each arc and edge are given in the following table. Rise arcs have no root,
@@ -138,11 +138,11 @@ and their D at both scan ends is given instead.
      - -1.85 at 0.95 V
    * - uftex__nand2_svt
      - B->Y fall
-     - 1.1098
+     - 1.0851
      - 1.0847
-     - +25.15
+     - +0.35
      - +247.4
-     - -20.71 at 0.90 V
+     - -0.56 at 0.95 V
    * - uftex__nand2_svt
      - B->Y rise
      - none
@@ -154,7 +154,7 @@ and their D at both scan ends is given instead.
      - A->Y fall
      - 1.1486
      - 1.1481
-     - +0.49
+     - +0.50
      - +45.7
      - -0.21 at 0.95 V
    * - uftex__nor2_svt
@@ -170,14 +170,14 @@ and their D at both scan ends is given instead.
      - 1.0182
      - +0.09
      - +134.6
-     - -0.18 at 0.95 V
+     - -0.17 at 0.95 V
    * - uftex__nor2_svt
      - B->Y rise
      - none
      - none (D -5896.0 ps to -25.6 ps)
      - 
      - 
-     - -76.38 at 0.90 V
+     - +13.88 at 0.90 V
    * - uftex__inv_lvt
      - A->Y fall
      - 1.0830
@@ -208,11 +208,11 @@ and their D at both scan ends is given instead.
      - -1.86 at 0.95 V
    * - uftex__nand2_lvt
      - B->Y fall
-     - 0.9355
+     - 0.9206
      - 0.9203
-     - +15.12
+     - +0.23
      - +284.4
-     - -4.77 at 0.90 V
+     - -0.04 at 0.95 V
    * - uftex__nand2_lvt
      - B->Y rise
      - none
@@ -237,7 +237,7 @@ and their D at both scan ends is given instead.
    * - uftex__nor2_lvt
      - B->Y fall
      - none
-     - none (D +3.26 ps to +7.54 ps)
+     - none (D +3.3 ps to +7.5 ps)
      - 
      - 
      - +0.04 at 1.45 V
@@ -247,7 +247,7 @@ and their D at both scan ends is given instead.
      - none (D -5790.3 ps to -24.9 ps)
      - 
      - 
-     - -76.67 at 0.90 V
+     - +13.55 at 0.90 V
 
 Both engines find the same number of roots on every arc: one on every fall
 arc except uftex__nor2_lvt B->Y, whose D stays positive from 0.90 V to
@@ -257,33 +257,39 @@ shallowest being uftex__inv_lvt A->Y fall at 13.8 ps/V.
 5.1 Bound on D
 --------------
 
-The largest D error over every arc and study supply is -76.67 ps, on
-uftex__nor2_lvt B->Y rise at 0.90 V, where the delay at -40 C is about 5.8 ns
-and the error is 1.3% of it (uftex__nor2_svt B->Y rise gives -76.38 ps at the
-same supply). The bound is this error rounded up to the next whole
-picosecond, 77 ps. Both engines are deterministic on a given build (fixed
-steps, cached ngspice results), so no margin for run-to-run spread is added.
+The largest D error over every arc and study supply is +13.88 ps, on
+uftex__nor2_svt B->Y rise at 0.90 V, where the delay at -40 C is 6.34 ns and
+the error is 0.22% of it (uftex__nor2_lvt B->Y rise gives +13.55 ps at the
+same supply). The bound, 77 ps, is the largest D error of the solver before
+it carried the junction currents, rounded up to the next whole picosecond,
+and it rests on no measured reason of its own. Both engines are
+deterministic on a given build (fixed steps, cached ngspice results), so no
+margin for run-to-run spread is added.
 
-The bound is set by the slow rise arcs at the lowest supplies, and it is far
-wider than the error near any root. Away from 0.90 V and 0.95 V the errors
-fall quickly (at most 27.7 ps at 1.00 V and 1.6 ps from 1.05 V up, both on
-the NOR2 rise arcs), and on the fall arcs other than the NAND2's B->Y they
-stay within 0.51 ps at every supply. A single bound in picoseconds therefore
-does not guard the roots, which the root gate does.
+The largest errors lie on the slow rise arcs at the lowest supplies, and
+they are far wider than the error near any root. The NOR2 rise arcs reach
+6.37 ps at 0.95 V, 0.40 ps at 1.00 V and 1.85 ps from 1.05 V up, and every
+fall arc stays within 0.56 ps at every supply. A single bound in picoseconds
+therefore does not guard the roots, which the root gate does.
 
 5.2 Bound on the root
 ---------------------
 
-The largest root error is +25.15 mV, on uftex__nand2_svt B->Y fall (solver
-1.1098 V, ngspice 1.0847 V). The bound is this error rounded up to the next
-whole millivolt, 26 mV. The second largest is +15.12 mV on uftex__nand2_lvt
-B->Y fall, and every other root agrees within 0.76 mV. Both large errors lie
-on the arc where the solver's NAND2 stack node starts higher than in ngspice,
-because the tables hold no junction or gmin current (solver datasheet,
-section 5.2). The solver's D on that arc is low by 20.71 ps at 0.90 V and by
-8.19 ps at 1.00 V, and the two engines put the root in adjacent scan
-intervals, so the secant slopes differ (130.9 ps/V for the solver against
-247.4 ps/V for ngspice).
+The root bound is one figure for every arc, and it is set by the resolution
+at which a supply is read, not by the errors that it judges. The
+sky130_fd_sc_hd libraries on this machine name their supply corners to 10 mV
+(1.28 V, 1.35 V, 1.40 V, 1.44 V, 1.56 V, 1.60 V, 1.65 V, 1.76 V, 1.80 V and
+1.95 V), so an inversion supply is read to 10 mV as well. A reading at that
+resolution is off by up to half a step, and the bound is that half step,
+5 mV. The ngspice roots resolve it: the same ngspice jobs with reltol 1e-4
+(config/variants/ci_reltol.toml, at commit 4e8900c) moved no root of the
+table above out of its last bracket of 12.2 uV.
+
+The largest root error is +0.76 mV, on uftex__inv_lvt A->Y fall, which
+leaves a factor of 6.6 to the bound. The NAND2 B->Y fall arcs, whose stack
+node is held by leakage alone with A high and B low, agree within 0.35 mV,
+because the solver carries the junction currents and gmin that hold that
+node (solver datasheet, section 5.2).
 
 6 Jobs
 ======

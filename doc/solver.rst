@@ -13,10 +13,12 @@ UFTEX table-model solver
 The solver runs one input edge of a project cell on the device tables. It
 reads the cell's own netlist (cells/CELL.sp), the same file that the
 characterisation bench includes, and builds a circuit whose unknowns are the
-output node and every internal stack node. Each transistor takes its drain
-current and its four terminal charges from the tables of its device at the
-run's temperature, so the solver and the bench differ only in the device
-model.
+output node and every internal stack node. Each transistor takes its
+channel current, the currents of its drain and source junctions to the bulk
+(gmin included) and its four terminal charges from the tables of its device
+at the run's temperature, so the solver and the bench differ only in the
+device model. The junctions matter where a stack node is held by leakage
+alone, as section 5.2 shows.
 
 The netlist reader takes the ``.subckt`` of the cell and its ``XM`` lines
 (``XMNAME drain gate source bulk MODEL w= l= ad= as= pd= ps= m=``), with
@@ -157,7 +159,7 @@ between the two temperatures. The cross-check
 table with the TableSet pair at 20000 random points of each device at 31 C on
 the CI tables, in both Vds directions, and bounds the Id error above 1 uA to
 1e-5 and the charge error to 1e-12 of the largest charge. Its run at commit
-627c6a4 gave the largest errors in the following table.
+4e8900c gave the largest errors in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -168,20 +170,26 @@ the CI tables, in both Vds directions, and bounds the Id error above 1 uA to
      - Charges, share of the largest charge
    * - nfet_01v8
      - 1.9e-7
-     - 5.6e-5
+     - 3.4e-7
      - 3.8e-16
    * - nfet_01v8_lvt
      - 1.7e-7
-     - 1.3e-3
+     - 3.2e-7
      - 3.1e-16
    * - pfet_01v8
      - 4.3e-7
-     - 6.0e-4
+     - 2.2e-6
      - 4.3e-16
 
-The errors above 1e-5 below 1 uA all lie at a forward-biased body (Vbs from
-0.46 V to 0.57 V) with \|Vds\| below 0.15 V, where Id is a few nA and of
-either sign.
+Id holds the channel current alone. The current of a forward-biased drain
+junction, which is of the other sign, is in the junction curve, so the two
+orders agree below 1 uA as well.
+
+The junction curve is blended at its samples in the same way, in log form
+where both currents are positive, and a set of one table reads it at the
+position of the voltage on its evenly spaced axis. The unit test
+``JunctionLookup.SetOfOneEqualsTheTableToTheLastBit`` checks that this equals
+the lookup of the table at 4001 voltages.
 
 When a table is added to its TableSet, a copy is made that holds the five
 quantities of each grid node together, with the log step ln(Id'/Id) to the
@@ -299,16 +307,10 @@ names another folder, and the corner is the configuration's first unless
 5 Results
 =========
 
-The results below come from the tables of ``make tables`` on config/ci.toml
-(tables at 25 C and 37.5 C), at 31 C, with the solver of commit 8f940ff. The
+The results of 5.1 and 5.2 come from the tables of ``make`` on config/ci.toml
+(tables at 25 C and 37.5 C), at 31 C, with the solver of commit 4e8900c. The
 ngspice reference is the characterisation bench with every edge from the DC
-state of its own initial vector (commit edca1b0), one model load for the
-whole run. The lookup of commit 8ff9cc6 returns the same bits, and the
-cross-check of 5.1 gives the same figures with it. The solver of commit
-627c6a4, which blends the two tables at the grid nodes (section 2), gives the
-figures of 5.1 again. It moves no delay or transition at 31 C by more than
-3.1e-6 of its value in the sweep of 5.3, which is below the last digit of the
-errors in 5.2, and 5.2 was not run again.
+state of its own initial vector.
 
 5.1 Step halving
 ----------------
@@ -316,7 +318,7 @@ errors in 5.2, and 5.2 was not run again.
 The cross-check ``UFTEX_BUILD=build/ci build/cmake/uftex_crosscheck
 --gtest_filter='SolverCrosscheck.*'`` halves every step at one point of each
 cell, every arc, side state and output edge, and passes with the following
-worst moves (the lvt rows from commit 27f9a74 with its test additions).
+worst moves.
 
 .. list-table::
    :header-rows: 1
@@ -344,7 +346,7 @@ worst moves (the lvt rows from commit 27f9a74 with its test additions).
    * - uftex__nand2_lvt
      - 0.010 ns, 0.0005 pF, 1.95 V
      - 0.005%
-     - 0.025%
+     - 0.027%
    * - uftex__nor2_lvt
      - 1.5 ns, 0.0005 pF, 0.90 V
      - 0.022%
@@ -356,9 +358,10 @@ worst moves (the lvt rows from commit 27f9a74 with its test additions).
 Every arc, side state and input edge of the three svt cells was run by both
 engines at five points (0.010 ns, 0.0005 pF, 1.95 V), (0.037 ns, 0.0021 pF,
 1.62 V), (0.1 ns, 0.005 pF, 1.8 V), (0.33 ns, 0.013 pF, 1.37 V) and
-(1.1 ns, 0.031 pF, 1.03 V), 50 edges in all. The worst errors of each cell
-are listed in the following table. Every worst error lies at the fastest
-point.
+(1.1 ns, 0.031 pF, 1.03 V), 50 edges in all, with ``bench/step.sh solver
+--family svt`` and the point's options, one model load a point. The worst
+errors of each cell are listed in the following table, with the output edge.
+Every worst error lies at the fastest point.
 
 .. list-table::
    :header-rows: 1
@@ -372,25 +375,55 @@ point.
      - 10
      - -1.04% (A->Y rise)
      - +2.03% (A->Y rise)
-     - 0.24%
+     - 0.18%
    * - uftex__nand2_svt
      - 20
-     - +1.71% (B->Y fall)
+     - -0.78% (A->Y rise)
      - +1.37% (A->Y rise)
-     - 0.28%
+     - 0.14%
    * - uftex__nor2_svt
      - 20
      - -0.49% (A->Y fall)
-     - -1.27% (B->Y fall)
+     - -1.26% (B->Y fall)
      - 0.15%
 
-The NAND2's B->Y fall is late at every point (+0.37% to +1.71%), and its
-stack node starts higher than in ngspice. With A high and B low that node is
-held only by leakage, and the tables hold the drain current alone, without
-the current of the source junction, which includes gmin. The solver's DC
-state puts the node at 1.639 V at 1.8 V and 31 C, ngspice at 1.419 V (1.507 V
-with gmin = 1e-18). The NOR2's stack node with A low and B high, which is held
-the same way, starts at 0.367 V in the solver and at 0.368 V in ngspice.
+With A high and B low the NAND2 stack node is held by leakage alone, and gmin
+across the two junctions on that node carries most of the current that holds
+it. The solver carries the junction currents of every transistor with gmin
+included, and its B->Y fall agrees with ngspice within 0.35% at every point
+(-0.35% to +0.06%). The cross-check
+``SolverCrosscheck.StackNodesStartAtTheNgspiceOperatingPoint`` compares the
+DC level of the stack node of both NAND2 (A high, B low) and both NOR2 (A
+low, B high) with the ngspice operating point at 1.8 V, at -40 C, 31 C and
+125 C, and bounds the difference to 5 mV. Doubling gmin moves the ngspice
+node of the NAND2 by 15.7 mV to 19.1 mV at -40 C and 31 C, where gmin carries
+most of its current, so the bound catches a junction current that is off by
+a factor of 2 there. The cross-check prints that move and fails when it is
+not above the bound. Its run gave the levels in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - -40 C, solver / ngspice
+     - 31 C, solver / ngspice
+     - 125 C, solver / ngspice
+   * - uftex__nand2_svt
+     - 1.3028 V / 1.3026 V
+     - 1.4186 V / 1.4187 V
+     - 1.4734 V / 1.4732 V
+   * - uftex__nand2_lvt
+     - 1.4245 V / 1.4244 V
+     - 1.5575 V / 1.5575 V
+     - 1.5838 V / 1.5837 V
+   * - uftex__nor2_svt
+     - 0.4169 V / 0.4170 V
+     - 0.3681 V / 0.3683 V
+     - 0.3866 V / 0.3866 V
+   * - uftex__nor2_lvt
+     - 0.4169 V / 0.4170 V
+     - 0.3681 V / 0.3683 V
+     - 0.3866 V / 0.3866 V
 
 At 1.95 V with the 0.010 ns input and the 0.0005 pF load, the inverter's
 output reaches 2.212 V after the rising input and -0.173 V after the falling
@@ -538,6 +571,33 @@ the regression diff of a full ``make products`` at commit 6a3d38f, whose
 solver gives the same sweep, against tests/cases/baseline/figures.csv finds
 none of the 2262 figures moved.
 
+The solver of commit 4e8900c also carries the junction currents (section 1),
+at the drain and source of every transistor whose terminal is not a rail.
+Each junction is one linear lookup on an evenly spaced curve. The callgrind
+count of the 20 solver edges of the point is 36.1 M against 33.9 M without
+the junctions (commit 284f5e3), 6.6% more, and that of the four edges of
+uftex__nand2_lvt alone 7.78 M against 7.33 M, 6.2% more, each on the tables
+of its own commit. The two solvers were also timed in turn, seven times each,
+with ``taskset -c 0,1`` on 8 shared cores while other runs used cores 2 to 7.
+The ratios are given in the following table. Their spread from run to run is
+larger than the change, so the instruction count is the figure to compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver
+     - All 20 edges, ratio (min, median, max)
+     - uftex__nand2_lvt, ratio (min, median, max)
+     - uftex__nand2_lvt, runs below 50
+   * - Commit 284f5e3
+     - 56.9, 69.7, 113.9
+     - 25.5, 64.4, 116.9
+     - 3 of 7
+   * - Commit 4e8900c
+     - 58.0, 82.3, 102.5
+     - 47.9, 75.0, 136.4
+     - 1 of 7
+
 6 Unseen-point gate
 ===================
 
@@ -605,12 +665,11 @@ jobs are listed in the following table.
      - build/gate/CORNER.csv and build/gate/solver.CORNER.md, the worst error
        of each cell and arc and of each family with its point
 
-The results of the gate are given in the following table, from ``make -j 3
-tables gate`` on config/default.toml (tables at all 15 table temperatures,
-the whole list) and from ``make gate`` on config/ci.toml (subset ci), both
-with the tool of commit 185fa5f. The worst is the error with the
-greatest share of its bound, and reports/solver.md gives it for every cell
-and arc.
+The results of the gate are given in the following table, from ``make`` on
+config/default.toml (tables at all 15 table temperatures, the whole list) and
+on config/ci.toml (subset ci), both at commit 4e8900c. The worst is the error
+with the greatest share of its bound, and reports/solver.md gives it for
+every cell and arc.
 
 .. list-table::
    :header-rows: 1
@@ -623,32 +682,33 @@ and arc.
    * - Whole list
      - svt
      - 140
-     - +3.64% (+1.22 ps), 61% of the bound, uftex__nand2_svt B->Y fall,
-       -33 C, 1.8 V
-     - -1.31% (-0.66 ps), 26%, uftex__nand2_svt B->Y fall, 31 C, 1.8 V
+     - -0.46% (-0.19 ps), 9% of the bound, uftex__nor2_svt B->Y rise,
+       119 C, 1.95 V
+     - +0.75% (+0.27 ps), 13%, uftex__nor2_svt B->Y rise, 119 C, 1.95 V
    * - Whole list
      - lvt
      - 140
-     - +3.05% (+0.88 ps), 44%, uftex__nand2_lvt B->Y fall, -20 C, 1.89 V
-     - -2.55% (-0.56 ps), 28%, uftex__nand2_lvt B->Y fall, -20 C, 1.89 V
+     - +0.80% (+3.12 ps), 16%, uftex__nor2_lvt A->Y rise, -33 C, 1.03 V
+     - +0.80% (+3.29 ps), 16%, uftex__nor2_lvt A->Y rise, -33 C, 1.03 V
    * - CI subset
      - svt
      - 10
-     - +1.18% (+0.94 ps), 24%, uftex__nand2_svt B->Y fall, 31 C
-     - -1.31% (-0.66 ps), 26%, uftex__nand2_svt B->Y fall, 31 C
+     - -0.32% (-0.15 ps), 6%, uftex__inv_svt A->Y rise, 31 C
+     - +0.31% (+0.11 ps), 6%, uftex__inv_svt A->Y rise, 31 C
    * - CI subset
      - lvt
      - 10
      - -0.27% (-0.12 ps), 5%, uftex__nor2_lvt A->Y rise, 31 C
      - +0.50% (+0.21 ps), 10%, uftex__nor2_lvt A->Y rise, 31 C
 
-The largest relative error of the whole list is +4.39% (0.93 ps, 46% of the
-bound) on uftex__nand2_svt B->Y fall at -33 C, 1.95 V, 0.010 ns and
-0.0005 pF, where the 2 ps floor applies. The NAND2's B->Y fall is the worst
-arc of both families, as in section 5.2. Each gate job of the whole list took
-24 s to 25 s of wall time for 140 points, of which 7.6 s to 9.2 s were spent
-in ngspice analyses and 0.3 s in the solver. Each job of the CI sample took
-11 s to 14 s, most of it the model load.
+The largest relative error of the whole list is -1.07% (-0.14 ps, 7% of the
+bound) on uftex__inv_lvt A->Y rise at 119 C, 1.95 V, 0.010 ns and
+0.0005 pF, where the 2 ps floor applies. The NAND2 B->Y fall arcs stay within
+0.37% (uftex__nand2_svt at -33 C and 1.95 V). From an empty cache each gate
+job of the whole list took 24 s to 25 s of wall time for 140 points, of which
+7.6 s to 9.2 s were spent in ngspice analyses and 0.3 s in the solver, and
+each job of the CI sample 11 s to 14 s, most of it the model load (commit
+185fa5f).
 
 The planted fault tests/faults/lvt_tables.patch makes the solver read the
 n-channel transistors of uftex__inv_lvt from the nfet_01v8 tables. The gate of
@@ -671,7 +731,7 @@ disables the study, because its tables are at -40, 25, 37.5 and 125 C only.
 
 The sign of D = delay(125 C) - delay(-40 C) on the study supplies is given in
 the following table, from ``make tables study`` on config/default.toml
-(commit 9312453, reports/study.md). The supply pair brackets the first sign
+(commit 4e8900c, reports/study.md). The supply pair brackets the first sign
 change on the 50 mV grid. The rise arcs keep D negative from 0.90 V to
 1.95 V, and every fall arc but one changes sign once.
 
@@ -688,10 +748,10 @@ change on the 50 mV grid. The rise arcs keep D negative from 0.90 V to
      - A: -9.2 to +6.0
      - 1.05 V to 1.10 V
    * - uftex__nand2_svt
-     - A: -239.3 to +11.6, B: -268.8 to +9.1
-     - 1.10 V to 1.15 V for both
+     - A: -239.3 to +11.6, B: -248.0 to +10.4
+     - A 1.10 V to 1.15 V, B 1.05 V to 1.10 V
    * - uftex__nand2_lvt
-     - A: -12.1 to +10.9, B: -12.3 to +8.2
+     - A: -12.1 to +10.9, B: -7.6 to +9.0
      - 0.90 V to 0.95 V for both
    * - uftex__nor2_svt
      - A: -82.0 to +6.2, B: -61.5 to +7.9

@@ -12,9 +12,21 @@ UFTEX device tables
 
 The solver reads one table a device, corner and temperature, for
 nfet_01v8, nfet_01v8_lvt and pfet_01v8 at their unit geometries. Each grid
-point holds the drain current and the four terminal charges qg, qd, qs and
-qb. A p-channel device is stored as its mirror, with every voltage, current
-and charge negated, so that all three tables read as n-channel devices.
+point holds the channel current Id from drain to source and the four
+terminal charges qg, qd, qs and qb. Each table also holds the current of the
+drain junction against its reverse voltage Vdb, with gmin across it, which
+the solver places at the drain and at the source of every transistor. A
+p-channel device is stored as its mirror, with every voltage, current and
+charge negated, so that all three tables read as n-channel devices.
+
+The two currents are taken from the drain terminal, which carries both. The
+junction is swept alone, with drain, gate and source at 0 V and the bulk
+stepped so that Vdb covers Vds - Vbs of the whole grid (-0.6 V to 5.2 V in
+5 mV steps). Id at every grid point is the drain terminal current less the
+junction current at its Vds - Vbs. The junction must be modelled on its own,
+because it sets the level of a stack node that only leakage holds. In the
+NAND2 with A high and B low, gmin across the two junctions of the stack node
+carries 2.8 pA of the 3.0 pA that holds it at 1.8 V and 31 C.
 
 The charges are built from three parts of the model.
 
@@ -44,9 +56,9 @@ The charges are built from three parts of the model.
        junction and takes its finer samples, after its own samples are
        checked against them to 0.1%.
 
-The drain current on the Vds = 0 line is held at zero. Note that this drops
-the junction current there, which is 54 nA for nfet_01v8 at Vbs = +0.6 V and
-25 C.
+The channel current on the Vds = 0 line is held at zero. The junction
+current there is held by the junction curve (54 nA for nfet_01v8 at
+Vbs = +0.6 V and 25 C).
 
 2 Grid
 ======
@@ -88,13 +100,15 @@ them, at most 12.5 K apart. The CI sample builds two adjacent ones, 25 C and
 3 Lookup
 ========
 
-Within a Vbs plane, the current is interpolated in log10 \|Id\| along Vgs and
-linearly along Vds. The planes and the two nearest table temperatures are
-then combined in log form as well. Where a neighbour is zero or negative (the
-Vds = 0 line, or a forward-biased drain junction), that step is linear. The
-charges are linear in every axis. A negative Vds exchanges drain and source,
-and a point outside the grid is an error, never a clamp. The lookup returns
-the exact partial derivatives of the interpolant for the solver's Jacobian.
+Within a Vbs plane, the channel current is interpolated in log10 \|Id\|
+along Vgs and linearly along Vds. The planes and the two nearest table
+temperatures are then combined in log form as well. Where a neighbour is zero
+or negative (the Vds = 0 line), that step is linear. The junction current is
+linear between its samples and is combined between temperatures as Id is.
+The charges are linear in every axis. A negative Vds exchanges drain and
+source, and a point outside the grid or the junction curve is an error, never
+a clamp. The lookup returns the exact partial derivatives of the interpolant
+for the solver's Jacobian.
 
 4 Checks
 ========
@@ -124,9 +138,9 @@ points below the gated band.
        the interpolated qg against Cgg by AC at the gate (10 mV at 100 MHz)
      - 2%
    * - table3D playback
-     - The Id table of the first table temperature written for the XSPICE
-       table3D code model and run beside the transistor at the 200 points'
-       voltages, in one DC sweep
+     - The drain terminal current (Id and the junction) of the first table
+       temperature written for the XSPICE table3D code model and run beside
+       the transistor at the 200 points' voltages, in one DC sweep
      - 10% where \|Id\| is above 1 uA
 
 The model's own cgg output is not the reference of the Cgg check, because it
@@ -156,9 +170,9 @@ report.
 5 Results
 =========
 
-The figures below come from ``make tables`` on config/default.toml (tt,
-fifteen table temperatures from -40 C to 125 C) at commit 60dee07, whose
-report is kept as reports/tables.md. The worst errors of each check are
+The figures below come from ``make`` on config/default.toml (tt, fifteen
+table temperatures from -40 C to 125 C) at commit 4e8900c, whose report is
+kept as reports/tables.md. The worst errors of each check are
 given in the following table.
 
 .. list-table::
@@ -170,25 +184,26 @@ given in the following table.
      - Cgg
      - table3D playback
    * - nfet_01v8
-     - 0.550%
+     - 0.285%
      - 1.79% (18)
      - 0.012%
      - 5.05%
    * - nfet_01v8_lvt
-     - 0.566%
+     - 0.310%
      - 1.01% (17)
      - 0.064%
      - 4.31%
    * - pfet_01v8
-     - 0.773%
+     - 0.623%
      - 2.35% (30)
      - 0.036%
      - 3.65%
 
-The worst Id point of all three devices is Vgs = 1.61 V, Vds = 62 mV,
-Vbs = +0.54 V at 104.2 C, in forward body bias between the 0.5 V and 0.6 V
-planes. The worst playback points lie near threshold at -40 C, where table3D
-interpolates a steep current linearly.
+The worst Id points are Vgs = 0.68 V, Vds = 2.51 V, Vbs = +0.34 V at 54.2 C
+(nfet_01v8), Vgs = 0.86 V, Vds = 0.65 V, Vbs = -1.97 V at -31.7 C
+(nfet_01v8_lvt) and Vgs = 0.93 V, Vds = 0.21 V, Vbs = +0.08 V at 8.3 C
+(pfet_01v8). The worst playback points lie near threshold at -40 C, where
+table3D interpolates a steep current linearly.
 
 Of the 64, 56 and 62 points below 1 uA, 18, 17 and 30 lie above 1 nA, and
 the rest carry leakage currents that no check judges. Their errors of up to
@@ -221,6 +236,9 @@ the default run below, on the shared eight-core machine at load averages of
      - 21 s to 25 s
      - 544,180 DC points at 4.7 Newton iterations each under the HSPICE
        compatibility mode, about twice as many as without it
+   * - Junction sweep, one temperature
+     - not timed on its own
+     - 1,161 DC points of the bulk, from commit da1540c
    * - Id and Cgg checks
      - under 0.1 s
      - 200 operating points and 150 AC analyses

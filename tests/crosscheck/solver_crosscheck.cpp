@@ -239,7 +239,9 @@ TEST(SolverCrosscheck, StepHalvingNor2Lvt) {
 // ----------------------------------------------------------------------------
 // With A high and B low the NAND2 stack node is held by leakage alone, as the NOR2 node is with A
 // low and B high. Each must start every edge where the ngspice operating point puts it, at both
-// inversion temperatures and between two tables.
+// inversion temperatures and between two tables. At -40 C and 31 C gmin across the junctions
+// carries most of the NAND2 node's current, and doubling it must move the ngspice node by more
+// than the bound, so that a junction current off by a factor of 2 fails the check.
 namespace {
 
 constexpr double stack_node_bound = 0.005;   // V
@@ -261,7 +263,8 @@ std::string temperature_tag(double celsius) {
   return celsius < 0 ? "m" + spice_number(-celsius) : spice_number(celsius);
 }
 
-// One model load for every cell and temperature; each node is printed as CELL_T
+// One model load for every cell and temperature; each node is printed as CELL_T, and the NAND2
+// nodes at -40 C and 31 C with gmin doubled as CELL_T_gmin2
 std::map<std::string, double> ngspice_stack_nodes(const uftex::config::Config& config) {
   const std::string build = build_dir();
   std::string       deck  = "* UFTEX cross-check: stack nodes held by leakage\n.lib \"" + config.models_file +
@@ -277,6 +280,17 @@ std::map<std::string, double> ngspice_stack_nodes(const uftex::config::Config& c
     deck += "option temp=" + spice_number(celsius) + "\nop\n";
     for (const StackNode& node : stack_nodes) {
       const std::string name = std::string(node.tag) + "_" + temperature_tag(celsius);
+      deck += "let " + name + " = v(x" + node.tag + ".mid)\nprint " + name + "\n";
+      names.push_back(name);
+    }
+    deck += "destroy all\n";
+  }
+  deck += "option gmin=" + spice_number(2 * config.gmin()) + "\n";
+  for (double celsius : {-40.0, temperature}) {
+    deck += "option temp=" + spice_number(celsius) + "\nop\n";
+    for (const StackNode& node : stack_nodes) {
+      if (!node.nand) continue;
+      const std::string name = std::string(node.tag) + "_" + temperature_tag(celsius) + "_gmin2";
       deck += "let " + name + " = v(x" + node.tag + ".mid)\nprint " + name + "\n";
       names.push_back(name);
     }
@@ -314,6 +328,13 @@ TEST(SolverCrosscheck, StackNodesStartAtTheNgspiceOperatingPoint) {
       std::printf("[ crosscheck ] %s stack node at 1.8 V and %g C: solver %.4f V, ngspice %.4f V, difference %+.2f mV\n",
                   node.cell, celsius, solved, spice, 1e3 * (solved - spice));
       EXPECT_LE(std::abs(solved - spice), stack_node_bound) << node.cell << " at " << celsius << " C";
+
+      if (node.nand && celsius < 100) {
+        const double doubled = reference.at(std::string(node.tag) + "_" + temperature_tag(celsius) + "_gmin2");
+        std::printf("[ crosscheck ] %s stack node at 1.8 V and %g C: doubling gmin moves ngspice by %+.2f mV\n",
+                    node.cell, celsius, 1e3 * (doubled - spice));
+        EXPECT_GT(std::abs(doubled - spice), stack_node_bound) << node.cell << " at " << celsius << " C";
+      }
     }
   }
 }

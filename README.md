@@ -29,7 +29,7 @@ A run's outputs are listed in the following table.
 | devices/CORNER/DEVICE.csv | Vth by four methods, SS, Ion, Ioff (source current), Ijunction (drain-bulk current less gmin) and Cgg of one device at every temperature; a current under extraction.current_floor is written below_floor |
 | devices/CORNER.csv, slopes.CORNER.csv, devices.CORNER.md | Per-corner table, temperature slopes and report |
 | reports/vth.CORNER.png | Vth(T) of every device and method |
-| tables/DEVICE/CORNER/T=T.bin | Id and charge table of one device at one temperature, with its grid and cache key; the probes are built when the study is enabled and are not checked |
+| tables/DEVICE/CORNER/T=T.bin | Channel current, charge and junction current table of one device at one temperature, with its grid and cache key; the probes are built when the study is enabled and are not checked |
 | gate/CORNER.csv, gate/solver.CORNER.md | Unseen-point gate: solver against direct ngspice at every point of tests/cases/unseen_points.csv (the ci subset for the CI sample), with the worst error of each cell and arc; a miss fails the step, and reports/solver.md is the copy from make on config/default.toml |
 | inversion/CORNER/ENGINE.FAMILY.csv, reports/inversion.md, reports/inversion.CELL.png | D = delay(125 C) - delay(-40 C) of every arc over the study supplies from the solver and from ngspice, the roots by bisection and the three inversion gates (a miss fails the step); the committed reports/inversion.md is the copy from make on config/default.toml |
 | study/CORNER.csv | Solver delay and slew of every cell, arc, output edge and side state, and the slowest, at the reference condition over the study supplies and every qualified and probe temperature, with the extrapolation mark |

@@ -14,20 +14,20 @@ D is delay(125 C) - delay(-40 C) at one supply, and the last column counts the s
 | tt | uftex__inv_svt | A->Y | rise | -1131.3 | -14.4 | 0 |
 | tt | uftex__nand2_lvt | A->Y | fall | -12.1 | 10.9 | 1 |
 | tt | uftex__nand2_lvt | A->Y | rise | -1214.3 | -13.9 | 0 |
-| tt | uftex__nand2_lvt | B->Y | fall | -12.3 | 8.2 | 1 |
+| tt | uftex__nand2_lvt | B->Y | fall | -7.6 | 9.0 | 1 |
 | tt | uftex__nand2_lvt | B->Y | rise | -1356.9 | -14.1 | 0 |
 | tt | uftex__nand2_svt | A->Y | fall | -239.3 | 11.6 | 1 |
 | tt | uftex__nand2_svt | A->Y | rise | -1224.6 | -14.6 | 0 |
-| tt | uftex__nand2_svt | B->Y | fall | -268.8 | 9.1 | 1 |
+| tt | uftex__nand2_svt | B->Y | fall | -248.0 | 10.4 | 1 |
 | tt | uftex__nand2_svt | B->Y | rise | -1345.2 | -14.7 | 0 |
 | tt | uftex__nor2_lvt | A->Y | fall | -8.3 | 6.2 | 1 |
 | tt | uftex__nor2_lvt | A->Y | rise | -5265.1 | -17.2 | 0 |
 | tt | uftex__nor2_lvt | B->Y | fall | 3.2 | 7.6 | 0 |
-| tt | uftex__nor2_lvt | B->Y | rise | -5867.0 | -25.1 | 0 |
+| tt | uftex__nor2_lvt | B->Y | rise | -5776.8 | -24.8 | 0 |
 | tt | uftex__nor2_svt | A->Y | fall | -82.0 | 6.2 | 1 |
-| tt | uftex__nor2_svt | A->Y | rise | -5374.4 | -18.3 | 0 |
+| tt | uftex__nor2_svt | A->Y | rise | -5374.3 | -18.3 | 0 |
 | tt | uftex__nor2_svt | B->Y | fall | -61.5 | 7.9 | 1 |
-| tt | uftex__nor2_svt | B->Y | rise | -5972.4 | -25.9 | 0 |
+| tt | uftex__nor2_svt | B->Y | rise | -5882.1 | -25.6 | 0 |
 
 ## 2. Delay over temperature
 
@@ -113,16 +113,16 @@ The delay of uftex__nand2_lvt at the tt corner is given in the following table.
 | A->Y | rise | 100 | no | 223.3 | 114.1 | 82.7 | 66.5 |
 | A->Y | rise | 125 | no | 193.9 | 107.5 | 79.7 | 64.5 |
 | A->Y | rise | 150 | extrapolated | 171.6 | 101.7 | 76.8 | 62.5 |
-| B->Y | fall | -55 | extrapolated | 277.5 | 104.8 | 69.5 | 50.3 |
-| B->Y | fall | -40 | no | 273.6 | 105.8 | 70.1 | 50.9 |
-| B->Y | fall | -15 | no | 268.7 | 107.3 | 71.1 | 51.8 |
-| B->Y | fall | 0 | no | 266.1 | 107.9 | 71.6 | 52.2 |
-| B->Y | fall | 25 | no | 263.1 | 109.2 | 72.6 | 53.4 |
-| B->Y | fall | 50 | no | 261.7 | 110.9 | 73.9 | 54.6 |
-| B->Y | fall | 75 | no | 261.1 | 112.6 | 75.2 | 56.0 |
-| B->Y | fall | 100 | no | 261.0 | 114.3 | 76.7 | 57.5 |
-| B->Y | fall | 125 | no | 261.3 | 116.1 | 78.2 | 59.1 |
-| B->Y | fall | 150 | extrapolated | 261.9 | 118.0 | 79.8 | 60.8 |
+| B->Y | fall | -55 | extrapolated | 271.9 | 103.0 | 68.4 | 49.4 |
+| B->Y | fall | -40 | no | 268.7 | 104.1 | 69.1 | 50.1 |
+| B->Y | fall | -15 | no | 265.0 | 105.9 | 70.3 | 51.2 |
+| B->Y | fall | 0 | no | 263.6 | 107.0 | 71.1 | 52.0 |
+| B->Y | fall | 25 | no | 262.2 | 108.9 | 72.4 | 53.3 |
+| B->Y | fall | 50 | no | 261.4 | 110.7 | 73.8 | 54.6 |
+| B->Y | fall | 75 | no | 261.0 | 112.5 | 75.2 | 56.0 |
+| B->Y | fall | 100 | no | 260.9 | 114.3 | 76.6 | 57.5 |
+| B->Y | fall | 125 | no | 261.1 | 116.1 | 78.1 | 59.1 |
+| B->Y | fall | 150 | extrapolated | 261.4 | 117.9 | 79.7 | 60.8 |
 | B->Y | rise | -55 | extrapolated | 2604.9 | 209.8 | 116.1 | 87.3 |
 | B->Y | rise | -40 | no | 1570.3 | 196.2 | 113.1 | 86.0 |
 | B->Y | rise | -15 | no | 855.4 | 177.6 | 108.4 | 83.8 |
@@ -160,16 +160,16 @@ The delay of uftex__nand2_svt at the tt corner is given in the following table.
 | A->Y | rise | 100 | no | 224.6 | 115.0 | 83.1 | 66.2 |
 | A->Y | rise | 125 | no | 195.0 | 108.3 | 80.0 | 64.1 |
 | A->Y | rise | 150 | extrapolated | 172.5 | 102.4 | 76.9 | 62.1 |
-| B->Y | fall | -55 | extrapolated | 790.3 | 146.3 | 89.3 | 64.9 |
-| B->Y | fall | -40 | no | 724.1 | 147.9 | 90.4 | 65.8 |
-| B->Y | fall | -15 | no | 643.8 | 150.3 | 92.2 | 67.3 |
-| B->Y | fall | 0 | no | 607.8 | 151.6 | 93.3 | 68.1 |
-| B->Y | fall | 25 | no | 560.2 | 153.2 | 94.7 | 69.4 |
-| B->Y | fall | 50 | no | 521.5 | 153.8 | 95.7 | 70.4 |
-| B->Y | fall | 75 | no | 493.6 | 155.1 | 97.2 | 71.8 |
-| B->Y | fall | 100 | no | 472.3 | 156.4 | 98.7 | 73.4 |
-| B->Y | fall | 125 | no | 455.2 | 157.7 | 100.2 | 74.9 |
-| B->Y | fall | 150 | extrapolated | 441.1 | 158.9 | 101.7 | 76.5 |
+| B->Y | fall | -55 | extrapolated | 764.1 | 142.8 | 87.5 | 63.5 |
+| B->Y | fall | -40 | no | 701.6 | 144.5 | 88.6 | 64.4 |
+| B->Y | fall | -15 | no | 626.1 | 147.1 | 90.5 | 66.0 |
+| B->Y | fall | 0 | no | 592.6 | 148.6 | 91.7 | 66.9 |
+| B->Y | fall | 25 | no | 549.4 | 150.8 | 93.5 | 68.5 |
+| B->Y | fall | 50 | no | 517.1 | 152.9 | 95.3 | 70.1 |
+| B->Y | fall | 75 | no | 491.8 | 154.7 | 97.0 | 71.7 |
+| B->Y | fall | 100 | no | 471.1 | 156.1 | 98.6 | 73.3 |
+| B->Y | fall | 125 | no | 453.5 | 157.3 | 100.0 | 74.8 |
+| B->Y | fall | 150 | extrapolated | 438.6 | 158.3 | 101.4 | 76.4 |
 | B->Y | rise | -55 | extrapolated | 2583.6 | 210.7 | 117.4 | 88.4 |
 | B->Y | rise | -40 | no | 1556.8 | 197.0 | 114.4 | 87.0 |
 | B->Y | rise | -15 | no | 847.6 | 178.4 | 109.6 | 84.7 |
@@ -217,15 +217,15 @@ The delay of uftex__nor2_lvt at the tt corner is given in the following table.
 | B->Y | fall | 100 | no | 147.9 | 87.0 | 65.5 | 51.8 |
 | B->Y | fall | 125 | no | 149.2 | 88.0 | 66.6 | 53.1 |
 | B->Y | fall | 150 | extrapolated | 150.4 | 89.1 | 67.7 | 54.4 |
-| B->Y | rise | -55 | extrapolated | 12546.8 | 436.6 | 192.0 | 128.1 |
-| B->Y | rise | -40 | no | 6309.7 | 395.9 | 185.2 | 125.4 |
-| B->Y | rise | -15 | no | 2708.3 | 342.9 | 174.9 | 121.1 |
-| B->Y | rise | 0 | no | 1878.6 | 319.0 | 169.4 | 118.6 |
-| B->Y | rise | 25 | no | 1186.1 | 286.7 | 161.0 | 114.5 |
+| B->Y | rise | -55 | extrapolated | 12360.6 | 429.5 | 190.0 | 127.5 |
+| B->Y | rise | -40 | no | 6219.4 | 391.2 | 184.0 | 125.1 |
+| B->Y | rise | -15 | no | 2696.2 | 342.2 | 174.7 | 121.1 |
+| B->Y | rise | 0 | no | 1875.5 | 318.8 | 169.4 | 118.6 |
+| B->Y | rise | 25 | no | 1185.8 | 286.7 | 161.0 | 114.5 |
 | B->Y | rise | 50 | no | 845.3 | 260.7 | 153.3 | 110.6 |
 | B->Y | rise | 75 | no | 650.5 | 239.2 | 146.1 | 106.9 |
 | B->Y | rise | 100 | no | 527.0 | 221.0 | 139.4 | 103.5 |
-| B->Y | rise | 125 | no | 442.7 | 205.3 | 133.1 | 100.3 |
+| B->Y | rise | 125 | no | 442.6 | 205.3 | 133.1 | 100.3 |
 | B->Y | rise | 150 | extrapolated | 381.5 | 191.5 | 127.3 | 97.3 |
 
 ### 2.6 uftex__nor2_svt, tt
@@ -245,7 +245,7 @@ The delay of uftex__nor2_svt at the tt corner is given in the following table.
 | A->Y | fall | 125 | no | 215.1 | 100.2 | 72.9 | 56.8 |
 | A->Y | fall | 150 | extrapolated | 209.8 | 100.4 | 73.5 | 57.8 |
 | A->Y | rise | -55 | extrapolated | 11570.8 | 386.0 | 167.2 | 114.5 |
-| A->Y | rise | -40 | no | 5758.5 | 349.3 | 161.4 | 112.5 |
+| A->Y | rise | -40 | no | 5758.4 | 349.3 | 161.4 | 112.5 |
 | A->Y | rise | -15 | no | 2457.0 | 302.5 | 152.6 | 109.2 |
 | A->Y | rise | 0 | no | 1697.0 | 280.3 | 147.8 | 107.3 |
 | A->Y | rise | 25 | no | 1063.2 | 250.2 | 140.5 | 104.3 |
@@ -264,12 +264,12 @@ The delay of uftex__nor2_svt at the tt corner is given in the following table.
 | B->Y | fall | 100 | no | 249.6 | 109.7 | 80.2 | 63.9 |
 | B->Y | fall | 125 | no | 245.5 | 110.7 | 81.2 | 65.1 |
 | B->Y | fall | 150 | extrapolated | 241.9 | 111.6 | 82.1 | 66.2 |
-| B->Y | rise | -55 | extrapolated | 12772.5 | 445.3 | 195.2 | 130.0 |
-| B->Y | rise | -40 | no | 6421.1 | 403.6 | 188.2 | 127.3 |
-| B->Y | rise | -15 | no | 2754.8 | 349.3 | 177.7 | 123.0 |
-| B->Y | rise | 0 | no | 1910.3 | 324.8 | 172.1 | 120.4 |
-| B->Y | rise | 25 | no | 1205.3 | 291.7 | 163.5 | 116.3 |
-| B->Y | rise | 50 | no | 858.5 | 265.1 | 155.6 | 112.2 |
+| B->Y | rise | -55 | extrapolated | 12586.2 | 438.2 | 193.1 | 129.5 |
+| B->Y | rise | -40 | no | 6330.8 | 398.9 | 187.0 | 127.1 |
+| B->Y | rise | -15 | no | 2742.7 | 348.6 | 177.5 | 122.9 |
+| B->Y | rise | 0 | no | 1907.2 | 324.6 | 172.1 | 120.4 |
+| B->Y | rise | 25 | no | 1205.0 | 291.7 | 163.5 | 116.3 |
+| B->Y | rise | 50 | no | 858.4 | 265.1 | 155.6 | 112.2 |
 | B->Y | rise | 75 | no | 660.1 | 243.1 | 148.3 | 108.4 |
 | B->Y | rise | 100 | no | 534.5 | 224.5 | 141.5 | 104.8 |
 | B->Y | rise | 125 | no | 448.7 | 208.4 | 135.2 | 101.4 |

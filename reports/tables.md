@@ -8,9 +8,9 @@ Each device is checked at fixed points off the grid in Vgs and Vds, between Vbs 
 
 | Device | Points | Above 1 uA | Worst error | At | 1 nA to 1 uA | Worst error | At |
 |---|---|---|---|---|---|---|---|
-| nfet_01v8 | 200 | 136 | 0.550% | Vgs 1.610141 V; Vds 0.062096 V; Vbs 0.544478 V; 104.166667 C | 18 | 1.793% | Vgs 0.545874 V; Vds 2.354132 V; Vbs -0.102588 V; -12.5 C |
-| nfet_01v8_lvt | 200 | 144 | 0.566% | Vgs 1.610141 V; Vds 0.062096 V; Vbs 0.544478 V; 104.166667 C | 17 | 1.009% | Vgs 0.444698 V; Vds 1.733135 V; Vbs -0.481167 V; -5 C |
-| pfet_01v8 | 200 | 138 | 0.773% | Vgs 1.610141 V; Vds 0.062096 V; Vbs 0.544478 V; 104.166667 C | 30 | 2.345% | Vgs 0.314444 V; Vds 0.59712 V; Vbs 0.564986 V; -31.666667 C |
+| nfet_01v8 | 200 | 136 | 0.285% | Vgs 0.675716 V; Vds 2.507573 V; Vbs 0.343083 V; 54.166667 C | 18 | 1.792% | Vgs 0.545874 V; Vds 2.354132 V; Vbs -0.102588 V; -12.5 C |
+| nfet_01v8_lvt | 200 | 144 | 0.310% | Vgs 0.85686 V; Vds 0.649613 V; Vbs -1.9695 V; -31.666667 C | 17 | 1.007% | Vgs 0.444698 V; Vds 1.733135 V; Vbs -0.481167 V; -5 C |
+| pfet_01v8 | 200 | 138 | 0.623% | Vgs 0.934075 V; Vds 0.206507 V; Vbs 0.076768 V; 8.333333 C | 30 | 2.345% | Vgs 0.314444 V; Vds 0.59712 V; Vbs 0.564986 V; -31.666667 C |
 
 ## Gate capacitance
 
