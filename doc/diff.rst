@@ -303,33 +303,45 @@ effect, so D is exactly zero at many scan supplies and each counts as a root,
 and at ff, sf and with the other model library uftex__nand2_lvt no longer
 inverts in 0.90 V to 1.95 V.
 
-The flagged figures are the checks that stop ``make`` on the variant, as the
-following table shows.
+The flagged figures are the checks that stop ``make`` on the variant. The
+CI-sample variants of the corners and of gmin were run again at commit
+4e8900c, whose solver carries the junction currents of every transistor
+(``make products`` with ``CHECKS=flag``). The flagged checks of both runs are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Variant
-     - Flagged check
+     - Flagged at commit 33ba55b
+     - Flagged at commit 4e8900c
    * - ff
      - Neff of pfet_01v8 below 1e15 cm^-3: Vth_sd 8.87e14, Vth_cd 7.07e14
+     - The same
    * - ss
      - Inversion D gate (77 ps) on the NOR2 B->Y rise arcs: -316 ps at 0.90 V
+     - None
    * - sf
      - Inversion D gate on the NOR2 rise arcs: -695 ps (B->Y) and +153 ps (A->Y)
+     - Inversion D gate on the four NOR2 rise arcs at 0.90 V: +148.6 ps to
+       +168.2 ps
    * - fs
      - Inversion D gate on uftex__nand2_svt B->Y fall: -82.7 ps
+     - None
    * - gmin
      - Inversion D gate on the NOR2 B->Y rise arcs: -154 ps
+     - None
    * - tnom
      - The sign of dVth/dT, the Neff window and one residual bound on every
        device, because the model cards carry their own tnom
+     - Not run
 
 The D gate is absolute and was set on tt, where the NOR2 B->Y rise delay at
--40 C and 0.90 V is about 5.8 ns. At ss and sf that delay is about 16 ns and
-40 ns, and the solver's error there is 1.9% to 2.7% of it. Those corners
-therefore stop ``make`` until the solver holds the gate there, which the pending
-row mission:corners records. The sf libraries take the tt header of the kit
+-40 C and 0.90 V is about 6.3 ns. At sf the D of the four NOR2 rise arcs at
+0.90 V is -39 ns to -44 ns, and the solver's error is 0.38% of it. The sf
+corner therefore stops ``make``
+until the solver holds the gate there, which the pending row mission:corners
+records. The sf libraries take the tt header of the kit
 and say so in their header comment ("The kit ships no sf library, so that
 header stands in"). Before the refinement of the missing intervals (section 2
 of doc/characterisation.rst gives the rule), uftex__inv_lvt A->Y missed the arcs
