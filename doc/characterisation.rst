@@ -679,6 +679,11 @@ Liberty applies the factor about the library's nom_temperature, so the
 library at temperature T0 carries the same line as k / (1 + k (T0 - 25 C)).
 Each library also holds an operating_conditions group for every other library
 temperature, so that STA can select one with ``set_operating_conditions``.
+The factor is fitted at the reference condition alone. At slow inputs with
+light loads, where a delay is small or negative and follows the switching
+threshold, the derated value fails to follow the cell's delay at the other
+temperature, even between adjacent library temperatures, so timing at a
+temperature uses the library of that temperature.
 lib/derate.csv holds the measured ratio, the fitted ratio and the residual of
 every cell, table kind and temperature, and reports/derate.md gives them with
 the OpenSTA comparison. A cell with a large residual is shown there and kept

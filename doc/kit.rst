@@ -52,7 +52,9 @@ pair (nfet_01v8 with pfet_01v8_hvt), and the job stops on any other device.
 signoff/kit.toml judges the CI sample (tt_025C_1v80) on every CI run, and
 signoff/release/kit.toml all six corners in ``make release-check``. signoff's
 reference check holds the median error of delay and slew against the kit's
-tables to 25% at each corner, as plain netlists carry no parasitics.
+tables to 25% at each corner, as plain netlists carry no parasitics. The
+median is taken at the index points of the written library, with the kit's
+tables interpolated there.
 
 2 Results
 =========
@@ -112,12 +114,15 @@ table.
      - 25.84
 
 The project's tables are faster than the kit's at the slow corners (signed
-medians of -19% to -22% at ss), which leaves 4.3% of room below the bound at
-ss_100C_1v60. The worst single entries are cell_fall entries at large input
-slews where the kit's delay is a few picoseconds or negative (for example
-106550% at ff_100C_1v95, nand3_1 B-Y, 37.2 ps against 0.035 ps), so the worst
-point says little about the model and the median and 90th percentile are the
-figures to read.
+medians of -19% to -22% at ss). At the index points of the written library
+this leaves 4.3% of room below the bound at ss_100C_1v60. The median moves
+with the sample of points, and on the kit's own index points inside the
+written range (slews up to 1.5 ns, loads up to the written max_capacitance)
+the delay median at ss_100C_1v60 is above the bound. The worst single entries
+are cell_fall entries at large input slews where the kit's delay is a few
+picoseconds or negative (for example 106550% at ff_100C_1v95, nand3_1 B-Y,
+37.2 ps against 0.035 ps), so the worst point says little about the model and
+the median and 90th percentile are the figures to read.
 
 3 Mapping and timed paths
 =========================
