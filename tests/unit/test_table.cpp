@@ -702,19 +702,20 @@ TEST(JunctionLookup, OutsideTheSamplesThrows) {
   EXPECT_THROW(uftex::table::junction_current(table, NAN), TableError);
 }
 
-// Off the samples in voltage, between the temperatures, and in the last voltage interval: the
-// log blend of two positive currents and the linear blend where one end is negative
+// Off the samples in voltage, between the temperatures, and in the last voltage interval, on
+// corners that all differ (1, 3, 2.5 and 7.5 pA): the log blend of two positive currents and
+// the linear blend where one end is negative
 TEST(JunctionLookup, TemperatureBlendOffTheGridInBothAxes) {
-  const DeviceTable low = junction_table(25, 1), high = junction_table(37.5, 3);
+  const DeviceTable low = junction_table(25, 1), high = junction_table(37.5, 2.5);
   const double      u   = (31 - 25) / 12.5;
 
-  const double a = 0.7 * 1e-12 + 0.3 * 3e-12, b = 3 * a;
+  const double a = 0.7 * 1e-12 + 0.3 * 3e-12, b = 2.5 * a;
   const auto   last = uftex::table::junction_current(low, high, 1.3, 31);
   EXPECT_NEAR(last.value, std::pow(a, 1 - u) * std::pow(b, u), 1e-24);
-  EXPECT_NEAR(last.slope, last.value * ((1 - u) * 2e-12 / a + u * 6e-12 / b), 1e-24);
+  EXPECT_NEAR(last.slope, last.value * ((1 - u) * 2e-12 / a + u * 5e-12 / b), 1e-24);
 
   const double c = 0.75 * -4e-12 + 0.25 * 1e-13;
-  EXPECT_NEAR(uftex::table::junction_current(low, high, -0.75, 31).value, (1 - u) * c + u * 3 * c, 1e-24);
+  EXPECT_NEAR(uftex::table::junction_current(low, high, -0.75, 31).value, (1 - u) * c + u * 2.5 * c, 1e-24);
 
   TableSet set;
   set.add(high);
@@ -727,7 +728,7 @@ TEST(JunctionLookup, TemperatureBlendOffTheGridInBothAxes) {
 
 // The node blend of the solver blends each junction sample as the pair lookup blends it
 TEST(JunctionLookup, NodeBlendEqualsThePairOnTheSamples) {
-  const DeviceTable low = junction_table(25, 1), high = junction_table(37.5, 3);
+  const DeviceTable low = junction_table(25, 1), high = junction_table(37.5, 2.5);
   const DeviceTable blended = uftex::table::blend_tables(low, high, 31);
   for (double voltage : {-1.0, 0.0, 1.0, 2.0})
     EXPECT_DOUBLE_EQ(uftex::table::junction_current(blended, voltage).value,
