@@ -862,21 +862,31 @@ void TableSet::add(DeviceTable table) {
   tables_.insert(place, std::move(table));
 }
 
-// The tables of a set share their grid, device and corner, which add() checks once
-Lookups TableSet::at_all(double vgs, double vds, double vbs, double temperature) const {
+void TableSet::refuse_temperature(double temperature) const {
   if (tables_.empty()) throw TableError("table set: no tables");
-
   const DeviceTable& first = tables_.front();
-  const DeviceTable& last = tables_.back();
-  if (!(temperature >= first.temperature && temperature <= last.temperature))
-    throw TableError("table set of " + first.device + " " + first.corner + ": " + number(temperature) +
-                     " C is outside the tables from " + number(first.temperature) + " to " +
-                     number(last.temperature) + " C");
-  if (tables_.size() == 1) return lookup_all_nodes(first, nodes_[0].data(), nullptr, axes_.data(), vgs, vds, vbs, 0);
+  throw TableError("table set of " + first.device + " " + first.corner + ": " + number(temperature) +
+                   " C is outside the tables from " + number(first.temperature) + " to " +
+                   number(tables_.back().temperature) + " C");
+}
 
+inline std::size_t TableSet::upper_of(double temperature) const {
+  if (tables_.empty() || !(temperature >= tables_.front().temperature && temperature <= tables_.back().temperature))
+    refuse_temperature(temperature);
+  if (tables_.size() == 1) return 0;
+
+  // a point on an inner table temperature takes the pair above it
   const auto above = std::upper_bound(tables_.begin(), tables_.end(), temperature,
                                       [](double t, const DeviceTable& held) { return t < held.temperature; });
-  const std::size_t  upper = std::min<std::size_t>(std::distance(tables_.begin(), above), tables_.size() - 1);
+  return std::min<std::size_t>(std::distance(tables_.begin(), above), tables_.size() - 1);
+}
+
+// The tables of a set share their grid, device and corner, which add() checks once
+Lookups TableSet::at_all(double vgs, double vds, double vbs, double temperature) const {
+  const std::size_t upper = upper_of(temperature);
+  if (upper == 0)
+    return lookup_all_nodes(tables_.front(), nodes_[0].data(), nullptr, axes_.data(), vgs, vds, vbs, 0);
+
   const DeviceTable& low   = tables_[upper - 1];
   const DeviceTable& high  = tables_[upper];
   return lookup_all_nodes(low, nodes_[upper - 1].data(), nodes_[upper].data(), axes_.data(), vgs, vds, vbs,
@@ -884,39 +894,14 @@ Lookups TableSet::at_all(double vgs, double vds, double vbs, double temperature)
 }
 
 JunctionLookup TableSet::junction_of_set(double voltage, double temperature) const {
-  if (tables_.empty()) throw TableError("table set: no tables");
-  if (tables_.size() == 1 && temperature == tables_.front().temperature)
-    return junction_on(tables_.front(), junction_scale_, voltage);
-
-  const DeviceTable& first = tables_.front();
-  const DeviceTable& last  = tables_.back();
-  if (!(temperature >= first.temperature && temperature <= last.temperature))
-    throw TableError("table set of " + first.device + " " + first.corner + ": " + number(temperature) +
-                     " C is outside the tables from " + number(first.temperature) + " to " +
-                     number(last.temperature) + " C");
-
-  // a point on an inner table temperature takes the pair above it
-  const auto above = std::upper_bound(tables_.begin(), tables_.end(), temperature,
-                                      [](double t, const DeviceTable& held) { return t < held.temperature; });
-  const std::size_t upper = std::min<std::size_t>(std::distance(tables_.begin(), above), tables_.size() - 1);
+  const std::size_t upper = upper_of(temperature);
+  if (upper == 0) return junction_on(tables_.front(), junction_scale_, voltage);
   return junction_current(tables_[upper - 1], tables_[upper], voltage, temperature);
 }
 
 Lookup TableSet::at(Quantity quantity, double vgs, double vds, double vbs, double temperature) const {
-  if (tables_.empty()) throw TableError("table set: no tables");
-
-  const DeviceTable& first = tables_.front();
-  const DeviceTable& last = tables_.back();
-  if (!(temperature >= first.temperature && temperature <= last.temperature))
-    throw TableError("table set of " + first.device + " " + first.corner + ": " + number(temperature) +
-                     " C is outside the tables from " + number(first.temperature) + " to " +
-                     number(last.temperature) + " C");
-  if (tables_.size() == 1) return lookup(first, quantity, vgs, vds, vbs);
-
-  // a point on an inner table temperature takes the pair above it
-  const auto above = std::upper_bound(tables_.begin(), tables_.end(), temperature,
-                                      [](double t, const DeviceTable& held) { return t < held.temperature; });
-  const std::size_t upper = std::min<std::size_t>(std::distance(tables_.begin(), above), tables_.size() - 1);
+  const std::size_t upper = upper_of(temperature);
+  if (upper == 0) return lookup(tables_.front(), quantity, vgs, vds, vbs);
   return lookup(tables_[upper - 1], tables_[upper], quantity, vgs, vds, vbs, temperature);
 }
 

@@ -125,6 +125,11 @@ class TableSet {
  private:
   JunctionLookup junction_of_set(double voltage, double temperature) const;
 
+  // Upper table of the pair that serves a temperature, 0 for a set of one; a temperature
+  // outside the tables throws
+  std::size_t upper_of(double temperature) const;
+  [[noreturn]] __attribute__((noinline, cold)) void refuse_temperature(double temperature) const;
+
   std::vector<DeviceTable>       tables_;   // sorted by temperature
   std::vector<std::vector<Node>> nodes_;    // one per table, in the same order
   double      junction_scale_ = 0;   // intervals per volt of the junction axis
