@@ -574,11 +574,12 @@ none of the 2262 figures moved.
 The solver of commit 4e8900c also carries the junction currents (section 1),
 at the drain and source of every transistor whose terminal is not a rail.
 Each junction is one linear lookup on an evenly spaced curve. The callgrind
-count of the 20 solver edges of the point is 36.1 M against 33.9 M without
-the junctions (commit 284f5e3), 6.6% more, and that of the four edges of
-uftex__nand2_lvt alone 7.78 M against 7.33 M, 6.2% more, each on the tables
-of its own commit. The two solvers were also timed in turn, seven times each,
-with ``taskset -c 0,1`` on 8 shared cores while other runs used cores 2 to 7.
+count of the 20 solver edges of the point is 36.0 M at commit 6190c9d against
+33.9 M without the junctions (commit 284f5e3), 6.2% more, and that of the four
+edges of uftex__nand2_lvt alone 7.75 M against 7.33 M, 5.8% more, each on the
+tables of its own commit. The solvers of commits 4e8900c and 284f5e3 were also
+timed in turn, seven times each, with ``taskset -c 0,1`` on 8 shared cores
+while other runs used cores 2 to 7.
 The ratios are given in the following table. Their spread from run to run is
 larger than the change, so the instruction count is the figure to compare.
 
