@@ -716,7 +716,7 @@ n-channel transistors of uftex__inv_lvt from the nfet_01v8 tables. The gate of
 the CI sample then fails on uftex__inv_lvt A->Y fall at 31 C, 1.8 V,
 0.313 ns and 0.00637 pF with a delay error of +53.09% (1062% of the bound)
 and a transition error of +6.23% (125%), in ``signoff run signoff/uftex.toml
---only faults`` at commit 185fa5f.
+--only faults`` at commit 185fa5f and again in the CI run at commit afe7d36.
 
 7 Study
 =======
