@@ -487,7 +487,7 @@ the following table shows.
        current that gmin 1e-10 S moves by more than 1%, is reported as below
        the floor wherever a current lies under it. The window base is the
        larger of ten times the current at the most negative gate bias and the
-       floor, and the junction figure has gmin x |Vdb| taken off (section 3.4).
+       floor, and the junction figure has gmin x \|Vdb\| taken off (section 3.4).
    * - Covered by
      - off_currents and settle_swing in src/device/sweep.cpp with the unit
        tests DeviceCurrents.* and DeviceCsv.BelowFloorReadsBackWithItsMark; the

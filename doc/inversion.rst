@@ -3,9 +3,9 @@
     inversion.rst  Temperature-inversion supply of every arc
    ===========================================================================
 
-=================================
+==================================
 UFTEX temperature-inversion supply
-=================================
+==================================
 
 1 Definition
 ============
