@@ -697,24 +697,16 @@ Lookup lookup(const DeviceTable& low, const DeviceTable& high, Quantity quantity
 // ----------------------------------------------------------------------------
 namespace {
 
-// Linear between the samples of an evenly spaced axis, located by the position of the voltage
-// in units of the step (`scale` steps a volt). The interpolant's own slope is that of its interval.
+// Intervals a volt of the evenly spaced junction axis
 double junction_scale(const DeviceTable& table) {
   const std::vector<double>& axis = table.junction.voltage;
   return static_cast<double>(axis.size() - 1) / (axis.back() - axis.front());
 }
 
 inline JunctionLookup junction_on(const DeviceTable& table, double scale, double voltage) {
-  const std::vector<double>& axis    = table.junction.voltage;
-  const double*              current = table.junction.current.data();
-  const std::size_t          last    = axis.size() - 1;
-  const double               first   = axis.front();
-  if (!(voltage >= first && voltage <= axis[last])) refuse(axis, voltage, "junction voltage", table);
-
-  const double      position = (voltage - first) * scale;
-  const std::size_t lower    = std::min(static_cast<std::size_t>(static_cast<std::int64_t>(position)), last - 1);
-  const double      step     = current[lower + 1] - current[lower];
-  return {current[lower] + (position - static_cast<double>(lower)) * step, step * scale};
+  const std::vector<double>& axis = table.junction.voltage;
+  if (!(voltage >= axis.front() && voltage <= axis.back())) refuse(axis, voltage, "junction voltage", table);
+  return junction_between(table.junction.current.data(), axis.front(), scale, axis.size() - 2, voltage);
 }
 
 }  // namespace

@@ -139,18 +139,24 @@ class TableSet {
   std::array<AxisIndex, 3>       axes_;     // Vgs, Vds, Vbs
 };
 
-// A set of one table at its own temperature, as the solver holds it, is read here with the
-// arithmetic of junction_current(); anything else takes the checked path
+// Linear between the samples of an evenly spaced junction curve that starts at `first` with
+// `scale` intervals a volt, for a voltage already known to lie on it; `last_lower` is the lower
+// end of the last interval. Every junction lookup takes this arithmetic.
+inline JunctionLookup junction_between(const double* current, double first, double scale, std::size_t last_lower,
+                                       double voltage) {
+  const double      position = (voltage - first) * scale;
+  const std::size_t lower    = std::min(static_cast<std::size_t>(static_cast<std::int64_t>(position)), last_lower);
+  const double      step     = current[lower + 1] - current[lower];
+  return {current[lower] + (position - static_cast<double>(lower)) * step, step * scale};
+}
+
+// A set of one table at its own temperature, as the solver holds it, is read here; anything
+// else takes the checked path
 inline JunctionLookup TableSet::junction(double voltage, double temperature) const {
   if (tables_.size() == 1 && temperature == tables_.front().temperature && voltage >= junction_first_ &&
-      voltage <= junction_last_) {
-    const double*     current  = tables_.front().junction.current.data();
-    const double      position = (voltage - junction_first_) * junction_scale_;
-    const std::size_t lower =
-        std::min(static_cast<std::size_t>(static_cast<std::int64_t>(position)), junction_lower_);
-    const double step = current[lower + 1] - current[lower];
-    return {current[lower] + (position - static_cast<double>(lower)) * step, step * junction_scale_};
-  }
+      voltage <= junction_last_)
+    return junction_between(tables_.front().junction.current.data(), junction_first_, junction_scale_,
+                            junction_lower_, voltage);
   return junction_of_set(voltage, temperature);
 }
 
